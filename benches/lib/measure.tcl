@@ -25,7 +25,7 @@ proc measure::load {path} {
         }
         for {set i 0} {$i < $width} {incr i} {
             set value [lindex $line $i]
-            if {![string is double -strict $value]} {
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
                 error "measure: $path line $row field [expr {$i + 1}] is not a number: $value"
             }
             lappend column($i) $value
@@ -60,6 +60,9 @@ proc measure::index {times t} {
     set hi [expr {[llength $times] - 1}]
     if {$t < [lindex $times 0] || $t > [lindex $times $hi]} {
         error "measure: time $t lies outside [lindex $times 0] to [lindex $times $hi]"
+    }
+    if {$t == [lindex $times $hi]} {
+        return $hi
     }
     while {$hi - $lo > 1} {
         set mid [expr {($lo + $hi) / 2}]
@@ -127,6 +130,18 @@ proc measure::deepest_below {table reference name t0 t1} {
         if {$depth > $deepest} {
             set deepest $depth
         }
+    }
+    return $deepest
+}
+
+# Deepest excursion below the reference over several vectors, the worst of them.
+proc measure::deepest_of {table reference names t0 t1} {
+    if {![llength $names]} {
+        error "measure: deepest_of needs at least one vector"
+    }
+    set deepest -Inf
+    foreach name $names {
+        set deepest [expr {max($deepest, [deepest_below $table $reference $name $t0 $t1])}]
     }
     return $deepest
 }
