@@ -1,0 +1,54 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches lib search.tcl]
+
+# COMPARATORS WITH KNOWN THRESHOLDS
+proc ideal {thresholds inputs} {
+    lmap threshold $thresholds input $inputs {expr {$input > $threshold ? 1 : 0}}
+}
+
+# A slice with a threshold offset and a trim that moves it by step per code: A up, B down.
+proc trimmed {offset step bank code} {
+    set threshold [expr {$offset + ($bank eq "A" ? 1 : -1) * $code * $step}]
+    return [expr {0.0 > $threshold ? 1 : 0}]
+}
+
+test bisect-known {two thresholds found to the resolution} -body {
+    lmap value [search::bisect {-0.05 0.05} {0.05 0.25} 1e-4 {ideal {0.0123 0.1507}}] {format %.4f $value}
+} -result {0.0123 0.1507}
+
+test bisect-sign {a comparator with swapped output drives the search to an edge, which fails} -body {
+    search::bisect {-0.05} {0.05} 1e-4 [list apply {{inputs} {lmap input $inputs {expr {$input > 0.01 ? 0 : 1}}}}]
+} -returnCodes error -match glob -result {*outside*}
+
+test bisect-outside {a threshold beyond the range fails} -body {
+    search::bisect {-0.05} {0.05} 1e-4 {ideal {0.07}}
+} -returnCodes error -match glob -result {*outside*}
+
+test bisect-garbled {a decision that is not a bit fails} -body {
+    search::bisect {-0.05} {0.05} 1e-4 [list apply {{inputs} {return x}}]
+} -returnCodes error -match glob -result {*neither*}
+
+test bisect-count {a decision list of the wrong length fails} -body {
+    search::bisect {-0.05 0.0} {0.05 0.1} 1e-4 [list apply {{inputs} {return 1}}]
+} -returnCodes error -match glob -result {*decisions*}
+
+test trim-low {a threshold 10 mV low is raised with bank A} -body {
+    search::trim 5 {trimmed -0.0101 0.002}
+} -result {A 5}
+
+test trim-high {a threshold 10 mV high is lowered with bank B} -body {
+    search::trim 5 {trimmed 0.0101 0.002}
+} -result {B 5}
+
+test trim-truncates {the search keeps the last code short of the target} -body {
+    list [search::trim 5 {trimmed 0.0071 0.002}] [search::trim 5 {trimmed -0.0071 0.002}]
+} -result {{B 3} {A 3}}
+
+test trim-full {an offset beyond the reach ends at full code} -body {
+    search::trim 5 {trimmed 0.100 0.002}
+} -result {B 31}
+
+cleanupTests
