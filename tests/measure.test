@@ -138,6 +138,16 @@ test peak-deviation {peak distance from the mean} -body {
     format %.3f [measure::peak_deviation [measure::load [file join $cases good.txt]] v(a) 0 4e-9]
 } -result 1.000
 
+test largest-deviation-both-orders {the larger of two unequal deviations, in either order} -body {
+    set table [measure::load [file join $cases good.txt]]
+    list [format %.3f [measure::largest_deviation $table {v(a) v(b)} 0 4e-9]] \
+         [format %.3f [measure::largest_deviation $table {v(b) v(a)} 0 4e-9]]
+} -result {1.000 1.000}
+
+test largest-deviation-none {no vector fails} -body {
+    measure::largest_deviation [measure::load [file join $cases good.txt]] {} 0 4e-9
+} -returnCodes error -match glob -result *
+
 # CONVERSION
 test thresholds-ideal {seven thresholds 50 mV apart} -body {
     lmap value [measure::thresholds 0.2] {format %.3f $value}

@@ -156,6 +156,18 @@ proc measure::peak_deviation {table name t0 t1} {
     return $peak
 }
 
+# The largest peak deviation of several vectors, each from its own mean.
+proc measure::largest_deviation {table names t0 t1} {
+    if {![llength $names]} {
+        error "measure: largest_deviation needs at least one vector"
+    }
+    set largest 0.0
+    foreach name $names {
+        set largest [expr {max($largest, [peak_deviation $table $name $t0 $t1])}]
+    }
+    return $largest
+}
+
 # First time after t0 at which a vector crosses level in direction rise or fall; error if it never does.
 proc measure::crossing {table name level direction t0 {t1 {}}} {
     set times [column $table time]
