@@ -9,10 +9,13 @@ proc ideal {thresholds inputs} {
     lmap threshold $thresholds input $inputs {expr {$input > $threshold ? 1 : 0}}
 }
 
-# A slice with a threshold offset and a trim that moves it by step per code: A up, B down.
-proc trimmed {offset step bank code} {
-    set threshold [expr {$offset + ($bank eq "A" ? 1 : -1) * $code * $step}]
-    return [expr {0.0 > $threshold ? 1 : 0}]
+# Slices with threshold offsets and a trim that moves each by step per code: A up, B down.
+proc trimmed {offsets step settings} {
+    lmap offset $offsets setting $settings {
+        lassign $setting bank code
+        set threshold [expr {$offset + ($bank eq "A" ? 1 : -1) * $code * $step}]
+        expr {0.0 > $threshold ? 1 : 0}
+    }
 }
 
 test bisect-known {two thresholds found to the resolution} -body {
@@ -35,20 +38,20 @@ test bisect-count {a decision list of the wrong length fails} -body {
     search::bisect {-0.05 0.0} {0.05 0.1} 1e-4 [list apply {{inputs} {return 1}}]
 } -returnCodes error -match glob -result {*decisions*}
 
-test trim-low {a threshold 10 mV low is raised with bank A} -body {
-    search::trim 5 {trimmed -0.0101 0.002}
-} -result {A 5}
-
-test trim-high {a threshold 10 mV high is lowered with bank B} -body {
-    search::trim 5 {trimmed 0.0101 0.002}
-} -result {B 5}
+test trim-both-signs {a low threshold is raised with bank A, a high one lowered with bank B, in either order} -body {
+    list [search::trim 5 2 {trimmed {-0.0101 0.0101} 0.002}] [search::trim 5 2 {trimmed {0.0101 -0.0101} 0.002}]
+} -result {{{A 5} {B 5}} {{B 5} {A 5}}}
 
 test trim-truncates {the search keeps the last code short of the target} -body {
-    list [search::trim 5 {trimmed 0.0071 0.002}] [search::trim 5 {trimmed -0.0071 0.002}]
+    search::trim 5 2 {trimmed {0.0071 -0.0071} 0.002}
 } -result {{B 3} {A 3}}
 
 test trim-full {an offset beyond the reach ends at full code} -body {
-    search::trim 5 {trimmed 0.100 0.002}
-} -result {B 31}
+    search::trim 5 1 {trimmed {0.100} 0.002}
+} -result {{B 31}}
+
+test trim-garbled {a decision that is not a bit fails} -body {
+    search::trim 5 1 [list apply {{settings} {return x}}]
+} -returnCodes error -match glob -result {*neither*}
 
 cleanupTests

@@ -25,20 +25,15 @@ proc search::bisect {lows highs resolution decide} {
             break
         }
         set middles [lmap low $lows high $highs {expr {0.5 * ($low + $high)}}]
-        set bits [{*}$decide $middles]
-        if {[llength $bits] != [llength $middles]} {
-            error "search: [llength $bits] decisions for [llength $middles] slices"
-        }
+        set bits [ask $decide $middles]
         set i 0
         foreach middle $middles bit $bits {
-            if {$bit eq "1"} {
+            if {$bit} {
                 lset highs $i $middle
                 lset touched_high $i 0
-            } elseif {$bit eq "0"} {
+            } else {
                 lset lows $i $middle
                 lset touched_low $i 0
-            } else {
-                error "search: decision $bit is neither 0 nor 1"
             }
             incr i
         }
@@ -53,19 +48,40 @@ proc search::bisect {lows highs resolution decide} {
     return $result
 }
 
-# Successive-approximation trim of one slice. Bank A raises the threshold and bank B lowers it.
-# The input is held at the target: a high decision means the threshold is still below it.
-# decide is called with a bank and a code and returns the slice's bit at the target.
-# Returns the bank and the five-bit code.
-proc search::trim {bits decide} {
-    set bank [expr {[{*}$decide A 0] ? "A" : "B"}]
-    set code 0
+# Successive-approximation trim of several slices in step. Bank A raises a threshold and bank B
+# lowers it. The input is held at each slice's target: a high decision means the threshold is still
+# below it. decide is called with a list of bank and code pairs, one per slice, and returns their
+# bits at the targets. Returns a bank and code pair for each slice.
+proc search::trim {bits count decide} {
+    set settings [lrepeat $count {A 0}]
+    set banks {}
+    foreach high [ask $decide $settings] {
+        lappend banks [expr {$high ? "A" : "B"}]
+    }
+    set codes [lrepeat $count 0]
     for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
-        set trial [expr {$code | (1 << $bit)}]
-        set high [{*}$decide $bank $trial]
-        if {($bank eq "A" && $high) || ($bank eq "B" && !$high)} {
-            set code $trial
+        set trials [lmap code $codes {expr {$code | (1 << $bit)}}]
+        set highs [ask $decide [lmap bank $banks trial $trials {list $bank $trial}]]
+        set i 0
+        foreach bank $banks trial $trials high $highs {
+            if {($bank eq "A" && $high) || ($bank eq "B" && !$high)} {
+                lset codes $i $trial
+            }
+            incr i
         }
     }
-    return [list $bank $code]
+    return [lmap bank $banks code $codes {list $bank $code}]
+}
+
+proc search::ask {decide settings} {
+    set bits [{*}$decide $settings]
+    if {[llength $bits] != [llength $settings]} {
+        error "search: [llength $bits] decisions for [llength $settings] slices"
+    }
+    foreach bit $bits {
+        if {$bit ni {0 1}} {
+            error "search: decision $bit is neither 0 nor 1"
+        }
+    }
+    return $bits
 }
