@@ -148,6 +148,22 @@ test largest-deviation-none {no vector fails} -body {
     measure::largest_deviation [measure::load [file join $cases good.txt]] {} 0 4e-9
 } -returnCodes error -match glob -result *
 
+test valid-after-rise {time to a valid high level} -body {
+    format %.3e [measure::valid_after [measure::load [file join $cases good.txt]] v(a) 1 0 1.5e-9 1.2]
+} -result 9.600e-10
+
+test valid-after-wrong-sign {a readout of the other sign is never valid: the whole window} -body {
+    format %.3e [measure::valid_after [measure::load [file join $cases good.txt]] v(a) -1 0 1.5e-9 1.2]
+} -result 3.000e-09
+
+test valid-after-fall {time to a valid low level} -body {
+    format %.3e [measure::valid_after [measure::load [file join $cases good.txt]] v(a) -1 2e-9 1.9e-9 1.2 0]
+} -result 1.760e-09
+
+test settled-from {the first conversion from which all are right} -body {
+    list [measure::settled_from {0 1 0 1 1 1}] [measure::settled_from {1 1 1}] [measure::settled_from {1 1 0}] [measure::settled_from {}]
+} -result {3 0 -1 -1}
+
 # CONVERSION
 test thresholds-ideal {seven thresholds 50 mV apart} -body {
     lmap value [measure::thresholds 0.2] {format %.3f $value}

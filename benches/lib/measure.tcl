@@ -179,7 +179,11 @@ proc measure::crossing {table name level direction t0 {t1 {}}} {
     }
     set tp $t0
     set vp [at $table $name $t0]
-    foreach {t v} [span $table $name $t0 $t1] {
+    set points [span $table $name $t0 $t1]
+    if {[lindex $points end-1] < $t1} {
+        lappend points $t1 [at $table $name $t1]
+    }
+    foreach {t v} $points {
         if {$t <= $t0} {
             continue
         }
@@ -203,6 +207,48 @@ proc measure::level {v vdd} {
         return 0
     }
     return x
+}
+
+# Time from start until a readout reaches the valid level of the expected bit (sign 1 for high) and
+# stays there through the capture, one period after start plus the hold time. A readout that is not
+# valid by then counts the whole window of two periods.
+proc measure::valid_after {table name sign start period vdd {hold 0.1e-9}} {
+    set high [expr {$sign > 0}]
+    set capture [expr {$start + $period + $hold}]
+    set window [expr {2.0 * $period}]
+    if {[level [at $table $name $capture] $vdd] ne $high} {
+        return $window
+    }
+    set target [expr {$high ? 0.8 * $vdd : 0.2 * $vdd}]
+    if {[level [at $table $name $start] $vdd] eq $high} {
+        set moment $start
+    } else {
+        set moment [crossing $table $name $target [expr {$high ? "rise" : "fall"}] $start $capture]
+    }
+    # a later excursion out of the valid band before the capture also counts
+    foreach {t v} [span $table $name $moment $capture] {
+        if {[level $v $vdd] ne $high} {
+            set moment [crossing $table $name $target [expr {$high ? "rise" : "fall"}] $t $capture]
+        }
+    }
+    return [expr {$moment - $start}]
+}
+
+# Index of the first of a list of results (1 right, 0 wrong) from which all are right; -1 if the last is wrong.
+proc measure::settled_from {results} {
+    set first -1
+    set i 0
+    foreach result $results {
+        if {$result} {
+            if {$first < 0} {
+                set first $i
+            }
+        } else {
+            set first -1
+        }
+        incr i
+    }
+    return $first
 }
 
 # Errors of one conversion: the bits whose level differs from the ideal code at vid, each a list
