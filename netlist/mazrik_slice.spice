@@ -1,14 +1,13 @@
-* Mazrik comparator slice: hot n-well latch with trim, interface and readout
+* Mazrik comparator slice
 
 .subckt mazrik_slice vip vin refp refn nbias rst evalb w preb ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 therm vdd vss
 
 * TAILS
-* Eight tail units each (80 uA at typical), same unit as the bias mirror.
-XTI si nbias vss vss sg13_lv_nmos w=8u l=1u ng=8
+XTI si nbias vss vss sg13_lv_nmos w=8u l=1u ng=8 ; eight bias units, 80 uA at typical
 XTR sr nbias vss vss sg13_lv_nmos w=8u l=1u ng=8
 
 * INPUT AND REFERENCE PAIRS
-* W/L 6.4 at L 0.5 um: about 0.2 V overdrive, so the slope at 150 mV stays near 0.75 of the slope at zero.
+* W/L 6.4 at L 0.5 um gives about 0.2 V of overdrive, so the slope at 150 mV stays near 0.75 of the slope at zero.
 XIP dip vip si vss sg13_lv_nmos w=3.2u l=0.5u ng=4
 XIN din vin si vss sg13_lv_nmos w=3.2u l=0.5u ng=4
 XRP drp refp sr vss sg13_lv_nmos w=3.2u l=0.5u ng=4
@@ -26,41 +25,53 @@ XSRPW wb evalk drp vss sg13_lv_nmos w=1u l=0.13u
 XSRPV vdd evalbk drp vss sg13_lv_nmos w=1u l=0.13u
 
 * LOCAL EVAL
-* evalk = NOR(outp, outn, evalb). Steering stops as soon as either latch output leaves VSS, which bounds the droop by the reset window.
+* evalk = NOR(outp, outn, evalb). The two series legs take outp and outn in opposite order, so both outputs see the
+* same coupling from evalk. A one-sided stack put a 140 mV input offset on the latch.
 XEP1 e1 evalb vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-XEP2 e2 outp e1 vdd sg13_lv_pmos w=1.5u l=0.13u
-XEP3 evalk outn e2 vdd sg13_lv_pmos w=1.5u l=0.13u
+XEP2 e2 outp e1 vdd sg13_lv_pmos w=0.5u l=0.13u
+XEP3 evalk outn e2 vdd sg13_lv_pmos w=0.5u l=0.13u
+XEP4 e3 outn e1 vdd sg13_lv_pmos w=0.5u l=0.13u
+XEP5 evalk outp e3 vdd sg13_lv_pmos w=0.5u l=0.13u
 XEN1 evalk evalb vss vss sg13_lv_nmos w=0.5u l=0.13u
-XEN2 evalk outp vss vss sg13_lv_nmos w=0.3u l=0.13u
-XEN3 evalk outn vss vss sg13_lv_nmos w=0.3u l=0.13u
+XEN2 evalk outp vss vss sg13_lv_nmos w=0.2u l=0.13u
+XEN3 evalk outn vss vss sg13_lv_nmos w=0.2u l=0.13u
 XEBP evalbk evalk vdd vdd sg13_lv_pmos w=1u l=0.13u
 XEBN evalbk evalk vss vss sg13_lv_nmos w=0.5u l=0.13u
 
+* LOCAL RESET
+* rloc = rst or not preb. The latch is also cleared while the wells precharge, so the falling output of the last
+* decision couples into its well while the precharge still holds it, and the next cycle starts without memory.
+XRIP rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u
+XRIN rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u
+XRGP1 rloc rstb vdd vdd sg13_lv_pmos w=1u l=0.13u
+XRGP2 rloc preb vdd vdd sg13_lv_pmos w=1u l=0.13u
+XRGN1 rloc rstb rg vss sg13_lv_nmos w=2u l=0.13u
+XRGN2 rg preb vss vss sg13_lv_nmos w=2u l=0.13u
+
 * LATCH
-* MPA and MPB sit alone in the floating wells. L 0.3 um and 1.2 um2 per PMOS for about 2 mV sigma.
-XMPA pa outn vdd wa sg13_lv_pmos w=4u l=0.3u ng=2
-XMPB pb outp vdd wb sg13_lv_pmos w=4u l=0.3u ng=2
-XMNA outp outn vss vss sg13_lv_nmos w=2u l=0.3u ng=2
-XMNB outn outp vss vss sg13_lv_nmos w=2u l=0.3u ng=2
+* Minimum length for speed: at L 0.3 um the regeneration time constant was about 70 ps and a 1 mV decision came
+* after the interface window. Widths are doubled over the speed optimum to cut the offset.
+XMPA pa outn vdd wa sg13_lv_pmos w=4u l=0.13u ng=2
+XMPB pb outp vdd wb sg13_lv_pmos w=4u l=0.13u ng=2
+XMNA outp outn vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+XMNB outn outp vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 
 * RESET
-* During rst the series PMOS cut the latch PMOS from the outputs, which are held at VSS, so no crowbar current flows.
-XCA outp rst pa vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XCB outn rst pb vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XRA outp rst vss vss sg13_lv_nmos w=0.6u l=0.13u
-XRB outn rst vss vss sg13_lv_nmos w=0.6u l=0.13u
+* The series PMOS open the latch PMOS drains while the outputs are held at VSS, so reset draws no crowbar current.
+XCA outp rloc pa vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XCB outn rloc pb vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XRA outp rloc vss vss sg13_lv_nmos w=0.6u l=0.13u
+XRB outn rloc vss vss sg13_lv_nmos w=0.6u l=0.13u
 
 * PRECHARGE
-* Wide precharge and an equalizer: the residual well difference after a 200 mV input must fall well under 0.1 mV.
 XPA wa preb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 XPB wb preb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 XPE wa preb wb vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
 * WELL CAPACITANCE
-* Fixed cmim sets the droop. The n-well to substrate junction is taken from the kit's
-* n-well/substrate diode (70 aF/um2 and 0.47 fF/um) for a 3.5 x 3 um well.
-XCFA wa vss cap_cmim w=10u l=10u
-XCFB wb vss cap_cmim w=10u l=10u
+* The n-well to substrate junction is estimated for a 3.5 x 3 um well (70 aF/um2 and 0.47 fF/um).
+XCFA wa vss cap_cmim w=10.5u l=10.5u ; balanced droop near 150 mV
+XCFB wb vss cap_cmim w=10.5u l=10.5u
 XJA wa vss cparasitic c=7f
 XJB wb vss cparasitic c=7f
 XWA wa vss cparasitic c=3f
@@ -69,8 +80,8 @@ XOP outp vss cparasitic c=1f
 XON outn vss cparasitic c=1f
 
 * TRIM BANK A
-* Unit 2 x 2 um (6.3 fF). Bit 0 is four units in series and bit 1 two, so the LSB is 1.6 fF.
-* Switch widths follow the bit weight, so each element keeps the same off-state ratio.
+* Capacitance on WA slows its droop, so MPA gets weaker and the threshold rises. Bank B lowers it.
+* Bit 0 is four 6.3 fF units in series and bit 1 two, so the LSB is 1.6 fF. Switch widths follow the bit weight.
 XA0C1 wa a01 cap_cmim w=2u l=2u
 XA0C2 a01 a02 cap_cmim w=2u l=2u
 XA0C3 a02 a03 cap_cmim w=2u l=2u
@@ -111,20 +122,23 @@ XB4C4 wb b4 cap_cmim w=2u l=2u
 XB4S b4 tb4 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=2
 
 * INTERFACE
-* One minimum NMOS on each latch output.
-XKPP kp w vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-XKPN kp outp fp vss sg13_lv_nmos w=0.15u l=0.13u
-XKPF fp w vss vss sg13_lv_nmos w=0.5u l=0.13u
-XDPP dp kp vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XDPN dp kp vss vss sg13_lv_nmos w=0.3u l=0.13u
-XKNP kn w vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-XKNN kn outn fn vss sg13_lv_nmos w=0.15u l=0.13u
-XKNF fn w vss vss sg13_lv_nmos w=0.5u l=0.13u
-XDNP dn kn vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XDNN dn kn vss vss sg13_lv_nmos w=0.3u l=0.13u
+* The latch output drives the bottom device, and the node above it is precharged with kp. With the footer at the
+* bottom the middle node kept the last decision and gave the readout a 30 mV hysteresis.
+XKPP kp w vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XKPX fp w vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XKPF kp w fp vss sg13_lv_nmos w=0.5u l=0.13u
+XKPN fp outp vss vss sg13_lv_nmos w=0.15u l=0.13u
+XDPP dp kp vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XDPN dp kp vss vss sg13_lv_nmos w=0.15u l=0.13u
+XKNP kn w vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XKNX fn w vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XKNF kn w fn vss sg13_lv_nmos w=0.5u l=0.13u
+XKNN fn outn vss vss sg13_lv_nmos w=0.15u l=0.13u
+XDNP dn kn vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XDNN dn kn vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * READOUT
-* NOR2 set-reset latch, set by dp and reset by dn.
+* NOR set-reset latch, set by dp and reset by dn
 XQP1 q1 dn vdd vdd sg13_lv_pmos w=1u l=0.13u
 XQP2 q qb q1 vdd sg13_lv_pmos w=1u l=0.13u
 XQN1 q dn vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -137,7 +151,7 @@ XQBN2 qb q vss vss sg13_lv_nmos w=0.3u l=0.13u
 * OUTPUT BUFFER
 XOB1P qo q vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XOB1N qo q vss vss sg13_lv_nmos w=0.3u l=0.13u
-XOB2P therm qo vdd vdd sg13_lv_pmos w=2u l=0.13u
+XOB2P therm qo vdd vdd sg13_lv_pmos w=2u l=0.13u ; 10 fF load
 XOB2N therm qo vss vss sg13_lv_nmos w=1u l=0.13u
 
 .ends mazrik_slice
