@@ -1,0 +1,69 @@
+Design failures
+===============
+
+Each failure below was met in simulation while the first cut was built. The run that showed it is
+named with its corner; scratch benches of single blocks are described, not kept.
+
+Comparator slice
+----------------
+
+Asymmetric local-eval NOR
+   The PMOS of the NOR gate that stops steering had the outn device next to the eval node, so the
+   eval edge coupled more into outn than into outp. The threshold of slice 4 moved to about
+   +190 mV (single-slice bench, typical). Each PMOS is now split into two legs in opposite order,
+   so the coupling is equal on both outputs.
+
+History in the interface's middle node
+   With the footer at the bottom of the dynamic inverter, the node above it kept the voltage of the
+   last decision and loaded the two latch outputs unequally. The slice showed 30 to 50 mV of
+   hysteresis between rising and falling inputs (single-slice bench, typical). The minimum NMOS on
+   the latch output now sits at the bottom, the footer above it, and the middle node has its own
+   precharge device.
+
+Reset during rst alone left memory
+   The output that fell at the end of a decision coupled into the opposite well through the latch
+   PMOS gate, and the node between a latch PMOS and its series switch was not recharged by the end
+   of rst. The latch is now also held in reset while the wells precharge (local reset is rst or
+   not preb).
+
+Latch at L = 0.3 um too slow at typical
+   The regeneration time constant was about 70 ps, so a 1 mV decision came after W had closed and
+   the interface read the latch's common-mode level (single-slice bench, typical). The latch went
+   to L = 0.13 um with doubled widths, which gives 1.07 ns recovery at typical.
+
+Latch at L = 0.13 um without gain at slow
+   At ss, 1.08 V, -20 C the NMOS and PMOS thresholds (0.54 and 0.56 V) add up to about VDD. The
+   latch sat near 0.55 V with almost no gain, decided at about 850 ps and THERM never went high
+   (single-slice bench, slow).
+
+Latch starved by its series reset switches at slow
+   A series PMOS in each latch drain had its source near 0.7 V with its body at VDD, so +200 mV
+   took 330 ps to decide at slow. One shared PMOS header above the two latch PMOS sources now
+   cuts the latch during reset.
+
+Readout too slow at slow
+   The NOR set-reset latch and its two buffer inverters took 350 to 450 ps from the interface to
+   THERM at slow, so even a 200 mV input missed the capture edge. Set and reset NMOS now act on a
+   weak cross-coupled pair, and THERM is driven from it through one inverter.
+
+Late local reset left memory in the wells
+   The local reset rose late at slow, so an output still fell after the precharge had ended and
+   left about 9 mV of the previous decision in the wells. The reset gates are now sized for their
+   30 fF load and the reset NMOS is 6 um wide.
+
+Eval started late at slow
+   A three-high PMOS stack of 0.5 um legs in the local NOR took 250 ps to start eval, and the
+   balanced droop fell to 101 mV at slow. The pull-ups are now 3 um and 1 um wide.
+
+Input-referred latch offset larger than planned
+   A DC source in series with one latch gate (single-slice bench, typical, scratch copy) showed
+   that 1 mV at a latch PMOS gate moves the input threshold by 13.7 mV and 1 mV at a latch NMOS
+   gate by 1.85 mV. The latch offset therefore counts about 14 times at the input, not 6. With
+   the present latch (PMOS 16/0.13 um, NMOS 8/0.3 um) the estimate is 2.2 mV at the latch and
+   about 30 mV at the input. This is open: see the design review table.
+
+Regeneration too slow at slow for a 1 mV input
+   The regeneration time constant at slow is about 60 ps against the 35 ps budget. A 1 mV input
+   decides at 0.96 to 1.0 ns, after W has closed at 0.975 ns. NMOS lengths of 0.2 to 0.5 um, PMOS
+   lengths of 0.13 to 0.3 um and widths from one to four times the present ones did not close
+   it. This is open: see the design review table.
