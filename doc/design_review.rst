@@ -1,0 +1,157 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the specification and the plan,
+and a second reading of the plan followed. Each case below is one that held for the plan. The
+last column names the bench or test of this project that covers it; a row of the sign-off
+configuration is named as ``bench.figure``. Rows not met yet are on the pending list
+(signoff/pending) with their measured figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The smallest cmim drawn by the kit's generator is 2 x 2 um (6.3 fF). With a 150 fF well
+       one such unit moves the threshold by about 7 mV, and a truncating search leaves up to one
+       step against a 3 mV residual.
+     - serious
+     - The bank LSB is three 2.2 x 2.2 um units in series (2.5 fF); the higher bits are built
+       from 2.55 x 2.55 um units (two in series, one, two, four), binary within 0.2 %. The LSB
+       step was about 1.5 mV at slice 4 (single-slice bench, typical).
+     - ``trim.step_mv`` and ``trim.residual_mv`` on slices 1, 4 and 7, typical and slow
+   * - R2
+     - A slice that keeps steering for the whole EVAL puts up to 1.9 I_T into one well on slices
+       1 and 7 at full scale, which falls more than 300 mV, worse at fast with a higher bias
+       current.
+     - serious
+     - Each slice stops steering once its latch has left reset and decided (local eval is
+       NOR(outp, outn, evalb)); EVAL ends on the CLK falling edge. The heaviest well was 187 mV
+       at typical and 175 mV at fast (single-slice bench, slices 1, 4 and 7).
+     - ``recov.well_droop_mv`` (slices 1, 4, 7) and ``steps.well_droop_mv`` (all fourteen wells)
+       at every corner
+   * - R3
+     - At ss, -20 C the droop and the gain ahead of the latch shrink while the latch offset grows
+       at the input, so a seed can fall outside the trim reach.
+     - serious
+     - Open. The latch offset counts about 14 times at the input, not 6, and the reach at slow is
+       estimated at about 24 mV (doc/failures.rst).
+     - ``trim.range_mv`` and ``trim.untrimmed_margin_mv``, 20 seeds at typical and slow
+   * - R4
+     - Input pairs at L = 0.13 um leave 40 to 90 mV for the tail at ss, -20 C.
+     - serious
+     - Pairs at L = 0.5 um (threshold near 0.3 V), tails at L = 1 um.
+     - ``steps.errors`` at slow, ``conv.ramp_errors`` at typical
+   * - R5
+     - At gm/Id 12 the slope of a pair at 150 mV is half its slope at zero, so slices 1 and 7
+       have twice the step and offset of slice 4, which a bench on slice 4 alone hides.
+     - serious
+     - Pairs biased at about 0.2 V of overdrive (W/L 6.4 at L = 0.5 um); trim and recovery
+       benches run slices 1, 4 and 7.
+     - ``trim`` and ``recov`` on slices 1, 4 and 7
+   * - R6
+     - A reset that shorts the latch outputs holds both inverters at their trip point and draws
+       about 0.3 mA a slice.
+     - serious
+     - The outputs are reset to VSS with a PMOS header open above the latch, so reset draws no
+       crowbar current.
+     - ``conv.power_mw`` with the power of each block printed
+   * - R7
+     - The clock load is about 1.5 pF, so clock power is near 1.7 mW rather than 0.5 mW.
+     - minor
+     - Clock power taken from the clock generator's own supply pin in the whole-flash run.
+     - ``conv.clkgen_mw``
+   * - R8
+     - All fourteen reference gates kick the ladder on the same edge; the transfer resistance
+       into the middle tap is about 1 kohm plus the reference sources, four times the first
+       estimate.
+     - serious
+     - Steering cascodes keep the pair drains from moving at the reference gates; tap
+       decoupling of 150 fF each, well under the 1.7 pF that wake-up allows.
+     - ``kick.tap_mv`` with seven slices on the ladder
+   * - R9
+     - A PD switch at each ladder end adds a gain error on slices 1 and 7, and an NMOS at VREFN
+       barely conducts at slow.
+     - serious
+     - One PMOS switch at the VREFP end, its body at VREFP, its typical resistance taken from
+       the top segment.
+     - ``conv.tap1_error_mv`` to ``conv.tap7_error_mv``; ``steps.errors`` at every corner
+   * - R10
+     - At slow a 1 mV input after 200 mV resolves at about 1.14 ns and is valid only after the
+       next edge; the plan did not say from which instant the figure counts.
+     - serious
+     - The figure counts from the CLK rising edge that starts the comparison to the THERM level
+       that stays valid through the capture edge. Open at slow: the regeneration time constant
+       is about 60 ps against 35 ps (doc/failures.rst).
+     - ``recov.valid_ns`` on slices 1, 4 and 7 at every corner
+   * - R11
+     - nbias drives fourteen tail gates, about 1.3 pF; a 0.1 mW bias slews it in 10 ns or more
+       at slow.
+     - serious
+     - A wake-up boost drives nbias on PD release and is cut near 90 % of the final current; the
+       wake input sits 2 mV beyond each slice's own threshold.
+     - ``bias.settle_ns``, ``bias.started``, ``wake.first_ns``
+   * - R12
+     - In PD floating interface nodes drift at ff, 100 C until the static inverters draw tens of
+       uA and both readout inputs assert.
+     - serious
+     - The clock generator holds every phase in PD (rst high, evalb high, w low, preb low), so
+       the interface is precharged, the wells are at VDD and the latch is in reset. The PD
+       current is averaged after 1.8 us in PD.
+     - ``pdn.current_ua`` at fast
+   * - R13
+     - The readout keeps its code in PD, so a wake bench whose input did not change reads 0 ns
+       with a dead bias.
+     - minor
+     - The wake bench converts on one side of the threshold, moves the input in PD and counts
+       from release.
+     - ``wake.first_ns``
+   * - R14
+     - Forty trim runs of several minutes each and the whole-flash decks exceed 30 minutes on 8
+       cores.
+     - minor
+     - One conversion a decision, searches stop at 0.1 mV, and the trim searches run in one
+       ngspice session with all three slices at once.
+     - the time of each bench and corner, printed at the end of the CI log
+   * - S1
+     - With an NMOS footer the latch NMOS decide before the PMOS in the wells act, which
+       multiplies the NMOS mismatch at the input.
+     - serious
+     - Fixed: outputs reset to VSS, no footer, the PMOS pair starts the regeneration. A shared
+       PMOS header replaces the series drain switches, which starved the latch at slow.
+     - ``trim`` on 20 seeds (offsets printed before and after trim)
+   * - S2
+     - Slice 4 compares t4 with t4, so a wake bench on slice 4 alone passes with a dead ladder.
+     - serious
+     - Fixed: wake runs slices 1, 4 and 7, 2 mV to either side of each threshold found in the
+       same bench, checks all seven bits and counts to the conversion from which all stay
+       right.
+     - ``wake.first_ns``
+   * - S3
+     - Trim polarity was undefined, so a model and logic written to the opposite sense would
+       pass their own benches and double the offset.
+     - serious
+     - The slice defines it: TA adds capacitance to WA and raises the threshold, TB lowers it.
+       The trim logic and the model are not built yet; the bench that applies the logic's codes
+       to the transistors comes with them.
+     - ``trim`` (search with that polarity); pending: model and logic
+   * - S4
+     - No CLK edge was defined for the lane to capture THERM.
+     - serious
+     - THERM of the comparison started at a CLK rising edge is captured at the next rising
+       edge. Every conversion bench reads THERM 0.1 ns before and 0.1 ns after that edge and
+       both must be right.
+     - ``conv``, ``steps``, ``fast``, ``wake``; tests/measure.test (late and early readouts)
+   * - S5
+     - A trim search with one noiseless conversion a decision can keep a wrong last bit when
+       the comparator noise (about 1.2 mV rms at the input) is counted.
+     - serious
+     - Not built yet: the trim logic is to decide each bit by a majority over a fixed number of
+       conversions, set from a .noise estimate, and the logic bench adds that noise to the
+       model.
+     - pending: logic
