@@ -67,3 +67,39 @@ Regeneration too slow at slow for a 1 mV input
    decides at 0.96 to 1.0 ns, after W has closed at 0.975 ns. NMOS lengths of 0.2 to 0.5 um, PMOS
    lengths of 0.13 to 0.3 um and widths from one to four times the present ones did not close
    it. This is open: see the design review table.
+
+Input switch and bias
+---------------------
+
+Input switch too slow at slow
+   With the PMOS well at VDD the switch's time constant was 0.9 ns at 0.6 V (ss, -20 C), because
+   the NMOS is off there and the PMOS is back-biased. Each PMOS now has its well tied to its own
+   input and is 64 um wide, which gives 64 ps (50 ohm source, 125 fF load, slow).
+
+Bias leakage in power-down
+   The bias drew 360 nA in PD at fast. Long NMOS (L = 1 um) leak about 20 nA/um at ff, 100 C, and
+   the large core NMOS had VDD on its drain. A foot switch under the core resistor, a stacked
+   sense device and shorter core devices brought it to 51 nA (bias alone, 1 us in PD, fast).
+
+Boost overshoot
+   A 4 um boost device overshot the final nbias current by 86 %, because the comparator that
+   cuts it needs 0.3 to 0.4 ns at the nbias slew rate. A 1 um boost, a comparator of two tail
+   units and a cut at 0.8 of the final current bring the overshoot to 26 % at typical.
+
+Boost re-trigger
+   At slow the comparator output rose again about 10 ns after release, as the core drifted, and
+   turned the boost back on. A latch set in PD now keeps the boost off once it has been cut.
+
+Slow bias core
+   With L = 1 um devices and 14 kohm the core took 15 to 25 ns to settle. Shorter devices
+   (L = 0.5 and 0.3 um) with 8 kohm bring typical to 4 ns, but slow still needs 13 ns against
+   the 8 ns of the wake-up budget (bias bench, slow). This is open.
+
+Bias bench passed with a wrong release time
+   A time out of order in the PD source of the bias bench released PD at once, and the bench read
+   0 ns of settling, a pass for the wrong reason. The source now has its times in order.
+
+Bias bench missed the start-up fault
+   Taking each case's current at the end of the run passed the bias without its start-up path at
+   typical and fast, because the beta multiplier leaves the zero state on leakage after 0.1 to
+   6 us. The released copy is now sampled 20 ns after release, the time the flash allows.
