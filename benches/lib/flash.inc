@@ -1,3 +1,6 @@
+* WHOLE FLASH
+.include netlist/mazrik_flash3.spice
+
 * SUPPLIES
 vdda vdda 0 {vdd}
 vddc vddc 0 {vdd}
