@@ -103,3 +103,33 @@ Bias bench missed the start-up fault
    Taking each case's current at the end of the run passed the bias without its start-up path at
    typical and fast, because the beta multiplier leaves the zero state on leakage after 0.1 to
    6 us. The released copy is now sampled 20 ns after release, the time the flash allows.
+
+Clock generator
+---------------
+
+RC taps read by plain inverters at slow
+   At ss, -20 C, 1.08 V a plain inverter barely conducts near its trip point, so reading the slow
+   ramp of an RC tap took 2.2 times as long as at typical, and the RC tap widened the corner
+   spread. Skewed sense inverters and a smaller RC share leave about 1.45 times.
+
+Taps slow on both edges
+   A tap timed from the CLK falling edge also had to recover from the rising edge within half a
+   period. At slow it did not, and preb glitched at CLK falling. Each tap is now cleared at once by
+   the opposite clock phase.
+
+Release synchroniser too slow
+   The kit's dfrbp_1 takes about 450 ps from clock to output at slow, so enable arrived after the
+   first edge and the first cycle after PD release was short. A pair of rising-edge flops and a
+   latch open while CLK is low fix 800 MHz; the first cycle at 1 GHz at slow is still short.
+
+One overloaded gated-clock node
+   One NAND drove about 350 um of gate and the delay chain, which cost 70 to 100 ps a stage. Small
+   complex gates now feed large inverters, and the chain has its own drivers.
+
+Order of w and preb left to sizing
+   The end of w and the start of preb came through the same number of stages, so their order
+   depended on device sizes. preb now starts from a tap one RC step after the tap that ends w.
+
+Power-down current read during the start-up transient
+   A first PD current figure was taken 1.5 to 2.9 ns into the run and caught the start-up
+   transient. PD current is now taken after microseconds in PD.
