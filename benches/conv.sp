@@ -10,8 +10,7 @@ vpd pd 0 0
 save v(inp_src) v(inn_src) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7)
 save v(vdda) i(vdda) i(vddc) i(vddb) i(vrefp) i(vrefn)
 save v(xflash.t1) v(xflash.t2) v(xflash.t3) v(xflash.t4) v(xflash.t5) v(xflash.t6) v(xflash.t7)
-tran 5p 495.5n
-linearize
+tran 20p 495.5n
 set wr_singlescale
 set wr_vecnames
 wrdata conv.txt v(inp_src) v(inn_src) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) i(vdda) i(vddc) i(vddb) i(vrefp) i(vrefn) v(xflash.t1) v(xflash.t2) v(xflash.t3) v(xflash.t4) v(xflash.t5) v(xflash.t6) v(xflash.t7)

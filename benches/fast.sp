@@ -8,8 +8,7 @@ vpd pd 0 0
 
 .control
 save v(inp_src) v(inn_src) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7)
-tran 5p 138.5n
-linearize
+tran 20p 138.5n
 set wr_singlescale
 set wr_vecnames
 wrdata fast.txt v(inp_src) v(inn_src) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7)

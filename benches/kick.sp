@@ -8,8 +8,7 @@ vpd pd 0 0
 
 .control
 save v(xflash.t1) v(xflash.t2) v(xflash.t3) v(xflash.t4) v(xflash.t5) v(xflash.t6) v(xflash.t7)
-tran 2p 52n
-linearize
+tran 20p 52n
 set wr_singlescale
 set wr_vecnames
 wrdata kick.txt v(xflash.t1) v(xflash.t2) v(xflash.t3) v(xflash.t4) v(xflash.t5) v(xflash.t6) v(xflash.t7)

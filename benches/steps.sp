@@ -11,8 +11,7 @@ save v(inp_src) v(inn_src) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(t
 save v(xflash.xs1.wa) v(xflash.xs1.wb) v(xflash.xs2.wa) v(xflash.xs2.wb) v(xflash.xs3.wa) v(xflash.xs3.wb)
 save v(xflash.xs4.wa) v(xflash.xs4.wb) v(xflash.xs5.wa) v(xflash.xs5.wb) v(xflash.xs6.wa) v(xflash.xs6.wb)
 save v(xflash.xs7.wa) v(xflash.xs7.wb)
-tran 5p 172.5n
-linearize
+tran 20p 172.5n
 set wr_singlescale
 set wr_vecnames
 wrdata steps.txt v(inp_src) v(inn_src) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(vdda) v(xflash.xs1.wa) v(xflash.xs1.wb) v(xflash.xs2.wa) v(xflash.xs2.wb) v(xflash.xs3.wa) v(xflash.xs3.wb) v(xflash.xs4.wa) v(xflash.xs4.wb) v(xflash.xs5.wa) v(xflash.xs5.wb) v(xflash.xs6.wa) v(xflash.xs6.wb) v(xflash.xs7.wa) v(xflash.xs7.wb)
