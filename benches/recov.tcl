@@ -34,7 +34,6 @@ foreach sign {1 -1} {
 set names [concat $therm v(vdda) [lmap k $slices {set k v(xs$k.wa)}] [lmap k $slices {set k v(xs$k.wb)}]]
 set names [lmap name $names {expr {[string match v(* $name] ? $name : "v($name)"}}]
 bench::convert $session $segments $slices $therm
-spice::ask $session "linearize"
 spice::ask $session "set wr_singlescale"
 spice::ask $session "set wr_vecnames"
 spice::ask $session "wrdata recov.txt [join $names]"

@@ -40,7 +40,7 @@ proc ideals {} {
 # Segments: untrimmed, all of bank A, all of bank B.
 set lows {}
 set highs {}
-foreach {below above} {0.06 0.06 0.04 0.15 0.15 0.04} {
+foreach {below above} {0.2 0.2 0.2 0.3 0.3 0.2} {
     foreach ideal [ideals] {
         lappend lows [expr {$ideal - $below}]
         lappend highs [expr {$ideal + $above}]
@@ -69,14 +69,22 @@ set codes [lmap setting $trims {
     lassign $setting bank code
     expr {$bank eq "A" ? [list $code 0] : [list 0 $code]}
 }]
-set lows [lmap ideal [ideals] {expr {$ideal - 0.06}}]
-set highs [lmap ideal [ideals] {expr {$ideal + 0.06}}]
+# A trimmed threshold is searched near its target first, and over the whole range only when it lies outside.
+set lows [lmap ideal [ideals] {expr {$ideal - 0.02}}]
+set highs [lmap ideal [ideals] {expr {$ideal + 0.02}}]
 set decide_final [list apply {{codes inputs} {
     global session slices
     set therm [lmap k $slices {set k therm$k}]
     lindex [bench::convert $session [list [list $inputs $codes]] $slices $therm $slices] 0
 }} $codes]
-set residuals [search::bisect $lows $highs $resolution $decide_final]
+if {[catch {search::bisect $lows $highs $resolution $decide_final} residuals]} {
+    if {![string match "*outside*" $residuals]} {
+        error $residuals
+    }
+    set lows [lmap ideal [ideals] {expr {$ideal - 0.2}}]
+    set highs [lmap ideal [ideals] {expr {$ideal + 0.2}}]
+    set residuals [search::bisect $lows $highs $resolution $decide_final]
+}
 spice::close_session $session
 
 # FIGURES

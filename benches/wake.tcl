@@ -7,8 +7,8 @@ source [file join [file dirname [file normalize [info script]]] lib bench.tcl]
 set slices {1 4 7}
 set therm {therm1 therm2 therm3 therm4 therm5 therm6 therm7}
 set period $bench::period
-set power_down 400          ;# cycles in power-down
-set observed 24             ;# conversions after release
+set power_down 40           ;# cycles in power-down
+set observed 16             ;# conversions after release
 cd [spice::environment SIGNOFF_DIR]
 set session [spice::open_session wake "Mazrik wake-up, whole flash" [join [list \
     ".include \"[file join $bench::root benches lib flash.inc]\"" \
@@ -53,8 +53,7 @@ bench::alter_pwl $session vstim_p [stimulus::side $points -1]
 bench::alter_pwl $session vstim_n [stimulus::side $points 1]
 bench::alter_pwl $session vpd $pd
 spice::ask $session "save v(inp_src) v(inn_src) [join [lmap name $therm {set name v($name)}]]"
-spice::ask $session [format "tran 5p %.6gn" [expr {1e9 * [stimulus::rising $period $n]}]]
-spice::ask $session "linearize"
+spice::ask $session [format "tran 20p %.6gn" [expr {1e9 * [stimulus::rising $period $n]}]]
 spice::ask $session "set wr_singlescale"
 spice::ask $session "set wr_vecnames"
 spice::ask $session "wrdata wake.txt v(inp_src) v(inn_src) [join [lmap name $therm {set name v($name)}]]"

@@ -1,5 +1,5 @@
-.subckt mazrik_ladder vrefp vrefn pd t1 t2 t3 t4 t5 t6 t7 vdd vss tap_cap_side=10
-* tap_cap_side is the side of each tap's cmim in um (10 gives 152 fF, 33 gives the 1.7 pF ceiling)
+.subckt mazrik_ladder vrefp vrefn pd t1 t2 t3 t4 t5 t6 t7 vdd vss tap_cap_side=33
+* Each tap has a cmim of tap_cap_side squared (33 um gives 1.7 pF, the most that wake-up allows), for kickback.
 
 * POWER-DOWN SWITCH
 * Well at vrefp, so there is no back bias: tied to vdd the switch would carry 0.3 to 0.5 V

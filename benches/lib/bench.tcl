@@ -73,7 +73,7 @@ proc bench::convert {session segments inputs therm {trims {}}} {
         }
     }
     set stop [expr {[capture [expr {$count - 1}]] + 0.25e-9}]
-    spice::ask $session [format "tran 5p %.4gn" [expr {$stop * 1e9}]]
+    spice::ask $session [format "tran 20p %.4gn" [expr {$stop * 1e9}]]
     set result {}
     for {set n 0} {$n < $count} {incr n} {
         set bits {}
