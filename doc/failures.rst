@@ -133,3 +133,23 @@ Order of w and preb left to sizing
 Power-down current read during the start-up transient
    A first PD current figure was taken 1.5 to 2.9 ns into the run and caught the start-up
    transient. PD current is now taken after microseconds in PD.
+
+Kickback
+--------
+
+Kickback of 19.5 mV at the ladder taps
+   The kick bench (seven slices, alternating full-scale input, typical) showed 19.5 mV at the
+   middle tap against 1.5 mV. The waveforms show the tap dipping when a slice's local eval ends:
+   evalk falls slowly once the latch has decided, and the VDD-side steering switch is driven by an
+   inverter of evalk, so both steering switches are nearly off for about 150 ps. The drain nodes
+   of the reference pair fall from 0.48 to 0.15 V and the common source by 75 mV, and the
+   reference gates take that charge from the taps. Three attempts were run:
+
+   * steering inverter skewed to a high trip point (PMOS 2 um, NMOS 0.15 um): 18.0 mV;
+   * tap cmim raised from 150 fF to 0.94 pF, inverter NMOS at L = 0.5 um: 4.4 mV, but the
+     VDD-side switch then stayed partly on during eval;
+   * tap cmim at 1.7 pF (the most that wake-up allows) and inverter 4 um / 0.3 um: 2.5 mV.
+
+   The rest comes from the inverter's trip point, which cannot rise above VDD less the PMOS
+   threshold. Meeting 1.5 mV needs steering gates that overlap near VDD (make before break),
+   which changes the slice's eval logic. This is open.
