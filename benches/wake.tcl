@@ -44,28 +44,45 @@ foreach k $slices threshold $thresholds {
         set enter [expr {[stimulus::rising $period [expr {$n + 3}]] + 0.3e-9}]
         set release [expr {[stimulus::rising $period [expr {$n + 3 + $power_down}]] + 0.3e-9}]
         lappend pd $enter 0 [expr {$enter + 40e-12}] $vdd $release $vdd [expr {$release + 40e-12}] 0
-        lappend cases [list $k $sign $threshold $release [expr {$n + 4 + $power_down}]]
+        lappend cases [list $k $sign $threshold $release [expr {$n + 4 + $power_down}] $after]
         incr n [expr {3 + $power_down + $observed + 2}]
     }
 }
-set points [stimulus::steps $period 0 $values]
-bench::alter_pwl $session vstim_p [stimulus::side $points -1]
-bench::alter_pwl $session vstim_n [stimulus::side $points 1]
-bench::alter_pwl $session vpd $pd
-spice::ask $session "save v(inp_src) v(inn_src) [join [lmap name $therm {set name v($name)}]]"
-spice::ask $session [format "tran 20p %.6gn" [expr {1e9 * [stimulus::rising $period $n]}]]
-spice::ask $session "set wr_singlescale"
-spice::ask $session "set wr_vecnames"
-spice::ask $session "wrdata wake.txt v(inp_src) v(inn_src) [join [lmap name $therm {set name v($name)}]]"
 spice::close_session $session
+
+# The sequence is too long for an alter command, so it runs as a deck of its own.
+proc pwl {name plus minus points} {
+    set lines [list "$name $plus $minus pwl("]
+    foreach {t v} $points {
+        lappend lines [format "+ %.6e %.6f" $t $v]
+    }
+    lappend lines "+ )"
+    return [join $lines \n]
+}
+set points [stimulus::steps $period 0 $values]
+set saved [join [concat v(inp_src) v(inn_src) [lmap name $therm {set name v($name)}]]]
+spice::batch wake_sequence "Mazrik wake-up sequence, whole flash" [join [list \
+    ".include \"[file join $bench::root benches lib flash.inc]\"" \
+    [pwl vstim_p inp_cm inp_src [stimulus::side $points -1]] \
+    [pwl vstim_n inn_cm inn_src [stimulus::side $points 1]] \
+    [pwl vpd pd 0 $pd] \
+    "vclk clk 0 pulse(0 {vdd} 1.98n 40p 40p 585p 1.25n)" \
+    ".control" \
+    "save $saved" \
+    [format "tran 20p %.6gn" [expr {1e9 * [stimulus::rising $period $n]}]] \
+    "set wr_singlescale" \
+    "set wr_vecnames" \
+    "wrdata wake.txt $saved" \
+    ".endc"] \n]
 set table [measure::load wake.txt]
 
 # FIGURES
 set worst 0.0
 set ideal [measure::thresholds [expr {[spice::environment SIGNOFF_VREFP] - [spice::environment SIGNOFF_VREFN]}]]
 foreach case $cases {
-    lassign $case k sign threshold release first
+    lassign $case k sign threshold release first after
     set edge [stimulus::rising $period $first]
+    bench::check_input $table {v(inp_src) v(inn_src)} [expr {$edge + 0.2e-9}] $after
     set common [list -vid {v(inp_src) v(inn_src)} -vdd $vdd]
     set own [measure::conversion_errors $table $edge $observed $period {*}$common \
         -therm [list v(therm$k)] -thresholds [list $threshold] -guard 0]

@@ -153,3 +153,10 @@ Kickback of 19.5 mV at the ladder taps
    The rest comes from the inverter's trip point, which cannot rise above VDD less the PMOS
    threshold. Meeting 1.5 mV needs steering gates that overlap near VDD (make before break),
    which changes the slice's eval logic. This is open.
+
+Skewed steering inverter reversed the trim
+   With the steering inverter of the third attempt above, the trim bench (typical, no mismatch)
+   found that all of bank A lowered threshold 4 by about 8 mV and bank B raised it, the opposite
+   of the slice's stated polarity, and the trim search drove the residual to 20 mV. A scratch run
+   with the earlier inverter (PMOS 1 um, NMOS 0.5 um) showed bank A raising the threshold again.
+   The inverter was put back; the 1.7 pF tap decoupling stays.

@@ -33,11 +33,11 @@ XEP2 e2 outp e1 vdd sg13_lv_pmos w=1u l=0.13u
 XEP3 evalk outn e2 vdd sg13_lv_pmos w=1u l=0.13u
 XEP4 e3 outn e1 vdd sg13_lv_pmos w=1u l=0.13u
 XEP5 evalk outp e3 vdd sg13_lv_pmos w=1u l=0.13u
-XEN1 evalk evalb vss vss sg13_lv_nmos w=0.3u l=0.13u
+XEN1 evalk evalb vss vss sg13_lv_nmos w=0.5u l=0.13u
 XEN2 evalk outp vss vss sg13_lv_nmos w=0.2u l=0.13u
 XEN3 evalk outn vss vss sg13_lv_nmos w=0.2u l=0.13u
-XEBP evalbk evalk vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; high trip point, so the VDD switch turns on before the well switch is off
-XEBN evalbk evalk vss vss sg13_lv_nmos w=0.3u l=0.13u
+XEBP evalbk evalk vdd vdd sg13_lv_pmos w=1u l=0.13u
+XEBN evalbk evalk vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * LOCAL RESET
 * rloc = rst or not preb. The latch is also cleared while the wells precharge, so the falling output of the last

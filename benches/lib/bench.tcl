@@ -33,6 +33,15 @@ proc bench::capture {n} {
     return [expr {[stimulus::rising $period [expr {$warmup + $n + 1}]] - 0.1e-9}]
 }
 
+# An input that differs from what was asked means that ngspice did not take the stimulus: fail.
+proc bench::check_input {table names t value} {
+    lassign $names positive negative
+    set vid [expr {[measure::at $table $positive $t] - [measure::at $table $negative $t]}]
+    if {abs($vid - $value) > 50e-6} {
+        error "bench: input is [format %.5f $vid] V at [format %.4g $t] s, not [format %.5f $value] V"
+    }
+}
+
 # Runs one transient of conversions. Each segment is one conversion: a list of input values (vid),
 # one for each input, and, with trims, a list of {ta tb} codes, one for each input. inputs names the
 # input sources by suffix (vstim_p<suffix>), trims the slice of each input or nothing.
@@ -74,6 +83,18 @@ proc bench::convert {session segments inputs therm {trims {}}} {
     }
     set stop [expr {[capture [expr {$count - 1}]] + 0.25e-9}]
     spice::ask $session [format "tran 20p %.4gn" [expr {$stop * 1e9}]]
+
+    # the last segment's input, read back
+    set sample [expr {[capture [expr {$count - 1}]] - $period + 0.3e-9}]
+    foreach input $inputs {
+        set expected [lindex $values($input) end]
+        set at [format "at=%.6gn" [expr {$sample * 1e9}]]
+        set volts [expr {[spice::value $session "meas tran given find v(inp${input}_src) $at" given]
+                         - [spice::value $session "meas tran given find v(inn${input}_src) $at" given]}]
+        if {abs($volts - $expected) > 50e-6} {
+            error "bench: input $input is $volts V, not $expected V: the stimulus was not taken"
+        }
+    }
     set result {}
     for {set n 0} {$n < $count} {incr n} {
         set bits {}
