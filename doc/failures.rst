@@ -160,3 +160,14 @@ Skewed steering inverter reversed the trim
    of the slice's stated polarity, and the trim search drove the residual to 20 mV. A scratch run
    with the earlier inverter (PMOS 1 um, NMOS 0.5 um) showed bank A raising the threshold again.
    The inverter was put back; the 1.7 pF tap decoupling stays.
+
+Trim
+----
+
+Trim reach far below the plan
+   The trim bench at typical without mismatch found a reach of 12 to 15 mV with the banks built
+   from 2.5 fF and 10 fF units, against the 30 mV of the specification and the 45 mV of the plan;
+   the single-slice estimate of 39 mV had not been confirmed by a search. The banks were scaled
+   by 2.5 (25.9 fF units), which gives 18.8 mV at typical: the added capacitance also lowers the
+   droop of its own well, so the reach grows more slowly than the bank. This is open, together
+   with the input-referred latch offset.

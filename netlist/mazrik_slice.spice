@@ -86,44 +86,47 @@ XON outn vss cparasitic c=1f
 
 * TRIM BANK A
 * Capacitance on WA slows its droop, so MPA gets weaker and the threshold rises. Bank B lowers it.
-* Bit 0 is three 7.6 fF units in series and bit 1 two 10.2 fF units, so the steps stay binary at 2.54 fF.
+* Bit 0 is four 25.9 fF units in series and bit 1 two, so the steps stay binary at 6.5 fF. With 2.5 and
+* 10 fF units the whole bank moved the threshold by only 12 to 15 mV (trim bench, typical).
 * Switch widths follow the bit weight.
-XA0C1 wa a01 cap_cmim w=2.2u l=2.2u ; 2.54 fF step
-XA0C2 a01 a02 cap_cmim w=2.2u l=2.2u
-XA0C3 a02 a0 cap_cmim w=2.2u l=2.2u
-XA0S a0 ta0 vss vss sg13_lv_nmos w=0.15u l=0.13u
-XA1C1 wa a11 cap_cmim w=2.55u l=2.55u ; 10.2 fF unit
-XA1C2 a11 a1 cap_cmim w=2.55u l=2.55u
-XA1S a1 ta1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XA2C1 wa a2 cap_cmim w=2.55u l=2.55u
-XA2S a2 ta2 vss vss sg13_lv_nmos w=0.6u l=0.13u
-XA3C1 wa a3 cap_cmim w=2.55u l=2.55u
-XA3C2 wa a3 cap_cmim w=2.55u l=2.55u
-XA3S a3 ta3 vss vss sg13_lv_nmos w=1.2u l=0.13u
-XA4C1 wa a4 cap_cmim w=2.55u l=2.55u
-XA4C2 wa a4 cap_cmim w=2.55u l=2.55u
-XA4C3 wa a4 cap_cmim w=2.55u l=2.55u
-XA4C4 wa a4 cap_cmim w=2.55u l=2.55u
-XA4S a4 ta4 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=2
+XA0C1 wa a01 cap_cmim w=4.1u l=4.1u ; 6.5 fF step
+XA0C2 a01 a02 cap_cmim w=4.1u l=4.1u
+XA0C3 a02 a03 cap_cmim w=4.1u l=4.1u
+XA0C4 a03 a0 cap_cmim w=4.1u l=4.1u
+XA0S a0 ta0 vss vss sg13_lv_nmos w=0.4u l=0.13u
+XA1C1 wa a11 cap_cmim w=4.1u l=4.1u ; 25.9 fF unit
+XA1C2 a11 a1 cap_cmim w=4.1u l=4.1u
+XA1S a1 ta1 vss vss sg13_lv_nmos w=0.75u l=0.13u
+XA2C1 wa a2 cap_cmim w=4.1u l=4.1u
+XA2S a2 ta2 vss vss sg13_lv_nmos w=1.5u l=0.13u
+XA3C1 wa a3 cap_cmim w=4.1u l=4.1u
+XA3C2 wa a3 cap_cmim w=4.1u l=4.1u
+XA3S a3 ta3 vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+XA4C1 wa a4 cap_cmim w=4.1u l=4.1u
+XA4C2 wa a4 cap_cmim w=4.1u l=4.1u
+XA4C3 wa a4 cap_cmim w=4.1u l=4.1u
+XA4C4 wa a4 cap_cmim w=4.1u l=4.1u
+XA4S a4 ta4 vss vss sg13_lv_nmos w=6u l=0.13u ng=4
 
 * TRIM BANK B
-XB0C1 wb b01 cap_cmim w=2.2u l=2.2u
-XB0C2 b01 b02 cap_cmim w=2.2u l=2.2u
-XB0C3 b02 b0 cap_cmim w=2.2u l=2.2u
-XB0S b0 tb0 vss vss sg13_lv_nmos w=0.15u l=0.13u
-XB1C1 wb b11 cap_cmim w=2.55u l=2.55u
-XB1C2 b11 b1 cap_cmim w=2.55u l=2.55u
-XB1S b1 tb1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XB2C1 wb b2 cap_cmim w=2.55u l=2.55u
-XB2S b2 tb2 vss vss sg13_lv_nmos w=0.6u l=0.13u
-XB3C1 wb b3 cap_cmim w=2.55u l=2.55u
-XB3C2 wb b3 cap_cmim w=2.55u l=2.55u
-XB3S b3 tb3 vss vss sg13_lv_nmos w=1.2u l=0.13u
-XB4C1 wb b4 cap_cmim w=2.55u l=2.55u
-XB4C2 wb b4 cap_cmim w=2.55u l=2.55u
-XB4C3 wb b4 cap_cmim w=2.55u l=2.55u
-XB4C4 wb b4 cap_cmim w=2.55u l=2.55u
-XB4S b4 tb4 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=2
+XB0C1 wb b01 cap_cmim w=4.1u l=4.1u
+XB0C2 b01 b02 cap_cmim w=4.1u l=4.1u
+XB0C3 b02 b03 cap_cmim w=4.1u l=4.1u
+XB0C4 b03 b0 cap_cmim w=4.1u l=4.1u
+XB0S b0 tb0 vss vss sg13_lv_nmos w=0.4u l=0.13u
+XB1C1 wb b11 cap_cmim w=4.1u l=4.1u
+XB1C2 b11 b1 cap_cmim w=4.1u l=4.1u
+XB1S b1 tb1 vss vss sg13_lv_nmos w=0.75u l=0.13u
+XB2C1 wb b2 cap_cmim w=4.1u l=4.1u
+XB2S b2 tb2 vss vss sg13_lv_nmos w=1.5u l=0.13u
+XB3C1 wb b3 cap_cmim w=4.1u l=4.1u
+XB3C2 wb b3 cap_cmim w=4.1u l=4.1u
+XB3S b3 tb3 vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+XB4C1 wb b4 cap_cmim w=4.1u l=4.1u
+XB4C2 wb b4 cap_cmim w=4.1u l=4.1u
+XB4C3 wb b4 cap_cmim w=4.1u l=4.1u
+XB4C4 wb b4 cap_cmim w=4.1u l=4.1u
+XB4S b4 tb4 vss vss sg13_lv_nmos w=6u l=0.13u ng=4
 
 * INTERFACE
 * The latch output drives the bottom device, and the node above it is precharged with kp. With the footer at the
