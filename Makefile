@@ -18,9 +18,13 @@ unit:
 	tclsh tests/all.tcl
 
 test: unit
-	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
-	@echo "Pending (signoff/pending):"
-	@cat signoff/pending
+	@status=0; \
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	echo "Bench times of this run (build/signoff):"; \
+	for config in $(CONFIGS); do tclsh scripts/bench_times.tcl $$(basename $$config .toml) || status=1; done; \
+	echo "Pending (signoff/pending):"; \
+	cat signoff/pending || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
