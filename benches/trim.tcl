@@ -40,7 +40,7 @@ proc ideals {} {
 # Segments: untrimmed, all of bank A, all of bank B.
 set lows {}
 set highs {}
-foreach {below above} {0.2 0.2 0.2 0.3 0.3 0.2} {
+foreach {below above} {0.4 0.4 0.4 0.5 0.5 0.4} {
     foreach ideal [ideals] {
         lappend lows [expr {$ideal - $below}]
         lappend highs [expr {$ideal + $above}]
@@ -81,8 +81,8 @@ if {[catch {search::bisect $lows $highs $resolution $decide_final} residuals]} {
     if {![string match "*outside*" $residuals]} {
         error $residuals
     }
-    set lows [lmap ideal [ideals] {expr {$ideal - 0.2}}]
-    set highs [lmap ideal [ideals] {expr {$ideal + 0.2}}]
+    set lows [lmap ideal [ideals] {expr {$ideal - 0.4}}]
+    set highs [lmap ideal [ideals] {expr {$ideal + 0.4}}]
     set residuals [search::bisect $lows $highs $resolution $decide_final]
 }
 spice::close_session $session

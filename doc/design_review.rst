@@ -21,9 +21,9 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
        one such unit moves the threshold by about 7 mV, and a truncating search leaves up to one
        step against a 3 mV residual.
      - serious
-     - The bank LSB is three 2.2 x 2.2 um units in series (2.5 fF); the higher bits are built
-       from 2.55 x 2.55 um units (two in series, one, two, four), binary within 0.2 %. The LSB
-       step was about 1.5 mV at slice 4 (single-slice bench, typical).
+     - The bank LSB is four 4.1 x 4.1 um units in series (6.5 fF) and bit 1 two of them; bits
+       2 to 4 are one, two and four units, so each bank is binary and monotonic. The mean step
+       is 0.74 mV (trim, typical, no mismatch), but the reach is only 19 mV (doc/failures.rst).
      - ``trim.step_mv`` and ``trim.residual_mv`` on slices 1, 4 and 7, typical and slow
    * - R2
      - A slice that keeps steering for the whole EVAL puts up to 1.9 I_T into one well on slices
@@ -31,16 +31,17 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
        current.
      - serious
      - Each slice stops steering once its latch has left reset and decided (local eval is
-       NOR(outp, outn, evalb)); EVAL ends on the CLK falling edge. The heaviest well was 187 mV
-       at typical and 175 mV at fast (single-slice bench, slices 1, 4 and 7).
+       NOR(outp, outn, evalb)); EVAL ends on the CLK falling edge. The deepest well is 177 mV
+       at slow in recov and 175 mV at slow over all fourteen wells in steps.
      - ``recov.well_droop_mv`` (slices 1, 4, 7) and ``steps.well_droop_mv`` (all fourteen wells)
        at every corner
    * - R3
      - At ss, -20 C the droop and the gain ahead of the latch shrink while the latch offset grows
        at the input, so a seed can fall outside the trim reach.
      - serious
-     - Open. The latch offset counts about 14 times at the input, not 6, and the reach at slow is
-       estimated at about 24 mV (doc/failures.rst).
+     - Open. The latch offset counts about 14 times at the input, not 6. The trim bench finds
+       untrimmed offsets of 47 to 150 mV on its seeds against a reach of about 19 mV
+       (doc/failures.rst); the rows are on the pending list.
      - ``trim.range_mv`` and ``trim.untrimmed_margin_mv``, 20 seeds at typical and slow
    * - R4
      - Input pairs at L = 0.13 um leave 40 to 90 mV for the tail at ss, -20 C.
@@ -71,8 +72,9 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
        into the middle tap is about 1 kohm plus the reference sources, four times the first
        estimate.
      - serious
-     - Steering cascodes keep the pair drains from moving at the reference gates; tap
-       decoupling of 150 fF each, well under the 1.7 pF that wake-up allows.
+     - Steering cascodes between the pairs and the wells, and 1.7 pF of tap decoupling, the most
+       that wake-up allows. Open: 2.84 mV at typical and 3.24 mV at fast, because both steering
+       switches are nearly off when local eval ends (doc/failures.rst).
      - ``kick.tap_mv`` with seven slices on the ladder
    * - R9
      - A PD switch at each ladder end adds a gain error on slices 1 and 7, and an NMOS at VREFN
@@ -86,15 +88,18 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
        next edge; the plan did not say from which instant the figure counts.
      - serious
      - The figure counts from the CLK rising edge that starts the comparison to the THERM level
-       that stays valid through the capture edge. Open at slow: the regeneration time constant
-       is about 60 ps against 35 ps (doc/failures.rst).
+       that stays valid through the capture edge. 1.09 ns at typical and 0.96 ns at fast; open at
+       slow, where the regeneration time constant is about 60 ps against 35 ps and the slices
+       do not resolve 1 mV (doc/failures.rst).
      - ``recov.valid_ns`` on slices 1, 4 and 7 at every corner
    * - R11
      - nbias drives fourteen tail gates, about 1.3 pF; a 0.1 mW bias slews it in 10 ns or more
        at slow.
      - serious
      - A wake-up boost drives nbias on PD release and is cut near 90 % of the final current; the
-       wake input sits 2 mV beyond each slice's own threshold.
+       wake input sits 2 mV beyond each slice's own threshold. nbias settles in 7.0 ns at typical
+       and 13.4 ns at slow (bias); the first correct conversion comes 4.7 ns after release at
+       typical and fast (wake).
      - ``bias.settle_ns``, ``bias.started``, ``wake.first_ns``
    * - R12
      - In PD floating interface nodes drift at ff, 100 C until the static inverters draw tens of
@@ -102,7 +107,8 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
      - serious
      - The clock generator holds every phase in PD (rst high, evalb high, w low, preb low), so
        the interface is precharged, the wells are at VDD and the latch is in reset. The PD
-       current is averaged after 1.8 us in PD.
+       current is taken from the operating point in PD, after 2 us and with the clock running
+       for the last 60 ns: 5.58 uA at fast, open (slices 2.20 uA, clock generator 3.33 uA).
      - ``pdn.current_ua`` at fast
    * - R13
      - The readout keeps its code in PD, so a wake bench whose input did not change reads 0 ns
@@ -116,7 +122,8 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
        cores.
      - minor
      - One conversion a decision, searches stop at 0.1 mV, and the trim searches run in one
-       ngspice session with all three slices at once.
+       ngspice session with all three slices at once. A whole run took 23 minutes on 8 cores
+       (78 CPU minutes); a trim seed takes about 95 s.
      - the time of each bench and corner, printed at the end of the CI log
    * - S1
      - With an NMOS footer the latch NMOS decide before the PMOS in the wells act, which

@@ -22,7 +22,36 @@ bursts and wakes within tens of nanoseconds.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists in netlist/ (no layout is drawn yet),
+simulated by `signoff run signoff/mazrik.toml`. Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V,
+-20 C; fast is ff, 1.32 V, 100 C. The limits are the specification's.
+
+| Row | Limit | Typical | Slow | Fast | Bench |
+|---|---|---|---|---|---|
+| Ramp, 256 samples at 800 MS/s, errors outside 5 mV | 0 | 0 | | | conv |
+| Random steps, 128 samples at 800 MS/s, errors outside 5 mV | 0 | 0 | | | conv |
+| Random steps, errors outside 10 mV | 0 | 0 | **99** | 0 | steps |
+| Deepest well droop, whole flash | 300 mV | 135 mV | 175 mV | 136 mV | steps |
+| Recovery, 1 mV after 200 mV, slices 1, 4, 7 | 1.25 ns | 1.09 ns | **never valid** | 0.96 ns | recov |
+| Deepest well droop, recovery | 300 mV | 136 mV | 177 mV | 137 mV | recov |
+| Peak kickback at a tap | 1.5 mV | **2.84 mV** | **1.83 mV** | **3.24 mV** | kick |
+| First correct conversion after PD release | 20 ns | 4.7 ns | **search fails** | 4.7 ns | wake |
+| Power-down current | 2 uA | | | **5.58 uA** | pdn |
+| Power at 800 MS/s | 5 mW | **6.30 mW** | | | conv |
+| Bias start-up (supply ramps, PD release) | 1 | 1 | 1 | 1 | bias |
+| Bias settling after PD release, to 1 % | | 7.0 ns | 13.4 ns | 5.5 ns | bias |
+| Trim reach, smaller direction, 20 seeds | 30 mV | TRIM_TYP | TRIM_SLOW | | trim |
+| Random steps at 1 GS/s (stretch) | 0 | 61 | | | fast |
+
+Figures in bold miss their limit and stand in signoff/pending with their cause. The ladder's tap
+errors are -0.07 mV on every tap and the block powers at typical are 3.19 mW for the slices, 2.92
+mW for the clock generator, 0.14 mW for the bias and 0.04 mW from the references (conv). The
+model, the trim logic and the slice layout are not built yet.
+
+![Ramp conversion at typical](doc/ramp.png)
+
+The plot shows the thermometer code of the ramp in conv at typical against the ideal transfer
+line (conv, typical, schematic).
 
 ## Ports
 
