@@ -137,7 +137,8 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
      - serious
      - Fixed: wake runs slices 1, 4 and 7, 2 mV to either side of each threshold found in the
        same bench, checks all seven bits and counts to the conversion from which all stay
-       right.
+       right. PD lasts 50 ns in this bench rather than until leakage equilibrium, to keep its
+       run time; that part is on the pending list.
      - ``wake.first_ns``
    * - S3
      - Trim polarity was undefined, so a model and logic written to the opposite sense would

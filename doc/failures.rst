@@ -171,3 +171,13 @@ Trim reach far below the plan
    by 2.5 (25.9 fF units), which gives 18.8 mV at typical: the added capacitance also lowers the
    droop of its own well, so the reach grows more slowly than the bank. This is open, together
    with the input-referred latch offset.
+
+Latch mismatch overturns the wells
+   On the mismatch seeds of the trim bench (typical) most seeds put one of slices 1, 4 and 7
+   more than 400 mV from its threshold, beyond the range searched. A scratch run of seed 2,
+   slice 1 showed why: the latch still chose outp with WB 77 mV below WA (vid = -450 mV), and
+   needed about 70 mV of well imbalance against it. Both latch outputs rise together to about
+   0.5 V when reset ends, where the L = 0.3 um latch NMOS (0.31 V threshold at typical) already
+   conduct, so their mismatch counts from the start. This is open; the next steps are to read
+   how the kit's mismatch model treats multi-finger devices, and to keep the NMOS off until
+   the PMOS have separated the outputs.
