@@ -70,7 +70,12 @@ proc spice::ask {session command} {
 
 # The number that ngspice prints for one expression or measure.
 proc spice::value {session command name} {
-    foreach line [ask $session $command] {
+    return [parse_value [ask $session $command] $name "'$command'"]
+}
+
+# The number in a line "name = number" among lines; a missing or garbled value fails.
+proc spice::parse_value {lines name {where output}} {
+    foreach line $lines {
         if {[regexp -nocase "^\\s*[string map {( \\( ) \\) [ \\[ ] \\]} $name]\\s*=\\s*(\\S+)" $line -> number]} {
             if {[string is double -strict $number] && ![regexp -nocase {nan|inf} $number]} {
                 return $number
@@ -78,7 +83,7 @@ proc spice::value {session command name} {
             error "spice: $name is not a number: $number"
         }
     }
-    error "spice: '$command' printed no value of $name"
+    error "spice: $where printed no value of $name"
 }
 
 proc spice::close_session {session} {
