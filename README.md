@@ -41,7 +41,7 @@ simulated by `signoff run signoff/mazrik.toml`. Typical is tt, 1.2 V, 27 C; slow
 | Bias start-up (supply ramps, PD release) | 1 | 1 | 1 | 1 | bias |
 | Bias settling after PD release, to 1 % | | 7.0 ns | 13.4 ns | 5.5 ns | bias |
 | Trim reach, smaller direction, 20 seeds | 30 mV | **no value on most seeds** | **no value on most seeds** | | trim |
-| Trim reach without mismatch | | 19 mV | | | trim |
+| Trim reach without mismatch (`signoff sim` with `--samples 0`) | | 19 mV | | | trim |
 | Random steps at 1 GS/s (stretch) | 0 | 61 | | | fast |
 
 Figures in bold miss their limit and stand in signoff/pending with their cause. The ladder's tap
