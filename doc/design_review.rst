@@ -122,8 +122,8 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
        cores.
      - minor
      - One conversion a decision, searches stop at 0.1 mV, and the trim searches run in one
-       ngspice session with all three slices at once. A whole run took 23 minutes on 8 cores
-       (78 CPU minutes); a trim seed takes about 95 s.
+       ngspice session with all three slices at once. A whole run on a clean clone took 25 minutes on 8 cores
+       (93 CPU minutes); a trim seed takes about 95 s, conv 14 minutes.
      - the time of each bench and corner, printed at the end of the CI log
    * - S1
      - With an NMOS footer the latch NMOS decide before the PMOS in the wells act, which
