@@ -28,11 +28,11 @@ foreach sign {1 -1} {
         lappend segments [list [lrepeat 3 [expr {-$sign * $full}]] {}]
     }
     lappend tests [list [llength $segments] $sign]
-    lappend segments [list [lmap threshold $thresholds {expr {$threshold + $sign * 1e-3}}] {}]
-    lappend segments [list [lmap threshold $thresholds {expr {$threshold + $sign * 1e-3}}] {}]
+    set beyond [list [lmap threshold $thresholds {expr {$threshold + $sign * 1e-3}}] {}]
+    lappend segments $beyond $beyond
 }
-set names [concat $therm v(vdda) [lmap k $slices {set k v(xs$k.wa)}] [lmap k $slices {set k v(xs$k.wb)}]]
-set names [lmap name $names {expr {[string match v(* $name] ? $name : "v($name)"}}]
+set wells [concat [lmap k $slices {set k v(xs$k.wa)}] [lmap k $slices {set k v(xs$k.wb)}]]
+set names [concat [lmap name $therm {set name v($name)}] v(vdda) $wells]
 bench::convert $session $segments $slices $therm
 spice::ask $session "set wr_singlescale"
 spice::ask $session "set wr_vecnames"
@@ -52,7 +52,6 @@ foreach test $tests {
         set worst [expr {max($worst, $valid)}]
     }
 }
-set wells [concat [lmap k $slices {set k v(xs$k.wa)}] [lmap k $slices {set k v(xs$k.wb)}]]
 set t0 [expr {[bench::capture 0] - $bench::period}]
 set t1 [expr {[bench::capture [expr {[llength $segments] - 1}]]}]
 measure::figure valid_ns [expr {1e9 * $worst}]

@@ -31,6 +31,11 @@ proc thresholds {settings lows highs} {
     return [search::bisect $lows $highs $resolution $decide]
 }
 
+# The {ta tb} codes of a bank and magnitude.
+proc codes {bank code} {
+    expr {$bank eq "A" ? [list $code 0] : [list 0 $code]}
+}
+
 proc ideals {} {
     global slices
     lmap k $slices {bench::ideal $k}
@@ -55,20 +60,14 @@ set lowered [lrange $found 6 8]
 # The input sits at each slice's ideal threshold; the search sees only the readout.
 set decide {apply {{settings} {
     global session slices
-    set codes [lmap setting $settings {
-        lassign $setting bank code
-        expr {$bank eq "A" ? [list $code 0] : [list 0 $code]}
-    }]
+    set codes [lmap setting $settings {codes {*}$setting}]
     set therm [lmap k $slices {set k therm$k}]
     lindex [bench::convert $session [list [list [ideals] $codes]] $slices $therm $slices] 0
 }}}
 set trims [search::trim 5 3 $decide]
 
 # RESIDUAL
-set codes [lmap setting $trims {
-    lassign $setting bank code
-    expr {$bank eq "A" ? [list $code 0] : [list 0 $code]}
-}]
+set codes [lmap setting $trims {codes {*}$setting}]
 # A trimmed threshold is searched near its target first, and over the whole range only when it lies outside.
 set lows [lmap ideal [ideals] {expr {$ideal - 0.02}}]
 set highs [lmap ideal [ideals] {expr {$ideal + 0.02}}]

@@ -51,21 +51,13 @@ foreach k $slices threshold $thresholds {
 spice::close_session $session
 
 # The sequence is too long for an alter command, so it runs as a deck of its own.
-proc pwl {name plus minus points} {
-    set lines [list "$name $plus $minus pwl("]
-    foreach {t v} $points {
-        lappend lines [format "+ %.6e %.6f" $t $v]
-    }
-    lappend lines "+ )"
-    return [join $lines \n]
-}
 set points [stimulus::steps $period 0 $values]
 set saved [join [concat v(inp_src) v(inn_src) [lmap name $therm {set name v($name)}]]]
 spice::batch wake_sequence "Mazrik wake-up sequence, whole flash" [join [list \
     ".include \"[file join $bench::root benches lib flash.inc]\"" \
-    [pwl vstim_p inp_cm inp_src [stimulus::side $points -1]] \
-    [pwl vstim_n inn_cm inn_src [stimulus::side $points 1]] \
-    [pwl vpd pd 0 $pd] \
+    [stimulus::pwl vstim_p inp_cm inp_src [stimulus::side $points -1]] \
+    [stimulus::pwl vstim_n inn_cm inn_src [stimulus::side $points 1]] \
+    [stimulus::pwl vpd pd 0 $pd] \
     "vclk clk 0 pulse(0 {vdd} 1.98n 40p 40p 585p 1.25n)" \
     ".control" \
     "save $saved" \

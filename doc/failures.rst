@@ -169,8 +169,11 @@ Trim reach far below the plan
    from 2.5 fF and 10 fF units, against the 30 mV of the specification and the 45 mV of the plan;
    the single-slice estimate of 39 mV had not been confirmed by a search. The banks were scaled
    by 2.5 (25.9 fF units), which gives 18.8 mV at typical: the added capacitance also lowers the
-   droop of its own well, so the reach grows more slowly than the bank. This is open, together
-   with the input-referred latch offset.
+   droop of its own well, so the reach grows more slowly than the bank. In the whole flash the
+   balanced droop is also smaller than the single-slice bench showed: the wells rise about 40 mV
+   above VDD when eval starts (the steering gates couple into them) and fall to about 80 mV below
+   VDD before the slice stops itself (steps, typical), about 120 mV in all rather than 150 mV.
+   This is open, together with the input-referred latch offset.
 
 Latch mismatch overturns the wells
    On the mismatch seeds of the trim bench (typical) most seeds put one of slices 1, 4 and 7

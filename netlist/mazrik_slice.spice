@@ -75,7 +75,7 @@ XPE wa preb wb vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
 * WELL CAPACITANCE
 * The n-well to substrate junction is estimated for a 5 x 4.5 um well (70 aF/um2 and 0.47 fF/um).
-XCFA wa vss cap_cmim w=10.5u l=10.5u ; balanced droop near 150 mV
+XCFA wa vss cap_cmim w=10.5u l=10.5u ; about 120 mV of balanced droop from the start of eval in the whole flash (steps, typical)
 XCFB wb vss cap_cmim w=10.5u l=10.5u
 XJA wa vss cparasitic c=10f
 XJB wb vss cparasitic c=10f

@@ -34,3 +34,13 @@ proc stimulus::side {points sign} {
     }
     return $result
 }
+
+# A SPICE PWL voltage source from time and value pairs, one pair a continuation line.
+proc stimulus::pwl {name plus minus points} {
+    set lines [list "$name $plus $minus pwl("]
+    foreach {t v} $points {
+        lappend lines [format "+ %.6e %.6f" $t $v]
+    }
+    lappend lines "+ )"
+    return [join $lines \n]
+}
