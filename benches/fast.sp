@@ -3,7 +3,7 @@ Mazrik whole flash: 128 random full-scale steps at 1 GS/s
 .include benches/lib/flash.inc
 .include tests/cases/stimuli/fast.inc
 
-vclk clk 0 pulse(0 {vdd} 1.98n 40p 40p 460p 1n)
+vclk clk_src 0 pulse(0 {vdd} 1.98n 40p 40p 460p 1n)
 vpd pd 0 0
 
 .control

@@ -3,7 +3,7 @@ Mazrik kickback: seven slices on the ladder, alternating full-scale input at 800
 .include benches/lib/flash.inc
 .include tests/cases/stimuli/kick.inc
 
-vclk clk 0 pulse(0 {vdd} 1.98n 40p 40p 585p 1.25n)
+vclk clk_src 0 pulse(0 {vdd} 1.98n 40p 40p 585p 1.25n)
 vpd pd 0 0
 
 .control

@@ -4,7 +4,7 @@ Mazrik power-down current: whole flash in PD, clock running at the end
 
 * The run starts from the operating point in PD, which is the leakage equilibrium, and holds
 * the clock low for 2 us so that the time step can grow; the clock then runs for 60 ns.
-vclk clk 0 pulse(0 {vdd} 2000n 40p 40p 585p 1.25n)
+vclk clk_src 0 pulse(0 {vdd} 2000n 40p 40p 585p 1.25n)
 vpd pd 0 {vdd}
 vstim_p inp_cm inp_src 0
 vstim_n inn_cm inn_src 0

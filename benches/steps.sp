@@ -3,7 +3,7 @@ Mazrik whole flash: 128 random full-scale steps at 800 MS/s, wells of all seven 
 .include benches/lib/flash.inc
 .include tests/cases/stimuli/steps.inc
 
-vclk clk 0 pulse(0 {vdd} 1.98n 40p 40p 585p 1.25n)
+vclk clk_src 0 pulse(0 {vdd} 1.98n 40p 40p 585p 1.25n)
 vpd pd 0 0
 
 .control

@@ -14,7 +14,7 @@ set session [spice::open_session wake "Mazrik wake-up, whole flash" [join [list 
     ".include \"[file join $bench::root benches lib flash.inc]\"" \
     "vstim_p inp_cm inp_src pwl(0 0 1 0)" \
     "vstim_n inn_cm inn_src pwl(0 0 1 0)" \
-    "vclk clk 0 pulse(0 {vdd} 1.98n 40p 40p 585p 1.25n)" \
+    "vclk clk_src 0 pulse(0 {vdd} 1.98n 40p 40p 585p 1.25n)" \
     "vpd pd 0 pwl(0 0 1 0)"] \n]]
 
 # THRESHOLDS
@@ -58,7 +58,7 @@ spice::batch wake_sequence "Mazrik wake-up sequence, whole flash" [join [list \
     [stimulus::pwl vstim_p inp_cm inp_src [stimulus::side $points -1]] \
     [stimulus::pwl vstim_n inn_cm inn_src [stimulus::side $points 1]] \
     [stimulus::pwl vpd pd 0 $pd] \
-    "vclk clk 0 pulse(0 {vdd} 1.98n 40p 40p 585p 1.25n)" \
+    "vclk clk_src 0 pulse(0 {vdd} 1.98n 40p 40p 585p 1.25n)" \
     ".control" \
     "save $saved" \
     [format "tran 20p %.6gn" [expr {1e9 * [stimulus::rising $period $n]}]] \

@@ -1,6 +1,6 @@
 * Mazrik comparator slice
 
-.subckt mazrik_slice vip vin refp refn nbias rst evalb w preb ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 therm vdd vss
+.subckt mazrik_slice vip vin refp refn nbias wbias pd rst evalb w preb ta0 ta1 ta2 ta3 ta4 tb0 tb1 tb2 tb3 tb4 therm vdd vss
 
 * TAILS
 XTI si nbias vss vss sg13_lv_nmos w=8u l=1u ng=8 ; eight bias units, 80 uA at typical

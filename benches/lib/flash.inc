@@ -12,6 +12,10 @@ rrefp vrefp_src vrefp 10
 vrefn vrefn_src 0 {vrefn}
 rrefn vrefn_src vrefn 10
 
+* CLOCK FROM 50 OHM
+* The deck's pulse source drives clk_src.
+rclk clk_src clk 50
+
 * INPUT FROM 50 OHM
 vcm_p inp_cm 0 {vcm}
 vcm_n inn_cm 0 {vcm}

@@ -10,7 +10,8 @@ vrefn vrefn_src 0 {vrefn}
 rrefn vrefn_src vrefn 10
 
 * CLOCK AND POWER-DOWN
-vclk clk 0 pulse(0 {vdd} 1.98n 40p 40p 585p 1.25n)
+vclk clk_src 0 pulse(0 {vdd} 1.98n 40p 40p 585p 1.25n)
+rclk clk_src clk 50
 vpd pd 0 pwl(0 0 1 0)
 
 * SHARED BLOCKS
@@ -26,7 +27,7 @@ vstim_n1 inn1_cm inn1_src pwl(0 0 1 0)
 rsource_p1 inp1_src inp1 50
 rsource_n1 inn1_src inn1 50
 xinsw1 inp1 inn1 pd vip1 vin1 vdda 0 mazrik_insw
-xs1 vip1 vin1 t1 t7 nbias rst evalb w preb ta1_0 ta1_1 ta1_2 ta1_3 ta1_4 tb1_0 tb1_1 tb1_2 tb1_3 tb1_4 therm1 vdda 0 mazrik_slice
+xs1 vip1 vin1 t1 t7 nbias nbias pd rst evalb w preb ta1_0 ta1_1 ta1_2 ta1_3 ta1_4 tb1_0 tb1_1 tb1_2 tb1_3 tb1_4 therm1 vdda 0 mazrik_slice
 vta1_0 ta1_0 0 pwl(0 0 1 0)
 vta1_1 ta1_1 0 pwl(0 0 1 0)
 vta1_2 ta1_2 0 pwl(0 0 1 0)
@@ -49,7 +50,7 @@ vstim_n4 inn4_cm inn4_src pwl(0 0 1 0)
 rsource_p4 inp4_src inp4 50
 rsource_n4 inn4_src inn4 50
 xinsw4 inp4 inn4 pd vip4 vin4 vdda 0 mazrik_insw
-xs4 vip4 vin4 t4 t4 nbias rst evalb w preb ta4_0 ta4_1 ta4_2 ta4_3 ta4_4 tb4_0 tb4_1 tb4_2 tb4_3 tb4_4 therm4 vdda 0 mazrik_slice
+xs4 vip4 vin4 t4 t4 nbias nbias pd rst evalb w preb ta4_0 ta4_1 ta4_2 ta4_3 ta4_4 tb4_0 tb4_1 tb4_2 tb4_3 tb4_4 therm4 vdda 0 mazrik_slice
 vta4_0 ta4_0 0 pwl(0 0 1 0)
 vta4_1 ta4_1 0 pwl(0 0 1 0)
 vta4_2 ta4_2 0 pwl(0 0 1 0)
@@ -72,7 +73,7 @@ vstim_n7 inn7_cm inn7_src pwl(0 0 1 0)
 rsource_p7 inp7_src inp7 50
 rsource_n7 inn7_src inn7 50
 xinsw7 inp7 inn7 pd vip7 vin7 vdda 0 mazrik_insw
-xs7 vip7 vin7 t7 t1 nbias rst evalb w preb ta7_0 ta7_1 ta7_2 ta7_3 ta7_4 tb7_0 tb7_1 tb7_2 tb7_3 tb7_4 therm7 vdda 0 mazrik_slice
+xs7 vip7 vin7 t7 t1 nbias nbias pd rst evalb w preb ta7_0 ta7_1 ta7_2 ta7_3 ta7_4 tb7_0 tb7_1 tb7_2 tb7_3 tb7_4 therm7 vdda 0 mazrik_slice
 vta7_0 ta7_0 0 pwl(0 0 1 0)
 vta7_1 ta7_1 0 pwl(0 0 1 0)
 vta7_2 ta7_2 0 pwl(0 0 1 0)
