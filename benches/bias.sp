@@ -14,10 +14,49 @@ xbias_fast 0 nbias_fast vdd_fast 0 mazrik_bias
 xbias_wake pd_wake nbias_wake vdd_wake 0 mazrik_bias
 
 * TAIL LOADS
-* fourteen tails of w=8u l=1u ng=8 each, summed into one device, with their drains held at 0.5 V
-xtail_slow drain_slow nbias_slow 0 0 sg13_lv_nmos w=112u l=1u ng=112
-xtail_fast drain_fast nbias_fast 0 0 sg13_lv_nmos w=112u l=1u ng=112
-xtail_wake drain_wake nbias_wake 0 0 sg13_lv_nmos w=112u l=1u ng=112
+* fourteen tail units of w=8u l=1u ng=8 on each copy, drains held at 0.5 V
+xtail_slow_1 drain_slow nbias_slow 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xtail_slow_2 drain_slow nbias_slow 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xtail_slow_3 drain_slow nbias_slow 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xtail_slow_4 drain_slow nbias_slow 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xtail_slow_5 drain_slow nbias_slow 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xtail_slow_6 drain_slow nbias_slow 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xtail_slow_7 drain_slow nbias_slow 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xtail_slow_8 drain_slow nbias_slow 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xtail_slow_9 drain_slow nbias_slow 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xtail_slow_10 drain_slow nbias_slow 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xtail_slow_11 drain_slow nbias_slow 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xtail_slow_12 drain_slow nbias_slow 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xtail_slow_13 drain_slow nbias_slow 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xtail_slow_14 drain_slow nbias_slow 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xtail_fast_1 drain_fast nbias_fast 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xtail_fast_2 drain_fast nbias_fast 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xtail_fast_3 drain_fast nbias_fast 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xtail_fast_4 drain_fast nbias_fast 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xtail_fast_5 drain_fast nbias_fast 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xtail_fast_6 drain_fast nbias_fast 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xtail_fast_7 drain_fast nbias_fast 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xtail_fast_8 drain_fast nbias_fast 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xtail_fast_9 drain_fast nbias_fast 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xtail_fast_10 drain_fast nbias_fast 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xtail_fast_11 drain_fast nbias_fast 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xtail_fast_12 drain_fast nbias_fast 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xtail_fast_13 drain_fast nbias_fast 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xtail_fast_14 drain_fast nbias_fast 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xtail_wake_1 drain_wake nbias_wake 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xtail_wake_2 drain_wake nbias_wake 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xtail_wake_3 drain_wake nbias_wake 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xtail_wake_4 drain_wake nbias_wake 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xtail_wake_5 drain_wake nbias_wake 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xtail_wake_6 drain_wake nbias_wake 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xtail_wake_7 drain_wake nbias_wake 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xtail_wake_8 drain_wake nbias_wake 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xtail_wake_9 drain_wake nbias_wake 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xtail_wake_10 drain_wake nbias_wake 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xtail_wake_11 drain_wake nbias_wake 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xtail_wake_12 drain_wake nbias_wake 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xtail_wake_13 drain_wake nbias_wake 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xtail_wake_14 drain_wake nbias_wake 0 0 sg13_lv_nmos w=8u l=1u ng=8
 vdrain_slow drain_slow 0 0.5
 vdrain_fast drain_fast 0 0.5
 vdrain_wake drain_wake 0 0.5
@@ -46,9 +85,9 @@ meas tran end_fast find load_fast at=1u
 meas tran end_wake find load_wake at=4.02u
 
 * START-UP CHECK
-* The floor is half of 14 x 8 x 10 uA scaled down by 1.55, the ratio of the typical current to the
-* lowest corner current measured (ss, -20 C), so that three dead copies never pass on agreement alone.
-let floor = 0.5 * 14 * 8 * 10u / 1.55
+* The floor is half of 14 tail units at 50 uA, the current of one unit at slow (ss, -20 C), so
+* that three dead copies never pass on agreement alone.
+let floor = 0.5 * 14 * 50u
 let started = 0
 if reference > floor
   if abs(end_slow - reference) < 0.2 * reference
@@ -73,7 +112,7 @@ if reference <= floor
   let settle_ns = 1e4
 end
 
-let unit_ua = reference / (14 * 8) * 1e6
+let unit_ua = reference / 14 * 1e6
 let slow_ratio = end_slow / reference
 let fast_ratio = end_fast / reference
 let wake_ratio = end_wake / reference

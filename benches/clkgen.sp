@@ -22,8 +22,8 @@ save v(clk) v(clk_src) v(rst) v(evalb) v(w) v(preb) v(vdd) i(vdd) i(vclk)
 tran 2p 17.5n
 meas tran supply_v find v(vdd) at=1n
 let half = supply_v / 2
-let low = supply_v * 0.1
-let high = supply_v * 0.9
+let low = supply_v * 0.2
+let high = supply_v * 0.8
 
 * POWER-DOWN STATE
 meas tran pd_rst_v find v(rst) at=4.5n
@@ -52,9 +52,10 @@ meas tran preb_fall when v(preb)=$&half fall=1 td=14n
 meas tran preb_rise when v(preb)=$&half rise=1 td=14.6n
 meas tran evalb_next when v(evalb)=$&half fall=1 td=14.6n
 
-* 10 TO 90 % EDGES
+* 20 TO 80 % EDGES
 meas tran t_evalb_fall_edge trig v(evalb) val=$&high fall=1 td=13.4n targ v(evalb) val=$&low fall=1 td=13.4n
 meas tran t_evalb_rise_edge trig v(evalb) val=$&low rise=1 td=14n targ v(evalb) val=$&high rise=1 td=14n
+meas tran rst_top max v(rst) from=13.4n to=13.9n
 meas tran t_rst_fall_edge trig v(rst) val=$&high fall=1 td=13.4n targ v(rst) val=$&low fall=1 td=13.4n
 meas tran t_preb_rise_edge trig v(preb) val=$&low rise=1 td=14.6n targ v(preb) val=$&high rise=1 td=14.6n
 
@@ -82,6 +83,7 @@ let first_rise_ns = t_first_rise * 1e9
 let evalb_fall_edge_ps = t_evalb_fall_edge * 1e12
 let evalb_rise_edge_ps = t_evalb_rise_edge * 1e12
 let rst_fall_edge_ps = t_rst_fall_edge * 1e12
+let rst_peak_v = rst_top
 let preb_rise_edge_ps = t_preb_rise_edge * 1e12
 let power_uw = -supply * supply_v * 1e6
 let clk_input_uw = -clk_source * 1e6
@@ -107,6 +109,7 @@ echo preb_after_evalb_ps = $&preb_after_evalb_ps
 echo pre_width_ps = $&pre_width_ps
 echo evalb_fall_edge_ps = $&evalb_fall_edge_ps
 echo evalb_rise_edge_ps = $&evalb_rise_edge_ps
+echo rst_peak_v = $&rst_peak_v
 echo rst_fall_edge_ps = $&rst_fall_edge_ps
 echo preb_rise_edge_ps = $&preb_rise_edge_ps
 echo power_uw = $&power_uw

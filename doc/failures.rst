@@ -95,6 +95,17 @@ Slow bias core
    (L = 0.5 and 0.3 um) with 8 kohm bring typical to 4 ns, but slow still needs 13 ns against
    the 8 ns of the wake-up budget (bias bench, slow). This is open.
 
+Bias settling on the doubled tail load
+   With 14 tail units of w=8u l=1u ng=8 on nbias the bias settled within 1 % only 13.4 ns after
+   release at slow (bias, slow, schematic). The boost was cut near 88 %, the core then pulled
+   nbias back to 79 % and both rose with a time constant of about 3 ns: the core, slowed by the
+   PMOS gates on vp at L = 0.3 um, and the nbias diode against 1 pF of tail gates. Doubling the
+   output branch alone made it worse (12.5 ns), because the larger mirror loaded vp further.
+   PMOS at L = 0.16 um with the same W/L, 1.5 times the output current and a three times wider
+   injection path bring it to 5.4 ns (wake copy alone, slow, scratch deck). A cut at 0.6 of the
+   core's present value undershot at slow (10.1 ns) and one at 0.8 with the first output branch
+   overshot 37 % at typical (9.0 ns).
+
 Bias bench passed with a wrong release time
    A time out of order in the PD source of the bias bench released PD at once, and the bench read
    0 ns of settling, a pass for the wrong reason. The source now has its times in order.
@@ -133,6 +144,42 @@ Order of w and preb left to sizing
 Power-down current read during the start-up transient
    A first PD current figure was taken 1.5 to 2.9 ns into the run and caught the start-up
    transient. PD current is now taken after microseconds in PD.
+
+Phases three stages behind CLK
+   The first rebuild gated CLK with a NAND, buffered it and drove each phase line from the
+   buffer. With each stage at a fanout of four or five (40 to 45 ps at typical) evalb fell
+   110 ps after CLK at typical and 200 ps at slow, and rst ended 240 to 270 ps after CLK at
+   slow (clkgen, typical and slow, schematic). CLK comes from a 50 ohm source, so it now drives
+   the evalb NAND and the w NOR itself, and rst and preb switch one stage after the gated
+   clock ck_n.
+
+Non-timed edges too slow at slow
+   The chain inverters were skewed toward their timed edges with 0.3 to 1 um devices on the
+   other side. At slow the node d1 was still falling 850 ps after CLK fell, so rst rose only
+   when d1 finally fell and gave a runt pulse (clkgen, slow). Every non-timed edge is now sized
+   to finish well inside half a period at slow.
+
+Precharge squeezed at slow
+   The w width stretches about 1.4 times from typical to slow even with a long-channel timing
+   stage, and the four stages from the end of w to the fall of preb took 250 ps at slow, so the
+   precharge started after the next CLK rising edge (clkgen, slow). The w NOR now reads d2b one
+   stage earlier, preb falls through a two-high stack from pre_go, and the long-channel stage
+   was shortened: w is 255 ps wide at typical and the precharge 157 ps at slow.
+
+Clock generator leakage in power-down
+   The rebuilt generator drew 609 nA at fast in power-down with the clock stopped (clkgen alone,
+   fast, scratch deck), mostly through the wide preb, rst and w pull-ups, each a single off
+   PMOS. A header off in power-down now stacks the preb and w pull-ups, and d1 is held high so
+   that both PMOS of the rst stage are off: 378 nA with the clock stopped and 585 nA with it
+   running (pdn, fast, schematic). Each time CLK is high the clocked NAND stacks lose their
+   stack effect, which costs about 200 nA. This is open against the 0.5 uA budget.
+
+Power-down current averaged from a coarse time step
+   pdn averaged the sampled supply currents at its 1 ns step while the clock ran. On the clock
+   generator alone the same state read -0.94 uA at a 1 ns step, +0.13 uA at 5 ps and +0.76 uA
+   at 1 ps (fast, scratch deck), because the charge of the clock edges falls between samples.
+   pdn now integrates each supply current on a capacitor in the deck, which the simulator
+   integrates with its own method: 632 nA at a 1 ns step against 609 nA at 5 ps.
 
 Kickback
 --------

@@ -7,12 +7,13 @@
 * latch passes run only while CLK is low, so enable never changes while CLK is high
 * and the first internal cycle starts on a whole rising edge.
 Xpdinv pdb pd vdd vss sg13g2_inv_1
+Xpdbuf pd_hold pdb vdd vss sg13g2_inv_2
 Xcknor clkfall clk pd vdd vss sg13g2_nor2_1
 Xckinv clkrise clkfall vdd vss sg13g2_inv_1
 Xarm armed armed_n clkrise vdd pdb vdd vss sg13g2_dfrbp_1
 Xrun run run_n clkrise armed pdb vdd vss sg13g2_dfrbp_1
 Xopen run_l run clkfall pdb vdd vss sg13g2_dlhrq_1
-Xrunb run_b run_l vdd vss sg13g2_inv_1
+Xrunb run_b run_l vdd vss sg13g2_inv_2
 Xenb enable run_b vdd vss sg13g2_inv_4
 
 * GATED CLOCK
@@ -26,13 +27,17 @@ XMgn1 ck_n clk gate_m vss sg13_lv_nmos w=14u l=0.13u ng=7
 XMgn2 gate_m enable vss vss sg13_lv_nmos w=14u l=0.13u ng=7
 
 * DELAY CHAIN
-* d1 ends rst. d2 ends w through a long-channel stage, whose threshold falls with
-* length, so it stretches less at slow than a minimum inverter and leaves the
-* precharge its width there. The stages are skewed toward the timed edges.
+* d1 ends rst. d1b is held low in power-down, so that both PMOS of the rst stage
+* are off and stack their leakage. d2b ends w through a long-channel NMOS, whose
+* threshold falls with length, so it stretches less at slow than a minimum inverter
+* and leaves the precharge its width there. The stages are skewed toward the timed
+* edges, and every other edge still ends well inside half a period at slow.
 XMd1ap d1a ck_n vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMd1an d1a ck_n vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMd1bp d1b d1a vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-XMd1bn d1b d1a vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+XMd1bp1 d1b_top pd_hold vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+XMd1bp2 d1b d1a d1b_top vdd sg13_lv_pmos w=1.5u l=0.13u
+XMd1bn1 d1b d1a vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+XMd1bn2 d1b pd_hold vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMd1p d1 d1b vdd vdd sg13_lv_pmos w=10u l=0.13u ng=5
 XMd1n d1 d1b vss vss sg13_lv_nmos w=3u l=0.13u ng=2
 XMd2p d2_raw ck_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u
@@ -46,8 +51,8 @@ XMd2n2 d2 d2b vss vss sg13_lv_nmos w=2u l=0.13u
 * evalb is low exactly while CLK is high
 XMevp1 evalb clk vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6    ; 70 fF
 XMevp2 evalb enable vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMevn1 evalb clk ev_m vss sg13_lv_nmos w=10u l=0.13u ng=5
-XMevn2 ev_m enable vss vss sg13_lv_nmos w=10u l=0.13u ng=5
+XMevn1 evalb clk ev_m vss sg13_lv_nmos w=9u l=0.13u ng=5
+XMevn2 ev_m enable vss vss sg13_lv_nmos w=9u l=0.13u ng=5
 
 * RESET
 * rst is high from the fall of ck_n to the rise of d1
@@ -59,20 +64,24 @@ XMrsn2 rst d1 vss vss sg13_lv_nmos w=9u l=0.13u ng=5
 * WRITE WINDOW
 * w is high from CLK falling to the rise of d2b. d2b stays high from power-down
 * until the first internal CLK rising edge, so it also holds w low in power-down.
-XMwp1 w_top d2b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6      ; 40 fF
+* The pull-up shares the header of preb, which never switches at the same edge.
+XMwp1 w_top d2b preb_top vdd sg13_lv_pmos w=12u l=0.13u ng=6 ; 40 fF
 XMwp2 w clk w_top vdd sg13_lv_pmos w=12u l=0.13u ng=6
 XMwn1 w clk vss vss sg13_lv_nmos w=2u l=0.13u
 XMwn2 w d2b vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 
 * PRECHARGE
-* pre_go reads the w line itself, so preb falls only once w is low. ck_n is in both
+* pre_go reads the w line itself, so preb falls only once w is low. d2 holds pre_go
+* low while w rises at CLK falling. ck_n is in both
 * halves of the preb stage, so preb rises one stage after evalb falls without
-* fighting its pull-down.
+* fighting its pull-down. The header is off in power-down, where preb is low, and
+* stacks the leakage of the wide pull-up.
 XMgop1 go_top d2 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=5
 XMgop2 pre_go w go_top vdd sg13_lv_pmos w=10u l=0.13u ng=5
 XMgon1 pre_go d2 vss vss sg13_lv_nmos w=1.5u l=0.13u
 XMgon2 pre_go w vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMpgp1 preb ck_n vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12   ; 110 fF
+XMpgp0 preb_top pd_hold vdd vdd sg13_lv_pmos w=80u l=0.13u ng=20
+XMpgp1 preb ck_n preb_top vdd sg13_lv_pmos w=32u l=0.13u ng=16 ; 110 fF
 XMpgp2 preb pre_go vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMpgn1 preb pre_go pre_m vss sg13_lv_nmos w=14u l=0.13u ng=7
 XMpgn2 pre_m ck_n vss vss sg13_lv_nmos w=16u l=0.13u ng=8
