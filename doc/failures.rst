@@ -170,9 +170,15 @@ Clock generator leakage in power-down
    The rebuilt generator drew 609 nA at fast in power-down with the clock stopped (clkgen alone,
    fast, scratch deck), mostly through the wide preb, rst and w pull-ups, each a single off
    PMOS. A header off in power-down now stacks the preb and w pull-ups, and d1 is held high so
-   that both PMOS of the rst stage are off: 378 nA with the clock stopped and 585 nA with it
-   running (pdn, fast, schematic). Each time CLK is high the clocked NAND stacks lose their
-   stack effect, which costs about 200 nA. This is open against the 0.5 uA budget.
+   that both PMOS of the rst stage are off: 378 nA with the clock stopped and 588 nA with it
+   running (pdn, fast, schematic).
+
+Clock pumping the synchroniser NOR in power-down
+   With the clock running in power-down, the NOR that feeds CLK to the release flops drew
+   150 nA more than with the clock stopped (clkgen alone with one supply per section, fast,
+   scratch deck). CLK drove the PMOS next to VDD, and each cycle the node between the two PMOS
+   was charged from VDD. CLK now drives the PMOS next to the output: the clock generator draws
+   431 nA in power-down (pdn, fast, schematic).
 
 Power-down current averaged from a coarse time step
    pdn averaged the sampled supply currents at its 1 ns step while the clock ran. On the clock

@@ -3,12 +3,14 @@
 
 * RELEASE SYNCHRONISER
 * The flops see CLK only through a NOR with PD, so no flop node toggles in power-down.
+* CLK drives the PMOS next to the output: on the PMOS next to VDD it pumped 150 nA
+* through the stack in power-down at fast.
 * Two rising-edge flops give a full period to settle a release close to an edge. The
 * latch passes run only while CLK is low, so enable never changes while CLK is high
 * and the first internal cycle starts on a whole rising edge.
 Xpdinv pdb pd vdd vss sg13g2_inv_1
 Xpdbuf pd_hold pdb vdd vss sg13g2_inv_2
-Xcknor clkfall clk pd vdd vss sg13g2_nor2_1
+Xcknor clkfall pd clk vdd vss sg13g2_nor2_1                ; CLK on the inner PMOS
 Xckinv clkrise clkfall vdd vss sg13g2_inv_1
 Xarm armed armed_n clkrise vdd pdb vdd vss sg13g2_dfrbp_1
 Xrun run run_n clkrise armed pdb vdd vss sg13g2_dfrbp_1
