@@ -96,19 +96,21 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
      - nbias drives fourteen tail gates, about 1.3 pF; a 0.1 mW bias slews it in 10 ns or more
        at slow.
      - serious
-     - A wake-up boost drives nbias on PD release and is cut near 90 % of the final current; the
-       wake input sits 2 mV beyond each slice's own threshold. nbias settles in 7.0 ns at typical
-       and 13.4 ns at slow (bias); the first correct conversion comes 4.7 ns after release at
-       typical and fast (wake).
+     - A wake-up boost drives nbias on PD release and is cut at 0.8 of the core's present
+       current; the wake input sits 2 mV beyond each slice's own threshold. With fourteen tail
+       units of w=8u l=1u ng=8 on nbias it settles in 5.8 ns at typical, 5.2 ns at slow and
+       5.7 ns at fast (bias); the first correct conversion came 4.7 ns after release at typical
+       and fast (wake, before the bias was resized).
      - ``bias.settle_ns``, ``bias.started``, ``wake.first_ns``
    * - R12
      - In PD floating interface nodes drift at ff, 100 C until the static inverters draw tens of
        uA and both readout inputs assert.
      - serious
-     - The clock generator holds every phase in PD (rst high, evalb high, w low, preb low), so
-       the interface is precharged, the wells are at VDD and the latch is in reset. The PD
-       current is taken from the operating point in PD, after 2 us and with the clock running
-       for the last 60 ns: 5.58 uA at fast, open (slices 2.20 uA, clock generator 3.33 uA).
+     - The clock generator holds every phase in PD (rst low, evalb high, w low, preb low), so
+       the interface is precharged, the wells are at VDD and the latch is out of reset with its
+       footer open. The PD current is taken from the operating point in PD, after 2 us and
+       with the clock running for the last 60 ns, each supply's charge integrated in the deck:
+       2.74 uA at fast, open (slices 2.24 uA, clock generator 0.43 uA, bias 0.06 uA).
      - ``pdn.current_ua`` at fast
    * - R13
      - The readout keeps its code in PD, so a wake bench whose input did not change reads 0 ns

@@ -36,10 +36,10 @@ simulated by `signoff run signoff/mazrik.toml`. Typical is tt, 1.2 V, 27 C; slow
 | Deepest well droop, recovery | 300 mV | 136 mV | 177 mV | 137 mV | recov |
 | Peak kickback at a tap | 1.5 mV | **2.84 mV** | **1.83 mV** | **3.24 mV** | kick |
 | First correct conversion after PD release | 20 ns | 4.7 ns | **search fails** | 4.7 ns | wake |
-| Power-down current | 2 uA | | | **5.58 uA** | pdn |
+| Power-down current | 2 uA | | | **2.74 uA** | pdn |
 | Power at 800 MS/s | 5 mW | **6.30 mW** | | | conv |
 | Bias start-up (supply ramps, PD release) | 1 | 1 | 1 | 1 | bias |
-| Bias settling after PD release, to 1 % | | 7.0 ns | 13.4 ns | 5.5 ns | bias |
+| Bias settling after PD release, to 1 % | | 5.8 ns | 5.2 ns | 5.7 ns | bias |
 | Trim reach, smaller direction, 20 seeds | 30 mV | **no value on most seeds** | **no value on most seeds** | | trim |
 | Trim reach without mismatch (`signoff sim` with `--samples 0`) | | 19 mV | | | trim |
 | Random steps at 1 GS/s (stretch) | 0 | 61 | | | fast |
