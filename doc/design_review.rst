@@ -107,8 +107,8 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
        uA and both readout inputs assert.
      - serious
      - The clock generator holds every phase in PD (rst low, evalb high, w low, preb low), so
-       the interface is precharged, the wells are at VDD and the latch is out of reset with its
-       footer open. The PD current is taken from the operating point in PD, after 2 us and
+       the interface is precharged and the wells are at VDD. The present slice resets its latch
+       locally while preb is low, so its latch stays in reset in PD. The PD current is taken from the operating point in PD, after 2 us and
        with the clock running for the last 60 ns, each supply's charge integrated in the deck:
        2.74 uA at fast, open (slices 2.24 uA, clock generator 0.43 uA, bias 0.06 uA).
      - ``pdn.current_ua`` at fast
