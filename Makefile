@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-SIM_DIR := build/signoff/mazrik.sim.conv/spec/conv/typ
+SIM_DIR := build/sim
 
 .PHONY: all stimuli sim unit test clean
 
@@ -10,9 +10,15 @@ all: test
 stimuli:
 	tclsh scripts/stimuli.tcl
 
+# The plot is copied whenever the run wrote one, and the exit status is signoff's.
 sim:
-	$(SIGNOFF) sim signoff/mazrik.toml conv --corner typ
-	cp $(SIM_DIR)/ramp.png doc/ramp.png
+	@$(SIGNOFF) sim benches/sim.toml ramp --corner typ --out $(SIM_DIR); status=$$?; \
+	if [ -f $(SIM_DIR)/spec/ramp/typ/ramp.png ]; then \
+		cp $(SIM_DIR)/spec/ramp/typ/ramp.png doc/ramp.png && echo "sim: wrote doc/ramp.png"; \
+	else \
+		echo "sim: the ramp run wrote no plot"; [ $$status -ne 0 ] || status=1; \
+	fi; \
+	exit $$status
 
 unit:
 	tclsh tests/all.tcl

@@ -55,6 +55,14 @@ lappend points {*}[lrange $tail 2 end]
 write_pwl [file join $out conv.inc] "256-sample ramp over full scale, then 128 random steps, 800 MS/s" $points
 write_window [file join $out conv.win] $period [list ramp $ramp_first $ramp_count steps $steps_first 128]
 
+# SHORT RAMP FOR THE PLOT
+set ramp_count 64
+set ramp_start [expr {[stimulus::rising $period $warmup] - 0.5 * $period}]
+set ramp_end [expr {[stimulus::rising $period [expr {$warmup + $ramp_count}]] - 0.5 * $period}]
+write_pwl [file join $out ramp.inc] "64-sample ramp over full scale, 800 MS/s" \
+    [list 0 -$full_scale $ramp_start -$full_scale $ramp_end $full_scale]
+write_window [file join $out ramp.win] $period [list ramp $warmup $ramp_count]
+
 write_pwl [file join $out steps.inc] "128 random full-scale steps, 800 MS/s" [stimulus::steps $period $warmup $steps]
 write_window [file join $out steps.win] $period [list steps $warmup 128]
 

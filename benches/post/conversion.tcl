@@ -1,5 +1,5 @@
 # Conversion figures of the whole-flash benches, read from the table the deck wrote into SIGNOFF_DIR.
-# usage: tclsh benches/post/conversion.tcl conv|steps|fast
+# usage: tclsh benches/post/conversion.tcl conv|ramp|steps|fast
 
 source [file join [file dirname [info script]] .. lib measure.tcl]
 
@@ -72,6 +72,11 @@ switch -- $mode {
             set tap [measure::average $table v(xflash.t$j) $t0 $t1]
             measure::figure tap${j}_error_mv [expr {1e3 * ($tap - $low - $j * $step)}]
         }
+    }
+    ramp {
+        set table [measure::load [file join $directory ramp.txt]]
+        set windows [measure::windows tests/cases/stimuli/ramp.win]
+        measure::figure ramp_errors [errors $table $windows ramp 0.005]
     }
     steps {
         set table [measure::load [file join $directory steps.txt]]

@@ -51,8 +51,9 @@ model, the trim logic and the slice layout are not built yet.
 
 ![Ramp conversion at typical](doc/ramp.png)
 
-The plot shows the thermometer code of the ramp in conv at typical against the ideal transfer
-line (conv, typical, schematic).
+The plot shows the output code of each of the 64 conversions of a short ramp over full scale
+against its input, with the ideal code for the same input (ramp of benches/sim.toml, typical,
+schematic). The run gave no conversion error outside the 5 mV guard band.
 
 ## Ports
 
@@ -75,8 +76,13 @@ The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Tcl with tcllib
 gnuplot (Debian's gnuplot-nox, for ngspice's `gnuplot` command) and `signoff`, the sign-off
 command of this machine. `.ci/run` installs the Debian packages.
 
-    make sim     # the whole flash at typical; writes doc/ramp.png of the ramp conversion
+    make sim     # short ramp through the whole flash at typical, about 5 minutes; writes doc/ramp.png
     make test    # the project's own tests, then signoff run on each configuration in signoff/
+
+`make sim` runs the ramp bench of benches/sim.toml, a configuration that CI does not read, and
+copies its plot to doc/ramp.png whenever the run wrote one. Its exit status is that of `signoff
+sim`. The bench is a 64-sample differential ramp from -200 to +200 mV at 800 MS/s; conv, with
+its 256-sample ramp, stays the bench of the specification's rows.
 
 `make test` is the test command that CI runs. It prints signoff/pending, the list of rows and
 parts not met or not built yet, each with its measured figure or reason. The last line of each
