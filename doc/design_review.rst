@@ -114,8 +114,10 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
      - The readout keeps its code in PD, so a wake bench whose input did not change reads 0 ns
        with a dead bias.
      - minor
-     - The wake bench converts on one side of the threshold, moves the input in PD and counts
-       from release.
+     - The wake bench starts each release from the operating point in PD, the leakage
+       equilibrium, with the input beyond the threshold and each readout latch held at the code
+       of the other side. It fails when that code is not read at release, and counts from
+       release.
      - ``wake.first_ns``
    * - R14
      - Forty trim runs of several minutes each and the whole-flash decks exceed 30 minutes on 8
