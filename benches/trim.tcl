@@ -1,112 +1,115 @@
-# Trim bench on slices 1, 4 and 7: untrimmed threshold, reach of each bank, trim search, residual.
-# One conversion a decision; thresholds to 0.1 mV.
+# Trim bench on slices 1, 4 and 7: untrimmed threshold, reach and steps of each bank, trim search,
+# residual. One conversion a decision, all in one transient; thresholds to 0.1 mV, reaches to 0.5 mV.
 
 source [file join [file dirname [file normalize [info script]]] lib bench.tcl]
 
 set slices {1 4 7}
-set resolution 1e-4
+set therm [lmap k $slices {set k therm$k}]
+set fine 1e-4
+set coarse 5e-4
 set full 31
+set bench::warmup 1
+
+# Settings of different jobs alternate from one conversion to the next. They change 0.25 ns ahead
+# of the rising edge, after the integration of the conversion before has ended (W closes about
+# 0.98 ns after the rising edge at slow), so that no conversion sees the next one's input or code.
+set bench::lead 0.25e-9
 cd [spice::environment SIGNOFF_DIR]
-set session [spice::open_session trim "Mazrik trim search on slices 1, 4 and 7" \
-    ".include \"[file join $bench::root benches lib three.inc]\""]
-
-# Thresholds of every slice at several trim settings, one segment a setting.
-proc thresholds {settings lows highs} {
-    global session slices resolution
-    set decide [list apply {{settings inputs} {
-        global session slices
-        set count [llength $settings]
-        set segments {}
-        for {set s 0} {$s < $count} {incr s} {
-            set vids [lrange $inputs [expr {$s * 3}] [expr {$s * 3 + 2}]]
-            lappend segments [list $vids [lrepeat 3 [lindex $settings $s]]]
-        }
-        set therm [lmap k $slices {set k therm$k}]
-        set bits {}
-        foreach levels [bench::convert $session $segments $slices $therm $slices] {
-            lappend bits {*}$levels
-        }
-        return $bits
-    }} $settings]
-    return [search::bisect $lows $highs $resolution $decide]
-}
-
-# The {ta tb} codes of a bank and magnitude.
-proc codes {bank code} {
-    expr {$bank eq "A" ? [list $code 0] : [list 0 $code]}
-}
+set saved [concat $therm [lmap k $slices {set k inp${k}_src}] [lmap k $slices {set k inn${k}_src}]]
+set session [spice::open_session trim "Mazrik trim search on slices 1, 4 and 7" [join [list \
+    ".include \"[file join $bench::root benches lib three.inc]\"" \
+    ".save [join [lmap node $saved {set node v($node)}]]"] \n]]
+bench::stream_open $session $slices $therm $slices
 
 proc ideals {} {
     global slices
     lmap k $slices {bench::ideal $k}
 }
 
-# UNTRIMMED AND FULL CODES
-# Segments: untrimmed, all of bank A, all of bank B.
-set lows {}
-set highs {}
-foreach {below above} {0.4 0.4 0.4 0.5 0.5 0.4} {
-    foreach ideal [ideals] {
-        lappend lows [expr {$ideal - $below}]
-        lappend highs [expr {$ideal + $above}]
+proc offsets {values} {
+    lmap value $values ideal [ideals] {expr {$value + $ideal}}
+}
+
+# UNTRIMMED, FULL CODES AND TRIM SEARCH
+# The untrimmed threshold is looked for within 16 mV of its ideal value and each full code within
+# 112 mV beyond it; the wide ranges are 0.5 V either way.
+set wide_low [offsets [lrepeat 3 -0.5]]
+set wide_high [offsets [lrepeat 3 0.5]]
+set jobs [dict create \
+    untrimmed [bench::threshold_job [lrepeat 3 {0 0}] [offsets {-0.016 -0.016 -0.016}] [offsets {0.016 0.016 0.016}] $fine $wide_low $wide_high] \
+    A31 [bench::threshold_job [lrepeat 3 [list $full 0]] [offsets {-0.016 -0.016 -0.016}] [offsets {0.112 0.112 0.112}] $coarse $wide_low $wide_high] \
+    B31 [bench::threshold_job [lrepeat 3 [list 0 $full]] [offsets {-0.112 -0.112 -0.112}] [offsets {0.016 0.016 0.016}] $coarse $wide_low $wide_high] \
+    trim [bench::trim_job 5 3]]
+set jobs [bench::run_jobs $jobs [ideals]]
+set untrimmed [bench::found $jobs untrimmed $slices]
+set raised [bench::found $jobs A31 $slices]
+set lowered [bench::found $jobs B31 $slices]
+set trims [search::trim_result [dict get $jobs trim state]]
+
+# STEPS AND RESIDUAL
+# Code 1 is looked for within 3.5 mV of the untrimmed threshold, codes 15 and 16 between 0.3 and
+# 0.85 of the reach, because a binary bank on the wells compresses, and the trimmed threshold
+# within 3 mV of its target.
+set jobs [dict create]
+foreach bank {A B} sign {1 -1} ends [list $raised $lowered] {
+    foreach code {1 15 16} {
+        set lows {}
+        set highs {}
+        set near {}
+        set far {}
+        foreach zero $untrimmed end $ends {
+            if {$code == 1} {
+                set span [list -0.5e-3 3.5e-3]
+            } else {
+                set reach [expr {abs($end - $zero)}]
+                set span [list [expr {0.3 * $reach - 1e-3}] [expr {0.85 * $reach + 1e-3}]]
+            }
+            set edges [lmap shift $span {expr {$zero + $sign * $shift}}]
+            lappend lows [tcl::mathfunc::min {*}$edges]
+            lappend highs [tcl::mathfunc::max {*}$edges]
+            lappend near [expr {min($zero, $end) - 0.02}]
+            lappend far [expr {max($zero, $end) + 0.02}]
+        }
+        dict set jobs $bank$code [bench::threshold_job [lrepeat 3 [bench::codes $bank $code]] $lows $highs $fine $near $far]
     }
 }
-set found [thresholds [list {0 0} [list $full 0] [list 0 $full]] $lows $highs]
-set untrimmed [lrange $found 0 2]
-set raised [lrange $found 3 5]
-set lowered [lrange $found 6 8]
-
-# TRIM SEARCH
-# The input sits at each slice's ideal threshold; the search sees only the readout.
-set decide {apply {{settings} {
-    global session slices
-    set codes [lmap setting $settings {codes {*}$setting}]
-    set therm [lmap k $slices {set k therm$k}]
-    lindex [bench::convert $session [list [list [ideals] $codes]] $slices $therm $slices] 0
-}}}
-set trims [search::trim 5 3 $decide]
-
-# RESIDUAL
-set codes [lmap setting $trims {codes {*}$setting}]
-# A trimmed threshold is searched near its target first, and over the whole range only when it lies outside.
-set lows [lmap ideal [ideals] {expr {$ideal - 0.02}}]
-set highs [lmap ideal [ideals] {expr {$ideal + 0.02}}]
-set decide_final [list apply {{codes inputs} {
-    global session slices
-    set therm [lmap k $slices {set k therm$k}]
-    lindex [bench::convert $session [list [list $inputs $codes]] $slices $therm $slices] 0
-}} $codes]
-if {[catch {search::bisect $lows $highs $resolution $decide_final} residuals]} {
-    if {![string match "*outside*" $residuals]} {
-        error $residuals
-    }
-    set lows [lmap ideal [ideals] {expr {$ideal - 0.4}}]
-    set highs [lmap ideal [ideals] {expr {$ideal + 0.4}}]
-    set residuals [search::bisect $lows $highs $resolution $decide_final]
+dict set jobs trimmed [bench::threshold_job [lmap setting $trims {bench::codes {*}$setting}] \
+    [offsets {-0.003 -0.003 -0.003}] [offsets {0.003 0.003 0.003}] $fine $wide_low $wide_high]
+set jobs [bench::run_jobs $jobs [ideals]]
+set steps {}
+foreach name {A1 A15 A16 B1 B15 B16} {
+    set at($name) [bench::found $jobs $name $slices]
 }
+foreach zero $untrimmed a1 $at(A1) a15 $at(A15) a16 $at(A16) b1 $at(B1) b15 $at(B15) b16 $at(B16) {
+    lappend steps [measure::bank_steps $zero $a1 $a15 $a16 $b1 $b15 $b16]
+}
+set residuals [bench::found $jobs trimmed $slices]
 spice::close_session $session
 
 # FIGURES
 set range Inf
 set margin Inf
-set residual 0.0
-set offset_size 0.0
-set step 0.0
-foreach k $slices ideal [ideals] zero $untrimmed up $raised down $lowered final $residuals trim $trims {
+set before {}
+set after {}
+foreach k $slices ideal [ideals] zero $untrimmed up $raised down $lowered final $residuals trim $trims step $steps {
     set offset [expr {$zero - $ideal}]
     set reach_up [expr {$up - $zero}]
     set reach_down [expr {$zero - $down}]
     set reach_side [expr {$offset > 0 ? $reach_down : $reach_up}]
     set range [expr {min($range, $reach_up, $reach_down)}]
     set margin [expr {min($margin, $reach_side - abs($offset))}]
-    set residual [expr {max($residual, abs($final - $ideal))}]
-    set offset_size [expr {max($offset_size, abs($offset))}]
-    set step [expr {max($step, $reach_up / $full, $reach_down / $full)}]
-    puts [format "# slice %d: offset %.2f mV, reach +%.2f -%.2f mV, trim %s, residual %.2f mV" \
-        $k [expr {1e3 * $offset}] [expr {1e3 * $reach_up}] [expr {1e3 * $reach_down}] $trim [expr {1e3 * ($final - $ideal)}]]
+    lappend before $offset
+    lappend after [expr {$final - $ideal}]
+    puts [format "# slice %d: offset %.2f mV, reach +%.2f -%.2f mV, steps A %.2f %.2f B %.2f %.2f mV, trim %s, residual %.2f mV" \
+        $k [expr {1e3 * $offset}] [expr {1e3 * $reach_up}] [expr {1e3 * $reach_down}] \
+        {*}[lmap value $step {expr {1e3 * $value}}] $trim [expr {1e3 * ($final - $ideal)}]]
 }
 measure::figure range_mv [expr {1e3 * $range}]
 measure::figure untrimmed_margin_mv [expr {1e3 * $margin}]
-measure::figure residual_mv [expr {1e3 * $residual}]
-measure::figure untrimmed_mv [expr {1e3 * $offset_size}]
-measure::figure step_mv [expr {1e3 * $step}]
+measure::figure residual_mv [expr {1e3 * [measure::largest_size $after]}]
+measure::figure untrimmed_mv [expr {1e3 * [measure::largest_size $before]}]
+measure::figure step_mv [expr {1e3 * [measure::largest_size [concat {*}$steps]]}]
+measure::figure offset_before_max_mv [expr {1e3 * [measure::largest_size $before]}]
+measure::figure offset_before_sigma_mv [expr {1e3 * [measure::sigma $before]}]
+measure::figure offset_after_max_mv [expr {1e3 * [measure::largest_size $after]}]
+measure::figure offset_after_sigma_mv [expr {1e3 * [measure::sigma $after]}]

@@ -56,4 +56,73 @@ test check-input-sign {an input of the wrong sign fails} -body {
     bench::check_input [measure::load [file join $cases good.txt]] {v(b) v(vdd)} 2e-9 0.3
 } -returnCodes error -match glob -result {*not*}
 
+
+# STREAM
+test stream-points {the held level stands until the falling edge ahead of the next conversion} -body {
+    lmap value [bench::stream_points 5.55e-9 0.1 5 {-0.1 0.2}] {format %.4g $value}
+} -result {5.55e-09 0.1 7.605e-09 0.1 7.645e-09 -0.1 8.855e-09 -0.1 8.895e-09 0.2}
+
+
+# JOBS
+# A fake stream: each slice's threshold is its offset moved by 1 mV a code of bank A (up) or B (down),
+# and an extra source adds its value to every threshold.
+proc fake_round {offsets segments} {
+    lmap segment $segments {
+        lassign $segment points codes extras
+        set bits {}
+        foreach point $points offset $offsets code $codes {
+            set threshold [expr {$offset + 1e-3 * ([lindex $code 0] - [lindex $code 1])}]
+            foreach extra $extras {
+                set threshold [expr {$threshold + $extra}]
+            }
+            lappend bits [expr {$point > $threshold ? 1 : 0}]
+        }
+        set bits
+    }
+}
+
+test run-jobs-known {thresholds at two settings and the trim search share the rounds} -body {
+    rename bench::stream_round saved_round
+    proc bench::stream_round {segments} {fake_round {0.0043 -0.0062} $segments}
+    set jobs [dict create \
+        zero [bench::threshold_job {{0 0} {0 0}} {-0.01 -0.01} {0.01 0.01} 1e-4 {-0.1 -0.1} {0.1 0.1}] \
+        raised [bench::threshold_job {{4 0} {4 0}} {-0.01 -0.01} {0.01 0.01} 1e-4 {-0.1 -0.1} {0.1 0.1}] \
+        trim [bench::trim_job 5 2]]
+    set jobs [bench::run_jobs $jobs {0.0 0.0}]
+    rename bench::stream_round {}
+    rename saved_round bench::stream_round
+    list [lmap value [search::result [dict get $jobs zero state]] {format %.4f $value}] \
+        [lmap value [search::result [dict get $jobs raised state]] {format %.4f $value}] \
+        [search::trim_result [dict get $jobs trim state]]
+} -result {{0.0043 -0.0062} {0.0083 -0.0022} {{B 4} {A 6}}}
+
+test run-jobs-extras {an extra source value reaches the decisions} -body {
+    rename bench::stream_round saved_round
+    proc bench::stream_round {segments} {fake_round {0.0 0.0} $segments}
+    set jobs [dict create shifted \
+        [bench::threshold_job {{0 0} {0 0}} {-0.01 -0.01} {0.01 0.01} 1e-4 {-0.1 -0.1} {0.1 0.1} {0.0031}]]
+    set jobs [bench::run_jobs $jobs {0.0 0.0}]
+    rename bench::stream_round {}
+    rename saved_round bench::stream_round
+    lmap value [search::result [dict get $jobs shifted state]] {format %.4f $value}
+} -result {0.0031 0.0031}
+
+test stream-points-lead {a shorter lead moves every change toward its rising edge} -body {
+    set bench::lead 0.25e-9
+    set points [bench::stream_points 0.0 0.1 1 {-0.1}]
+    set bench::lead 0.625e-9
+    lmap value $points {format %.4g $value}
+} -result {0 0.1 2.98e-09 0.1 3.02e-09 -0.1}
+
+
+test found-outside {a threshold beyond the wide range fails and names its slice} -body {
+    rename bench::stream_round saved_round
+    proc bench::stream_round {segments} {fake_round {0.0 -0.7} $segments}
+    set jobs [dict create zero [bench::threshold_job {{0 0} {0 0}} {-0.01 -0.01} {0.01 0.01} 1e-4 {-0.5 -0.5} {0.5 0.5}]]
+    set jobs [bench::run_jobs $jobs {0.0 0.0}]
+    rename bench::stream_round {}
+    rename saved_round bench::stream_round
+    bench::found $jobs zero {1 4}
+} -returnCodes error -match glob -result {slice 4, zero: search: threshold 1 outside*}
+
 cleanupTests

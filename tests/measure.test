@@ -225,4 +225,46 @@ test figure-format {figures in the form the sign-off reads} -body {
     measure::figure power_mw 2.5
 } -output "power_mw = 2.5\n"
 
+
+# STATISTICS AND TRIM STEPS
+test largest-size {the largest size is taken over both signs, in either order} -body {
+    list [measure::largest_size {0.001 -0.004 0.002}] [measure::largest_size {0.004 -0.001 -0.002}]
+} -result {0.004 0.004}
+
+test largest-size-empty {no values fail} -body {
+    measure::largest_size {}
+} -returnCodes error -match glob -result {*no values*}
+
+test largest-size-garbled {a value that is no number fails} -body {
+    measure::largest_size {0.001 nan}
+} -returnCodes error -match glob -result {*not a number*}
+
+test sigma-known {sample sigma of 1, 2, 3 and 4 is 1.291} -body {
+    format %.4f [measure::sigma {1 2 3 4}]
+} -result 1.2910
+
+test sigma-scale {twice the spread gives twice the sigma, whatever the order} -body {
+    list [format %.4f [measure::sigma {2 8 4 6}]] [format %.4f [measure::sigma {8 6 4 2}]]
+} -result {2.5820 2.5820}
+
+test sigma-one {one value has no sigma} -body {
+    measure::sigma {0.003}
+} -returnCodes error -match glob -result {*two values*}
+
+test sigma-garbled {a garbled value fails} -body {
+    measure::sigma {0.001 x}
+} -returnCodes error -match glob -result {*not a number*}
+
+test bank-steps-known {steps from known thresholds, each in its bank's direction} -body {
+    lmap value [measure::bank_steps 0.010 0.0112 0.0180 0.0195 0.0087 0.0021 0.0005] {format %.4f $value}
+} -result {0.0012 0.0015 0.0013 0.0016}
+
+test bank-steps-wrong-way {a code that moves the threshold the wrong way gives a negative step} -body {
+    lmap value [measure::bank_steps 0.010 0.0092 0.0180 0.0195 0.0087 0.0021 0.0005] {format %.4f $value}
+} -result {-0.0008 0.0015 0.0013 0.0016}
+
+test bank-steps-missing {a missing threshold fails} -body {
+    measure::bank_steps 0.010 0.0112 0.0180 0.0195 0.0087 0.0021 {}
+} -returnCodes error -match glob -result {*not a number*}
+
 cleanupTests

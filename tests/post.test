@@ -24,4 +24,9 @@ test conversion-unknown-bench {an unknown bench fails} -body {
     post conversion.tcl nokit
 } -result {1 0}
 
+
+test conversion-ramp-missing {the ramp bench fails without its table} -body {
+    post conversion.tcl ramp
+} -result {1 0}
+
 cleanupTests

@@ -54,4 +54,41 @@ test trim-garbled {a decision that is not a bit fails} -body {
     search::trim 5 1 [list apply {{settings} {return x}}]
 } -returnCodes error -match glob -result {*neither*}
 
+# WIDENING
+test widen-below {a threshold below the narrow range is found in the wide one and listed} -body {
+    set state [search::bisector {-0.01 0.0} {0.01 0.02} 1e-4 {-0.4 -0.4} {0.4 0.4}]
+    while {[llength [set points [search::probe $state]]]} {
+        set state [search::feed $state [ideal {-0.0623 0.0071} $points]]
+    }
+    list [lmap value [search::result $state] {format %.4f $value}] [search::widened $state]
+} -result {{-0.0623 0.0071} {1 0}}
+
+test widen-above {a threshold above the narrow range, on the other slice} -body {
+    set state [search::bisector {-0.01 0.0} {0.01 0.02} 1e-4 {-0.4 -0.4} {0.4 0.4}]
+    while {[llength [set points [search::probe $state]]]} {
+        set state [search::feed $state [ideal {0.0012 0.2507} $points]]
+    }
+    list [lmap value [search::result $state] {format %.4f $value}] [search::widened $state]
+} -result {{0.0012 0.2507} {0 1}}
+
+test widen-outside {a threshold beyond the wide range still fails} -body {
+    search::bisect {-0.01} {0.01} 1e-4 {ideal {0.5}} {-0.4} {0.4}
+} -returnCodes error -match glob -result {*outside*}
+
+test widen-bad-range {a wide range that does not hold the narrow one fails} -body {
+    search::bisector {-0.01} {0.01} 1e-4 {0.0} {0.4}
+} -returnCodes error -match glob -result {*does not hold*}
+
+test feed-count {a decision list of the wrong length fails} -body {
+    search::feed [search::bisector {-0.01 0.0} {0.01 0.02} 1e-4] {1}
+} -returnCodes error -match glob -result {*decisions*}
+
+test feed-garbled {a garbled decision fails} -body {
+    search::feed [search::bisector {-0.01} {0.01} 1e-4] {high}
+} -returnCodes error -match glob -result {*neither*}
+
+test trim-state-early {the result of an unfinished trim search fails} -body {
+    search::trim_result [search::trimmer 5 2]
+} -returnCodes error -match glob -result {*not finished*}
+
 cleanupTests

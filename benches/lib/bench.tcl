@@ -106,3 +106,209 @@ proc bench::convert {session segments inputs therm {trims {}}} {
     }
     return $result
 }
+
+# STREAM
+# One transient for a whole search. ngspice stops just after the capture of a round's last
+# conversion, the sources are altered for the conversions ahead and the run resumes, so no
+# operating point or warm-up is repeated. The conversion after a round has started before the
+# round is read: it holds the round's last input and is not read.
+namespace eval bench {
+    variable stream {}
+    variable lead 0.625e-9      ;# input and trim codes change this long ahead of the rising edge
+}
+
+# inputs names the input sources by suffix, therm the readout of each input, trims the slice of each
+# input, whose trim sources are vta<slice>_<bit> and vtb<slice>_<bit>, and extras more sources that
+# each segment sets.
+proc bench::stream_open {session inputs therm trims {extras {}}} {
+    variable stream
+    set stream [dict create session $session inputs $inputs therm $therm trims $trims extras $extras \
+        next 0 now 0.0]
+}
+
+# PWL points from the stream's last stop: the level held now, then each value from its conversion on.
+proc bench::stream_points {now level first values} {
+    variable period
+    variable lead
+    set edge $stimulus::edge
+    set points [list [format %.6e $now] $level]
+    set n $first
+    foreach value $values {
+        set change [expr {[stimulus::rising $period $n] - $lead}]
+        lappend points [expr {$change - $edge / 2}] $level [expr {$change + $edge / 2}] $value
+        set level $value
+        incr n
+    }
+    return $points
+}
+
+# Runs one round of segments, each one conversion: a list of vids and, with trims, a list of
+# {ta tb} codes, one for each input, and with extras a list of their values. Returns the readout
+# bits of each segment.
+proc bench::stream_round {segments} {
+    variable stream
+    variable period
+    variable warmup
+    set session [dict get $stream session]
+    set inputs [dict get $stream inputs]
+    set trims [dict get $stream trims]
+    set now [dict get $stream now]
+    set vdd [vdd]
+    set started [expr {[dict get $stream next] > 0}]
+    set segments_run {}
+    set slots {}
+    set n [dict get $stream next]
+    if {!$started} {
+        set segments_run [lrepeat $warmup [lindex $segments 0]]
+        incr n $warmup
+    }
+    foreach segment $segments {
+        lappend segments_run $segment
+        lappend slots $n
+        incr n
+    }
+    set first [dict get $stream next]
+
+    # sources
+    set index 0
+    foreach input $inputs slice $trims {
+        set vids [lmap segment $segments_run {lindex $segment 0 $index}]
+        set level [expr {$started ? [dict get $stream vid $input] : [lindex $vids 0]}]
+        set points [stream_points $now $level $first $vids]
+        alter_pwl $session vstim_p$input [stimulus::side $points -1]
+        alter_pwl $session vstim_n$input [stimulus::side $points 1]
+        dict set stream vid $input [lindex $vids end]
+        if {$slice ne ""} {
+            set codes [lmap segment $segments_run {lindex $segment 1 $index}]
+            foreach bank {a b} side {0 1} {
+                for {set bit 0} {$bit < 5} {incr bit} {
+                    set levels [lmap code $codes {expr {(([lindex $code $side] >> $bit) & 1) * $vdd}}]
+                    set level [expr {$started ? [dict get $stream trim $slice$bank$bit] : [lindex $levels 0]}]
+                    alter_pwl $session vt$bank${slice}_$bit [stream_points $now $level $first $levels]
+                    dict set stream trim $slice$bank$bit [lindex $levels end]
+                }
+            }
+        }
+        incr index
+    }
+
+    set index 0
+    foreach source [dict get $stream extras] {
+        set values [lmap segment $segments_run {lindex $segment 2 $index}]
+        set level [expr {$started ? [dict get $stream extra $source] : [lindex $values 0]}]
+        alter_pwl $session $source [stream_points $now $level $first $values]
+        dict set stream extra $source [lindex $values end]
+        incr index
+    }
+
+    # run to the capture of the last conversion
+    set last [lindex $slots end]
+    set stop [capture [expr {$last - $warmup}]]
+    if {$started} {
+        spice::ask $session "delete all"
+    }
+    spice::ask $session [format "stop when time > %.6gn" [expr {1e9 * $stop}]]
+    if {$started} {
+        spice::ask $session "resume"
+    } else {
+        spice::ask $session "tran 20p 2u"
+    }
+    set reached [spice::value $session "print time\[length(time)-1\]" "time\[length(time)-1\]"]
+    if {$reached < $stop} {
+        error "bench: the transient ended at $reached s, before the capture at $stop s"
+    }
+    dict set stream now $stop
+    dict set stream next [expr {$last + 2}]
+
+    # inputs read back and readout
+    set result {}
+    foreach n $slots segment $segments {
+        set sample [format "at=%.6gn" [expr {1e9 * ([stimulus::rising $period $n] + 0.2e-9)}]]
+        foreach input $inputs vid [lindex $segment 0] {
+            set volts [expr {[spice::value $session "meas tran given find v(inp${input}_src) $sample" given]
+                             - [spice::value $session "meas tran given find v(inn${input}_src) $sample" given]}]
+            if {abs($volts - $vid) > 50e-6} {
+                error "bench: input $input is $volts V, not $vid V: the stimulus was not taken"
+            }
+        }
+        set bits {}
+        foreach name [dict get $stream therm] {
+            set volts [spice::value $session [format "meas tran read find v(%s) at=%.6gn" $name [expr {[capture [expr {$n - $warmup}]] * 1e9}]] read]
+            lappend bits [expr {$volts >= 0.5 * $vdd ? 1 : 0}]
+        }
+        lappend result $bits
+    }
+    return $result
+}
+
+# JOBS
+# A job is a threshold search at one setting a slice, or the trim search at the target inputs. Each
+# round gives every unfinished job one conversion, with all slices at once. A setting is a list of
+# {ta tb} codes, one a slice (or nothing), and a list of values of the stream's extra sources.
+proc bench::threshold_job {codes lows highs resolution wide_lows wide_highs {extras {}}} {
+    dict create kind threshold codes $codes extras $extras \
+        state [search::bisector $lows $highs $resolution $wide_lows $wide_highs]
+}
+
+proc bench::trim_job {bits count} {
+    dict create kind trim extras {} state [search::trimmer $bits $count]
+}
+
+# The {ta tb} codes of a bank and magnitude.
+proc bench::codes {bank code} {
+    expr {$bank eq "A" ? [list $code 0] : [list 0 $code]}
+}
+
+proc bench::run_jobs {jobs targets} {
+    while {1} {
+        set segments {}
+        set owners {}
+        dict for {name job} $jobs {
+            if {[dict get $job kind] eq "threshold"} {
+                set points [search::probe [dict get $job state]]
+                set codes [dict get $job codes]
+            } else {
+                set settings [search::trim_probe [dict get $job state]]
+                set points {}
+                if {[llength $settings]} {
+                    set points $targets
+                }
+                set codes [lmap setting $settings {codes {*}$setting}]
+            }
+            if {[llength $points]} {
+                lappend segments [list $points $codes [dict get $job extras]]
+                lappend owners $name
+            }
+        }
+        if {![llength $segments]} {
+            return $jobs
+        }
+        foreach name $owners bits [stream_round $segments] {
+            if {[dict get $jobs $name kind] eq "threshold"} {
+                dict set jobs $name state [search::feed [dict get $jobs $name state] $bits]
+            } else {
+                dict set jobs $name state [search::trim_feed [dict get $jobs $name state] $bits]
+            }
+        }
+    }
+}
+
+# Thresholds of a finished job; a slice searched again over the wide range is reported.
+proc bench::found {jobs name {labels {}}} {
+    set state [dict get $jobs $name state]
+    set i 0
+    foreach widened [search::widened $state] {
+        if {$widened} {
+            set label [expr {[llength $labels] ? "slice [lindex $labels $i]" : "input $i"}]
+            puts "# $label, $name: threshold outside the first range, searched over the wide range"
+        }
+        incr i
+    }
+    if {[catch {search::result $state} result]} {
+        if {[llength $labels] && [regexp {threshold (\d+) outside} $result -> index]} {
+            set result "slice [lindex $labels $index], $name: $result"
+        }
+        error $result
+    }
+    return $result
+}

@@ -350,3 +350,48 @@ proc measure::windows {path} {
 proc measure::figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
+
+# STATISTICS
+proc measure::numbers {values what} {
+    if {![llength $values]} {
+        error "measure: $what of no values"
+    }
+    foreach value $values {
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "measure: $what of a value that is not a number: $value"
+        }
+    }
+}
+
+# The largest size among values of either sign.
+proc measure::largest_size {values} {
+    numbers $values "largest size"
+    set largest 0.0
+    foreach value $values {
+        set largest [expr {max($largest, abs($value))}]
+    }
+    return $largest
+}
+
+# Standard deviation over a sample, with n - 1 in the denominator.
+proc measure::sigma {values} {
+    numbers $values sigma
+    set count [llength $values]
+    if {$count < 2} {
+        error "measure: sigma needs at least two values"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [expr {sqrt($sum / ($count - 1))}]
+}
+
+# TRIM
+# Steps of both banks from thresholds at codes 0, 1, 15 and 16, each in the direction its bank
+# moves the threshold (A up, B down): A 0 to 1, A 15 to 16, B 0 to 1, B 15 to 16.
+proc measure::bank_steps {zero a1 a15 a16 b1 b15 b16} {
+    numbers [list $zero $a1 $a15 $a16 $b1 $b15 $b16] "bank steps"
+    list [expr {$a1 - $zero}] [expr {$a16 - $a15}] [expr {$zero - $b1}] [expr {$b15 - $b16}]
+}

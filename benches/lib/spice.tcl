@@ -12,13 +12,16 @@ proc spice::environment {name} {
     return $::env($name)
 }
 
-# A deck of the run: title, corner header, cells, then the body.
-proc spice::deck {name title body} {
+# A deck of the run: title, corner header, cells (the sign-off's or a copy), then the body.
+proc spice::deck {name title body {cells {}}} {
+    if {$cells eq ""} {
+        set cells [environment SIGNOFF_NETLIST]
+    }
     set path [file join [environment SIGNOFF_DIR] $name.sp]
     set f [open $path w]
     puts $f $title
     puts $f ".include \"[environment SIGNOFF_HEADER]\""
-    puts $f ".include \"[environment SIGNOFF_NETLIST]\""
+    puts $f ".include \"$cells\""
     puts $f $body
     puts $f ".end"
     close $f
@@ -36,8 +39,8 @@ proc spice::check {lines where} {
 
 # SESSION
 # One ngspice process in pipe mode, so that a search keeps the models and the mismatch loaded.
-proc spice::open_session {name title body} {
-    set path [deck $name $title $body]
+proc spice::open_session {name title body {cells {}}} {
+    set path [deck $name $title $body $cells]
     set log [open [file join [environment SIGNOFF_DIR] $name.log] w]
     set channel [open "|ngspice -p [list $path] 2>@1" r+]
     fconfigure $channel -buffering line
