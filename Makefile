@@ -2,8 +2,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM_DIR := build/sim
+CROSSINGS := slow_cold_low,fast_hot_low,slow_fast_passives,fast_slow_passives
 
-.PHONY: all stimuli sim unit test clean
+.PHONY: all stimuli sim crossings offset-budget unit test clean
 
 all: test
 
@@ -18,6 +19,21 @@ sim:
 	else \
 		echo "sim: the ramp run wrote no plot"; [ $$status -ne 0 ] || status=1; \
 	fi; \
+	exit $$status
+
+# Outside CI: each block's shortest bench at the four crossing cases, then doc/crossings.rst.
+crossings:
+	@mkdir -p build; \
+	$(SIGNOFF) sim benches/crossings.toml bias pdn kick recov --corner $(CROSSINGS) -j 2 \
+		--out build/crossings > build/crossings.log 2>&1; status=$$?; \
+	cat build/crossings.log; \
+	tclsh scripts/crossings.tcl build/crossings.log doc/crossings.rst || status=1; \
+	exit $$status
+
+# Outside CI: threshold sensitivity to each mismatch draw, then doc/offset_budget.rst.
+offset-budget:
+	@$(SIGNOFF) sim benches/budget.toml budget --corner typ,slow -j 2 --out build/budget; status=$$?; \
+	tclsh scripts/offset_budget.tcl build/budget/spec doc/offset_budget.rst || status=1; \
 	exit $$status
 
 unit:

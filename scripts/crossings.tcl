@@ -1,0 +1,235 @@
+#!/usr/bin/env tclsh
+# Writes doc/crossings.rst from the output of make crossings: usage tclsh scripts/crossings.tcl LOG [OUT]
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set config [file join $root benches crossings.toml]
+set limits [file join $root signoff mazrik.limits.toml]
+set benches {bias pdn kick recov}
+
+proc slurp {path} {
+    if {![file readable $path]} {
+        error "crossings: cannot read $path"
+    }
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+# TOML TABLES
+# Only the arrays of tables that these files use: [[corner]] and [[spec]], one key = value a line.
+proc tables {text kind} {
+    set result {}
+    set current {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp {^\[\[(\w+)\]\]$} $line -> name]} {
+            if {[llength $current]} {
+                lappend result $current
+            }
+            set current [expr {$name eq $kind ? [dict create] : {}}]
+            set inside [expr {$name eq $kind}]
+            continue
+        }
+        if {[regexp {^\[} $line]} {
+            if {[llength $current]} {
+                lappend result $current
+            }
+            set current {}
+            set inside 0
+            continue
+        }
+        if {![info exists inside] || !$inside} {
+            continue
+        }
+        if {[regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
+            regsub {\s+#.*$} $value {} value
+            dict set current $key [string trim $value {"}]
+        }
+    }
+    if {[llength $current]} {
+        lappend result $current
+    }
+    return $result
+}
+
+# RUN OUTPUT
+# signoff sim prints one line a run: "BENCH CORNER: name=value, name=low..high, ...".
+proc figures {text} {
+    set result [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^(\w+) (\w+): (.*)$} $line -> bench corner rest]} {
+            continue
+        }
+        foreach item [split $rest ,] {
+            set item [string trim $item]
+            if {[regexp {^(\w+)=(\S+)$} $item -> name value]} {
+                set values [split [string map {.. |} $value] |]
+                foreach number $values {
+                    if {![string is double -strict $number]} {
+                        error "crossings: $bench $corner: $name is not a number: $value"
+                    }
+                }
+                dict set result $bench $corner $name $values
+            } else {
+                dict set result $bench $corner error $item
+            }
+        }
+    }
+    return $result
+}
+
+# Pass or miss of a figure against the rows that read it; the worst printed value counts.
+proc judge {rows figure values} {
+    set verdicts {}
+    set bounds {}
+    foreach row $rows {
+        if {[dict get $row figure] ne $figure} {
+            continue
+        }
+        set stretch [expr {[dict exists $row stretch] && [dict get $row stretch] eq "true"}]
+        set ok 1
+        if {[dict exists $row max]} {
+            set ok [expr {$ok && [tcl::mathfunc::max {*}$values] <= [dict get $row max]}]
+            lappend bounds "at most [dict get $row max][expr {$stretch ? { (stretch)} : {}}]"
+        }
+        if {[dict exists $row min]} {
+            set ok [expr {$ok && [tcl::mathfunc::min {*}$values] >= [dict get $row min]}]
+            lappend bounds "at least [dict get $row min][expr {$stretch ? { (stretch)} : {}}]"
+        }
+        if {!$stretch} {
+            lappend verdicts [expr {$ok ? "pass" : "**miss**"}]
+        } elseif {!$ok} {
+            lappend verdicts "stretch missed"
+        }
+    }
+    if {![llength $bounds]} {
+        return [list "" ""]
+    }
+    if {"**miss**" in $verdicts} {
+        set verdict "**miss**"
+    } elseif {"stretch missed" in $verdicts} {
+        set verdict "stretch missed"
+    } elseif {![llength $verdicts]} {
+        set verdict "stretch met"
+    } else {
+        set verdict pass
+    }
+    return [list [join $bounds ", "] $verdict]
+}
+
+# An RST list-table from a header row and body rows.
+proc table {header rows} {
+    set lines [list ".. list-table::" "   :header-rows: 1" ""]
+    foreach row [concat [list $header] $rows] {
+        set first 1
+        foreach item $row {
+            lappend lines [string trimright [expr {$first ? "   * - $item" : "     - $item"}]]
+            set first 0
+        }
+    }
+    lappend lines ""
+    return $lines
+}
+
+if {[info script] ne $::argv0} {
+    return
+}
+
+set log [lindex $argv 0]
+set out [expr {$argc > 1 ? [lindex $argv 1] : [file join $root doc crossings.rst]}]
+if {$log eq ""} {
+    puts stderr "usage: tclsh scripts/crossings.tcl LOG \[OUT\]"
+    exit 2
+}
+set cases [tables [slurp $config] corner]
+set rows [tables [slurp $limits] spec]
+set results [figures [slurp $log]]
+if {![llength $cases] || ![llength $rows]} {
+    error "crossings: no cases in $config or no rows in $limits"
+}
+
+# DOCUMENT
+set lines {}
+lappend lines "Corner crossings" "================" ""
+lappend lines ".. Generated by scripts/crossings.tcl from the output of make crossings; do not edit." ""
+lappend lines "The specification's corners pair slow devices with low supply, cold and slow passives, and" \
+    "fast devices with high supply, heat and fast passives. The cases below cross them. Each block's" \
+    "shortest bench ran once a case on the schematic netlists: bias for the bias, pdn for the clock" \
+    "generator in power-down, kick for the ladder, and recov for the slice and the input switch" \
+    "(benches/crossings.toml). Passives are typical unless named, and so are temperature and" \
+    "supply where only passives are named." ""
+lappend lines "Each figure is judged against the specification's limit on it, including rows that the" \
+    "specification asks at named corners only. A range is the least and greatest of the values that" \
+    "the bench printed, and the worse end is judged." ""
+lappend lines "Cases" "-----" ""
+set body {}
+foreach case $cases {
+    set res [expr {[dict exists $case res] ? [dict get $case res] : "typical"}]
+    set cap [expr {[dict exists $case cap] ? [dict get $case cap] : "typical"}]
+    lappend body [list [dict get $case name] [dict get $case process] "[dict get $case temp] C" "[dict get $case vdd] V" $res $cap]
+}
+lappend lines {*}[table {Case Devices Temperature Supply Resistors Capacitors} $body]
+# RESULTS
+# One row a bench and figure, one column a case. Figures without a row are shown when their name
+# carries a unit.
+set body {}
+set misses 0
+foreach bench $benches {
+    set names {}
+    foreach case $cases {
+        set name [dict get $case name]
+        if {[dict exists $results $bench $name]} {
+            foreach figure [dict keys [dict get $results $bench $name]] {
+                if {$figure ni $names} {
+                    lappend names $figure
+                }
+            }
+        }
+    }
+    if {![llength $names]} {
+        lappend body [concat [list $bench "" ""] [lrepeat [llength $cases] "**no figures: the run failed**"]]
+        incr misses [llength $cases]
+        continue
+    }
+    foreach figure $names {
+        set row [list $bench $figure]
+        set bound ""
+        set cells {}
+        foreach case $cases {
+            set name [dict get $case name]
+            if {![dict exists $results $bench $name $figure]} {
+                lappend cells "**no value**"
+                incr misses
+                continue
+            }
+            set values [dict get $results $bench $name $figure]
+            if {$figure eq "error"} {
+                lappend cells "**$values**"
+                incr misses
+                continue
+            }
+            lassign [judge $rows $bench.$figure $values] bound verdict
+            set shown [join [lmap value $values {format %.4g $value}] " to "]
+            if {$verdict eq "**miss**"} {
+                set shown "**$shown (miss)**"
+                incr misses
+            } elseif {$verdict eq "stretch missed"} {
+                set shown "$shown (stretch missed)"
+            }
+            lappend cells $shown
+        }
+        if {$bound eq "" && ![regexp {_(ua|ns|ps|mv|mw|pct)$} $figure]} {
+            continue
+        }
+        lappend body [concat $row [list [expr {$bound eq "" ? "none" : $bound}]] $cells]
+    }
+}
+lappend lines "Results" "-------" ""
+lappend lines "A valid_ns of 2.5 ns means that the readout was not valid within two periods." ""
+lappend lines {*}[table [concat {Bench Figure Limit} [lmap case $cases {dict get $case name}]] $body]
+lappend lines "$misses values miss their limit or are missing." ""
+set f [open $out w]
+puts $f [join $lines \n]
+close $f
+puts "crossings: wrote $out, $misses misses"

@@ -1,0 +1,56 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases scripts]
+source [file join $root scripts crossings.tcl]
+source [file join $root scripts offset_budget.tcl]
+
+proc text {path} {
+    set f [open $path r]
+    set result [read $f]
+    close $f
+    return $result
+}
+
+# CROSSINGS
+test figures-known {figures and ranges of a run line} -body {
+    set result [figures [text [file join $cases crossings.log]]]
+    list [dict get $result bias slow_cold_low settle_ns] [dict get $result kick fast_hot_low tap_mv]
+} -result {12.749 {0.5 3.19}}
+
+test figures-garbled {a figure that is no number fails} -body {
+    figures [text [file join $cases garbled.log]]
+} -returnCodes error -match glob -result {*not a number*}
+
+set rows [list [dict create figure kick.tap_mv max 1.5] [dict create figure kick.tap_mv max 0.8 stretch true] \
+    [dict create figure bias.started min 1]]
+
+test judge-max {the greater end of a range is judged against a maximum, in either order} -body {
+    list [lindex [judge $rows kick.tap_mv {0.5 3.19}] 1] [lindex [judge $rows kick.tap_mv {3.19 0.5}] 1] \
+        [lindex [judge $rows kick.tap_mv {1.2}] 1] [lindex [judge $rows kick.tap_mv {0.7}] 1]
+} -result {**miss** **miss** {stretch missed} pass}
+
+test judge-min {the lesser value is judged against a minimum} -body {
+    list [lindex [judge $rows bias.started {0 1}] 1] [lindex [judge $rows bias.started {1}] 1]
+} -result {**miss** pass}
+
+test judge-no-row {a figure that no row reads has no limit} -body {
+    judge $rows bias.settle_ns {12.7}
+} -result {{} {}}
+
+# OFFSET BUDGET
+test budget-short-line {a shift line with fewer than three slices fails} -body {
+    load [file join $cases short_budget.txt]
+} -returnCodes error -match glob -result {*fields*}
+
+test budget-missing {a missing results file fails} -body {
+    load [file join $cases absent.txt]
+} -returnCodes error -match glob -result {*no such file*}
+
+test budget-units {sensitivity a unit of each draw} -body {
+    list [format %.3f [per_unit delvto 0.003 0.0015]] [format %.3f [per_unit factuo 0.004 0.0002]] \
+        [format %.3f [per_unit dl 2e-9 0.0004]]
+} -result {0.500 0.500 0.200}
+
+cleanupTests

@@ -76,13 +76,21 @@ The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Tcl with tcllib
 gnuplot (Debian's gnuplot-nox, for ngspice's `gnuplot` command) and `signoff`, the sign-off
 command of this machine. `.ci/run` installs the Debian packages.
 
-    make sim     # short ramp through the whole flash at typical, about 5 minutes; writes doc/ramp.png
-    make test    # the project's own tests, then signoff run on each configuration in signoff/
+    make sim            # short ramp through the whole flash at typical, about 5 minutes; writes doc/ramp.png
+    make crossings      # each block's shortest bench at four crossings of the corners; writes doc/crossings.rst
+    make offset-budget  # threshold shift for each mismatch draw, slices 1, 4 and 7; writes doc/offset_budget.rst
+    make test           # the project's own tests, then signoff run on each configuration in signoff/
 
 `make sim` runs the ramp bench of benches/sim.toml, a configuration that CI does not read, and
 copies its plot to doc/ramp.png whenever the run wrote one. Its exit status is that of `signoff
 sim`. The bench is a 64-sample differential ramp from -200 to +200 mV at 800 MS/s; conv, with
 its 256-sample ramp, stays the bench of the specification's rows.
+
+`make crossings` runs bias, pdn, kick and recov at the four cases of benches/crossings.toml:
+slow devices cold at 1.08 V, fast devices hot at 1.08 V, slow devices with fast passives and fast
+devices with slow passives. `make offset-budget` runs the sensitivity bench of benches/budget.toml
+at typical and slow on the matched groups listed in benches/offset_groups.txt. Both take tens of
+minutes, write generated documents and stay outside CI.
 
 `make test` is the test command that CI runs. It prints signoff/pending, the list of rows and
 parts not met or not built yet, each with its measured figure or reason. The last line of each
@@ -94,8 +102,8 @@ failure is on the pending list.
 | Folder | Contents |
 |---|---|
 | netlist/ | one hand-written SPICE subcircuit a block, and the top mazrik_flash3 |
-| benches/ | ngspice decks and Tcl command benches; benches/lib holds the shared fixtures and measurement code |
-| scripts/ | the generator of the conversion stimuli |
+| benches/ | ngspice decks and Tcl command benches, and the configurations that CI does not read (sim, crossings, budget); benches/lib holds the shared fixtures and measurement code |
+| scripts/ | the generators of the conversion stimuli, doc/crossings.rst and doc/offset_budget.rst |
 | signoff/ | the sign-off configuration, the locked copy of the specification's limits, the pending list |
 | tests/ | tests of the measurement and search code, their cases, and the planted faults |
 | doc/ | design review table, design failures, plots |
