@@ -10,9 +10,10 @@ set coarse 5e-4
 set full 31
 set bench::warmup 1
 
-# Settings of different jobs alternate from one conversion to the next. They change 0.25 ns ahead
+# Settings of different jobs alternate from one conversion to the next. Inputs change 0.25 ns ahead
 # of the rising edge, after the integration of the conversion before has ended (W closes about
-# 0.98 ns after the rising edge at slow), so that no conversion sees the next one's input or code.
+# 0.98 ns after the rising edge at slow), so that no conversion sees the next one's input. A change
+# of trim code costs one more conversion (bench::stream_plan).
 set bench::lead 0.25e-9
 cd [spice::environment SIGNOFF_DIR]
 set saved [concat $therm [lmap k $slices {set k inp${k}_src}] [lmap k $slices {set k inn${k}_src}]]

@@ -58,6 +58,28 @@ test check-input-sign {an input of the wrong sign fails} -body {
 
 
 # STREAM
+# STREAM PLAN
+test stream-plan {two rounds follow each other; a round planned after a stop leaves out the committed slot} -body {
+    set bench::warmup 1
+    set bench::lead 0.25e-9
+    bench::stream_open nosession {""} {therm4} {}
+    set first [bench::stream_plan {{{0.001}} {{0.002}}}]
+    set second [bench::stream_plan {{{0.003}}}]
+    dict set bench::stream now [bench::capture 2]
+    set third [bench::stream_plan {{{0.004}}}]
+    set bench::warmup 2
+    set bench::lead 0.625e-9
+    list $first $second $third
+} -result {{1 2} 3 5}
+
+test stream-plan-codes {a segment with other trim codes gets a conversion of its own setting ahead} -body {
+    set bench::warmup 1
+    bench::stream_open nosession {""} {therm4} {4}
+    set slots [bench::stream_plan {{{0.001} {{1 0}}} {{0.002} {{1 0}}} {{0.003} {{0 1}}}}]
+    set bench::warmup 2
+    list $slots [dict get $bench::stream schedule]
+} -result {{1 2 4} {0 {{0.001} {{1 0}}} 1 {{0.001} {{1 0}}} 2 {{0.002} {{1 0}}} 3 {{0.003} {{0 1}}} 4 {{0.003} {{0 1}}}}}
+
 test stream-points {the held level stands until the falling edge ahead of the next conversion} -body {
     lmap value [bench::stream_points 5.55e-9 0.1 5 {-0.1 0.2}] {format %.4g $value}
 } -result {5.55e-09 0.1 7.605e-09 0.1 7.645e-09 -0.1 8.855e-09 -0.1 8.895e-09 0.2}
@@ -81,29 +103,49 @@ proc fake_round {offsets segments} {
     }
 }
 
+# Replaces the stream by the fake for one body; the slots planned are kept in fake_slots.
+proc with_fake {offsets body} {
+    global fake_offsets fake_slots fake_next
+    set fake_offsets $offsets
+    array unset fake_slots
+    set fake_next 0
+    rename bench::stream_plan saved_plan
+    rename bench::stream_read saved_read
+    proc bench::stream_plan {segments} {
+        global fake_slots fake_next
+        lmap segment $segments {
+            set fake_slots($fake_next) $segment
+            incr fake_next
+            expr {$fake_next - 1}
+        }
+    }
+    proc bench::stream_read {slots} {
+        global fake_slots fake_offsets
+        fake_round $fake_offsets [lmap slot $slots {set fake_slots($slot)}]
+    }
+    set code [catch {uplevel 1 $body} result]
+    rename bench::stream_plan {}
+    rename bench::stream_read {}
+    rename saved_plan bench::stream_plan
+    rename saved_read bench::stream_read
+    return -code $code $result
+}
+
 test run-jobs-known {thresholds at two settings and the trim search share the rounds} -body {
-    rename bench::stream_round saved_round
-    proc bench::stream_round {segments} {fake_round {0.0043 -0.0062} $segments}
     set jobs [dict create \
         zero [bench::threshold_job {{0 0} {0 0}} {-0.01 -0.01} {0.01 0.01} 1e-4 {-0.1 -0.1} {0.1 0.1}] \
         raised [bench::threshold_job {{4 0} {4 0}} {-0.01 -0.01} {0.01 0.01} 1e-4 {-0.1 -0.1} {0.1 0.1}] \
         trim [bench::trim_job 5 2]]
-    set jobs [bench::run_jobs $jobs {0.0 0.0}]
-    rename bench::stream_round {}
-    rename saved_round bench::stream_round
+    set jobs [with_fake {0.0043 -0.0062} {bench::run_jobs $jobs {0.0 0.0}}]
     list [lmap value [search::result [dict get $jobs zero state]] {format %.4f $value}] \
         [lmap value [search::result [dict get $jobs raised state]] {format %.4f $value}] \
         [search::trim_result [dict get $jobs trim state]]
 } -result {{0.0043 -0.0062} {0.0083 -0.0022} {{B 4} {A 6}}}
 
 test run-jobs-extras {an extra source value reaches the decisions} -body {
-    rename bench::stream_round saved_round
-    proc bench::stream_round {segments} {fake_round {0.0 0.0} $segments}
     set jobs [dict create shifted \
         [bench::threshold_job {{0 0} {0 0}} {-0.01 -0.01} {0.01 0.01} 1e-4 {-0.1 -0.1} {0.1 0.1} {0.0031}]]
-    set jobs [bench::run_jobs $jobs {0.0 0.0}]
-    rename bench::stream_round {}
-    rename saved_round bench::stream_round
+    set jobs [with_fake {0.0 0.0} {bench::run_jobs $jobs {0.0 0.0}}]
     lmap value [search::result [dict get $jobs shifted state]] {format %.4f $value}
 } -result {0.0031 0.0031}
 
@@ -116,12 +158,8 @@ test stream-points-lead {a shorter lead moves every change toward its rising edg
 
 
 test found-outside {a threshold beyond the wide range fails and names its slice} -body {
-    rename bench::stream_round saved_round
-    proc bench::stream_round {segments} {fake_round {0.0 -0.7} $segments}
     set jobs [dict create zero [bench::threshold_job {{0 0} {0 0}} {-0.01 -0.01} {0.01 0.01} 1e-4 {-0.5 -0.5} {0.5 0.5}]]
-    set jobs [bench::run_jobs $jobs {0.0 0.0}]
-    rename bench::stream_round {}
-    rename saved_round bench::stream_round
+    set jobs [with_fake {0.0 -0.7} {bench::run_jobs $jobs {0.0 0.0}}]
     bench::found $jobs zero {1 4}
 } -returnCodes error -match glob -result {slice 4, zero: search: threshold 1 outside*}
 

@@ -108,10 +108,10 @@ proc bench::convert {session segments inputs therm {trims {}}} {
 }
 
 # STREAM
-# One transient for a whole search. ngspice stops just after the capture of a round's last
-# conversion, the sources are altered for the conversions ahead and the run resumes, so no
-# operating point or warm-up is repeated. The conversion after a round has started before the
-# round is read: it holds the round's last input and is not read.
+# One transient for a whole search. Segments, one conversion each, are planned into slots ahead of
+# the simulation; ngspice stops just after the capture of a slot to be read, the sources are altered
+# for the slots ahead and the run resumes, so no operating point or warm-up is repeated. A slot whose
+# input change lies behind the stop is committed and holds its planned setting.
 namespace eval bench {
     variable stream {}
     variable lead 0.625e-9      ;# input and trim codes change this long ahead of the rising edge
@@ -119,11 +119,12 @@ namespace eval bench {
 
 # inputs names the input sources by suffix, therm the readout of each input, trims the slice of each
 # input, whose trim sources are vta<slice>_<bit> and vtb<slice>_<bit>, and extras more sources that
-# each segment sets.
+# each segment sets. A segment is a list of vids, with trims a list of {ta tb} codes, one for each
+# input, and with extras a list of their values.
 proc bench::stream_open {session inputs therm trims {extras {}}} {
     variable stream
     set stream [dict create session $session inputs $inputs therm $therm trims $trims extras $extras \
-        next 0 now 0.0]
+        schedule {} now 0.0 started 0]
 }
 
 # PWL points from the stream's last stop: the level held now, then each value from its conversion on.
@@ -142,89 +143,139 @@ proc bench::stream_points {now level first values} {
     return $points
 }
 
-# Runs one round of segments, each one conversion: a list of vids and, with trims, a list of
-# {ta tb} codes, one for each input, and with extras a list of their values. Returns the readout
-# bits of each segment.
-proc bench::stream_round {segments} {
-    variable stream
+# The last slot whose setting is already applied at time now (-1 before the first).
+proc bench::committed {now} {
     variable period
-    variable warmup
-    set session [dict get $stream session]
-    set inputs [dict get $stream inputs]
-    set trims [dict get $stream trims]
-    set now [dict get $stream now]
-    set vdd [vdd]
-    set started [expr {[dict get $stream next] > 0}]
-    set segments_run {}
-    set slots {}
-    set n [dict get $stream next]
-    if {!$started} {
-        set segments_run [lrepeat $warmup [lindex $segments 0]]
-        incr n $warmup
-    }
-    foreach segment $segments {
-        lappend segments_run $segment
-        lappend slots $n
+    variable lead
+    set n -1
+    while {[stimulus::rising $period [expr {$n + 1}]] - $lead <= $now} {
         incr n
     }
-    set first [dict get $stream next]
+    return $n
+}
 
-    # sources
+# Plans segments into the next free slots and returns the slots. A segment whose trim codes differ
+# from those of the slot before gets one more conversion ahead of it with its own setting: switched
+# trim capacitance needs a whole precharge, and a threshold read right after the switch moved by up
+# to 2 mV (trim, typical).
+proc bench::stream_plan {segments} {
+    variable stream
+    variable warmup
+    set schedule [dict get $stream schedule]
+    if {![llength $schedule]} {
+        for {set n 0} {$n < $warmup} {incr n} {
+            lappend schedule $n [lindex $segments 0]
+        }
+    }
+    set planned [expr {[llength $schedule] ? [lindex $schedule end-1] : -1}]
+    set free [expr {max($planned + 1, [committed [dict get $stream now]] + 1)}]
+    set slots {}
+    set previous [lindex $schedule end]
+    foreach segment $segments {
+        if {[lindex $segment 1] ne [lindex $previous 1]} {
+            lappend schedule $free $segment
+            incr free
+        }
+        lappend schedule $free $segment
+        lappend slots $free
+        incr free
+        set previous $segment
+    }
+    dict set stream schedule $schedule
+    return $slots
+}
+
+# Sets every source from the last stop through the last planned slot. Slots left out hold the
+# setting of the slot before them.
+proc bench::stream_apply {} {
+    variable stream
+    set session [dict get $stream session]
+    set now [dict get $stream now]
+    set committed [committed $now]
+    set vdd [vdd]
+    set held {}
+    set ahead {}
+    set previous {}
+    set slot -1
+    foreach {n segment} [dict get $stream schedule] {
+        while {$slot + 1 < $n && [llength $previous]} {
+            incr slot
+            if {$slot > $committed} {
+                lappend ahead $previous
+            }
+        }
+        set slot $n
+        if {$n <= $committed} {
+            set held $segment
+        } else {
+            lappend ahead $segment
+        }
+        set previous $segment
+    }
+    if {![llength $held]} {
+        set held [lindex $ahead 0]
+    }
+    set first [expr {$committed + 1}]
     set index 0
-    foreach input $inputs slice $trims {
-        set vids [lmap segment $segments_run {lindex $segment 0 $index}]
-        set level [expr {$started ? [dict get $stream vid $input] : [lindex $vids 0]}]
-        set points [stream_points $now $level $first $vids]
+    foreach input [dict get $stream inputs] slice [dict get $stream trims] {
+        set vids [lmap segment $ahead {lindex $segment 0 $index}]
+        set points [stream_points $now [lindex $held 0 $index] $first $vids]
         alter_pwl $session vstim_p$input [stimulus::side $points -1]
         alter_pwl $session vstim_n$input [stimulus::side $points 1]
-        dict set stream vid $input [lindex $vids end]
         if {$slice ne ""} {
-            set codes [lmap segment $segments_run {lindex $segment 1 $index}]
             foreach bank {a b} side {0 1} {
                 for {set bit 0} {$bit < 5} {incr bit} {
-                    set levels [lmap code $codes {expr {(([lindex $code $side] >> $bit) & 1) * $vdd}}]
-                    set level [expr {$started ? [dict get $stream trim $slice$bank$bit] : [lindex $levels 0]}]
+                    set level [expr {(([lindex $held 1 $index $side] >> $bit) & 1) * $vdd}]
+                    set levels [lmap segment $ahead {expr {(([lindex $segment 1 $index $side] >> $bit) & 1) * $vdd}}]
                     alter_pwl $session vt$bank${slice}_$bit [stream_points $now $level $first $levels]
-                    dict set stream trim $slice$bank$bit [lindex $levels end]
                 }
             }
         }
         incr index
     }
-
     set index 0
     foreach source [dict get $stream extras] {
-        set values [lmap segment $segments_run {lindex $segment 2 $index}]
-        set level [expr {$started ? [dict get $stream extra $source] : [lindex $values 0]}]
-        alter_pwl $session $source [stream_points $now $level $first $values]
-        dict set stream extra $source [lindex $values end]
+        set values [lmap segment $ahead {lindex $segment 2 $index}]
+        alter_pwl $session $source [stream_points $now [lindex $held 2 $index] $first $values]
         incr index
     }
+}
 
-    # run to the capture of the last conversion
-    set last [lindex $slots end]
+# Runs to the capture of the last of slots and returns the readout bits of each slot.
+proc bench::stream_read {slots} {
+    variable stream
+    variable period
+    variable warmup
+    set session [dict get $stream session]
+    set vdd [vdd]
+    set last [tcl::mathfunc::max {*}$slots]
     set stop [capture [expr {$last - $warmup}]]
-    if {$started} {
-        spice::ask $session "delete all"
+    if {$stop > [dict get $stream now]} {
+        stream_apply
+        if {[dict get $stream started]} {
+            spice::ask $session "delete all"
+        }
+        spice::ask $session [format "stop when time > %.6gn" [expr {1e9 * $stop}]]
+        if {[dict get $stream started]} {
+            spice::ask $session "resume"
+        } else {
+            spice::ask $session "tran 20p 2u"
+            dict set stream started 1
+        }
+        set reached [spice::value $session "print time\[length(time)-1\]" "time\[length(time)-1\]"]
+        if {$reached < $stop} {
+            error "bench: the transient ended at $reached s, before the capture at $stop s"
+        }
+        dict set stream now $stop
     }
-    spice::ask $session [format "stop when time > %.6gn" [expr {1e9 * $stop}]]
-    if {$started} {
-        spice::ask $session "resume"
-    } else {
-        spice::ask $session "tran 20p 2u"
-    }
-    set reached [spice::value $session "print time\[length(time)-1\]" "time\[length(time)-1\]"]
-    if {$reached < $stop} {
-        error "bench: the transient ended at $reached s, before the capture at $stop s"
-    }
-    dict set stream now $stop
-    dict set stream next [expr {$last + 2}]
 
     # inputs read back and readout
+    set schedule [dict get $stream schedule]
     set result {}
-    foreach n $slots segment $segments {
+    foreach n $slots {
+        set segment [dict get $schedule $n]
         set sample [format "at=%.6gn" [expr {1e9 * ([stimulus::rising $period $n] + 0.2e-9)}]]
-        foreach input $inputs vid [lindex $segment 0] {
+        foreach input [dict get $stream inputs] vid [lindex $segment 0] {
             set volts [expr {[spice::value $session "meas tran given find v(inp${input}_src) $sample" given]
                              - [spice::value $session "meas tran given find v(inn${input}_src) $sample" given]}]
             if {abs($volts - $vid) > 50e-6} {
@@ -259,38 +310,79 @@ proc bench::codes {bank code} {
     expr {$bank eq "A" ? [list $code 0] : [list 0 $code]}
 }
 
+# The next segment of a job, or nothing when it is done.
+proc bench::job_segment {job targets} {
+    if {[dict get $job kind] eq "threshold"} {
+        set points [search::probe [dict get $job state]]
+        set codes [dict get $job codes]
+    } else {
+        set settings [search::trim_probe [dict get $job state]]
+        set points {}
+        if {[llength $settings]} {
+            set points $targets
+        }
+        set codes [lmap setting $settings {codes {*}$setting}]
+    }
+    if {![llength $points]} {
+        return {}
+    }
+    list $points $codes [dict get $job extras]
+}
+
+proc bench::job_feed {job bits} {
+    if {[dict get $job kind] eq "threshold"} {
+        dict set job state [search::feed [dict get $job state] $bits]
+    } else {
+        dict set job state [search::trim_feed [dict get $job state] $bits]
+    }
+    return $job
+}
+
+# The jobs fall into two groups whose rounds alternate: a round's result is known only after the
+# next conversion has started, and that conversion belongs to the other group.
 proc bench::run_jobs {jobs targets} {
-    while {1} {
-        set segments {}
-        set owners {}
-        dict for {name job} $jobs {
-            if {[dict get $job kind] eq "threshold"} {
-                set points [search::probe [dict get $job state]]
-                set codes [dict get $job codes]
-            } else {
-                set settings [search::trim_probe [dict get $job state]]
-                set points {}
-                if {[llength $settings]} {
-                    set points $targets
-                }
-                set codes [lmap setting $settings {codes {*}$setting}]
+    set names [dict keys $jobs]
+    set groups [list {} {}]
+    set i 0
+    foreach name $names {
+        lset groups [expr {$i % 2}] [concat [lindex $groups [expr {$i % 2}]] [list $name]]
+        incr i
+    }
+    set rounds [list {} {}]
+    foreach group {0 1} {
+        lset rounds $group [plan_round $jobs [lindex $groups $group] $targets]
+    }
+    while {[llength [lindex $rounds 0]] || [llength [lindex $rounds 1]]} {
+        foreach group {0 1} {
+            set round [lindex $rounds $group]
+            if {![llength $round]} {
+                continue
             }
-            if {[llength $points]} {
-                lappend segments [list $points $codes [dict get $job extras]]
-                lappend owners $name
+            lassign $round owners slots
+            foreach name $owners bits [stream_read $slots] {
+                dict set jobs $name [job_feed [dict get $jobs $name] $bits]
             }
-        }
-        if {![llength $segments]} {
-            return $jobs
-        }
-        foreach name $owners bits [stream_round $segments] {
-            if {[dict get $jobs $name kind] eq "threshold"} {
-                dict set jobs $name state [search::feed [dict get $jobs $name state] $bits]
-            } else {
-                dict set jobs $name state [search::trim_feed [dict get $jobs $name state] $bits]
-            }
+            lset rounds $group [plan_round $jobs [lindex $groups $group] $targets]
         }
     }
+    return $jobs
+}
+
+# Plans one round of the named jobs; returns their names and slots, or nothing.
+proc bench::plan_round {jobs names targets} {
+    set owners {}
+    set segments {}
+    foreach name $names {
+        set segment [job_segment [dict get $jobs $name] $targets]
+        if {[llength $segment]} {
+            lappend owners $name
+            lappend segments $segment
+        }
+    }
+    if {![llength $segments]} {
+        return {}
+    }
+    list $owners [stream_plan $segments]
 }
 
 # Thresholds of a finished job; a slice searched again over the wide range is reported.
