@@ -41,10 +41,14 @@ simulated by `signoff run signoff/mazrik.toml`. Typical is tt, 1.2 V, 27 C; slow
 | Bias start-up (supply ramps, PD release) | 1 | 1 | 1 | 1 | bias |
 | Bias settling after PD release, to 1 % | | 7.0 ns | 13.4 ns | 5.5 ns | bias |
 | Trim reach, smaller direction, 20 seeds | 30 mV | **no value on most seeds** | **no value on most seeds** | | trim |
-| Trim reach without mismatch (`signoff sim` with `--samples 0`) | | 19 mV | | | trim |
+| Trim reach without mismatch (`signoff sim` with `--samples 0`) | | 17.8 mV | | | trim |
+| Largest trim step (codes 0 to 1 and 15 to 16, both banks), without mismatch | | 1.47 mV | | | trim |
+| Offset before and after trim, largest of slices 1, 4 and 7, without mismatch | | 0.41 and 0.33 mV | | | trim |
 | Random steps at 1 GS/s (stretch) | 0 | 61 | | | fast |
 
-Figures in bold miss their limit and stand in signoff/pending with their cause. The ladder's tap
+Figures in bold miss their limit and stand in signoff/pending with their cause. The crossings of
+the corners (`make crossings`, doc/crossings.rst) miss the power-down current and the kickback in
+all four cases and the recovery with slow devices. The ladder's tap
 errors are -0.07 mV on every tap and the block powers at typical are 3.19 mW for the slices, 2.92
 mW for the clock generator, 0.14 mW for the bias and 0.04 mW from the references (conv). The
 model, the trim logic and the slice layout are not built yet.
