@@ -41,18 +41,23 @@ simulated by `signoff run signoff/mazrik.toml`. Typical is tt, 1.2 V, 27 C; slow
 | Bias start-up (supply ramps, PD release) | 1 | 1 | 1 | 1 | bias |
 | Bias settling after PD release, to 1 % | | 5.8 ns | 5.2 ns | 5.7 ns | bias |
 | Trim reach, smaller direction, 20 seeds | 30 mV | **no value on most seeds** | **no value on most seeds** | | trim |
-| Trim reach without mismatch (`signoff sim` with `--samples 0`) | | 19 mV | | | trim |
+| Trim reach without mismatch (`signoff sim` with `--samples 0`) | | 17.8 mV | | | trim |
+| Largest trim step (codes 0 to 1 and 15 to 16, both banks), without mismatch | | 1.47 mV | | | trim |
+| Offset before and after trim, largest of slices 1, 4 and 7, without mismatch | | 0.41 and 0.33 mV | | | trim |
 | Random steps at 1 GS/s (stretch) | 0 | 61 | | | fast |
 
-Figures in bold miss their limit and stand in signoff/pending with their cause. The ladder's tap
+Figures in bold miss their limit and stand in signoff/pending with their cause. The crossings of
+the corners (`make crossings`, doc/crossings.rst) miss the power-down current and the kickback in
+all four cases and the recovery with slow devices. The ladder's tap
 errors are -0.07 mV on every tap and the block powers at typical are 3.19 mW for the slices, 2.92
 mW for the clock generator, 0.14 mW for the bias and 0.04 mW from the references (conv). The
 model, the trim logic and the slice layout are not built yet.
 
 ![Ramp conversion at typical](doc/ramp.png)
 
-The plot shows the thermometer code of the ramp in conv at typical against the ideal transfer
-line (conv, typical, schematic).
+The plot shows the output code of each of the 64 conversions of a short ramp over full scale
+against its input, with the ideal code for the same input (ramp of benches/sim.toml, typical,
+schematic). The run gave no conversion error outside the 5 mV guard band.
 
 ## Ports
 
@@ -75,8 +80,21 @@ The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Tcl with tcllib
 gnuplot (Debian's gnuplot-nox, for ngspice's `gnuplot` command) and `signoff`, the sign-off
 command of this machine. `.ci/run` installs the Debian packages.
 
-    make sim     # the whole flash at typical; writes doc/ramp.png of the ramp conversion
-    make test    # the project's own tests, then signoff run on each configuration in signoff/
+    make sim            # short ramp through the whole flash at typical, about 5 minutes; writes doc/ramp.png
+    make crossings      # each block's shortest bench at four crossings of the corners; writes doc/crossings.rst
+    make offset-budget  # threshold shift for each mismatch draw, slices 1, 4 and 7; writes doc/offset_budget.rst
+    make test           # the project's own tests, then signoff run on each configuration in signoff/
+
+`make sim` runs the ramp bench of benches/sim.toml, a configuration that CI does not read, and
+copies its plot to doc/ramp.png whenever the run wrote one. Its exit status is that of `signoff
+sim`. The bench is a 64-sample differential ramp from -200 to +200 mV at 800 MS/s; conv, with
+its 256-sample ramp, stays the bench of the specification's rows.
+
+`make crossings` runs bias, pdn, kick and recov at the four cases of benches/crossings.toml:
+slow devices cold at 1.08 V, fast devices hot at 1.08 V, slow devices with fast passives and fast
+devices with slow passives. `make offset-budget` runs the sensitivity bench of benches/budget.toml
+at typical and slow on the matched groups listed in benches/offset_groups.txt. Both take tens of
+minutes, write generated documents and stay outside CI.
 
 `make test` is the test command that CI runs. It prints signoff/pending, the list of rows and
 parts not met or not built yet, each with its measured figure or reason. The last line of each
@@ -88,8 +106,8 @@ failure is on the pending list.
 | Folder | Contents |
 |---|---|
 | netlist/ | one hand-written SPICE subcircuit a block, and the top mazrik_flash3 |
-| benches/ | ngspice decks and Tcl command benches; benches/lib holds the shared fixtures and measurement code |
-| scripts/ | the generator of the conversion stimuli |
+| benches/ | ngspice decks and Tcl command benches, and the configurations that CI does not read (sim, crossings, budget); benches/lib holds the shared fixtures and measurement code |
+| scripts/ | the generators of the conversion stimuli, doc/crossings.rst and doc/offset_budget.rst |
 | signoff/ | the sign-off configuration, the locked copy of the specification's limits, the pending list |
 | tests/ | tests of the measurement and search code, their cases, and the planted faults |
 | doc/ | design review table, design failures, plots |
