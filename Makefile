@@ -3,7 +3,14 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM_DIR := build/signoff/mazrik.sim.conv/spec/conv/typ
 
-.PHONY: all stimuli sim unit test clean
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+NETGEN_SETUP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl
+PYTHON_EXE ?= python3
+LAYOUT_DIR := build/layout
+SLICE_GDS := $(LAYOUT_DIR)/mazrik_slice.gds
+
+.PHONY: all stimuli sim unit test clean layout drc lvs check-layout rules layout-png
 
 all: test
 
@@ -25,6 +32,33 @@ test: unit
 	echo "Pending (signoff/pending):"; \
 	cat signoff/pending || status=1; \
 	exit $$status
+
+layout: $(SLICE_GDS)
+
+$(SLICE_GDS): layout/mazrik_slice.tcl layout/extract.tcl scripts/lvs_reference.tcl scripts/drop_shorted.tcl netlist/mazrik_slice.spice
+	mkdir -p $(LAYOUT_DIR)
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/mazrik_slice.tcl > $(LAYOUT_DIR)/magic.log 2>&1 || { tail -20 $(LAYOUT_DIR)/magic.log; rm -f $@; exit 1; }
+	@if grep -q 'Error\|no free Metal4' $(LAYOUT_DIR)/magic.log; then grep 'Error\|no free Metal4' $(LAYOUT_DIR)/magic.log; rm -f $@; exit 1; fi
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/extract.tcl > $(LAYOUT_DIR)/extract.log 2>&1 || { tail -20 $(LAYOUT_DIR)/extract.log; rm -f $@; exit 1; }
+	tclsh scripts/drop_shorted.tcl $(LAYOUT_DIR)/mazrik_slice.ext.spice $(LAYOUT_DIR)/mazrik_slice.lvs.spice
+	tclsh scripts/lvs_reference.tcl netlist/mazrik_slice.spice $(LAYOUT_DIR)/drawn.txt $(LAYOUT_DIR)/reference.spice
+
+drc: $(SLICE_GDS)
+	rm -rf $(LAYOUT_DIR)/drc
+	$(PYTHON_EXE) $(KLAYOUT_DRC) --path=$(SLICE_GDS) --topcell=mazrik_slice --run_dir=$(LAYOUT_DIR)/drc --mp=1 --no_density > $(LAYOUT_DIR)/drc.log 2>&1; \
+	$(PYTHON_EXE) scripts/drc_report.py $(LAYOUT_DIR)/drc/mazrik_slice_mazrik_slice_full.lyrdb
+
+lvs: $(SLICE_GDS)
+	cd $(LAYOUT_DIR) && netgen -batch lvs "mazrik_slice.lvs.spice mazrik_slice" "reference.spice mazrik_slice" $(NETGEN_SETUP) lvs.out > netgen.log 2>&1; \
+	grep 'Final result' lvs.out; grep -q 'Final result: Circuits match uniquely\.$$' lvs.out
+
+check-layout: drc lvs rules
+
+rules: $(SLICE_GDS)
+	tclsh scripts/rules.tcl $(SLICE_GDS)
+
+layout-png: $(SLICE_GDS)
+	$(PYTHON_EXE) scripts/layout_png.py $(SLICE_GDS) doc/slice_layout.png
 
 clean:
 	rm -rf build

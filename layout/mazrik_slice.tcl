@@ -1,0 +1,417 @@
+# SIZES
+# Widths are totals as in netlist/mazrik_slice.spice; each is drawn as nf fingers of width/nf.
+array set size {
+    switch0 {0.4 0.13 1}
+    switch1 {0.75 0.13 1}
+    switch2 {1.5 0.13 1}
+    switch3 {3 0.13 2}
+    switch4 {6 0.13 4}
+    kpp {0.3 0.13 1}
+    kpx {0.3 0.13 1}
+    kpf {0.5 0.13 1}
+    kpn {0.15 0.13 1}
+    dpp {0.5 0.13 1}
+    dpn {0.15 0.13 1}
+    ss {1.5 0.13 1}
+    lpq {0.5 0.13 1}
+    lnq {0.3 0.13 1}
+    obp {1.5 0.13 1}
+    obn {0.75 0.13 1}
+}
+set trim_unit 4.1                ;# cmim side
+set trim_pitch_x 6.0
+set trim_pitch_y 9.0             ;# room for the series link pad between rows
+set trim_gap 4.0                 ;# slice axis to the first trim column
+
+# Which columns and rows of the 4 x 4 trim grid hold which bit. Bits 0 and 1 are series chains
+# whose first unit (on the well) is the highest row of the list.
+set trim_plan {
+    {0 0 4} {0 1 4} {0 2 4} {0 3 4}
+    {1 0 0} {1 1 0} {1 2 0} {1 3 0}
+    {2 0 1} {2 1 1} {2 2 3} {2 3 3}
+    {3 0 dummy} {3 1 dummy} {3 2 dummy} {3 3 2}
+}
+set gate_pad_gap 0.9              ;# room for the gate pad left of a device
+set track_pitch 0.7
+
+set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+
+# DRAWING PRIMITIVES
+proc snap {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [snap [expr {min($x1,$x2)}]] [snap [expr {min($y1,$y2)}]] \
+        [snap [expr {max($x1,$x2)}]] [snap [expr {max($y1,$y2)}]]
+    paint $layer
+}
+
+# Square via of side 0.2 (0.62 for TopVia1, 1.9 for TopVia2) with 0.1 of both metals around it,
+# which meets the minimum metal area of a lone pad.
+proc via {kind x y} {
+    array set below {via1 m1 via2 m2 via3 m3 via4 m4 via5 m5 via6 m6}
+    array set above {via1 m2 via2 m3 via3 m4 via4 m5 via5 m6 via6 m7}
+    array set half {via1 0.1 via2 0.1 via3 0.1 via4 0.1 via5 0.31 via6 0.95}
+    array set margin {via1 0.1 via2 0.1 via3 0.1 via4 0.1 via5 0.0 via6 0.0}
+    array set top_margin {via1 0.1 via2 0.1 via3 0.1 via4 0.1 via5 0.52 via6 0.05}
+    set h $half($kind)
+    set m $margin($kind)
+    set t $top_margin($kind)
+    rect $below($kind) [expr {$x-$h-$m}] [expr {$y-$h-$m}] [expr {$x+$h+$m}] [expr {$y+$h+$m}]
+    rect $above($kind) [expr {$x-$h-$t}] [expr {$y-$h-$t}] [expr {$x+$h+$t}] [expr {$y+$h+$t}]
+    rect $kind [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
+}
+
+proc stack {from to x y} {
+    set layers {m1 m2 m3 m4 m5}
+    for {set i [lsearch $layers $from]} {$i < [lsearch $layers $to]} {incr i} {
+        via via[expr {$i+1}] $x $y
+    }
+}
+
+proc hwire {layer y x1 x2 {width 0.3}} {
+    rect $layer $x1 [expr {$y-$width/2}] $x2 [expr {$y+$width/2}]
+}
+
+proc vwire {layer x y1 y2 {width 0.3}} {
+    rect $layer [expr {$x-$width/2}] $y1 [expr {$x+$width/2}] $y2
+}
+
+proc label_at {name layer x y} {
+    box [snap $x] [snap $y] [snap $x] [snap $y]
+    label $name c $layer
+    port make
+}
+
+# TAPS
+proc ptap_strip {x1 x2 y} {
+    rect m1 $x1 [expr {$y-0.15}] $x2 [expr {$y+0.45}]
+    rect psd $x1 [expr {$y-0.15}] $x2 [expr {$y+0.15}]
+    rect psc [expr {$x1+0.07}] [expr {$y-0.08}] [expr {$x2-0.07}] [expr {$y+0.08}]
+}
+
+proc ntap_strip {x1 x2 y} {
+    rect nwell [expr {$x1-0.31}] [expr {$y-0.5}] [expr {$x2+0.31}] [expr {$y+0.5}]
+    rect m1 $x1 [expr {$y-0.15}] $x2 [expr {$y+0.45}]
+    rect nsd $x1 [expr {$y-0.15}] $x2 [expr {$y+0.15}]
+    rect nsc [expr {$x1+0.07}] [expr {$y-0.08}] [expr {$x2-0.07}] [expr {$y+0.08}]
+}
+
+# TRANSISTORS
+# A device is the kit's generator cell with its gates joined on top, its drains brought up on Metal2
+# to a bar above it and its sources down to a bar below it, and its gate taken left to a pad. The
+# result records where each terminal can be reached on Metal2.
+array set def_labels {}
+
+proc def_geometry {def} {
+    global def_labels
+    if {[info exists def_labels($def)]} {
+        return $def_labels($def)
+    }
+    set top [cellname list self]
+    load $def
+    select top cell
+    set result [list bbox [box values]]
+    foreach name {D D0 S S1 G} {
+        box 999 999 999 999
+        findlabel $name
+        set values [box values]
+        if {[lindex $values 0] != 999} {
+            lappend result $name [lrange $values 0 1]
+        }
+    }
+    load $top
+    set def_labels($def) $result
+    return $result
+}
+
+# tap: "vss" or "vdd" puts the source bar on a tap strip; anything else leaves the source free.
+proc mos {name type total_w l nf x y tap} {
+    set finger_w [expr {double($total_w) / $nf}]
+    box [snap $x] [snap $y] [snap $x] [snap $y]
+    magic::gencell sg13g2::$type $name w $finger_w l $l nf $nf topc 1 botc 0 \
+        conn_gates 1 viagate 0 full_metal 1
+    select cell $name
+    lassign [box values] ix1 iy1 ix2 iy2
+    select clear
+    set geometry [def_geometry [instance list celldef $name]]
+    lassign [dict get $geometry bbox] dx1 dy1 dx2 dy2
+    set ox [expr {$ix1 - $dx1}]
+    set oy [expr {$iy1 - $dy1}]
+    if {[dict exists $geometry D0]} {
+        lassign [dict get $geometry D0] d0x d0y
+        set pitch [expr {[lindex [dict get $geometry S1] 0] - $d0x}]
+    } else {
+        lassign [dict get $geometry D] d0x d0y
+        set pitch [expr {[lindex [dict get $geometry S] 0] - $d0x}]
+    }
+    set ymid [expr {$oy + $d0y}]
+    lassign [dict get $geometry G] gx gy
+    set gy [expr {$oy + $gy}]
+
+    set drain_y [expr {$iy2 + 0.5}]
+    set source_y [expr {$iy1 - 0.5}]
+    set drains {}
+    set sources {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set cx [expr {$ox + $d0x + $k * $pitch}]
+        if {$finger_w < 0.6} {
+            rect m1 [expr {$cx - 0.15}] [expr {$ymid - 0.3}] [expr {$cx + 0.15}] [expr {$ymid + 0.05}]
+        }
+        if {$k % 2 == 0} {
+            vwire m2 $cx $ymid $drain_y 0.2
+            lappend drains $cx
+        } else {
+            vwire m2 $cx $source_y $ymid 0.2
+            lappend sources $cx
+        }
+    }
+    set dx1 [expr {min([lindex $drains 0], [lindex $drains end]) - 0.2}]
+    set dx2 [expr {max([lindex $drains 0], [lindex $drains end]) + 0.2}]
+    hwire m2 $drain_y $dx1 $dx2 0.4
+    set sx1 [expr {[lindex $sources 0] - 0.2}]
+    set sx2 [expr {[lindex $sources end] + 0.2}]
+    if {$tap eq "vss" || $tap eq "vdd"} {
+        set sx1 [expr {min($sx1, $ix1 - 0.6)}]
+        set sx2 [expr {max($sx2, $ix2)}]
+        hwire m2 [expr {$source_y + 0.1}] $sx1 $sx2 0.3
+        foreach cx $sources {
+            via via1 $cx [expr {$source_y + 0.1}]
+        }
+    } else {
+        hwire m2 $source_y $sx1 $sx2 0.4
+    }
+
+    set pad_x [expr {$ix1 - 0.45}]
+    hwire m1 $gy $pad_x [expr {$ox + $gx}] 0.16
+    via via1 $pad_x $gy
+
+    return [dict create name $name drain [list $dx1 $dx2 $drain_y] \
+        source [list $sx1 $sx2 $source_y] gate [list $pad_x $pad_x $gy] \
+        bbox [list $ix1 $iy1 $ix2 $iy2] tap_y [expr {$source_y - 0.1}]]
+}
+
+# ROUTING IN A CHANNEL
+# Each net of a channel owns one Metal3 track. Each pin rises or falls on Metal4 to its track. The
+# Metal4 x of a pin is the first spot inside its Metal2 bar that clears every Metal4 line already
+# drawn over an overlapping height.
+set m4_lines {}
+
+proc m4_free {x y1 y2} {
+    global m4_lines
+    foreach line $m4_lines {
+        lassign $line lx ly1 ly2
+        if {abs($lx - $x) < 0.65 && $y1 < $ly2 + 0.65 && $ly1 < $y2 + 0.65} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc pin_to_track {pin track_y {prefer {}}} {
+    global m4_lines
+    lassign $pin x1 x2 y
+    set y1 [expr {min($y, $track_y)}]
+    set y2 [expr {max($y, $track_y)}]
+    set candidates {}
+    if {$prefer ne {}} {
+        lappend candidates $prefer
+    }
+    set mid [expr {($x1 + $x2) / 2.0}]
+    lappend candidates $mid
+    for {set step 0.05} {$step < 3.0} {set step [expr {$step + 0.05}]} {
+        lappend candidates [expr {$mid + $step}] [expr {$mid - $step}]
+    }
+    foreach x $candidates {
+        set x [snap $x]
+        if {$x < $x1 - 0.3 || $x > $x2 + 0.3} {
+            if {$x1 != $x2} continue
+        }
+        if {[m4_free $x $y1 $y2]} {
+            if {$x < $x1 || $x > $x2} {
+                hwire m2 $y [expr {min($x, $x1)}] [expr {max($x, $x2)}] 0.4
+            }
+            stack m2 m4 $x $y
+            vwire m4 $x $y1 $y2 0.3
+            via via3 $x $track_y
+            lappend m4_lines [list $x $y1 $y2]
+            return $x
+        }
+    }
+    error "no free Metal4 spot for a pin at $pin"
+}
+
+# net -> list of pins; tracks are drawn from the leftmost to the rightmost pin.
+proc route_channel {nets track_y0 {labels {}}} {
+    global track_pitch
+    set index 0
+    set tracks {}
+    foreach {net pins} $nets {
+        set ty [expr {$track_y0 + $index * $track_pitch}]
+        set xs {}
+        foreach pin $pins {
+            lappend xs [pin_to_track $pin $ty]
+        }
+        set xs [lsort -real $xs]
+        hwire m3 $ty [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] 0.3
+        if {$net in $labels} {
+            label_at $net m3 [lindex $xs 0] $ty
+        }
+        dict set tracks $net [list [lindex $xs 0] [lindex $xs end] $ty]
+        incr index
+    }
+    return $tracks
+}
+
+# TRIM BANK
+# Capacitor cells are centred on their position. TopMetal1 must stay 0.6 um clear of every MIM edge
+# (MIM.e), so a top plate is reached only from above, through TopVia2. A link joins the top plate of
+# one unit to the bottom plate (Metal5) of the unit above: TopMetal2 up to a TopMetal1 pad in the
+# gap, then TopVia1 down to a Metal5 tongue of the upper plate.
+proc cap_unit {name cx cy} {
+    global trim_unit
+    set half [expr {($trim_unit + 1.2) / 2.0}]
+    box [snap [expr {$cx - $half}]] [snap [expr {$cy - $half}]] [snap [expr {$cx - $half}]] [snap [expr {$cy - $half}]]
+    magic::gencell sg13g2::cap_cmim $name w $trim_unit l $trim_unit
+}
+
+proc cap_link {cx cy {tongue 1}} {
+    global trim_unit trim_pitch_y
+    set plate [expr {($trim_unit + 1.2) / 2.0}]
+    set top_plate [expr {$trim_unit / 2.0 - 0.2}]
+    set pad_y [expr {$cy + $top_plate + 1.64 + 0.95}]
+    via via6 $cx $cy
+    vwire m7 $cx [expr {$cy - 1.0}] [expr {$pad_y + 1.0}] 2.0
+    via via6 $cx $pad_y
+    via via5 $cx $pad_y
+    if {$tongue} {
+        rect m5 [expr {$cx - 0.31}] [expr {$pad_y - 0.31}] [expr {$cx + 0.31}] [expr {$cy + $trim_pitch_y - $plate}]
+    }
+}
+
+# side: -1 draws bank A left of the slice axis, +1 draws bank B mirrored on the right.
+proc trim_bank {bank side base_y} {
+    global trim_plan trim_pitch_x trim_pitch_y trim_gap trim_unit size
+    set plate [expr {($trim_unit + 1.2) / 2.0}]
+    set array_y [expr {$base_y + 6.0 + $plate}]
+    array set units {}
+    foreach entry $trim_plan {
+        lassign $entry column row bit
+        set cx [expr {$side * ($trim_gap + $plate + $column * $trim_pitch_x)}]
+        set cy [expr {$array_y + $row * $trim_pitch_y}]
+        lappend units($bit) [list $column $row $cx $cy]
+        cap_unit ${bank}c${column}${row} $cx $cy
+    }
+    set well [string map {a wa b wb} $bank]
+    set top_y [expr {$array_y + 3 * $trim_pitch_y + $plate + 2.0}]
+    set wells {}
+    set bottoms {}
+
+    # series chains and parallel groups
+    foreach bit {0 1 2 3 4} {
+        set group [lsort -integer -index 1 $units($bit)]
+        if {$bit <= 1} {
+            for {set i 0} {$i < [llength $group] - 1} {incr i} {
+                lassign [lindex $group $i] column row cx cy
+                cap_link $cx $cy
+            }
+            lappend wells [lindex $group end]
+            lassign [lindex $group 0] column row cx cy
+            lappend bottoms $bit $cx $cy
+        } else {
+            for {set i 0} {$i < [llength $group] - 1} {incr i} {
+                lassign [lindex $group $i] column row cx cy
+                rect m5 [expr {$cx - $plate}] [expr {$cy + $plate}] [expr {$cx + $plate}] [expr {$cy + $trim_pitch_y - $plate}]
+            }
+            foreach unit $group {
+                lappend wells $unit
+            }
+            lassign [lindex $group 0] column row cx cy
+            lappend bottoms $bit $cx $cy
+        }
+    }
+
+    # dummies: plates shorted, tied to vss
+    set dummies [lsort -integer -index 1 $units(dummy)]
+    foreach unit $dummies {
+        lassign $unit column row cx cy
+        if {$unit ne [lindex $dummies end]} {
+            cap_link $cx $cy
+            rect m5 [expr {$cx - $plate}] [expr {$cy + $plate}] [expr {$cx + $plate}] [expr {$cy + $trim_pitch_y - $plate}]
+        } else {
+            cap_link $cx $cy 0
+            rect m5 [expr {$cx - 0.31}] [expr {$cy + $plate}] [expr {$cx + 0.31}] [expr {$cy + $plate + 2.2}]
+        }
+    }
+
+    # well bus on TopMetal2
+    set columns {}
+    foreach unit $wells {
+        lassign $unit column row cx cy
+        via via6 $cx $cy
+        dict lappend columns $cx $cy
+    }
+    foreach cx [dict keys $columns] {
+        set lowest [tcl::mathfunc::min {*}[dict get $columns $cx]]
+        vwire m7 $cx [expr {$lowest - 1.0}] $top_y 2.0
+    }
+    set xs [lsort -real [dict keys $columns]]
+    hwire m7 $top_y [expr {[lindex $xs 0] - 1.0}] [expr {[lindex $xs end] + 1.0}] 2.0
+    label_at $well m7 [lindex $xs 0] $top_y
+
+    # switches, one under each column, bit 1 shares the column of bit 3
+    set switch_y [expr {$base_y + 1.5}]
+    set devices {}
+    foreach {bit cx cy} $bottoms {
+        lassign $size(switch$bit) w l nf
+        set offset [expr {$bit == 1 ? 1.4 : ($bit == 3 ? -1.4 : 0.0)}]
+        set device [mos X${bank}${bit}S sg13_lv_nmos $w $l $nf [expr {$cx + $offset * $side - 0.5}] $switch_y vss]
+        dict set devices $bit $device
+        dict set devices y$bit $cy
+    }
+    set tap_y [dict get [dict get $devices 0] tap_y]
+    set x_left [expr {$side < 0 ? -($trim_gap + 4 * $trim_pitch_x) : $trim_gap - 1.0}]
+    set x_right [expr {$side < 0 ? -$trim_gap + 1.0 : $trim_gap + 4 * $trim_pitch_x}]
+    ptap_strip $x_left $x_right $tap_y
+    label_at vss m1 [expr {($x_left + $x_right) / 2.0}] [expr {$tap_y + 0.15}]
+
+    # bottom plates down to the switch drains on Metal4
+    foreach bit {0 1 2 3 4} {
+        set device [dict get $devices $bit]
+        lassign [dict get $device drain] x1 x2 dy
+        set cy [dict get $devices y$bit]
+        set cx [expr {($x1 + $x2) / 2.0}]
+        set via_y [expr {$cy - $plate - 0.5}]
+        rect m5 [expr {$cx - 0.3}] $via_y [expr {$cx + 0.3}] [expr {$cy - $plate}]
+        via via4 $cx $via_y
+        vwire m4 $cx $dy $via_y 0.3
+        stack m2 m4 $cx $dy
+        lassign [dict get $device gate] gx - gy
+        label_at t${bank}${bit} m2 $gx $gy
+    }
+
+    # dummies to the tap strip
+    lassign [lindex $dummies 0] column row cx cy
+    set dx [expr {$cx + 2.0 * $side}]
+    rect m5 [expr {$cx - $plate}] [expr {$cy - $plate - 0.5}] [expr {$dx + 0.3}] [expr {$cy - $plate}]
+    via via4 $dx [expr {$cy - $plate - 0.3}]
+    vwire m4 $dx $tap_y [expr {$cy - $plate - 0.3}] 0.3
+    stack m1 m4 $dx [expr {$tap_y + 0.15}]
+    return [list $x_left $x_right $tap_y]
+}
+
+# MAIN
+load mazrik_slice -silent
+box 0 0 0 0
+set drawn {}
+set bank_a [trim_bank a -1 0.0]
+set bank_b [trim_bank b 1 0.0]
+lappend drawn {XA[0-4].*} {XB[0-4].*}
+
+file mkdir $out_dir
+gds write $out_dir/mazrik_slice.gds
+set handle [open $out_dir/drawn.txt w]
+puts $handle [join $drawn "\n"]
+close $handle
+quit -noprompt
