@@ -6,17 +6,17 @@ array set size {
     switch2 {1.5 0.13 1}
     switch3 {3 0.13 2}
     switch4 {6 0.13 4}
-    kpp {0.3 0.13 1}
-    kpx {0.3 0.13 1}
-    kpf {0.5 0.13 1}
-    kpn {0.15 0.13 1}
-    dpp {0.5 0.13 1}
-    dpn {0.15 0.13 1}
-    ss {1.5 0.13 1}
-    lpq {0.5 0.13 1}
-    lnq {0.3 0.13 1}
-    obp {1.5 0.13 1}
-    obn {0.75 0.13 1}
+    precharge {0.3 0.13 1}
+    precharge_foot {0.3 0.13 1}
+    foot {0.5 0.13 1}
+    sense {0.15 0.13 1}
+    drive_p {0.5 0.13 1}
+    drive_n {0.15 0.13 1}
+    set_reset {1.5 0.13 1}
+    hold_p {0.5 0.13 1}
+    hold_n {0.3 0.13 1}
+    buffer_p {1.5 0.13 1}
+    buffer_n {0.75 0.13 1}
 }
 set trim_unit 4.1                ;# cmim side
 set trim_pitch_x 6.0
@@ -33,6 +33,34 @@ set trim_plan {
 }
 set gate_pad_gap 0.9              ;# room for the gate pad left of a device
 set track_pitch 0.7
+set device_gap 1.3
+
+# Interface and readout, left to right, mirrored about the slice axis where they come in pairs.
+set readout_nmos {
+    XKPN sense fp outp vss
+    XKPF foot kp w fp
+    XDPN drive_n dp kp vss
+    XSS set_reset qb dp vss
+    XLNQ hold_n q qb vss
+    XOBN buffer_n therm qb vss
+    XLNB hold_n qb q vss
+    XSR set_reset q dn vss
+    XDNN drive_n dn kn vss
+    XKNF foot kn w fn
+    XKNN sense fn outn vss
+}
+set readout_pmos {
+    XKPX precharge_foot fp w vdd
+    XKPP precharge kp w vdd
+    XDPP drive_p dp kp vdd
+    XLPQ hold_p q qb vdd
+    XOBP buffer_p therm qb vdd
+    XLPB hold_p qb q vdd
+    XDNP drive_p dn kn vdd
+    XKNP precharge kn w vdd
+    XKNX precharge_foot fn w vdd
+}
+set readout_labels {w therm}
 
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 
@@ -127,13 +155,20 @@ proc def_geometry {def} {
 }
 
 # tap: "vss" or "vdd" puts the source bar on a tap strip; anything else leaves the source free.
-proc mos {name type total_w l nf x y tap} {
+# flip: 1 turns the device upside down, so its drains and gate face down, and y is then its top.
+proc mos {name type total_w l nf x y tap {flip 0}} {
     set finger_w [expr {double($total_w) / $nf}]
     box [snap $x] [snap $y] [snap $x] [snap $y]
     magic::gencell sg13g2::$type $name w $finger_w l $l nf $nf topc 1 botc 0 \
         conn_gates 1 viagate 0 full_metal 1
     select cell $name
     lassign [box values] ix1 iy1 ix2 iy2
+    if {$flip} {
+        upsidedown
+        lassign [box values] ix1 iy1 ix2 iy2
+        move s [snap [expr {$iy2 - $y}]]
+        lassign [box values] ix1 iy1 ix2 iy2
+    }
     select clear
     set geometry [def_geometry [instance list celldef $name]]
     lassign [dict get $geometry bbox] dx1 dy1 dx2 dy2
@@ -146,18 +181,20 @@ proc mos {name type total_w l nf x y tap} {
         lassign [dict get $geometry D] d0x d0y
         set pitch [expr {[lindex [dict get $geometry S] 0] - $d0x}]
     }
-    set ymid [expr {$oy + $d0y}]
+    set sign [expr {$flip ? -1 : 1}]
+    set ymid [expr {$flip ? $iy1 + $iy2 - $oy - $d0y : $oy + $d0y}]
     lassign [dict get $geometry G] gx gy
-    set gy [expr {$oy + $gy}]
+    set gy [expr {$flip ? $iy1 + $iy2 - $oy - $gy : $oy + $gy}]
 
-    set drain_y [expr {$iy2 + 0.5}]
-    set source_y [expr {$iy1 - 0.5}]
+    set drain_y [expr {$flip ? $iy1 - 0.7 : $iy2 + 0.7}]
+    set source_y [expr {$flip ? $iy2 + 0.5 : $iy1 - 0.5}]
     set drains {}
     set sources {}
     for {set k 0} {$k <= $nf} {incr k} {
         set cx [expr {$ox + $d0x + $k * $pitch}]
-        if {$finger_w < 0.6} {
-            rect m1 [expr {$cx - 0.15}] [expr {$ymid - 0.3}] [expr {$cx + 0.15}] [expr {$ymid + 0.05}]
+        if {$finger_w < 0.6 && $nf == 1} {
+            set outward [expr {$k == 0 ? -0.28 : 0.28}]
+            rect m1 [expr {$cx - 0.15 * ($k == 0 ? -1 : 1)}] [expr {$ymid - 0.105}] [expr {$cx + $outward}] [expr {$ymid + 0.105}]
         }
         if {$k % 2 == 0} {
             vwire m2 $cx $ymid $drain_y 0.2
@@ -173,8 +210,6 @@ proc mos {name type total_w l nf x y tap} {
     set sx1 [expr {[lindex $sources 0] - 0.2}]
     set sx2 [expr {[lindex $sources end] + 0.2}]
     if {$tap eq "vss" || $tap eq "vdd"} {
-        set sx1 [expr {min($sx1, $ix1 - 0.6)}]
-        set sx2 [expr {max($sx2, $ix2)}]
         hwire m2 [expr {$source_y + 0.1}] $sx1 $sx2 0.3
         foreach cx $sources {
             via via1 $cx [expr {$source_y + 0.1}]
@@ -183,7 +218,7 @@ proc mos {name type total_w l nf x y tap} {
         hwire m2 $source_y $sx1 $sx2 0.4
     }
 
-    set pad_x [expr {$ix1 - 0.45}]
+    set pad_x [expr {$ix1 - 0.6}]
     hwire m1 $gy $pad_x [expr {$ox + $gx}] 0.16
     via via1 $pad_x $gy
 
@@ -193,75 +228,168 @@ proc mos {name type total_w l nf x y tap} {
 }
 
 # ROUTING IN A CHANNEL
-# Each net of a channel owns one Metal3 track. Each pin rises or falls on Metal4 to its track. The
-# Metal4 x of a pin is the first spot inside its Metal2 bar that clears every Metal4 line already
-# drawn over an overlapping height.
-set m4_lines {}
+# Each net of a channel owns one Metal3 track, and each pin reaches its track on Metal4. Pins of one
+# row get Metal4 spots at least 0.65 um apart inside their Metal2 bar. Where a pin of the lower row
+# and a pin of the upper row share a spot, the lower pin's net takes the lower track, so the two
+# Metal4 lines never overlap; a cycle in that order is an error to be solved by placement.
 
-proc m4_free {x y1 y2} {
-    global m4_lines
-    foreach line $m4_lines {
-        lassign $line lx ly1 ly2
-        if {abs($lx - $x) < 0.65 && $y1 < $ly2 + 0.65 && $ly1 < $y2 + 0.65} {
+# Clear of every spot within 0.65 um but one of the same net at exactly x.
+proc spot_clear {x net spots} {
+    foreach other $spots {
+        lassign $other other_net other_x
+        set distance [expr {abs($other_x - $x)}]
+        if {$distance < 0.65 && !($other_net eq $net && $distance < 0.001)} {
             return 0
         }
     }
     return 1
 }
 
-proc pin_to_track {pin track_y {prefer {}}} {
-    global m4_lines
-    lassign $pin x1 x2 y
-    set y1 [expr {min($y, $track_y)}]
-    set y2 [expr {max($y, $track_y)}]
-    set candidates {}
-    if {$prefer ne {}} {
-        lappend candidates $prefer
-    }
-    set mid [expr {($x1 + $x2) / 2.0}]
-    lappend candidates $mid
-    for {set step 0.05} {$step < 3.0} {set step [expr {$step + 0.05}]} {
-        lappend candidates [expr {$mid + $step}] [expr {$mid - $step}]
-    }
-    foreach x $candidates {
-        set x [snap $x]
-        if {$x < $x1 - 0.3 || $x > $x2 + 0.3} {
-            if {$x1 != $x2} continue
+# A pin takes the spot of a pin of its own net across the channel where it can reach it; otherwise
+# the first spot clear of both rows; failing that, the first spot clear of its own row.
+proc pick_spots {net pins row other} {
+    set spots {}
+    foreach pin $pins {
+        lassign $pin x1 x2 y
+        set mid [expr {($x1 + $x2) / 2.0}]
+        # a gate pad may only grow outward (left), away from its own drains
+        if {$x1 == $x2} {
+            set low [expr {$x1 - 0.25}]
+            set high [expr {$x1 + 0.05}]
+        } else {
+            set low [expr {$x1 - 0.3}]
+            set high [expr {$x2 + 0.3}]
         }
-        if {[m4_free $x $y1 $y2]} {
-            if {$x < $x1 || $x > $x2} {
-                hwire m2 $y [expr {min($x, $x1)}] [expr {max($x, $x2)}] 0.4
+        set candidates {}
+        for {set step 0.0} {$step <= 1.0} {set step [expr {$step + 0.05}]} {
+            foreach x [list [expr {$mid + $step}] [expr {$mid - $step}]] {
+                set x [snap $x]
+                if {$x >= $low && $x <= $high} {
+                    lappend candidates $x
+                }
             }
-            stack m2 m4 $x $y
-            vwire m4 $x $y1 $y2 0.3
-            via via3 $x $track_y
-            lappend m4_lines [list $x $y1 $y2]
-            return $x
         }
+        set found ""
+        foreach spot $other {
+            lassign $spot other_net other_x
+            if {$other_net eq $net && $other_x >= $low && $other_x <= $high
+                    && [spot_clear $other_x $net [concat $row $spots]]} {
+                set found $other_x
+                break
+            }
+        }
+        foreach pass {1 2} {
+            foreach x $candidates {
+                if {$found ne ""} break
+                if {[spot_clear $x $net [concat $row $spots]]
+                        && ($pass == 2 || [spot_clear $x $net $other])} {
+                    set found $x
+                }
+            }
+        }
+        if {$found eq ""} {
+            error "no free Metal4 spot for a pin of $net at $pin"
+        }
+        lappend spots [list $net $found $x1 $x2 $y]
     }
-    error "no free Metal4 spot for a pin at $pin"
+    return $spots
 }
 
-# net -> list of pins; tracks are drawn from the leftmost to the rightmost pin.
-proc route_channel {nets track_y0 {labels {}}} {
+# lower, upper: net -> pins on Metal2 ({x1 x2 y}) in the row below and above the channel.
+proc route_channel {lower upper track_y0 labels} {
     global track_pitch
-    set index 0
-    set tracks {}
-    foreach {net pins} $nets {
-        set ty [expr {$track_y0 + $index * $track_pitch}]
-        set xs {}
-        foreach pin $pins {
-            lappend xs [pin_to_track $pin $ty]
+
+    # spots
+    set picked(lower) {}
+    set picked(upper) {}
+    foreach side {lower upper} opposite {upper lower} {
+        foreach {net pins} [set $side] {
+            lappend picked($side) {*}[pick_spots $net $pins $picked($side) $picked($opposite)]
         }
-        set xs [lsort -real $xs]
+    }
+    set spots {}
+    foreach side {lower upper} {
+        foreach spot $picked($side) {
+            lassign $spot net x x1 x2 y
+            lappend spots [list $net $side $x $x1 $x2 $y]
+        }
+    }
+
+    # track order
+    set nets {}
+    foreach spot $spots {
+        set net [lindex $spot 0]
+        if {$net ni $nets} {
+            lappend nets $net
+        }
+    }
+    set below {}
+    foreach a $spots {
+        lassign $a net_a side_a xa
+        if {$side_a ne "lower"} continue
+        foreach b $spots {
+            lassign $b net_b side_b xb
+            if {$side_b eq "upper" && $net_a ne $net_b && abs($xa - $xb) < 0.65} {
+                dict lappend below $net_b $net_a
+            }
+        }
+    }
+    set order {}
+    while {[llength $order] < [llength $nets]} {
+        set progress 0
+        foreach net $nets {
+            if {$net in $order} continue
+            set ready 1
+            if {[dict exists $below $net]} {
+                foreach other [dict get $below $net] {
+                    if {$other ni $order} { set ready 0 }
+                }
+            }
+            if {$ready} {
+                lappend order $net
+                set progress 1
+            }
+        }
+        if {!$progress} {
+            error "channel tracks cannot be ordered: [dict get $below]"
+        }
+    }
+
+    # draw
+    set tracks {}
+    foreach spot $spots {
+        lassign $spot net side x x1 x2 y
+        set ty [expr {$track_y0 + [lsearch $order $net] * $track_pitch}]
+        if {$x < $x1 || $x > $x2} {
+            hwire m2 $y [expr {min($x, $x1) - 0.2}] [expr {max($x, $x2) + 0.2}] 0.4
+        }
+        stack m2 m4 $x $y
+        vwire m4 $x [expr {min($y, $ty)}] [expr {max($y, $ty)}] 0.3
+        # a second pin of the net close by shares the first one's via, bridged on Metal4
+        set near ""
+        if {[dict exists $tracks $net]} {
+            foreach other [dict get $tracks $net] {
+                if {abs($other - $x) < 0.65} {
+                    set near $other
+                }
+            }
+        }
+        if {$near eq ""} {
+            via via3 $x $ty
+            dict lappend tracks $net $x
+        } elseif {abs($near - $x) > 0.001} {
+            hwire m4 $ty [expr {min($x, $near) - 0.15}] [expr {max($x, $near) + 0.15}] 0.4
+        }
+    }
+    foreach net $order {
+        set ty [expr {$track_y0 + [lsearch $order $net] * $track_pitch}]
+        set xs [lsort -real [dict get $tracks $net]]
         hwire m3 $ty [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] 0.3
         if {$net in $labels} {
             label_at $net m3 [lindex $xs 0] $ty
         }
-        dict set tracks $net [list [lindex $xs 0] [lindex $xs end] $ty]
-        incr index
     }
-    return $tracks
+    return [expr {$track_y0 + [llength $order] * $track_pitch}]
 }
 
 # TRIM BANK
@@ -401,6 +529,104 @@ proc trim_bank {bank side base_y} {
     return [list $x_left $x_right $tap_y]
 }
 
+# INTERFACE AND READOUT
+# A row of NMOS on a substrate tap strip, a routing channel, then a row of PMOS on an n-well tap
+# strip. Every pin reaches the channel on Metal4.
+proc device_row {devices type x0 y tap flip} {
+    global size device_gap
+    set x $x0
+    set placed {}
+    set pins {}
+    foreach {name key drain gate source} $devices {
+        lassign $size($key) w l nf
+        set device [mos $name $type $w $l $nf $x $y [expr {$source eq $tap ? $tap : ""}] $flip]
+        dict set placed $name $device
+        lassign [dict get $device bbox] ix1 iy1 ix2 iy2
+        set x [expr {$ix2 + $device_gap}]
+        dict lappend pins $drain [dict get $device drain]
+        dict lappend pins $gate [dict get $device gate]
+        if {$source ne $tap} {
+            dict lappend pins $source [dict get $device source]
+        }
+    }
+    return [list $placed $pins [expr {$x - $device_gap}]]
+}
+
+# Pins that have no partner in the block are labelled where they are.
+proc split_lone {lower upper labels} {
+    set count {}
+    foreach {net pins} [concat $lower $upper] {
+        dict incr count $net [llength $pins]
+    }
+    set result {}
+    foreach side [list $lower $upper] {
+        set kept {}
+        foreach {net pins} $side {
+            if {[dict get $count $net] > 1} {
+                dict set kept $net $pins
+            } else {
+                lassign [lindex $pins 0] px - py
+                label_at $net m2 $px $py
+            }
+        }
+        lappend result $kept
+    }
+    return $result
+}
+
+proc readout {x0 y0} {
+    global readout_nmos readout_pmos readout_labels track_pitch size
+    lassign [device_row $readout_nmos sg13_lv_nmos $x0 [expr {$y0 + 1.0}] vss 0] nmos nmos_pins nmos_end
+    set tap_y [dict get [lindex [dict values $nmos] 0] tap_y]
+    ptap_strip [expr {$x0 - 1.0}] [expr {$nmos_end + 0.5}] $tap_y
+    label_at vss m1 [expr {$x0 - 0.5}] [expr {$tap_y + 0.15}]
+
+    set top -1e9
+    foreach device [dict values $nmos] {
+        set top [expr {max($top, [lindex [dict get $device drain] 2])}]
+    }
+    set channel_y [expr {$top + 1.0}]
+    set uses {}
+    foreach {name key drain gate source} [concat $readout_nmos $readout_pmos] {
+        foreach net [list $drain $gate $source] {
+            dict incr uses $net
+        }
+    }
+    set tracks 0
+    dict for {net count} $uses {
+        if {$count > 1 && $net ni {vss vdd}} { incr tracks }
+    }
+
+    # PMOS upside down above the channel, tap strip on top
+    set tallest 0
+    foreach {name key drain gate source} $readout_pmos {
+        lassign $size($key) w l nf
+        set tallest [expr {max($tallest, double($w) / $nf)}]
+    }
+    set channel_top [expr {$channel_y + ($tracks - 1) * $track_pitch}]
+    set pmos_y [expr {$channel_top + 1.2 + $tallest + 1.0}]
+    lassign [device_row $readout_pmos sg13_lv_pmos $x0 $pmos_y vdd 1] pmos pmos_pins pmos_end
+    set ntap_y [dict get [lindex [dict values $pmos] 0] tap_y]
+    set pmos_bottom 1e9
+    foreach device [dict values $pmos] {
+        set pmos_bottom [expr {min($pmos_bottom, [lindex [dict get $device bbox] 1])}]
+    }
+    rect nwell [expr {$x0 - 1.31}] [expr {$pmos_bottom - 0.1}] [expr {$pmos_end + 0.81}] [expr {$ntap_y + 0.5}]
+    ntap_strip [expr {$x0 - 1.0}] [expr {$pmos_end + 0.5}] $ntap_y
+    label_at vdd m1 [expr {$x0 - 0.5}] [expr {$ntap_y + 0.15}]
+
+    foreach {net pins} $pmos_pins {
+        foreach pin $pins {
+            if {[lindex $pin 2] < $channel_top + 0.8} {
+                error "PMOS pin of $net at $pin reaches into the channel"
+            }
+        }
+    }
+    lassign [split_lone $nmos_pins $pmos_pins $readout_labels] lower upper
+    route_channel $lower $upper $channel_y $readout_labels
+    return [list $x0 [expr {$tap_y - 0.15}] [expr {max($nmos_end, $pmos_end)}] [expr {$ntap_y + 0.5}]]
+}
+
 # MAIN
 load mazrik_slice -silent
 box 0 0 0 0
@@ -408,6 +634,8 @@ set drawn {}
 set bank_a [trim_bank a -1 0.0]
 set bank_b [trim_bank b 1 0.0]
 lappend drawn {XA[0-4].*} {XB[0-4].*}
+set readout_box [readout -13.0 -22.0]
+lappend drawn XKP. XDP. XSS XLNQ XOBN XOBP XLNB XSR XDN. XKN. XLPQ XLPB
 
 file mkdir $out_dir
 gds write $out_dir/mazrik_slice.gds
