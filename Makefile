@@ -24,7 +24,7 @@ sim:
 unit:
 	tclsh tests/all.tcl
 
-test: unit
+test: unit rules
 	@status=0; \
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "Bench times of this run (build/signoff):"; \
@@ -55,7 +55,7 @@ lvs: $(SLICE_GDS)
 check-layout: drc lvs rules
 
 rules: $(SLICE_GDS)
-	tclsh scripts/rules.tcl $(SLICE_GDS)
+	$(PYTHON_EXE) scripts/layout_rules.py $(SLICE_GDS)
 
 layout-png: $(SLICE_GDS)
 	$(PYTHON_EXE) scripts/layout_png.py $(SLICE_GDS) doc/slice_layout.png
