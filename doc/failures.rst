@@ -184,3 +184,43 @@ Latch mismatch overturns the wells
    conduct, so their mismatch counts from the start. This is open; the next steps are to read
    how the kit's mismatch model treats multi-finger devices, and to keep the NMOS off until
    the PMOS have separated the outputs.
+
+Slice layout
+------------
+
+Each failure below was met while the slice layout was drawn (make layout, make drc, make lvs).
+
+TopMetal1 across a MIM edge (MIM.e)
+   The first series link ran TopMetal1 from a top plate out over the edge of its MIM to a TopVia1
+   in the gap. The kit's deck keeps TopMetal1 0.6 um clear of every MIM edge, so a top plate can
+   only be reached from above. Links and the well bus now go up through TopVia2 to TopMetal2 and
+   come down on a TopMetal1 pad in the gap.
+
+TopMetal1 pad too close to the next plate (TM1.b)
+   With a row pitch of 7.5 um the link pad sat 0.62 um from the top plate of the unit above,
+   under the 1.64 um of TM1.b. The row pitch is now 9 um, which leaves 1.64 um on both sides of
+   the pad.
+
+Small Metal1 on narrow devices (M1.d)
+   The kit's generator draws 0.078 um2 of Metal1 on the source and drain of a single finger of
+   0.4 um or less, under the 0.09 um2 minimum. The script adds Metal1 on the outer side of each
+   contact. A first patch grown downward came 0.1 um from the tap strip (M1.b).
+
+Tap strip through a taller PMOS (Cnt.b, CntB)
+   The upside-down PMOS row was aligned at its lower edge, so the tap strip on top cut through the
+   1.5 um output buffer PMOS. Upside-down rows are now aligned at their top.
+
+Two vias of one net side by side (V3.b, M3.b, M4.b)
+   Pins of one net on both sides of the routing channel took Metal4 spots 0.37 um apart, each with
+   its own via on the track. The second pin now shares the first one's via and is bridged to it on
+   Metal4.
+
+Dummy capacitors in LVS
+   The trim dummies (both plates on vss) came out of extraction as one extra cap_cmim, because
+   netgen keeps shorted devices. Our own LVS drops every device whose terminals sit on one net, as
+   sign-off does.
+
+Ideal elements in the schematic
+   Sign-off's LVS refuses the slice netlist because it still holds the estimated well and output
+   capacitances (cparasitic). They are to leave the schematic once the extracted slice is
+   simulated.
