@@ -45,7 +45,7 @@ $(SLICE_GDS): layout/mazrik_slice.tcl layout/extract.tcl scripts/lvs_reference.t
 
 drc: $(SLICE_GDS)
 	rm -rf $(LAYOUT_DIR)/drc
-	$(PYTHON_EXE) $(KLAYOUT_DRC) --path=$(SLICE_GDS) --topcell=mazrik_slice --run_dir=$(LAYOUT_DIR)/drc --mp=1 --no_density > $(LAYOUT_DIR)/drc.log 2>&1; \
+	$(PYTHON_EXE) $(KLAYOUT_DRC) --path=$(SLICE_GDS) --topcell=mazrik_slice --run_dir=$(LAYOUT_DIR)/drc --mp=1 --density_thr=1 --no_density > $(LAYOUT_DIR)/drc.log 2>&1; \
 	$(PYTHON_EXE) scripts/drc_report.py $(LAYOUT_DIR)/drc/mazrik_slice_mazrik_slice_full.lyrdb
 
 lvs: $(SLICE_GDS)

@@ -154,9 +154,14 @@ proc def_geometry {def} {
     return $result
 }
 
-# tap: "vss" or "vdd" puts the source bar on a tap strip; anything else leaves the source free.
-# flip: 1 turns the device upside down, so its drains and gate face down, and y is then its top.
-proc mos {name type total_w l nf x y tap {flip 0}} {
+# tap: "vss" or "vdd" puts the source bar on a tap strip, "dummy" also ties drain and gate to it,
+# anything else leaves the source free. Options: -flip 1 turns the device upside down, so its drains
+# and gate face down, and y is then its top; -mirror 1 turns it left for right, with its gate pad on
+# the right; -anchor right makes x its right edge.
+proc mos {name type total_w l nf x y tap args} {
+    set options [dict merge {-flip 0 -mirror 0 -anchor left} $args]
+    set flip [dict get $options -flip]
+    set mirror [dict get $options -mirror]
     set finger_w [expr {double($total_w) / $nf}]
     box [snap $x] [snap $y] [snap $x] [snap $y]
     magic::gencell sg13g2::$type $name w $finger_w l $l nf $nf topc 1 botc 0 \
@@ -167,13 +172,18 @@ proc mos {name type total_w l nf x y tap {flip 0}} {
         upsidedown
         lassign [box values] ix1 iy1 ix2 iy2
         move s [snap [expr {$iy2 - $y}]]
-        lassign [box values] ix1 iy1 ix2 iy2
     }
+    if {$mirror} {
+        sideways
+    }
+    if {[dict get $options -anchor] eq "right"} {
+        lassign [box values] ix1 iy1 ix2 iy2
+        move w [snap [expr {$ix2 - $x}]]
+    }
+    lassign [box values] ix1 iy1 ix2 iy2
     select clear
     set geometry [def_geometry [instance list celldef $name]]
     lassign [dict get $geometry bbox] dx1 dy1 dx2 dy2
-    set ox [expr {$ix1 - $dx1}]
-    set oy [expr {$iy1 - $dy1}]
     if {[dict exists $geometry D0]} {
         lassign [dict get $geometry D0] d0x d0y
         set pitch [expr {[lindex [dict get $geometry S1] 0] - $d0x}]
@@ -181,20 +191,29 @@ proc mos {name type total_w l nf x y tap {flip 0}} {
         lassign [dict get $geometry D] d0x d0y
         set pitch [expr {[lindex [dict get $geometry S] 0] - $d0x}]
     }
-    set sign [expr {$flip ? -1 : 1}]
-    set ymid [expr {$flip ? $iy1 + $iy2 - $oy - $d0y : $oy + $d0y}]
     lassign [dict get $geometry G] gx gy
-    set gy [expr {$flip ? $iy1 + $iy2 - $oy - $gy : $oy + $gy}]
+
+    # child to world
+    set map_x [list apply {{mirror ix1 ix2 dx1 x} {
+        expr {$mirror ? $ix2 + $dx1 - $x : $ix1 - $dx1 + $x}
+    }} $mirror $ix1 $ix2 $dx1]
+    set map_y [list apply {{flip iy1 iy2 dy1 y} {
+        expr {$flip ? $iy2 + $dy1 - $y : $iy1 - $dy1 + $y}
+    }} $flip $iy1 $iy2 $dy1]
+    set ymid [{*}$map_y $d0y]
+    set gy [{*}$map_y $gy]
+    set gx [{*}$map_x $gx]
+    set centre [expr {($ix1 + $ix2) / 2.0}]
 
     set drain_y [expr {$flip ? $iy1 - 0.7 : $iy2 + 0.7}]
     set source_y [expr {$flip ? $iy2 + 0.5 : $iy1 - 0.5}]
     set drains {}
     set sources {}
     for {set k 0} {$k <= $nf} {incr k} {
-        set cx [expr {$ox + $d0x + $k * $pitch}]
+        set cx [{*}$map_x [expr {$d0x + $k * $pitch}]]
         if {$finger_w < 0.6 && $nf == 1} {
-            set outward [expr {$k == 0 ? -0.28 : 0.28}]
-            rect m1 [expr {$cx - 0.15 * ($k == 0 ? -1 : 1)}] [expr {$ymid - 0.105}] [expr {$cx + $outward}] [expr {$ymid + 0.105}]
+            set outward [expr {$cx < $centre ? -1 : 1}]
+            rect m1 [expr {$cx - 0.15 * $outward}] [expr {$ymid - 0.105}] [expr {$cx + 0.28 * $outward}] [expr {$ymid + 0.105}]
         }
         if {$k % 2 == 0} {
             vwire m2 $cx $ymid $drain_y 0.2
@@ -204,26 +223,40 @@ proc mos {name type total_w l nf x y tap {flip 0}} {
             lappend sources $cx
         }
     }
-    set dx1 [expr {min([lindex $drains 0], [lindex $drains end]) - 0.2}]
-    set dx2 [expr {max([lindex $drains 0], [lindex $drains end]) + 0.2}]
+    set drains [lsort -real $drains]
+    set sources [lsort -real $sources]
+    set dx1 [expr {[lindex $drains 0] - 0.2}]
+    set dx2 [expr {[lindex $drains end] + 0.2}]
     hwire m2 $drain_y $dx1 $dx2 0.4
     set sx1 [expr {[lindex $sources 0] - 0.2}]
     set sx2 [expr {[lindex $sources end] + 0.2}]
-    if {$tap eq "vss" || $tap eq "vdd"} {
-        hwire m2 [expr {$source_y + 0.1}] $sx1 $sx2 0.3
+
+    set pad_x [expr {$mirror ? $ix2 + 0.6 : $ix1 - 0.6}]
+    hwire m1 $gy $pad_x $gx 0.16
+    via via1 $pad_x $gy
+
+    if {$tap in {vss vdd dummy}} {
+        set bar_y [expr {$source_y + 0.1}]
+        if {$tap eq "dummy"} {
+            # drain bar round the far side, gate pad straight down, all onto the source bar
+            set far [expr {$mirror ? $ix1 - 0.45 : $ix2 + 0.45}]
+            hwire m2 $drain_y [expr {min($dx1, $far)}] [expr {max($dx2, $far)}] 0.4
+            vwire m2 $far $bar_y $drain_y 0.2
+            vwire m2 $pad_x $bar_y $gy 0.4
+            set sx1 [expr {min($sx1, $far, $pad_x - 0.2)}]
+            set sx2 [expr {max($sx2, $far, $pad_x + 0.2)}]
+        }
+        hwire m2 $bar_y $sx1 $sx2 0.3
         foreach cx $sources {
-            via via1 $cx [expr {$source_y + 0.1}]
+            via via1 $cx $bar_y
         }
     } else {
         hwire m2 $source_y $sx1 $sx2 0.4
     }
 
-    set pad_x [expr {$ix1 - 0.6}]
-    hwire m1 $gy $pad_x [expr {$ox + $gx}] 0.16
-    via via1 $pad_x $gy
-
+    set side [expr {$mirror ? 1 : -1}]
     return [dict create name $name drain [list $dx1 $dx2 $drain_y] \
-        source [list $sx1 $sx2 $source_y] gate [list $pad_x $pad_x $gy] \
+        source [list $sx1 $sx2 $source_y] gate [list $pad_x $pad_x $gy $side] \
         bbox [list $ix1 $iy1 $ix2 $iy2] tap_y [expr {$source_y - 0.1}]]
 }
 
@@ -250,12 +283,12 @@ proc spot_clear {x net spots} {
 proc pick_spots {net pins row other} {
     set spots {}
     foreach pin $pins {
-        lassign $pin x1 x2 y
+        lassign $pin x1 x2 y side
         set mid [expr {($x1 + $x2) / 2.0}]
-        # a gate pad may only grow outward (left), away from its own drains
+        # a gate pad may only grow outward, away from its own drains
         if {$x1 == $x2} {
-            set low [expr {$x1 - 0.25}]
-            set high [expr {$x1 + 0.05}]
+            set low [expr {$side eq "1" ? $x1 - 0.05 : $x1 - 0.25}]
+            set high [expr {$side eq "1" ? $x1 + 0.25 : $x1 + 0.05}]
         } else {
             set low [expr {$x1 - 0.3}]
             set high [expr {$x2 + 0.3}]
@@ -539,7 +572,7 @@ proc device_row {devices type x0 y tap flip} {
     set pins {}
     foreach {name key drain gate source} $devices {
         lassign $size($key) w l nf
-        set device [mos $name $type $w $l $nf $x $y [expr {$source eq $tap ? $tap : ""}] $flip]
+        set device [mos $name $type $w $l $nf $x $y [expr {$source eq $tap ? $tap : ""}] -flip $flip]
         dict set placed $name $device
         lassign [dict get $device bbox] ix1 iy1 ix2 iy2
         set x [expr {$ix2 + $device_gap}]
