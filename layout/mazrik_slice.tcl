@@ -6,6 +6,26 @@ array set size {
     switch2 {1.5 0.13 1}
     switch3 {3 0.13 2}
     switch4 {6 0.13 4}
+    tail_half {4 1 4}
+    pair_half {1.6 0.5 2}
+    pair_dummy {0.8 0.5 1}
+    steer {1 0.13 1}
+    eval_pull {3 0.13 1}
+    eval_leg {1 0.13 1}
+    eval_n_main {0.5 0.13 1}
+    eval_n_leg {0.2 0.13 1}
+    evalb_p {1 0.13 1}
+    evalb_n {0.5 0.13 1}
+    rst_inv_p {3 0.13 1}
+    rst_inv_n {1.5 0.13 1}
+    rloc_p {4 0.13 2}
+    rloc_n {6 0.13 2}
+    latch_p {16 0.13 8}
+    latch_n {8 0.3 8}
+    header_half {8 0.13 4}
+    clear {6 0.13 2}
+    precharge_well {8 0.13 4}
+    precharge_equal {4 0.13 2}
     precharge {0.3 0.13 1}
     precharge_foot {0.3 0.13 1}
     foot {0.5 0.13 1}
@@ -278,73 +298,94 @@ proc spot_clear {x net spots} {
     return 1
 }
 
-# A pin takes the spot of a pin of its own net across the channel where it can reach it; otherwise
-# the first spot clear of both rows; failing that, the first spot clear of its own row.
-proc pick_spots {net pins row other} {
+# Spots are handed out over a whole row in the order of the right ends of the pins' ranges, each
+# pin taking the leftmost spot it can, which places every row that can be placed at all. A pin takes
+# the spot of a pin of its own net across the channel where it can reach it.
+proc pin_range {pin} {
+    lassign $pin x1 x2 y side
+    # a gate pad may only grow outward, away from its own drains
+    if {$x1 == $x2} {
+        switch -- $side {
+            1 { return [list [expr {$x1 - 0.05}] [expr {$x1 + 0.25}]] }
+            0 { return [list [expr {$x1 - 0.6}] [expr {$x1 + 0.6}]] }
+            default { return [list [expr {$x1 - 0.25}] [expr {$x1 + 0.05}]] }
+        }
+    }
+    return [list [expr {$x1 - 0.3}] [expr {$x2 + 0.3}]]
+}
+
+proc pick_row {pins other} {
+    set items {}
+    foreach {net list} $pins {
+        foreach pin $list {
+            lassign [pin_range $pin] low high
+            lappend items [list $high $low $net $pin]
+        }
+    }
     set spots {}
-    foreach pin $pins {
-        lassign $pin x1 x2 y side
-        set mid [expr {($x1 + $x2) / 2.0}]
-        # a gate pad may only grow outward, away from its own drains
-        if {$x1 == $x2} {
-            set low [expr {$side eq "1" ? $x1 - 0.05 : $x1 - 0.25}]
-            set high [expr {$side eq "1" ? $x1 + 0.25 : $x1 + 0.05}]
-        } else {
-            set low [expr {$x1 - 0.3}]
-            set high [expr {$x2 + 0.3}]
-        }
-        set candidates {}
-        for {set step 0.0} {$step <= 1.0} {set step [expr {$step + 0.05}]} {
-            foreach x [list [expr {$mid + $step}] [expr {$mid - $step}]] {
-                set x [snap $x]
-                if {$x >= $low && $x <= $high} {
-                    lappend candidates $x
-                }
-            }
-        }
+    foreach item [lsort -real -index 0 $items] {
+        lassign $item high low net pin
+        lassign $pin x1 x2 y side through
         set found ""
         foreach spot $other {
             lassign $spot other_net other_x
             if {$other_net eq $net && $other_x >= $low && $other_x <= $high
-                    && [spot_clear $other_x $net [concat $row $spots]]} {
+                    && [spot_clear $other_x $net $spots]} {
                 set found $other_x
                 break
             }
         }
-        foreach pass {1 2} {
-            foreach x $candidates {
-                if {$found ne ""} break
-                if {[spot_clear $x $net [concat $row $spots]]
-                        && ($pass == 2 || [spot_clear $x $net $other])} {
+        # leftmost spot clear of its own row; one also clear of the other row is taken if it is
+        # no farther right than 0.65 um, so that no later pin loses its place
+        # a pin through the far row keeps clear of that row's pins of its own net unless it meets one
+        # exactly; other nets there are kept apart by the track order
+        set own ""
+        for {set x [snap $low]} {$own eq "" && $x <= $high} {set x [snap [expr {$x + 0.05}]]} {
+            if {[spot_clear $x $net $spots] && ($through eq "" || $through == 0
+                    || [spot_clear $x $net [lmap spot $other {
+                        if {[lindex $spot 0] ne $net} continue
+                        set spot
+                    }]])} {
+                set own $x
+            }
+        }
+        if {$found eq "" && $own ne ""} {
+            set found $own
+            for {set x $own} {$x <= min($high, $own + 0.65)} {set x [snap [expr {$x + 0.05}]]} {
+                if {[spot_clear $x $net $spots] && ($other eq {} || [spot_clear $x $net $other])} {
                     set found $x
+                    break
                 }
             }
         }
         if {$found eq ""} {
-            error "no free Metal4 spot for a pin of $net at $pin"
+            error "no free Metal4 spot for a pin of $net at $pin, row: [lsort -real -index 1 $spots]"
         }
-        lappend spots [list $net $found $x1 $x2 $y]
+        lappend spots [list $net $found $x1 $x2 $y [expr {$through eq "" ? 0 : $through}]]
     }
     return $spots
 }
 
 # lower, upper: net -> pins on Metal2 ({x1 x2 y}) in the row below and above the channel.
+# Pins of the upper row come down on Metal2, which crosses no Metal4 of the lower row, except pins that
+# reach through the upper row (its well taps, lines leaving the block), which use Metal4 as the lower
+# row does and so take part in the track order.
 proc route_channel {lower upper track_y0 labels} {
     global track_pitch
 
     # spots
-    set picked(lower) {}
-    set picked(upper) {}
-    foreach side {lower upper} opposite {upper lower} {
-        foreach {net pins} [set $side] {
-            lappend picked($side) {*}[pick_spots $net $pins $picked($side) $picked($opposite)]
-        }
+    set picked(lower) [pick_row $lower {}]
+    set through {}
+    foreach spot $picked(lower) {
+        lappend through $spot
     }
+    set picked(upper) [pick_row $upper $through]
     set spots {}
     foreach side {lower upper} {
         foreach spot $picked($side) {
-            lassign $spot net x x1 x2 y
-            lappend spots [list $net $side $x $x1 $x2 $y]
+            lassign $spot net x x1 x2 y deep
+            set layer [expr {$side eq "lower" || $deep ? "m4" : "m2"}]
+            lappend spots [list $net $side $x $x1 $x2 $y $layer $deep]
         }
     }
 
@@ -361,8 +402,8 @@ proc route_channel {lower upper track_y0 labels} {
         lassign $a net_a side_a xa
         if {$side_a ne "lower"} continue
         foreach b $spots {
-            lassign $b net_b side_b xb
-            if {$side_b eq "upper" && $net_a ne $net_b && abs($xa - $xb) < 0.65} {
+            lassign $b net_b side_b xb - - - layer_b
+            if {$side_b eq "upper" && $layer_b eq "m4" && $net_a ne $net_b && abs($xa - $xb) < 0.65} {
                 dict lappend below $net_b $net_a
             }
         }
@@ -390,39 +431,45 @@ proc route_channel {lower upper track_y0 labels} {
 
     # draw
     set tracks {}
+    set vias {}
     foreach spot $spots {
-        lassign $spot net side x x1 x2 y
+        lassign $spot net side x x1 x2 y layer deep
         set ty [expr {$track_y0 + [lsearch $order $net] * $track_pitch}]
         if {$x < $x1 || $x > $x2} {
             hwire m2 $y [expr {min($x, $x1) - 0.2}] [expr {max($x, $x2) + 0.2}] 0.4
         }
-        stack m2 m4 $x $y
-        vwire m4 $x [expr {min($y, $ty)}] [expr {max($y, $ty)}] 0.3
-        # a second pin of the net close by shares the first one's via, bridged on Metal4
-        set near ""
-        if {[dict exists $tracks $net]} {
-            foreach other [dict get $tracks $net] {
-                if {abs($other - $x) < 0.65} {
-                    set near $other
-                }
+        if {$layer eq "m4"} {
+            if {$deep != 2} {
+                stack m2 m4 $x $y
             }
+            set kind via3
+        } else {
+            set kind via2
         }
-        if {$near eq ""} {
-            via via3 $x $ty
-            dict lappend tracks $net $x
-        } elseif {abs($near - $x) > 0.001} {
-            hwire m4 $ty [expr {min($x, $near) - 0.15}] [expr {max($x, $near) + 0.15}] 0.4
+        vwire $layer $x [expr {min($y, $ty)}] [expr {max($y, $ty)}] 0.3
+        dict lappend tracks $net $x
+        # pins of one net are either 0.65 um apart or on one spot, which needs one via
+        if {![dict exists $vias $net,$kind] || $x ni [dict get $vias $net,$kind]} {
+            via $kind $x $ty
+            dict lappend vias $net,$kind $x
         }
     }
     foreach net $order {
         set ty [expr {$track_y0 + [lsearch $order $net] * $track_pitch}]
         set xs [lsort -real [dict get $tracks $net]]
+        for {set i 1} {$i < [llength $xs]} {incr i} {
+            set a [lindex $xs [expr {$i - 1}]]
+            set b [lindex $xs $i]
+            if {$b - $a < 0.8} {
+                hwire m3 $ty [expr {$a - 0.2}] [expr {$b + 0.2}] 0.4
+            }
+        }
         hwire m3 $ty [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] 0.3
         if {$net in $labels} {
             label_at $net m3 [lindex $xs 0] $ty
         }
     }
-    return [expr {$track_y0 + [llength $order] * $track_pitch}]
+    return $spots
 }
 
 # TRIM BANK
@@ -559,7 +606,8 @@ proc trim_bank {bank side base_y} {
     via via4 $dx [expr {$cy - $plate - 0.3}]
     vwire m4 $dx $tap_y [expr {$cy - $plate - 0.3}] 0.3
     stack m1 m4 $dx [expr {$tap_y + 0.15}]
-    return [list $x_left $x_right $tap_y]
+    set inner [expr {$side < 0 ? [lindex $xs end] : [lindex $xs 0]}]
+    return [list $x_left $x_right $tap_y $top_y $inner]
 }
 
 # INTERFACE AND READOUT
@@ -607,7 +655,8 @@ proc split_lone {lower upper labels} {
     return $result
 }
 
-proc readout {x0 y0} {
+# ext: net -> pins beyond the block (Metal4 lines leave the channel upward to reach them).
+proc readout {x0 y0 {ext {}}} {
     global readout_nmos readout_pmos readout_labels track_pitch size
     lassign [device_row $readout_nmos sg13_lv_nmos $x0 [expr {$y0 + 1.0}] vss 0] nmos nmos_pins nmos_end
     set tap_y [dict get [lindex [dict values $nmos] 0] tap_y]
@@ -655,9 +704,219 @@ proc readout {x0 y0} {
             }
         }
     }
+    foreach {net pins} $ext {
+        dict lappend pmos_pins $net {*}$pins
+    }
     lassign [split_lone $nmos_pins $pmos_pins $readout_labels] lower upper
-    route_channel $lower $upper $channel_y $readout_labels
-    return [list $x0 [expr {$tap_y - 0.15}] [expr {max($nmos_end, $pmos_end)}] [expr {$ntap_y + 0.5}]]
+    return [route_channel $lower $upper $channel_y $readout_labels]
+}
+
+
+# CORE
+# Pairs, tails, steering, local eval and reset, latch, header and precharge: an NMOS row, a channel
+# and an upside-down PMOS row, each drawn outward from the slice axis. The right half is mirrored.
+# The input and reference pairs are split in halves, ABBA between dummies, inside split tails.
+set core_nmos_left {
+    XMNA latch_n outp outn vss
+    XRA clear outp rloc vss
+    XEN2 eval_n_leg evalk outp vss
+    XEN1 eval_n_main evalk evalb vss
+    XEBN evalb_n evalbk evalk vss
+    XSIPW steer wa evalk dip
+    XSIPV steer vdd evalbk dip
+    XSINW steer wb evalk din
+    XSINV steer vdd evalbk din
+    XTIb tail_half si nbias vss
+    XDI1 pair_dummy vss vss vss
+    XIPb pair_half dip vip si
+    XINb pair_half din vin si
+    XINa pair_half din vin si
+    XIPa pair_half dip vip si
+    XDI2 pair_dummy vss vss vss
+    XTIa tail_half si nbias vss
+}
+set core_nmos_right {
+    XMNB latch_n outn outp vss
+    XRB clear outn rloc vss
+    XEN3 eval_n_leg evalk outn vss
+    XRIN rst_inv_n rstb rst vss
+    XRGN1 rloc_n rloc rstb rg
+    XRGN2 rloc_n rg preb vss
+    XSRNW steer wa evalk drn
+    XSRNV steer vdd evalbk drn
+    XSRPW steer wb evalk drp
+    XSRPV steer vdd evalbk drp
+    XTRb tail_half sr nbias vss
+    XDR1 pair_dummy vss vss vss
+    XRPb pair_half drp refp sr
+    XRNb pair_half drn refn sr
+    XRNa pair_half drn refn sr
+    XRPa pair_half drp refp sr
+    XDR2 pair_dummy vss vss vss
+    XTRa tail_half sr nbias vss
+}
+set core_pmos_left {
+    XHa header_half ps rloc vdd
+    XMPA latch_p outp outn ps
+    XPA precharge_well wa preb vdd
+    XPE precharge_equal wa preb wb
+    XEP1 eval_pull e1 evalb vdd
+    XEP2 eval_leg e2 outp e1
+    XEP3 eval_leg evalk outn e2
+    XEP4 eval_leg e3 outn e1
+    XEP5 eval_leg evalk outp e3
+}
+set core_pmos_right {
+    XHb header_half ps rloc vdd
+    XMPB latch_p outn outp ps
+    XPB precharge_well wb preb vdd
+    XEBP evalb_p evalbk evalk vdd
+    XRIP rst_inv_p rstb rst vdd
+    XRGP1 rloc_p rloc rstb vdd
+    XRGP2 rloc_p rloc preb vdd
+}
+array set floating_well {XMPA wa XMPB wb}
+set core_labels {vip vin refp refn nbias evalb rst preb}
+set nmos_axis_gap 2.6           ;# keeps the slice axis free for the lines down to the banks and readout
+set pmos_axis_gap 0.6
+set well_gap 2.4                ;# n-wells of different nets, 1.8 um apart (NW.b1)
+
+# Places devices outward from the axis on one side; returns placed devices in placement order.
+proc axis_half {devices side type y tap flip gap} {
+    global size device_gap floating_well
+    set cursor [expr {$side * $gap}]
+    set placed {}
+    set previous_well ""
+    foreach {name key drain gate source} $devices {
+        lassign $size($key) w l nf
+        set well [expr {[info exists floating_well($name)] ? $floating_well($name) : $tap}]
+        set role [expr {$source eq "vss" && $drain eq "vss" ? "dummy" : ($source eq $tap && $well eq $tap ? $tap : "")}]
+        set spacing $device_gap
+        if {$previous_well ne "" && $well ne $previous_well} {
+            set spacing [expr {$spacing + 2.4}]
+        }
+        if {$role eq "dummy" || [lindex $placed end 1] eq "dummy"} {
+            set spacing [expr {$spacing + 0.6}]
+        }
+        if {$placed ne {}} {
+            set cursor [expr {$cursor + $side * $spacing}]
+        }
+        set device [mos $name $type $w $l $nf $cursor $y $role -flip $flip -mirror [expr {$side > 0}] \
+            -anchor [expr {$side < 0 ? "right" : "left"}]]
+        lassign [dict get $device bbox] ix1 iy1 ix2 iy2
+        set cursor [expr {$side < 0 ? $ix1 : $ix2}]
+        lappend placed [list $name $role $well $device $drain $gate $source]
+        set previous_well $well
+    }
+    return $placed
+}
+
+# Free sources of the upper row sit on its far side, so they reach the channel on Metal4.
+proc collect_pins {placed {through 0}} {
+    set pins {}
+    foreach entry $placed {
+        lassign $entry name role well device drain gate source
+        if {$role eq "dummy"} continue
+        dict lappend pins $drain [dict get $device drain]
+        dict lappend pins $gate [dict get $device gate]
+        if {$role eq ""} {
+            dict lappend pins $source [concat [dict get $device source] [list {} $through]]
+        }
+    }
+    return $pins
+}
+
+# N-wells of the upper row, one for each run of devices on the same well net, each with its own tap
+# strip and a pin on it at its outer end.
+proc well_groups {placed tap_y} {
+    set sorted [lsort -real -index 0 [lmap entry $placed {
+        list [lindex [dict get [lindex $entry 3] bbox] 0] $entry
+    }]]
+    set groups {}
+    foreach item $sorted {
+        set entry [lindex $item 1]
+        lassign [dict get [lindex $entry 3] bbox] ix1 iy1 ix2 iy2
+        set well [lindex $entry 2]
+        if {$groups ne {} && [lindex $groups end 0] eq $well} {
+            lassign [lindex $groups end] - gx1 gy1 gx2
+            lset groups end [list $well [expr {min($gx1, $ix1)}] [expr {min($gy1, $iy1)}] [expr {max($gx2, $ix2)}]]
+        } else {
+            lappend groups [list $well $ix1 $iy1 $ix2]
+        }
+    }
+    set pins {}
+    foreach group $groups {
+        lassign $group well x1 y1 x2
+        rect nwell [expr {$x1 - 0.91}] [expr {$y1 - 0.1}] [expr {$x2 + 0.91}] [expr {$tap_y + 0.5}]
+        ntap_strip [expr {$x1 - 0.6}] [expr {$x2 + 0.6}] $tap_y
+        set pin_x [expr {$x2 < 0 ? $x1 - 0.4 : $x2 + 0.4}]
+        via via1 $pin_x [expr {$tap_y + 0.15}]
+        dict lappend pins $well [list $pin_x $pin_x [expr {$tap_y + 0.15}] 0 1]
+    }
+    return $pins
+}
+
+proc core {y0 ext} {
+    global core_nmos_left core_nmos_right core_pmos_left core_pmos_right core_labels
+    global track_pitch size nmos_axis_gap pmos_axis_gap
+    set nmos [concat [axis_half $core_nmos_left -1 sg13_lv_nmos [expr {$y0 + 1.0}] vss 0 $nmos_axis_gap] \
+        [axis_half $core_nmos_right 1 sg13_lv_nmos [expr {$y0 + 1.0}] vss 0 $nmos_axis_gap]]
+    set x1 1e9
+    set x2 -1e9
+    set top -1e9
+    foreach entry $nmos {
+        set device [lindex $entry 3]
+        lassign [dict get $device bbox] ix1 iy1 ix2 iy2
+        set x1 [expr {min($x1, $ix1)}]
+        set x2 [expr {max($x2, $ix2)}]
+        set top [expr {max($top, [lindex [dict get $device drain] 2])}]
+        set tap_y [dict get $device tap_y]
+    }
+    ptap_strip [expr {$x1 - 1.0}] [expr {$x2 + 1.0}] $tap_y
+    label_at vss m1 [expr {$x1 - 0.5}] [expr {$tap_y + 0.15}]
+    set nmos_pins [collect_pins $nmos]
+    foreach {net pins} $ext {
+        dict lappend nmos_pins $net {*}$pins
+    }
+
+    set channel_y [expr {$top + 1.0}]
+    set uses {}
+    foreach {name key drain gate source} [concat $core_nmos_left $core_nmos_right $core_pmos_left $core_pmos_right] {
+        foreach net [list $drain $gate $source] {
+            dict set uses $net 1
+        }
+    }
+    set tracks [expr {[dict size $uses] + 1}]
+    set tallest 0
+    foreach {name key drain gate source} [concat $core_pmos_left $core_pmos_right] {
+        lassign $size($key) w l nf
+        set tallest [expr {max($tallest, double($w) / $nf)}]
+    }
+    set channel_top [expr {$channel_y + ($tracks - 1) * $track_pitch}]
+    set pmos_y [expr {$channel_top + 1.2 + $tallest + 1.0}]
+    set pmos [concat [axis_half $core_pmos_left -1 sg13_lv_pmos $pmos_y vdd 1 $pmos_axis_gap] \
+        [axis_half $core_pmos_right 1 sg13_lv_pmos $pmos_y vdd 1 $pmos_axis_gap]]
+    set ntap_y [dict get [lindex $pmos 0 3] tap_y]
+    set pmos_pins [collect_pins $pmos 1]
+    foreach {net pins} [well_groups $pmos $ntap_y] {
+        dict lappend pmos_pins $net {*}$pins
+    }
+    set first [lindex [lsort -real -index 0 [lmap entry $pmos {dict get [lindex $entry 3] bbox}]] 0]
+    label_at vdd m1 [expr {[lindex $first 0] - 0.4}] [expr {$ntap_y + 0.15}]
+
+    lassign [split_lone $nmos_pins $pmos_pins $core_labels] lower upper
+    return [route_channel $lower $upper $channel_y $core_labels]
+}
+
+# Finds the Metal4 spot that the channel chose for a pin beyond the block.
+proc ext_spot {spots net y} {
+    foreach spot $spots {
+        lassign $spot spot_net side x x1 x2 spot_y
+        if {$spot_net eq $net && abs($spot_y - $y) < 0.001} {
+            return $x
+        }
+    }
+    error "no spot for $net at $y"
 }
 
 # MAIN
@@ -667,8 +926,29 @@ set drawn {}
 set bank_a [trim_bank a -1 0.0]
 set bank_b [trim_bank b 1 0.0]
 lappend drawn {XA[0-4].*} {XB[0-4].*}
-set readout_box [readout -13.0 -22.0]
 lappend drawn XKP. XDP. XSS XLNQ XOBN XOBP XLNB XSR XDN. XKN. XLPQ XLPB
+
+# latch outputs down the slice axis to the readout, wells across to the trim buses
+set meet_y -3.0
+set bus_y [lindex $bank_a 3]
+set readout_spots [readout -13.0 -22.0 [list outp [list [list -4.0 0.0 $meet_y {} 2]] \
+    outn [list [list 0.5 4.5 $meet_y {} 2]]]]
+set core_spots [core [expr {$bus_y + 3.0}] [list outp [list [list -1.3 -0.7 $meet_y {} 2]] \
+    outn [list [list 0.7 1.3 $meet_y {} 2]] wa [list [list -1.9 -1.9 $bus_y 0 2]] wb [list [list 1.9 1.9 $bus_y 0 2]]]]
+foreach net {outp outn} {
+    set x_low [ext_spot $readout_spots $net $meet_y]
+    set x_high [ext_spot $core_spots $net $meet_y]
+    hwire m4 $meet_y [expr {min($x_low, $x_high) - 0.15}] [expr {max($x_low, $x_high) + 0.15}] 0.3
+}
+foreach net {wa wb} bank [list $bank_a $bank_b] {
+    set x [ext_spot $core_spots $net $bus_y]
+    via via4 $x $bus_y
+    via via5 $x $bus_y
+    via via6 $x $bus_y
+    set edge [lindex $bank 4]
+    hwire m7 $bus_y [expr {min($x, $edge) - 1.0}] [expr {max($x, $edge) + 1.0}] 2.0
+}
+lappend drawn XT. XI. XR. {XS[IR][PN][WV]} XE.* XM.* XH XP. XRI. XRG..
 
 file mkdir $out_dir
 gds write $out_dir/mazrik_slice.gds
