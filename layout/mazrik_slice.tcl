@@ -260,11 +260,11 @@ proc mos {name type total_w l nf x y tap args} {
         if {$tap eq "dummy"} {
             # drain bar round the far side, gate pad straight down, all onto the source bar
             set far [expr {$mirror ? $ix1 - 0.45 : $ix2 + 0.45}]
-            hwire m2 $drain_y [expr {min($dx1, $far)}] [expr {max($dx2, $far)}] 0.4
+            hwire m2 $drain_y [expr {min($dx1, $far - 0.1)}] [expr {max($dx2, $far + 0.1)}] 0.4
             vwire m2 $far $bar_y $drain_y 0.2
             vwire m2 $pad_x $bar_y $gy 0.4
-            set sx1 [expr {min($sx1, $far, $pad_x - 0.2)}]
-            set sx2 [expr {max($sx2, $far, $pad_x + 0.2)}]
+            set sx1 [expr {min($sx1, $far - 0.1, $pad_x - 0.2)}]
+            set sx2 [expr {max($sx2, $far + 0.1, $pad_x + 0.2)}]
         }
         hwire m2 $bar_y $sx1 $sx2 0.3
         foreach cx $sources {
@@ -308,6 +308,9 @@ proc pin_range {pin} {
         switch -- $side {
             1 { return [list [expr {$x1 - 0.05}] [expr {$x1 + 0.25}]] }
             0 { return [list [expr {$x1 - 0.6}] [expr {$x1 + 0.6}]] }
+            fixed { return [list $x1 $x1] }
+            outward_right { return [list $x1 [expr {$x1 + 0.6}]] }
+            outward_left { return [list [expr {$x1 - 0.6}] $x1] }
             default { return [list [expr {$x1 - 0.25}] [expr {$x1 + 0.05}]] }
         }
     }
@@ -435,12 +438,15 @@ proc route_channel {lower upper track_y0 labels} {
     foreach spot $spots {
         lassign $spot net side x x1 x2 y layer deep
         set ty [expr {$track_y0 + [lsearch $order $net] * $track_pitch}]
-        if {$x < $x1 || $x > $x2} {
+        if {($x < $x1 || $x > $x2) && $deep != 3} {
             hwire m2 $y [expr {min($x, $x1) - 0.2}] [expr {max($x, $x2) + 0.2}] 0.4
         }
         if {$layer eq "m4"} {
-            if {$deep != 2} {
-                stack m2 m4 $x $y
+            # 2: a bare line end beyond the block; 3: a tap strip, reached from Metal1
+            switch -- $deep {
+                2 {}
+                3 { stack m1 m4 $x $y }
+                default { stack m2 m4 $x $y }
             }
             set kind via3
         } else {
@@ -779,11 +785,11 @@ array set floating_well {XMPA wa XMPB wb}
 set core_labels {vip vin refp refn nbias evalb rst preb}
 set nmos_axis_gap 2.6           ;# keeps the slice axis free for the lines down to the banks and readout
 set pmos_axis_gap 0.6
-set well_gap 2.4                ;# n-wells of different nets, 1.8 um apart (NW.b1)
+set well_gap 6.0                ;# n-wells of different nets 1.8 um apart (NW.b1), each 2.71 um beyond its devices
 
 # Places devices outward from the axis on one side; returns placed devices in placement order.
 proc axis_half {devices side type y tap flip gap} {
-    global size device_gap floating_well
+    global size device_gap floating_well well_gap
     set cursor [expr {$side * $gap}]
     set placed {}
     set previous_well ""
@@ -793,7 +799,7 @@ proc axis_half {devices side type y tap flip gap} {
         set role [expr {$source eq "vss" && $drain eq "vss" ? "dummy" : ($source eq $tap && $well eq $tap ? $tap : "")}]
         set spacing $device_gap
         if {$previous_well ne "" && $well ne $previous_well} {
-            set spacing [expr {$spacing + 2.4}]
+            set spacing [expr {$spacing + $well_gap}]
         }
         if {$role eq "dummy" || [lindex $placed end 1] eq "dummy"} {
             set spacing [expr {$spacing + 0.6}]
@@ -847,11 +853,12 @@ proc well_groups {placed tap_y} {
     set pins {}
     foreach group $groups {
         lassign $group well x1 y1 x2
-        rect nwell [expr {$x1 - 0.91}] [expr {$y1 - 0.1}] [expr {$x2 + 0.91}] [expr {$tap_y + 0.5}]
-        ntap_strip [expr {$x1 - 0.6}] [expr {$x2 + 0.6}] $tap_y
-        set pin_x [expr {$x2 < 0 ? $x1 - 0.4 : $x2 + 0.4}]
-        via via1 $pin_x [expr {$tap_y + 0.15}]
-        dict lappend pins $well [list $pin_x $pin_x [expr {$tap_y + 0.15}] 0 1]
+        rect nwell [expr {$x1 - 2.71}] [expr {$y1 - 0.1}] [expr {$x2 + 2.71}] [expr {$tap_y + 0.5}]
+        ntap_strip [expr {$x1 - 2.4}] [expr {$x2 + 2.4}] $tap_y
+        set left [expr {$x2 < 0}]
+        set pin_x [expr {$left ? $x1 - 1.5 : $x2 + 1.5}]
+        dict lappend pins $well [list $pin_x $pin_x [expr {$tap_y + 0.15}] \
+            [expr {$left ? "outward_left" : "outward_right"}] 3]
     }
     return $pins
 }
@@ -933,8 +940,9 @@ set meet_y -3.0
 set bus_y [lindex $bank_a 3]
 set readout_spots [readout -13.0 -22.0 [list outp [list [list -4.0 0.0 $meet_y {} 2]] \
     outn [list [list 0.5 4.5 $meet_y {} 2]]]]
-set core_spots [core [expr {$bus_y + 3.0}] [list outp [list [list -1.3 -0.7 $meet_y {} 2]] \
-    outn [list [list 0.7 1.3 $meet_y {} 2]] wa [list [list -1.9 -1.9 $bus_y 0 2]] wb [list [list 1.9 1.9 $bus_y 0 2]]]]
+# TopMetal2 pads of the two wells 2 um apart (TM2.b)
+set core_spots [core [expr {$bus_y + 3.0}] [list outp [list [list -0.9 -0.9 $meet_y fixed 2]] \
+    outn [list [list 0.9 0.9 $meet_y fixed 2]] wa [list [list -2.0 -2.0 $bus_y fixed 2]] wb [list [list 2.0 2.0 $bus_y fixed 2]]]]
 foreach net {outp outn} {
     set x_low [ext_spot $readout_spots $net $meet_y]
     set x_high [ext_spot $core_spots $net $meet_y]
