@@ -39,9 +39,9 @@ $(SLICE_GDS): layout/mazrik_slice.tcl layout/extract.tcl scripts/lvs_reference.t
 	mkdir -p $(LAYOUT_DIR)
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/mazrik_slice.tcl > $(LAYOUT_DIR)/magic.log 2>&1 || { tail -20 $(LAYOUT_DIR)/magic.log; rm -f $@; exit 1; }
 	@if grep -q 'Error\|no free Metal4' $(LAYOUT_DIR)/magic.log; then grep 'Error\|no free Metal4' $(LAYOUT_DIR)/magic.log; rm -f $@; exit 1; fi
+	tclsh scripts/lvs_reference.tcl netlist/mazrik_slice.spice $(LAYOUT_DIR)/drawn.txt $(LAYOUT_DIR)/reference.spice
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/extract.tcl > $(LAYOUT_DIR)/extract.log 2>&1 || { tail -20 $(LAYOUT_DIR)/extract.log; rm -f $@; exit 1; }
 	tclsh scripts/drop_shorted.tcl $(LAYOUT_DIR)/mazrik_slice.ext.spice $(LAYOUT_DIR)/mazrik_slice.lvs.spice
-	tclsh scripts/lvs_reference.tcl netlist/mazrik_slice.spice $(LAYOUT_DIR)/drawn.txt $(LAYOUT_DIR)/reference.spice
 
 drc: $(SLICE_GDS)
 	rm -rf $(LAYOUT_DIR)/drc
@@ -50,7 +50,8 @@ drc: $(SLICE_GDS)
 
 lvs: $(SLICE_GDS)
 	cd $(LAYOUT_DIR) && netgen -batch lvs "mazrik_slice.lvs.spice mazrik_slice" "reference.spice mazrik_slice" $(NETGEN_SETUP) lvs.out > netgen.log 2>&1; \
-	grep 'Final result' lvs.out; grep -q 'Final result: Circuits match uniquely\.$$' lvs.out
+	grep 'Final result\|Property errors\|port errors' lvs.out; \
+	grep -q 'Final result: Circuits match uniquely\.$$' lvs.out && ! grep -q 'Property errors\|port errors' lvs.out
 
 check-layout: drc lvs rules
 

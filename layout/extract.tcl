@@ -5,7 +5,16 @@ cd $out_dir
 gds read $cell.gds
 load $cell
 select top cell
-port makeall
+
+# ports: the labels that the reference netlist has as pins; other labels stay plain net names
+set handle [open ports.txt]
+set ports [string trim [read $handle]]
+close $handle
+foreach name $ports {
+    box 0 0 0 0
+    findlabel $name
+    port make
+}
 extract all
 ext2spice lvs
 ext2spice hierarchy off

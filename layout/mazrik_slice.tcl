@@ -39,6 +39,7 @@ array set size {
     buffer_n {0.75 0.13 1}
 }
 set trim_unit 4.1                ;# cmim side
+set well_cap 10.5
 set trim_pitch_x 6.0
 set trim_pitch_y 9.0             ;# room for the series link pad between rows
 set trim_gap 4.0                 ;# slice axis to the first trim column
@@ -506,7 +507,7 @@ proc cap_link {cx cy {tongue 1}} {
 
 # side: -1 draws bank A left of the slice axis, +1 draws bank B mirrored on the right.
 proc trim_bank {bank side base_y} {
-    global trim_plan trim_pitch_x trim_pitch_y trim_gap trim_unit size
+    global trim_plan trim_pitch_x trim_pitch_y trim_gap trim_unit size well_cap
     set plate [expr {($trim_unit + 1.2) / 2.0}]
     set array_y [expr {$base_y + 6.0 + $plate}]
     array set units {}
@@ -585,8 +586,23 @@ proc trim_bank {bank side base_y} {
         dict set devices y$bit $cy
     }
     set tap_y [dict get [dict get $devices 0] tap_y]
-    set x_left [expr {$side < 0 ? -($trim_gap + 4 * $trim_pitch_x) : $trim_gap - 1.0}]
-    set x_right [expr {$side < 0 ? -$trim_gap + 1.0 : $trim_gap + 4 * $trim_pitch_x}]
+    # well capacitor outboard of the bank, top plate on the bus, bottom plate to the tap strip
+    set well_half [expr {($well_cap + 1.2) / 2.0}]
+    set outer [expr {$trim_gap + 2 * $plate + 3 * $trim_pitch_x}]
+    set well_x [expr {$side * ($outer + 1.0 + $well_half)}]
+    set well_y [expr {$top_y - 2.0 - $well_half}]
+    box [snap [expr {$well_x - $well_half}]] [snap [expr {$well_y - $well_half}]] \
+        [snap [expr {$well_x - $well_half}]] [snap [expr {$well_y - $well_half}]]
+    magic::gencell sg13g2::cap_cmim X[string toupper $bank]CF w $well_cap l $well_cap
+    via via6 $well_x $well_y
+    vwire m7 $well_x [expr {$well_y - 1.0}] $top_y 2.0
+    hwire m7 $top_y [expr {min($well_x, [lindex $xs 0]) - 1.0}] [expr {max($well_x, [lindex $xs end]) + 1.0}] 2.0
+    set tongue_y [expr {$well_y - $well_half - 0.5}]
+    rect m5 [expr {$well_x - 0.3}] $tongue_y [expr {$well_x + 0.3}] [expr {$well_y - $well_half}]
+    via via4 $well_x $tongue_y
+
+    set x_left [expr {$side < 0 ? $well_x - 1.0 : $trim_gap - 1.0}]
+    set x_right [expr {$side < 0 ? -$trim_gap + 1.0 : $well_x + 1.0}]
     ptap_strip $x_left $x_right $tap_y
     label_at vss m1 [expr {($x_left + $x_right) / 2.0}] [expr {$tap_y + 0.15}]
 
@@ -604,6 +620,9 @@ proc trim_bank {bank side base_y} {
         lassign [dict get $device gate] gx - gy
         label_at t${bank}${bit} m2 $gx $gy
     }
+
+    vwire m4 $well_x $tap_y $tongue_y 0.3
+    stack m1 m4 $well_x [expr {$tap_y + 0.15}]
 
     # dummies to the tap strip
     lassign [lindex $dummies 0] column row cx cy
@@ -663,7 +682,7 @@ proc split_lone {lower upper labels} {
 
 # ext: net -> pins beyond the block (Metal4 lines leave the channel upward to reach them).
 proc readout {x0 y0 {ext {}}} {
-    global readout_nmos readout_pmos readout_labels track_pitch size
+    global readout_nmos readout_pmos readout_labels track_pitch size readout_ntap_y
     lassign [device_row $readout_nmos sg13_lv_nmos $x0 [expr {$y0 + 1.0}] vss 0] nmos nmos_pins nmos_end
     set tap_y [dict get [lindex [dict values $nmos] 0] tap_y]
     ptap_strip [expr {$x0 - 1.0}] [expr {$nmos_end + 0.5}] $tap_y
@@ -702,6 +721,7 @@ proc readout {x0 y0 {ext {}}} {
     rect nwell [expr {$x0 - 1.31}] [expr {$pmos_bottom - 0.1}] [expr {$pmos_end + 0.81}] [expr {$ntap_y + 0.5}]
     ntap_strip [expr {$x0 - 1.0}] [expr {$pmos_end + 0.5}] $ntap_y
     label_at vdd m1 [expr {$x0 - 0.5}] [expr {$ntap_y + 0.15}]
+    set readout_ntap_y $ntap_y
 
     foreach {net pins} $pmos_pins {
         foreach pin $pins {
@@ -783,6 +803,7 @@ set core_pmos_right {
 }
 array set floating_well {XMPA wa XMPB wb}
 set core_labels {vip vin refp refn nbias evalb rst preb}
+set unused_ports {wbias pd}
 set nmos_axis_gap 2.6           ;# keeps the slice axis free for the lines down to the banks and readout
 set pmos_axis_gap 0.6
 set well_gap 6.0                ;# n-wells of different nets 1.8 um apart (NW.b1), each 2.71 um beyond its devices
@@ -932,17 +953,22 @@ box 0 0 0 0
 set drawn {}
 set bank_a [trim_bank a -1 0.0]
 set bank_b [trim_bank b 1 0.0]
-lappend drawn {XA[0-4].*} {XB[0-4].*}
+lappend drawn {XA[0-4].*} {XB[0-4].*} XCFA XCFB
 lappend drawn XKP. XDP. XSS XLNQ XOBN XOBP XLNB XSR XDN. XKN. XLPQ XLPB
 
 # latch outputs down the slice axis to the readout, wells across to the trim buses
 set meet_y -3.0
 set bus_y [lindex $bank_a 3]
-set readout_spots [readout -13.0 -22.0 [list outp [list [list -4.0 0.0 $meet_y {} 2]] \
-    outn [list [list 0.5 4.5 $meet_y {} 2]]]]
+set readout_spots [readout -13.0 -22.0 [list outp [list [list -4.0 -1.6 $meet_y {} 2]] \
+    outn [list [list 1.6 4.5 $meet_y {} 2]]]]
+
+# vdd of the core comes down the axis onto a tab of the readout's tap strip
+set vdd_y [expr {$readout_ntap_y + 1.2}]
+rect m1 -0.3 [expr {$readout_ntap_y + 0.3}] 0.3 [expr {$vdd_y + 0.2}]
 # TopMetal2 pads of the two wells 2 um apart (TM2.b)
 set core_spots [core [expr {$bus_y + 3.0}] [list outp [list [list -0.9 -0.9 $meet_y fixed 2]] \
-    outn [list [list 0.9 0.9 $meet_y fixed 2]] wa [list [list -2.0 -2.0 $bus_y fixed 2]] wb [list [list 2.0 2.0 $bus_y fixed 2]]]]
+    outn [list [list 0.9 0.9 $meet_y fixed 2]] wa [list [list -2.0 -2.0 $bus_y fixed 2]] wb [list [list 2.0 2.0 $bus_y fixed 2]] \
+    vdd [list [list 0.0 0.0 $vdd_y fixed 3]]]]
 foreach net {outp outn} {
     set x_low [ext_spot $readout_spots $net $meet_y]
     set x_high [ext_spot $core_spots $net $meet_y]
@@ -957,6 +983,14 @@ foreach net {wa wb} bank [list $bank_a $bank_b] {
     hwire m7 $bus_y [expr {min($x, $edge) - 1.0}] [expr {max($x, $edge) + 1.0}] 2.0
 }
 lappend drawn XT. XI. XR. {XS[IR][PN][WV]} XE.* XM.* XH XP. XRI. XRG..
+
+# ports that the present netlist leaves unconnected still get a labelled pad
+set pad_x -16.0
+foreach port $unused_ports {
+    rect m2 [expr {$pad_x - 0.3}] -21.0 [expr {$pad_x + 0.3}] -20.4
+    label_at $port m2 $pad_x -20.7
+    set pad_x [expr {$pad_x - 1.2}]
+}
 
 file mkdir $out_dir
 gds write $out_dir/mazrik_slice.gds

@@ -105,4 +105,7 @@ foreach words $kept {
 }
 puts $handle ".ends $name"
 close $handle
+set handle [open [file join [file dirname $out_path] ports.txt] w]
+puts $handle $pins
+close $handle
 puts "lvs_reference: [llength $kept] of [llength $devices] devices, pins: $pins"
