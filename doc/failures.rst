@@ -224,3 +224,30 @@ Ideal elements in the schematic
    Sign-off's LVS refuses the slice netlist because it still holds the estimated well and output
    capacitances (cparasitic). They are to leave the schematic once the extracted slice is
    simulated.
+
+Floating well joined to the vdd well
+   Each n-well of the upper row was drawn 2 um beyond its devices, so the well of the latch PMOS
+   overlapped the vdd well beside it and LVS found wa on vdd. Wells of different nets now stay
+   1.8 um apart (NW.b1), which sets the extra gap where the well net changes along a row.
+
+Free PMOS sources routed through the device
+   A source of the upside-down PMOS row that is not on the tap strip sits on the far side of the
+   device. Its Metal2 line down to the channel crossed the device's own drains and shorted outp,
+   outn and ps (extraction: ports electrically shorted). Such pins now go on Metal4.
+
+Both well lines across the axis
+   The TopMetal2 line from each well stack to its bank took its end from the wrong entry of the
+   bank's result, so both lines crossed the slice axis and LVS found wa and wb as one net.
+
+Well stacks too close (TM2.b)
+   The well stacks, free to move by 0.6 um, settled 1.8 um apart on TopMetal2 (2 um needed). They
+   now sit at exactly 2 um either side of the axis.
+
+vdd in two pieces
+   Sign-off's LVS needs every port in one piece of metal (vss is joined through the substrate).
+   The vdd of the core and of the readout were separate, so a line now comes down the axis from
+   the core's vdd track onto a tab of the readout's tap strip.
+
+Size errors hidden by netgen's last line
+   netgen ends with "Circuits match uniquely" even when device sizes differ, reporting the sizes
+   only above it. make lvs now also fails on property and port errors.

@@ -22,7 +22,7 @@ bursts and wakes within tens of nanoseconds.
 
 ## Results
 
-Every figure below comes from the schematic netlists in netlist/ (no layout is drawn yet),
+Every figure below comes from the schematic netlists in netlist/,
 simulated by `signoff run signoff/mazrik.toml`. Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V,
 -20 C; fast is ff, 1.32 V, 100 C. The limits are the specification's.
 
@@ -47,12 +47,34 @@ simulated by `signoff run signoff/mazrik.toml`. Typical is tt, 1.2 V, 27 C; slow
 Figures in bold miss their limit and stand in signoff/pending with their cause. The ladder's tap
 errors are -0.07 mV on every tap and the block powers at typical are 3.19 mW for the slices, 2.92
 mW for the clock generator, 0.14 mW for the bias and 0.04 mW from the references (conv). The
-model, the trim logic and the slice layout are not built yet.
+model and the trim logic are not built yet.
 
 ![Ramp conversion at typical](doc/ramp.png)
 
 The plot shows the thermometer code of the ramp in conv at typical against the ideal transfer
 line (conv, typical, schematic).
+
+## Slice layout
+
+The comparator slice is drawn by layout/mazrik_slice.tcl in Magic from the kit's own device
+generators, with every device size a variable at the top of the script. The trim banks sit left
+and right of the slice axis, the core (pairs, tails, steering, latch, precharge, local eval and
+reset) above them and the interface and readout below. Each row of transistors faces a routing
+channel of Metal3 tracks, reached on Metal4 (and on Metal2 from the upper row).
+
+    make layout       # build/layout/mazrik_slice.gds and its extracted netlist
+    make drc          # the kit's KLayout deck, one thread
+    make lvs          # netgen with the kit's set-up, against the drawn part of the slice netlist
+    make rules        # our own check of LU.b and the wide-line spacing rules (also in make test)
+    make layout-png   # doc/slice_layout.png
+
+The first cut is DRC clean, passes our own rule check, and matches every device of
+netlist/mazrik_slice.spice but the estimated capacitors (cparasitic). signoff/slice.toml judges
+it and carries a planted layout fault.
+
+![Slice layout](doc/slice_layout.png)
+
+The figure shows build/layout/mazrik_slice.gds as made by `make layout`.
 
 ## Ports
 
