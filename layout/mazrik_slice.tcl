@@ -45,14 +45,13 @@ set trim_pitch_y 9.0             ;# room for the series link pad between rows
 set trim_gap 4.0                 ;# slice axis to the first trim column
 
 # Which columns and rows of the 4 x 4 trim grid hold which bit. Bits 0 and 1 are series chains
-# whose first unit (on the well) is the highest row of the list.
+# whose unit on the well is the highest of its rows. Bank B is the mirror image.
 set trim_plan {
     {0 0 4} {0 1 4} {0 2 4} {0 3 4}
     {1 0 0} {1 1 0} {1 2 0} {1 3 0}
     {2 0 1} {2 1 1} {2 2 3} {2 3 3}
     {3 0 dummy} {3 1 dummy} {3 2 dummy} {3 3 2}
 }
-set gate_pad_gap 0.9              ;# room for the gate pad left of a device
 set track_pitch 0.7
 set device_gap 1.3
 
@@ -282,10 +281,11 @@ proc mos {name type total_w l nf x y tap args} {
 }
 
 # ROUTING IN A CHANNEL
-# Each net of a channel owns one Metal3 track, and each pin reaches its track on Metal4. Pins of one
-# row get Metal4 spots at least 0.65 um apart inside their Metal2 bar. Where a pin of the lower row
-# and a pin of the upper row share a spot, the lower pin's net takes the lower track, so the two
-# Metal4 lines never overlap; a cycle in that order is an error to be solved by placement.
+# Each net of a channel owns one Metal3 track. Pins of the lower row rise to it on Metal4 and pins of
+# the upper row come down on Metal2, so the two never meet. Pins that pass through the upper row (its
+# free sources, its well taps, lines leaving the block) use Metal4 too; where one of them shares a
+# spot with a lower pin of another net, the lower net takes the lower track. A cycle in that order
+# is an error to be solved by placement. Spots of one row are 0.65 um apart.
 
 # Clear of every spot within 0.65 um but one of the same net at exactly x.
 proc spot_clear {x net spots} {
@@ -300,8 +300,8 @@ proc spot_clear {x net spots} {
 }
 
 # Spots are handed out over a whole row in the order of the right ends of the pins' ranges, each
-# pin taking the leftmost spot it can, which places every row that can be placed at all. A pin takes
-# the spot of a pin of its own net across the channel where it can reach it.
+# pin taking the leftmost spot it can. A pin takes the spot of a pin of its own net across the
+# channel where it can reach it.
 proc pin_range {pin} {
     lassign $pin x1 x2 y side
     # a gate pad may only grow outward, away from its own drains
@@ -370,10 +370,8 @@ proc pick_row {pins other} {
     return $spots
 }
 
-# lower, upper: net -> pins on Metal2 ({x1 x2 y}) in the row below and above the channel.
-# Pins of the upper row come down on Metal2, which crosses no Metal4 of the lower row, except pins that
-# reach through the upper row (its well taps, lines leaving the block), which use Metal4 as the lower
-# row does and so take part in the track order.
+# lower, upper: net -> pins ({x1 x2 y ?side? ?through?}) below and above the channel. through: 1 for
+# Metal4 from a Metal2 bar, 2 for a bare Metal4 end beyond the block, 3 for Metal4 from a tap strip.
 proc route_channel {lower upper track_y0 labels} {
     global track_pitch
 
@@ -581,7 +579,7 @@ proc trim_bank {bank side base_y} {
     foreach {bit cx cy} $bottoms {
         lassign $size(switch$bit) w l nf
         set offset [expr {$bit == 1 ? 1.4 : ($bit == 3 ? -1.4 : 0.0)}]
-        set device [mos X${bank}${bit}S sg13_lv_nmos $w $l $nf [expr {$cx + $offset * $side - 0.5}] $switch_y vss]
+        set device [mos X${bank}${bit}S sg13_lv_nmos $w $l $nf [expr {$cx + $offset * $side - 0.5}] $switch_y vss -mirror [expr {$side > 0}]]
         dict set devices $bit $device
         dict set devices y$bit $cy
     }
@@ -636,8 +634,8 @@ proc trim_bank {bank side base_y} {
 }
 
 # INTERFACE AND READOUT
-# A row of NMOS on a substrate tap strip, a routing channel, then a row of PMOS on an n-well tap
-# strip. Every pin reaches the channel on Metal4.
+# A row of NMOS on a substrate tap strip, a routing channel, then an upside-down row of PMOS under
+# an n-well tap strip.
 proc device_row {devices type x0 y tap flip} {
     global size device_gap
     set x $x0
@@ -680,7 +678,7 @@ proc split_lone {lower upper labels} {
     return $result
 }
 
-# ext: net -> pins beyond the block (Metal4 lines leave the channel upward to reach them).
+# ext: net -> pins beyond the block, reached through the PMOS row.
 proc readout {x0 y0 {ext {}}} {
     global readout_nmos readout_pmos readout_labels track_pitch size readout_ntap_y
     lassign [device_row $readout_nmos sg13_lv_nmos $x0 [expr {$y0 + 1.0}] vss 0] nmos nmos_pins nmos_end
