@@ -1,0 +1,58 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases layout]
+set out [file join $root build tests layout]
+file delete -force $out
+file mkdir $out
+
+proc run {script args} {
+    global root
+    set code [catch {exec tclsh [file join $root scripts $script] {*}$args 2>@1} output]
+    return [list $code $output]
+}
+
+proc read_lines {path} {
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] "\n"]
+    close $handle
+    return $lines
+}
+
+# SHORTED DEVICES
+test drop-shorted {both dummies go, the two real devices stay} -body {
+    lassign [run drop_shorted.tcl [file join $cases extracted.spice] [file join $out dropped.spice]] code output
+    set kept [lsearch -all -inline -regexp [read_lines [file join $out dropped.spice]] {^X}]
+    list $code $output [lmap line $kept {lindex $line 0}]
+} -result {0 {drop_shorted: 2 shorted device(s) dropped} {X1 X3}}
+
+test drop-shorted-missing {missing input} -body {
+    lindex [run drop_shorted.tcl [file join $cases absent.spice] [file join $out absent.spice]] 0
+} -result 1
+
+# REFERENCE OF THE DRAWN PART
+test reference {drawn devices, ports they touch, the net shared with the rest} -body {
+    lassign [run lvs_reference.tcl [file join $cases block.spice] [file join $cases drawn.txt] \
+        [file join $out reference.spice]] code output
+    set lines [read_lines [file join $out reference.spice]]
+    list $code [lindex $lines 1] [lmap line [lsearch -all -inline -regexp $lines {^X}] {lindex $line 0}] \
+        [read_lines [file join $out ports.txt]]
+} -result {0 {.subckt block in bias vss load} {XN1 XN2} {{in bias vss load}}}
+
+test reference-no-device {empty list of drawn devices} -body {
+    lindex [run lvs_reference.tcl [file join $cases block.spice] [file join $cases drawn_empty.txt] \
+        [file join $out empty.spice]] 0
+} -result 1
+
+test reference-no-subckt {netlist without a subcircuit} -body {
+    lindex [run lvs_reference.tcl [file join $cases no_subckt.spice] [file join $cases drawn.txt] \
+        [file join $out none.spice]] 0
+} -result 1
+
+test reference-missing {missing netlist} -body {
+    lindex [run lvs_reference.tcl [file join $cases absent.spice] [file join $cases drawn.txt] \
+        [file join $out absent.spice]] 0
+} -result 1
+
+cleanupTests
