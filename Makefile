@@ -35,10 +35,11 @@ test: unit rules
 
 layout: $(SLICE_GDS)
 
-$(SLICE_GDS): layout/mazrik_slice.tcl layout/extract.tcl scripts/lvs_reference.tcl scripts/drop_shorted.tcl netlist/mazrik_slice.spice
+$(SLICE_GDS): layout/mazrik_slice.tcl layout/extract.tcl scripts/lvs_reference.tcl scripts/drop_shorted.tcl scripts/add_extblock.py netlist/mazrik_slice.spice
 	mkdir -p $(LAYOUT_DIR)
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/mazrik_slice.tcl > $(LAYOUT_DIR)/magic.log 2>&1 || { tail -20 $(LAYOUT_DIR)/magic.log; rm -f $@; exit 1; }
 	@if grep -q 'Error\|no free Metal4' $(LAYOUT_DIR)/magic.log; then grep 'Error\|no free Metal4' $(LAYOUT_DIR)/magic.log; rm -f $@; exit 1; fi
+	$(PYTHON_EXE) scripts/add_extblock.py $@ || { rm -f $@; exit 1; }
 	tclsh scripts/lvs_reference.tcl netlist/mazrik_slice.spice $(LAYOUT_DIR)/drawn.txt $(LAYOUT_DIR)/reference.spice
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/extract.tcl > $(LAYOUT_DIR)/extract.log 2>&1 || { tail -20 $(LAYOUT_DIR)/extract.log; rm -f $@; exit 1; }
 	tclsh scripts/drop_shorted.tcl $(LAYOUT_DIR)/mazrik_slice.ext.spice $(LAYOUT_DIR)/mazrik_slice.lvs.spice

@@ -251,3 +251,10 @@ vdd in two pieces
 Size errors hidden by netgen's last line
    netgen ends with "Circuits match uniquely" even when device sizes differ, reporting the sizes
    only above it. make lvs now also fails on property and port errors.
+
+rppd lost when the GDS is read back
+   A scratch layout with one rppd (1 x 21.5 um) written by Magic passed the kit's deck, but Magic
+   extracted no device from it: its GDS input takes a resistor only where EXTBlock covers the
+   body, and its GDS output writes no EXTBlock. make layout now adds EXTBlock over the body and
+   heads of every rppd, grown by 0.18 um as Magic's own output rule would, after which the same
+   layout extracts as rppd w=1u l=21.5u and stays DRC clean.

@@ -55,4 +55,34 @@ test reference-missing {missing netlist} -body {
         [file join $out absent.spice]] 0
 } -result 1
 
+# EXTBLOCK ON RPPD
+set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+exec $python [file join $cases make_rppd.py] $out
+
+proc extblock {name} {
+    global python root out
+    set code [catch {exec $python [file join $root scripts add_extblock.py] [file join $out $name] 2>@1} output]
+    return $code
+}
+
+test extblock {body and heads grown by 0.18 um} -body {
+    set code [extblock rppd.gds]
+    set box [exec $python -c {
+import sys, klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+cell = layout.cell("rppd_TEST")
+print(cell.bbox_per_layer(layout.layer(111, 0)))
+} [file join $out rppd.gds]]
+    list $code $box
+} -result {0 {(-680,-10610;680,10610)}}
+
+test extblock-no-body {resistor cell without PolyRes} -body {
+    extblock no_polyres.gds
+} -result 1
+
+test extblock-missing {missing layout} -body {
+    extblock absent.gds
+} -result 1
+
 cleanupTests
