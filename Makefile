@@ -4,7 +4,14 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM_DIR := build/sim
 CROSSINGS := slow_cold_low,fast_hot_low,slow_fast_passives,fast_slow_passives
 
-.PHONY: all stimuli sim crossings offset-budget unit test clean
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+NETGEN_SETUP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl
+PYTHON_EXE ?= python3
+LAYOUT_DIR := build/layout
+SLICE_GDS := $(LAYOUT_DIR)/mazrik_slice.gds
+
+.PHONY: all stimuli sim crossings offset-budget unit test clean layout drc lvs check-layout rules layout-png
 
 all: test
 
@@ -39,7 +46,7 @@ offset-budget:
 unit:
 	tclsh tests/all.tcl
 
-test: unit
+test: unit rules
 	@status=0; \
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "Bench times of this run (build/signoff):"; \
@@ -47,6 +54,35 @@ test: unit
 	echo "Pending (signoff/pending):"; \
 	cat signoff/pending || status=1; \
 	exit $$status
+
+layout: $(SLICE_GDS)
+
+$(SLICE_GDS): layout/mazrik_slice.tcl layout/extract.tcl scripts/lvs_reference.tcl scripts/drop_shorted.tcl scripts/add_extblock.py netlist/mazrik_slice.spice
+	mkdir -p $(LAYOUT_DIR)
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/mazrik_slice.tcl > $(LAYOUT_DIR)/magic.log 2>&1 || { tail -20 $(LAYOUT_DIR)/magic.log; rm -f $@; exit 1; }
+	@if grep -q 'Error\|no free Metal4' $(LAYOUT_DIR)/magic.log; then grep 'Error\|no free Metal4' $(LAYOUT_DIR)/magic.log; rm -f $@; exit 1; fi
+	$(PYTHON_EXE) scripts/add_extblock.py $@ || { rm -f $@; exit 1; }
+	tclsh scripts/lvs_reference.tcl netlist/mazrik_slice.spice $(LAYOUT_DIR)/drawn.txt $(LAYOUT_DIR)/reference.spice
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/extract.tcl > $(LAYOUT_DIR)/extract.log 2>&1 || { tail -20 $(LAYOUT_DIR)/extract.log; rm -f $@; exit 1; }
+	tclsh scripts/drop_shorted.tcl $(LAYOUT_DIR)/mazrik_slice.ext.spice $(LAYOUT_DIR)/mazrik_slice.lvs.spice
+
+drc: $(SLICE_GDS)
+	rm -rf $(LAYOUT_DIR)/drc
+	$(PYTHON_EXE) $(KLAYOUT_DRC) --path=$(SLICE_GDS) --topcell=mazrik_slice --run_dir=$(LAYOUT_DIR)/drc --mp=1 --density_thr=1 --no_density > $(LAYOUT_DIR)/drc.log 2>&1; \
+	$(PYTHON_EXE) scripts/drc_report.py $(LAYOUT_DIR)/drc/mazrik_slice_mazrik_slice_full.lyrdb
+
+lvs: $(SLICE_GDS)
+	cd $(LAYOUT_DIR) && netgen -batch lvs "mazrik_slice.lvs.spice mazrik_slice" "reference.spice mazrik_slice" $(NETGEN_SETUP) lvs.out > netgen.log 2>&1; \
+	grep 'Final result\|Property errors\|port errors' lvs.out; \
+	grep -q 'Final result: Circuits match uniquely\.$$' lvs.out && ! grep -q 'Property errors\|port errors' lvs.out
+
+check-layout: drc lvs rules
+
+rules: $(SLICE_GDS)
+	$(PYTHON_EXE) scripts/layout_rules.py $(SLICE_GDS)
+
+layout-png: $(SLICE_GDS)
+	$(PYTHON_EXE) scripts/layout_png.py $(SLICE_GDS) doc/slice_layout.png
 
 clean:
 	rm -rf build

@@ -1,0 +1,998 @@
+# SIZES
+# Widths are totals as in netlist/mazrik_slice.spice; each is drawn as nf fingers of width/nf.
+array set size {
+    switch0 {0.4 0.13 1}
+    switch1 {0.75 0.13 1}
+    switch2 {1.5 0.13 1}
+    switch3 {3 0.13 2}
+    switch4 {6 0.13 4}
+    tail_half {4 1 4}
+    pair_half {1.6 0.5 2}
+    pair_dummy {0.8 0.5 1}
+    steer {1 0.13 1}
+    eval_pull {3 0.13 1}
+    eval_leg {1 0.13 1}
+    eval_n_main {0.5 0.13 1}
+    eval_n_leg {0.2 0.13 1}
+    evalb_p {1 0.13 1}
+    evalb_n {0.5 0.13 1}
+    rst_inv_p {3 0.13 1}
+    rst_inv_n {1.5 0.13 1}
+    rloc_p {4 0.13 2}
+    rloc_n {6 0.13 2}
+    latch_p {16 0.13 8}
+    latch_n {8 0.3 8}
+    header_half {8 0.13 4}
+    clear {6 0.13 2}
+    precharge_well {8 0.13 4}
+    precharge_equal {4 0.13 2}
+    precharge {0.3 0.13 1}
+    precharge_foot {0.3 0.13 1}
+    foot {0.5 0.13 1}
+    sense {0.15 0.13 1}
+    drive_p {0.5 0.13 1}
+    drive_n {0.15 0.13 1}
+    set_reset {1.5 0.13 1}
+    hold_p {0.5 0.13 1}
+    hold_n {0.3 0.13 1}
+    buffer_p {1.5 0.13 1}
+    buffer_n {0.75 0.13 1}
+}
+set trim_unit 4.1                ;# cmim side
+set well_cap 10.5
+set trim_pitch_x 6.0
+set trim_pitch_y 9.0             ;# room for the series link pad between rows
+set trim_gap 4.0                 ;# slice axis to the first trim column
+
+# Which columns and rows of the 4 x 4 trim grid hold which bit. Bits 0 and 1 are series chains
+# whose unit on the well is the highest of its rows. Bank B is the mirror image.
+set trim_plan {
+    {0 0 4} {0 1 4} {0 2 4} {0 3 4}
+    {1 0 0} {1 1 0} {1 2 0} {1 3 0}
+    {2 0 1} {2 1 1} {2 2 3} {2 3 3}
+    {3 0 dummy} {3 1 dummy} {3 2 dummy} {3 3 2}
+}
+set track_pitch 0.7
+set device_gap 1.3
+
+# Interface and readout, left to right, mirrored about the slice axis where they come in pairs.
+set readout_nmos {
+    XKPN sense fp outp vss
+    XKPF foot kp w fp
+    XDPN drive_n dp kp vss
+    XSS set_reset qb dp vss
+    XLNQ hold_n q qb vss
+    XOBN buffer_n therm qb vss
+    XLNB hold_n qb q vss
+    XSR set_reset q dn vss
+    XDNN drive_n dn kn vss
+    XKNF foot kn w fn
+    XKNN sense fn outn vss
+}
+set readout_pmos {
+    XKPX precharge_foot fp w vdd
+    XKPP precharge kp w vdd
+    XDPP drive_p dp kp vdd
+    XLPQ hold_p q qb vdd
+    XOBP buffer_p therm qb vdd
+    XLPB hold_p qb q vdd
+    XDNP drive_p dn kn vdd
+    XKNP precharge kn w vdd
+    XKNX precharge_foot fn w vdd
+}
+set readout_labels {w therm}
+
+set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+
+# DRAWING PRIMITIVES
+proc snap {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [snap [expr {min($x1,$x2)}]] [snap [expr {min($y1,$y2)}]] \
+        [snap [expr {max($x1,$x2)}]] [snap [expr {max($y1,$y2)}]]
+    paint $layer
+}
+
+# Square via of side 0.2 (0.62 for TopVia1, 1.9 for TopVia2) with 0.1 of both metals around it,
+# which meets the minimum metal area of a lone pad.
+proc via {kind x y} {
+    array set below {via1 m1 via2 m2 via3 m3 via4 m4 via5 m5 via6 m6}
+    array set above {via1 m2 via2 m3 via3 m4 via4 m5 via5 m6 via6 m7}
+    array set half {via1 0.1 via2 0.1 via3 0.1 via4 0.1 via5 0.31 via6 0.95}
+    array set margin {via1 0.1 via2 0.1 via3 0.1 via4 0.1 via5 0.0 via6 0.0}
+    array set top_margin {via1 0.1 via2 0.1 via3 0.1 via4 0.1 via5 0.52 via6 0.05}
+    set h $half($kind)
+    set m $margin($kind)
+    set t $top_margin($kind)
+    rect $below($kind) [expr {$x-$h-$m}] [expr {$y-$h-$m}] [expr {$x+$h+$m}] [expr {$y+$h+$m}]
+    rect $above($kind) [expr {$x-$h-$t}] [expr {$y-$h-$t}] [expr {$x+$h+$t}] [expr {$y+$h+$t}]
+    rect $kind [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
+}
+
+proc stack {from to x y} {
+    set layers {m1 m2 m3 m4 m5}
+    for {set i [lsearch $layers $from]} {$i < [lsearch $layers $to]} {incr i} {
+        via via[expr {$i+1}] $x $y
+    }
+}
+
+proc hwire {layer y x1 x2 {width 0.3}} {
+    rect $layer $x1 [expr {$y-$width/2}] $x2 [expr {$y+$width/2}]
+}
+
+proc vwire {layer x y1 y2 {width 0.3}} {
+    rect $layer [expr {$x-$width/2}] $y1 [expr {$x+$width/2}] $y2
+}
+
+proc label_at {name layer x y} {
+    box [snap $x] [snap $y] [snap $x] [snap $y]
+    label $name c $layer
+    port make
+}
+
+# TAPS
+proc ptap_strip {x1 x2 y} {
+    rect m1 $x1 [expr {$y-0.15}] $x2 [expr {$y+0.45}]
+    rect psd $x1 [expr {$y-0.15}] $x2 [expr {$y+0.15}]
+    rect psc [expr {$x1+0.07}] [expr {$y-0.08}] [expr {$x2-0.07}] [expr {$y+0.08}]
+}
+
+proc ntap_strip {x1 x2 y} {
+    rect nwell [expr {$x1-0.31}] [expr {$y-0.5}] [expr {$x2+0.31}] [expr {$y+0.5}]
+    rect m1 $x1 [expr {$y-0.15}] $x2 [expr {$y+0.45}]
+    rect nsd $x1 [expr {$y-0.15}] $x2 [expr {$y+0.15}]
+    rect nsc [expr {$x1+0.07}] [expr {$y-0.08}] [expr {$x2-0.07}] [expr {$y+0.08}]
+}
+
+# TRANSISTORS
+# A device is the kit's generator cell with its gates joined on top, its drains brought up on Metal2
+# to a bar above it and its sources down to a bar below it, and its gate taken left to a pad. The
+# result records where each terminal can be reached on Metal2.
+array set def_labels {}
+
+proc def_geometry {def} {
+    global def_labels
+    if {[info exists def_labels($def)]} {
+        return $def_labels($def)
+    }
+    set top [cellname list self]
+    load $def
+    select top cell
+    set result [list bbox [box values]]
+    foreach name {D D0 S S1 G} {
+        box 999 999 999 999
+        findlabel $name
+        set values [box values]
+        if {[lindex $values 0] != 999} {
+            lappend result $name [lrange $values 0 1]
+        }
+    }
+    load $top
+    set def_labels($def) $result
+    return $result
+}
+
+# tap: "vss" or "vdd" puts the source bar on a tap strip, "dummy" also ties drain and gate to it,
+# anything else leaves the source free. Options: -flip 1 turns the device upside down, so its drains
+# and gate face down, and y is then its top; -mirror 1 turns it left for right, with its gate pad on
+# the right; -anchor right makes x its right edge.
+proc mos {name type total_w l nf x y tap args} {
+    set options [dict merge {-flip 0 -mirror 0 -anchor left} $args]
+    set flip [dict get $options -flip]
+    set mirror [dict get $options -mirror]
+    set finger_w [expr {double($total_w) / $nf}]
+    box [snap $x] [snap $y] [snap $x] [snap $y]
+    magic::gencell sg13g2::$type $name w $finger_w l $l nf $nf topc 1 botc 0 \
+        conn_gates 1 viagate 0 full_metal 1
+    select cell $name
+    lassign [box values] ix1 iy1 ix2 iy2
+    if {$flip} {
+        upsidedown
+        lassign [box values] ix1 iy1 ix2 iy2
+        move s [snap [expr {$iy2 - $y}]]
+    }
+    if {$mirror} {
+        sideways
+    }
+    if {[dict get $options -anchor] eq "right"} {
+        lassign [box values] ix1 iy1 ix2 iy2
+        move w [snap [expr {$ix2 - $x}]]
+    }
+    lassign [box values] ix1 iy1 ix2 iy2
+    select clear
+    set geometry [def_geometry [instance list celldef $name]]
+    lassign [dict get $geometry bbox] dx1 dy1 dx2 dy2
+    if {[dict exists $geometry D0]} {
+        lassign [dict get $geometry D0] d0x d0y
+        set pitch [expr {[lindex [dict get $geometry S1] 0] - $d0x}]
+    } else {
+        lassign [dict get $geometry D] d0x d0y
+        set pitch [expr {[lindex [dict get $geometry S] 0] - $d0x}]
+    }
+    lassign [dict get $geometry G] gx gy
+
+    # child to world
+    set map_x [list apply {{mirror ix1 ix2 dx1 x} {
+        expr {$mirror ? $ix2 + $dx1 - $x : $ix1 - $dx1 + $x}
+    }} $mirror $ix1 $ix2 $dx1]
+    set map_y [list apply {{flip iy1 iy2 dy1 y} {
+        expr {$flip ? $iy2 + $dy1 - $y : $iy1 - $dy1 + $y}
+    }} $flip $iy1 $iy2 $dy1]
+    set ymid [{*}$map_y $d0y]
+    set gy [{*}$map_y $gy]
+    set gx [{*}$map_x $gx]
+    set centre [expr {($ix1 + $ix2) / 2.0}]
+
+    set drain_y [expr {$flip ? $iy1 - 0.7 : $iy2 + 0.7}]
+    set source_y [expr {$flip ? $iy2 + 0.5 : $iy1 - 0.5}]
+    set drains {}
+    set sources {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set cx [{*}$map_x [expr {$d0x + $k * $pitch}]]
+        if {$finger_w < 0.6 && $nf == 1} {
+            set outward [expr {$cx < $centre ? -1 : 1}]
+            rect m1 [expr {$cx - 0.15 * $outward}] [expr {$ymid - 0.105}] [expr {$cx + 0.28 * $outward}] [expr {$ymid + 0.105}]
+        }
+        if {$k % 2 == 0} {
+            vwire m2 $cx $ymid $drain_y 0.2
+            lappend drains $cx
+        } else {
+            vwire m2 $cx $source_y $ymid 0.2
+            lappend sources $cx
+        }
+    }
+    set drains [lsort -real $drains]
+    set sources [lsort -real $sources]
+    set dx1 [expr {[lindex $drains 0] - 0.2}]
+    set dx2 [expr {[lindex $drains end] + 0.2}]
+    hwire m2 $drain_y $dx1 $dx2 0.4
+    set sx1 [expr {[lindex $sources 0] - 0.2}]
+    set sx2 [expr {[lindex $sources end] + 0.2}]
+
+    set pad_x [expr {$mirror ? $ix2 + 0.6 : $ix1 - 0.6}]
+    hwire m1 $gy $pad_x $gx 0.16
+    via via1 $pad_x $gy
+
+    if {$tap in {vss vdd dummy}} {
+        set bar_y [expr {$source_y + 0.1}]
+        if {$tap eq "dummy"} {
+            # drain bar round the far side, gate pad straight down, all onto the source bar
+            set far [expr {$mirror ? $ix1 - 0.45 : $ix2 + 0.45}]
+            hwire m2 $drain_y [expr {min($dx1, $far - 0.1)}] [expr {max($dx2, $far + 0.1)}] 0.4
+            vwire m2 $far $bar_y $drain_y 0.2
+            vwire m2 $pad_x $bar_y $gy 0.4
+            set sx1 [expr {min($sx1, $far - 0.1, $pad_x - 0.2)}]
+            set sx2 [expr {max($sx2, $far + 0.1, $pad_x + 0.2)}]
+        }
+        hwire m2 $bar_y $sx1 $sx2 0.3
+        foreach cx $sources {
+            via via1 $cx $bar_y
+        }
+    } else {
+        hwire m2 $source_y $sx1 $sx2 0.4
+    }
+
+    set side [expr {$mirror ? 1 : -1}]
+    return [dict create name $name drain [list $dx1 $dx2 $drain_y] \
+        source [list $sx1 $sx2 $source_y] gate [list $pad_x $pad_x $gy $side] \
+        bbox [list $ix1 $iy1 $ix2 $iy2] tap_y [expr {$source_y - 0.1}]]
+}
+
+# ROUTING IN A CHANNEL
+# Each net of a channel owns one Metal3 track. Pins of the lower row rise to it on Metal4 and pins of
+# the upper row come down on Metal2, so the two never meet. Pins that pass through the upper row (its
+# free sources, its well taps, lines leaving the block) use Metal4 too; where one of them shares a
+# spot with a lower pin of another net, the lower net takes the lower track. A cycle in that order
+# is an error to be solved by placement. Spots of one row are 0.65 um apart.
+
+# Clear of every spot within 0.65 um but one of the same net at exactly x.
+proc spot_clear {x net spots} {
+    foreach other $spots {
+        lassign $other other_net other_x
+        set distance [expr {abs($other_x - $x)}]
+        if {$distance < 0.65 && !($other_net eq $net && $distance < 0.001)} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Spots are handed out over a whole row in the order of the right ends of the pins' ranges, each
+# pin taking the leftmost spot it can. A pin takes the spot of a pin of its own net across the
+# channel where it can reach it.
+proc pin_range {pin} {
+    lassign $pin x1 x2 y side
+    # a gate pad may only grow outward, away from its own drains
+    if {$x1 == $x2} {
+        switch -- $side {
+            1 { return [list [expr {$x1 - 0.05}] [expr {$x1 + 0.25}]] }
+            0 { return [list [expr {$x1 - 0.6}] [expr {$x1 + 0.6}]] }
+            fixed { return [list $x1 $x1] }
+            outward_right { return [list $x1 [expr {$x1 + 0.6}]] }
+            outward_left { return [list [expr {$x1 - 0.6}] $x1] }
+            default { return [list [expr {$x1 - 0.25}] [expr {$x1 + 0.05}]] }
+        }
+    }
+    return [list [expr {$x1 - 0.3}] [expr {$x2 + 0.3}]]
+}
+
+proc pick_row {pins other} {
+    set items {}
+    foreach {net list} $pins {
+        foreach pin $list {
+            lassign [pin_range $pin] low high
+            lappend items [list $high $low $net $pin]
+        }
+    }
+    set spots {}
+    foreach item [lsort -real -index 0 $items] {
+        lassign $item high low net pin
+        lassign $pin x1 x2 y side through
+        set found ""
+        foreach spot $other {
+            lassign $spot other_net other_x
+            if {$other_net eq $net && $other_x >= $low && $other_x <= $high
+                    && [spot_clear $other_x $net $spots]} {
+                set found $other_x
+                break
+            }
+        }
+        # leftmost spot clear of its own row; one also clear of the other row is taken if it is
+        # no farther right than 0.65 um, so that no later pin loses its place
+        # a pin through the far row keeps clear of that row's pins of its own net unless it meets one
+        # exactly; other nets there are kept apart by the track order
+        set own ""
+        for {set x [snap $low]} {$own eq "" && $x <= $high} {set x [snap [expr {$x + 0.05}]]} {
+            if {[spot_clear $x $net $spots] && ($through eq "" || $through == 0
+                    || [spot_clear $x $net [lmap spot $other {
+                        if {[lindex $spot 0] ne $net} continue
+                        set spot
+                    }]])} {
+                set own $x
+            }
+        }
+        if {$found eq "" && $own ne ""} {
+            set found $own
+            for {set x $own} {$x <= min($high, $own + 0.65)} {set x [snap [expr {$x + 0.05}]]} {
+                if {[spot_clear $x $net $spots] && ($other eq {} || [spot_clear $x $net $other])} {
+                    set found $x
+                    break
+                }
+            }
+        }
+        if {$found eq ""} {
+            error "no free Metal4 spot for a pin of $net at $pin, row: [lsort -real -index 1 $spots]"
+        }
+        lappend spots [list $net $found $x1 $x2 $y [expr {$through eq "" ? 0 : $through}]]
+    }
+    return $spots
+}
+
+# lower, upper: net -> pins ({x1 x2 y ?side? ?through?}) below and above the channel. through: 1 for
+# Metal4 from a Metal2 bar, 2 for a bare Metal4 end beyond the block, 3 for Metal4 from a tap strip.
+proc route_channel {lower upper track_y0 labels} {
+    global track_pitch
+
+    # spots
+    set picked(lower) [pick_row $lower {}]
+    set through {}
+    foreach spot $picked(lower) {
+        lappend through $spot
+    }
+    set picked(upper) [pick_row $upper $through]
+    set spots {}
+    foreach side {lower upper} {
+        foreach spot $picked($side) {
+            lassign $spot net x x1 x2 y deep
+            set layer [expr {$side eq "lower" || $deep ? "m4" : "m2"}]
+            lappend spots [list $net $side $x $x1 $x2 $y $layer $deep]
+        }
+    }
+
+    # track order
+    set nets {}
+    foreach spot $spots {
+        set net [lindex $spot 0]
+        if {$net ni $nets} {
+            lappend nets $net
+        }
+    }
+    set below {}
+    foreach a $spots {
+        lassign $a net_a side_a xa
+        if {$side_a ne "lower"} continue
+        foreach b $spots {
+            lassign $b net_b side_b xb - - - layer_b
+            if {$side_b eq "upper" && $layer_b eq "m4" && $net_a ne $net_b && abs($xa - $xb) < 0.65} {
+                dict lappend below $net_b $net_a
+            }
+        }
+    }
+    set order {}
+    while {[llength $order] < [llength $nets]} {
+        set progress 0
+        foreach net $nets {
+            if {$net in $order} continue
+            set ready 1
+            if {[dict exists $below $net]} {
+                foreach other [dict get $below $net] {
+                    if {$other ni $order} { set ready 0 }
+                }
+            }
+            if {$ready} {
+                lappend order $net
+                set progress 1
+            }
+        }
+        if {!$progress} {
+            error "channel tracks cannot be ordered: [dict get $below]"
+        }
+    }
+
+    # draw
+    set tracks {}
+    set vias {}
+    foreach spot $spots {
+        lassign $spot net side x x1 x2 y layer deep
+        set ty [expr {$track_y0 + [lsearch $order $net] * $track_pitch}]
+        if {($x < $x1 || $x > $x2) && $deep != 3} {
+            hwire m2 $y [expr {min($x, $x1) - 0.2}] [expr {max($x, $x2) + 0.2}] 0.4
+        }
+        if {$layer eq "m4"} {
+            # 2: a bare line end beyond the block; 3: a tap strip, reached from Metal1
+            switch -- $deep {
+                2 {}
+                3 { stack m1 m4 $x $y }
+                default { stack m2 m4 $x $y }
+            }
+            set kind via3
+        } else {
+            set kind via2
+        }
+        vwire $layer $x [expr {min($y, $ty)}] [expr {max($y, $ty)}] 0.3
+        dict lappend tracks $net $x
+        # pins of one net are either 0.65 um apart or on one spot, which needs one via
+        if {![dict exists $vias $net,$kind] || $x ni [dict get $vias $net,$kind]} {
+            via $kind $x $ty
+            dict lappend vias $net,$kind $x
+        }
+    }
+    foreach net $order {
+        set ty [expr {$track_y0 + [lsearch $order $net] * $track_pitch}]
+        set xs [lsort -real [dict get $tracks $net]]
+        for {set i 1} {$i < [llength $xs]} {incr i} {
+            set a [lindex $xs [expr {$i - 1}]]
+            set b [lindex $xs $i]
+            if {$b - $a < 0.8} {
+                hwire m3 $ty [expr {$a - 0.2}] [expr {$b + 0.2}] 0.4
+            }
+        }
+        hwire m3 $ty [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] 0.3
+        if {$net in $labels} {
+            label_at $net m3 [lindex $xs 0] $ty
+        }
+    }
+    return $spots
+}
+
+# TRIM BANK
+# Capacitor cells are centred on their position. TopMetal1 must stay 0.6 um clear of every MIM edge
+# (MIM.e), so a top plate is reached only from above, through TopVia2. A link joins the top plate of
+# one unit to the bottom plate (Metal5) of the unit above: TopMetal2 up to a TopMetal1 pad in the
+# gap, then TopVia1 down to a Metal5 tongue of the upper plate.
+proc cap_unit {name cx cy} {
+    global trim_unit
+    set half [expr {($trim_unit + 1.2) / 2.0}]
+    box [snap [expr {$cx - $half}]] [snap [expr {$cy - $half}]] [snap [expr {$cx - $half}]] [snap [expr {$cy - $half}]]
+    magic::gencell sg13g2::cap_cmim $name w $trim_unit l $trim_unit
+}
+
+proc cap_link {cx cy {tongue 1}} {
+    global trim_unit trim_pitch_y
+    set plate [expr {($trim_unit + 1.2) / 2.0}]
+    set top_plate [expr {$trim_unit / 2.0 - 0.2}]
+    set pad_y [expr {$cy + $top_plate + 1.64 + 0.95}]
+    via via6 $cx $cy
+    vwire m7 $cx [expr {$cy - 1.0}] [expr {$pad_y + 1.0}] 2.0
+    via via6 $cx $pad_y
+    via via5 $cx $pad_y
+    if {$tongue} {
+        rect m5 [expr {$cx - 0.31}] [expr {$pad_y - 0.31}] [expr {$cx + 0.31}] [expr {$cy + $trim_pitch_y - $plate}]
+    }
+}
+
+# side: -1 draws bank A left of the slice axis, +1 draws bank B mirrored on the right.
+proc trim_bank {bank side base_y} {
+    global trim_plan trim_pitch_x trim_pitch_y trim_gap trim_unit size well_cap
+    set plate [expr {($trim_unit + 1.2) / 2.0}]
+    set array_y [expr {$base_y + 6.0 + $plate}]
+    array set units {}
+    foreach entry $trim_plan {
+        lassign $entry column row bit
+        set cx [expr {$side * ($trim_gap + $plate + $column * $trim_pitch_x)}]
+        set cy [expr {$array_y + $row * $trim_pitch_y}]
+        lappend units($bit) [list $column $row $cx $cy]
+        cap_unit ${bank}c${column}${row} $cx $cy
+    }
+    set well [string map {a wa b wb} $bank]
+    set top_y [expr {$array_y + 3 * $trim_pitch_y + $plate + 2.0}]
+    set wells {}
+    set bottoms {}
+
+    # series chains and parallel groups
+    foreach bit {0 1 2 3 4} {
+        set group [lsort -integer -index 1 $units($bit)]
+        if {$bit <= 1} {
+            for {set i 0} {$i < [llength $group] - 1} {incr i} {
+                lassign [lindex $group $i] column row cx cy
+                cap_link $cx $cy
+            }
+            lappend wells [lindex $group end]
+            lassign [lindex $group 0] column row cx cy
+            lappend bottoms $bit $cx $cy
+        } else {
+            for {set i 0} {$i < [llength $group] - 1} {incr i} {
+                lassign [lindex $group $i] column row cx cy
+                rect m5 [expr {$cx - $plate}] [expr {$cy + $plate}] [expr {$cx + $plate}] [expr {$cy + $trim_pitch_y - $plate}]
+            }
+            foreach unit $group {
+                lappend wells $unit
+            }
+            lassign [lindex $group 0] column row cx cy
+            lappend bottoms $bit $cx $cy
+        }
+    }
+
+    # dummies: plates shorted, tied to vss
+    set dummies [lsort -integer -index 1 $units(dummy)]
+    foreach unit $dummies {
+        lassign $unit column row cx cy
+        if {$unit ne [lindex $dummies end]} {
+            cap_link $cx $cy
+            rect m5 [expr {$cx - $plate}] [expr {$cy + $plate}] [expr {$cx + $plate}] [expr {$cy + $trim_pitch_y - $plate}]
+        } else {
+            cap_link $cx $cy 0
+            rect m5 [expr {$cx - 0.31}] [expr {$cy + $plate}] [expr {$cx + 0.31}] [expr {$cy + $plate + 2.2}]
+        }
+    }
+
+    # well bus on TopMetal2
+    set columns {}
+    foreach unit $wells {
+        lassign $unit column row cx cy
+        via via6 $cx $cy
+        dict lappend columns $cx $cy
+    }
+    foreach cx [dict keys $columns] {
+        set lowest [tcl::mathfunc::min {*}[dict get $columns $cx]]
+        vwire m7 $cx [expr {$lowest - 1.0}] $top_y 2.0
+    }
+    set xs [lsort -real [dict keys $columns]]
+    hwire m7 $top_y [expr {[lindex $xs 0] - 1.0}] [expr {[lindex $xs end] + 1.0}] 2.0
+    label_at $well m7 [lindex $xs 0] $top_y
+
+    # switches, one under each column, bit 1 shares the column of bit 3
+    set switch_y [expr {$base_y + 1.5}]
+    set devices {}
+    foreach {bit cx cy} $bottoms {
+        lassign $size(switch$bit) w l nf
+        set offset [expr {$bit == 1 ? 1.4 : ($bit == 3 ? -1.4 : 0.0)}]
+        set device [mos X${bank}${bit}S sg13_lv_nmos $w $l $nf [expr {$cx + $offset * $side - 0.5}] $switch_y vss -mirror [expr {$side > 0}]]
+        dict set devices $bit $device
+        dict set devices y$bit $cy
+    }
+    set tap_y [dict get [dict get $devices 0] tap_y]
+    # well capacitor outboard of the bank, top plate on the bus, bottom plate to the tap strip
+    set well_half [expr {($well_cap + 1.2) / 2.0}]
+    set outer [expr {$trim_gap + 2 * $plate + 3 * $trim_pitch_x}]
+    set well_x [expr {$side * ($outer + 1.0 + $well_half)}]
+    set well_y [expr {$top_y - 2.0 - $well_half}]
+    box [snap [expr {$well_x - $well_half}]] [snap [expr {$well_y - $well_half}]] \
+        [snap [expr {$well_x - $well_half}]] [snap [expr {$well_y - $well_half}]]
+    magic::gencell sg13g2::cap_cmim X[string toupper $bank]CF w $well_cap l $well_cap
+    via via6 $well_x $well_y
+    vwire m7 $well_x [expr {$well_y - 1.0}] $top_y 2.0
+    hwire m7 $top_y [expr {min($well_x, [lindex $xs 0]) - 1.0}] [expr {max($well_x, [lindex $xs end]) + 1.0}] 2.0
+    set tongue_y [expr {$well_y - $well_half - 0.5}]
+    rect m5 [expr {$well_x - 0.3}] $tongue_y [expr {$well_x + 0.3}] [expr {$well_y - $well_half}]
+    via via4 $well_x $tongue_y
+
+    set x_left [expr {$side < 0 ? $well_x - 1.0 : $trim_gap - 1.0}]
+    set x_right [expr {$side < 0 ? -$trim_gap + 1.0 : $well_x + 1.0}]
+    ptap_strip $x_left $x_right $tap_y
+    label_at vss m1 [expr {($x_left + $x_right) / 2.0}] [expr {$tap_y + 0.15}]
+
+    # bottom plates down to the switch drains on Metal4
+    foreach bit {0 1 2 3 4} {
+        set device [dict get $devices $bit]
+        lassign [dict get $device drain] x1 x2 dy
+        set cy [dict get $devices y$bit]
+        set cx [expr {($x1 + $x2) / 2.0}]
+        set via_y [expr {$cy - $plate - 0.5}]
+        rect m5 [expr {$cx - 0.3}] $via_y [expr {$cx + 0.3}] [expr {$cy - $plate}]
+        via via4 $cx $via_y
+        vwire m4 $cx $dy $via_y 0.3
+        stack m2 m4 $cx $dy
+        lassign [dict get $device gate] gx - gy
+        label_at t${bank}${bit} m2 $gx $gy
+    }
+
+    vwire m4 $well_x $tap_y $tongue_y 0.3
+    stack m1 m4 $well_x [expr {$tap_y + 0.15}]
+
+    # dummies to the tap strip
+    lassign [lindex $dummies 0] column row cx cy
+    set dx [expr {$cx + 2.0 * $side}]
+    rect m5 [expr {$cx - $plate}] [expr {$cy - $plate - 0.5}] [expr {$dx + 0.3}] [expr {$cy - $plate}]
+    via via4 $dx [expr {$cy - $plate - 0.3}]
+    vwire m4 $dx $tap_y [expr {$cy - $plate - 0.3}] 0.3
+    stack m1 m4 $dx [expr {$tap_y + 0.15}]
+    set inner [expr {$side < 0 ? [lindex $xs end] : [lindex $xs 0]}]
+    return [list $x_left $x_right $tap_y $top_y $inner]
+}
+
+# INTERFACE AND READOUT
+# A row of NMOS on a substrate tap strip, a routing channel, then an upside-down row of PMOS under
+# an n-well tap strip.
+proc device_row {devices type x0 y tap flip} {
+    global size device_gap
+    set x $x0
+    set placed {}
+    set pins {}
+    foreach {name key drain gate source} $devices {
+        lassign $size($key) w l nf
+        set device [mos $name $type $w $l $nf $x $y [expr {$source eq $tap ? $tap : ""}] -flip $flip]
+        dict set placed $name $device
+        lassign [dict get $device bbox] ix1 iy1 ix2 iy2
+        set x [expr {$ix2 + $device_gap}]
+        dict lappend pins $drain [dict get $device drain]
+        dict lappend pins $gate [dict get $device gate]
+        if {$source ne $tap} {
+            dict lappend pins $source [dict get $device source]
+        }
+    }
+    return [list $placed $pins [expr {$x - $device_gap}]]
+}
+
+# Pins that have no partner in the block are labelled where they are.
+proc split_lone {lower upper labels} {
+    set count {}
+    foreach {net pins} [concat $lower $upper] {
+        dict incr count $net [llength $pins]
+    }
+    set result {}
+    foreach side [list $lower $upper] {
+        set kept {}
+        foreach {net pins} $side {
+            if {[dict get $count $net] > 1} {
+                dict set kept $net $pins
+            } else {
+                lassign [lindex $pins 0] px - py
+                label_at $net m2 $px $py
+            }
+        }
+        lappend result $kept
+    }
+    return $result
+}
+
+# ext: net -> pins beyond the block, reached through the PMOS row.
+proc readout {x0 y0 {ext {}}} {
+    global readout_nmos readout_pmos readout_labels track_pitch size readout_ntap_y
+    lassign [device_row $readout_nmos sg13_lv_nmos $x0 [expr {$y0 + 1.0}] vss 0] nmos nmos_pins nmos_end
+    set tap_y [dict get [lindex [dict values $nmos] 0] tap_y]
+    ptap_strip [expr {$x0 - 1.0}] [expr {$nmos_end + 0.5}] $tap_y
+    label_at vss m1 [expr {$x0 - 0.5}] [expr {$tap_y + 0.15}]
+
+    set top -1e9
+    foreach device [dict values $nmos] {
+        set top [expr {max($top, [lindex [dict get $device drain] 2])}]
+    }
+    set channel_y [expr {$top + 1.0}]
+    set uses {}
+    foreach {name key drain gate source} [concat $readout_nmos $readout_pmos] {
+        foreach net [list $drain $gate $source] {
+            dict incr uses $net
+        }
+    }
+    set tracks 0
+    dict for {net count} $uses {
+        if {$count > 1 && $net ni {vss vdd}} { incr tracks }
+    }
+
+    # PMOS upside down above the channel, tap strip on top
+    set tallest 0
+    foreach {name key drain gate source} $readout_pmos {
+        lassign $size($key) w l nf
+        set tallest [expr {max($tallest, double($w) / $nf)}]
+    }
+    set channel_top [expr {$channel_y + ($tracks - 1) * $track_pitch}]
+    set pmos_y [expr {$channel_top + 1.2 + $tallest + 1.0}]
+    lassign [device_row $readout_pmos sg13_lv_pmos $x0 $pmos_y vdd 1] pmos pmos_pins pmos_end
+    set ntap_y [dict get [lindex [dict values $pmos] 0] tap_y]
+    set pmos_bottom 1e9
+    foreach device [dict values $pmos] {
+        set pmos_bottom [expr {min($pmos_bottom, [lindex [dict get $device bbox] 1])}]
+    }
+    rect nwell [expr {$x0 - 1.31}] [expr {$pmos_bottom - 0.1}] [expr {$pmos_end + 0.81}] [expr {$ntap_y + 0.5}]
+    ntap_strip [expr {$x0 - 1.0}] [expr {$pmos_end + 0.5}] $ntap_y
+    label_at vdd m1 [expr {$x0 - 0.5}] [expr {$ntap_y + 0.15}]
+    set readout_ntap_y $ntap_y
+
+    foreach {net pins} $pmos_pins {
+        foreach pin $pins {
+            if {[lindex $pin 2] < $channel_top + 0.8} {
+                error "PMOS pin of $net at $pin reaches into the channel"
+            }
+        }
+    }
+    foreach {net pins} $ext {
+        dict lappend pmos_pins $net {*}$pins
+    }
+    lassign [split_lone $nmos_pins $pmos_pins $readout_labels] lower upper
+    return [route_channel $lower $upper $channel_y $readout_labels]
+}
+
+
+# CORE
+# Pairs, tails, steering, local eval and reset, latch, header and precharge: an NMOS row, a channel
+# and an upside-down PMOS row, each drawn outward from the slice axis. The right half is mirrored.
+# The input and reference pairs are split in halves, ABBA between dummies, inside split tails.
+set core_nmos_left {
+    XMNA latch_n outp outn vss
+    XRA clear outp rloc vss
+    XEN2 eval_n_leg evalk outp vss
+    XEN1 eval_n_main evalk evalb vss
+    XEBN evalb_n evalbk evalk vss
+    XSIPW steer wa evalk dip
+    XSIPV steer vdd evalbk dip
+    XSINW steer wb evalk din
+    XSINV steer vdd evalbk din
+    XTIb tail_half si nbias vss
+    XDI1 pair_dummy vss vss vss
+    XIPb pair_half dip vip si
+    XINb pair_half din vin si
+    XINa pair_half din vin si
+    XIPa pair_half dip vip si
+    XDI2 pair_dummy vss vss vss
+    XTIa tail_half si nbias vss
+}
+set core_nmos_right {
+    XMNB latch_n outn outp vss
+    XRB clear outn rloc vss
+    XEN3 eval_n_leg evalk outn vss
+    XRIN rst_inv_n rstb rst vss
+    XRGN1 rloc_n rloc rstb rg
+    XRGN2 rloc_n rg preb vss
+    XSRNW steer wa evalk drn
+    XSRNV steer vdd evalbk drn
+    XSRPW steer wb evalk drp
+    XSRPV steer vdd evalbk drp
+    XTRb tail_half sr nbias vss
+    XDR1 pair_dummy vss vss vss
+    XRPb pair_half drp refp sr
+    XRNb pair_half drn refn sr
+    XRNa pair_half drn refn sr
+    XRPa pair_half drp refp sr
+    XDR2 pair_dummy vss vss vss
+    XTRa tail_half sr nbias vss
+}
+set core_pmos_left {
+    XHa header_half ps rloc vdd
+    XMPA latch_p outp outn ps
+    XPA precharge_well wa preb vdd
+    XPE precharge_equal wa preb wb
+    XEP1 eval_pull e1 evalb vdd
+    XEP2 eval_leg e2 outp e1
+    XEP3 eval_leg evalk outn e2
+    XEP4 eval_leg e3 outn e1
+    XEP5 eval_leg evalk outp e3
+}
+set core_pmos_right {
+    XHb header_half ps rloc vdd
+    XMPB latch_p outn outp ps
+    XPB precharge_well wb preb vdd
+    XEBP evalb_p evalbk evalk vdd
+    XRIP rst_inv_p rstb rst vdd
+    XRGP1 rloc_p rloc rstb vdd
+    XRGP2 rloc_p rloc preb vdd
+}
+array set floating_well {XMPA wa XMPB wb}
+set core_labels {vip vin refp refn nbias evalb rst preb}
+set unused_ports {wbias pd}
+set nmos_axis_gap 2.6           ;# keeps the slice axis free for the lines down to the banks and readout
+set pmos_axis_gap 0.6
+set well_gap 6.0                ;# n-wells of different nets 1.8 um apart (NW.b1), each 2.71 um beyond its devices
+
+# Places devices outward from the axis on one side; returns placed devices in placement order.
+proc axis_half {devices side type y tap flip gap} {
+    global size device_gap floating_well well_gap
+    set cursor [expr {$side * $gap}]
+    set placed {}
+    set previous_well ""
+    foreach {name key drain gate source} $devices {
+        lassign $size($key) w l nf
+        set well [expr {[info exists floating_well($name)] ? $floating_well($name) : $tap}]
+        set role [expr {$source eq "vss" && $drain eq "vss" ? "dummy" : ($source eq $tap && $well eq $tap ? $tap : "")}]
+        set spacing $device_gap
+        if {$previous_well ne "" && $well ne $previous_well} {
+            set spacing [expr {$spacing + $well_gap}]
+        }
+        if {$role eq "dummy" || [lindex $placed end 1] eq "dummy"} {
+            set spacing [expr {$spacing + 0.6}]
+        }
+        if {$placed ne {}} {
+            set cursor [expr {$cursor + $side * $spacing}]
+        }
+        set device [mos $name $type $w $l $nf $cursor $y $role -flip $flip -mirror [expr {$side > 0}] \
+            -anchor [expr {$side < 0 ? "right" : "left"}]]
+        lassign [dict get $device bbox] ix1 iy1 ix2 iy2
+        set cursor [expr {$side < 0 ? $ix1 : $ix2}]
+        lappend placed [list $name $role $well $device $drain $gate $source]
+        set previous_well $well
+    }
+    return $placed
+}
+
+# Free sources of the upper row sit on its far side, so they reach the channel on Metal4.
+proc collect_pins {placed {through 0}} {
+    set pins {}
+    foreach entry $placed {
+        lassign $entry name role well device drain gate source
+        if {$role eq "dummy"} continue
+        dict lappend pins $drain [dict get $device drain]
+        dict lappend pins $gate [dict get $device gate]
+        if {$role eq ""} {
+            dict lappend pins $source [concat [dict get $device source] [list {} $through]]
+        }
+    }
+    return $pins
+}
+
+# N-wells of the upper row, one for each run of devices on the same well net, each with its own tap
+# strip and a pin on it at its outer end.
+proc well_groups {placed tap_y} {
+    set sorted [lsort -real -index 0 [lmap entry $placed {
+        list [lindex [dict get [lindex $entry 3] bbox] 0] $entry
+    }]]
+    set groups {}
+    foreach item $sorted {
+        set entry [lindex $item 1]
+        lassign [dict get [lindex $entry 3] bbox] ix1 iy1 ix2 iy2
+        set well [lindex $entry 2]
+        if {$groups ne {} && [lindex $groups end 0] eq $well} {
+            lassign [lindex $groups end] - gx1 gy1 gx2
+            lset groups end [list $well [expr {min($gx1, $ix1)}] [expr {min($gy1, $iy1)}] [expr {max($gx2, $ix2)}]]
+        } else {
+            lappend groups [list $well $ix1 $iy1 $ix2]
+        }
+    }
+    set pins {}
+    foreach group $groups {
+        lassign $group well x1 y1 x2
+        rect nwell [expr {$x1 - 2.71}] [expr {$y1 - 0.1}] [expr {$x2 + 2.71}] [expr {$tap_y + 0.5}]
+        ntap_strip [expr {$x1 - 2.4}] [expr {$x2 + 2.4}] $tap_y
+        set left [expr {$x2 < 0}]
+        set pin_x [expr {$left ? $x1 - 1.5 : $x2 + 1.5}]
+        dict lappend pins $well [list $pin_x $pin_x [expr {$tap_y + 0.15}] \
+            [expr {$left ? "outward_left" : "outward_right"}] 3]
+    }
+    return $pins
+}
+
+proc core {y0 ext} {
+    global core_nmos_left core_nmos_right core_pmos_left core_pmos_right core_labels
+    global track_pitch size nmos_axis_gap pmos_axis_gap
+    set nmos [concat [axis_half $core_nmos_left -1 sg13_lv_nmos [expr {$y0 + 1.0}] vss 0 $nmos_axis_gap] \
+        [axis_half $core_nmos_right 1 sg13_lv_nmos [expr {$y0 + 1.0}] vss 0 $nmos_axis_gap]]
+    set x1 1e9
+    set x2 -1e9
+    set top -1e9
+    foreach entry $nmos {
+        set device [lindex $entry 3]
+        lassign [dict get $device bbox] ix1 iy1 ix2 iy2
+        set x1 [expr {min($x1, $ix1)}]
+        set x2 [expr {max($x2, $ix2)}]
+        set top [expr {max($top, [lindex [dict get $device drain] 2])}]
+        set tap_y [dict get $device tap_y]
+    }
+    ptap_strip [expr {$x1 - 1.0}] [expr {$x2 + 1.0}] $tap_y
+    label_at vss m1 [expr {$x1 - 0.5}] [expr {$tap_y + 0.15}]
+    set nmos_pins [collect_pins $nmos]
+    foreach {net pins} $ext {
+        dict lappend nmos_pins $net {*}$pins
+    }
+
+    set channel_y [expr {$top + 1.0}]
+    set uses {}
+    foreach {name key drain gate source} [concat $core_nmos_left $core_nmos_right $core_pmos_left $core_pmos_right] {
+        foreach net [list $drain $gate $source] {
+            dict set uses $net 1
+        }
+    }
+    set tracks [expr {[dict size $uses] + 1}]
+    set tallest 0
+    foreach {name key drain gate source} [concat $core_pmos_left $core_pmos_right] {
+        lassign $size($key) w l nf
+        set tallest [expr {max($tallest, double($w) / $nf)}]
+    }
+    set channel_top [expr {$channel_y + ($tracks - 1) * $track_pitch}]
+    set pmos_y [expr {$channel_top + 1.2 + $tallest + 1.0}]
+    set pmos [concat [axis_half $core_pmos_left -1 sg13_lv_pmos $pmos_y vdd 1 $pmos_axis_gap] \
+        [axis_half $core_pmos_right 1 sg13_lv_pmos $pmos_y vdd 1 $pmos_axis_gap]]
+    set ntap_y [dict get [lindex $pmos 0 3] tap_y]
+    set pmos_pins [collect_pins $pmos 1]
+    foreach {net pins} [well_groups $pmos $ntap_y] {
+        dict lappend pmos_pins $net {*}$pins
+    }
+    set first [lindex [lsort -real -index 0 [lmap entry $pmos {dict get [lindex $entry 3] bbox}]] 0]
+    label_at vdd m1 [expr {[lindex $first 0] - 0.4}] [expr {$ntap_y + 0.15}]
+
+    lassign [split_lone $nmos_pins $pmos_pins $core_labels] lower upper
+    return [route_channel $lower $upper $channel_y $core_labels]
+}
+
+# Finds the Metal4 spot that the channel chose for a pin beyond the block.
+proc ext_spot {spots net y} {
+    foreach spot $spots {
+        lassign $spot spot_net side x x1 x2 spot_y
+        if {$spot_net eq $net && abs($spot_y - $y) < 0.001} {
+            return $x
+        }
+    }
+    error "no spot for $net at $y"
+}
+
+# MAIN
+load mazrik_slice -silent
+box 0 0 0 0
+set drawn {}
+set bank_a [trim_bank a -1 0.0]
+set bank_b [trim_bank b 1 0.0]
+lappend drawn {XA[0-4].*} {XB[0-4].*} XCFA XCFB
+lappend drawn XKP. XDP. XSS XLNQ XOBN XOBP XLNB XSR XDN. XKN. XLPQ XLPB
+
+# latch outputs down the slice axis to the readout, wells across to the trim buses
+set meet_y -3.0
+set bus_y [lindex $bank_a 3]
+set readout_spots [readout -13.0 -22.0 [list outp [list [list -4.0 -1.6 $meet_y {} 2]] \
+    outn [list [list 1.6 4.5 $meet_y {} 2]]]]
+
+# vdd of the core comes down the axis onto a tab of the readout's tap strip
+set vdd_y [expr {$readout_ntap_y + 1.2}]
+rect m1 -0.3 [expr {$readout_ntap_y + 0.3}] 0.3 [expr {$vdd_y + 0.2}]
+# TopMetal2 pads of the two wells 2 um apart (TM2.b)
+set core_spots [core [expr {$bus_y + 3.0}] [list outp [list [list -0.9 -0.9 $meet_y fixed 2]] \
+    outn [list [list 0.9 0.9 $meet_y fixed 2]] wa [list [list -2.0 -2.0 $bus_y fixed 2]] wb [list [list 2.0 2.0 $bus_y fixed 2]] \
+    vdd [list [list 0.0 0.0 $vdd_y fixed 3]]]]
+foreach net {outp outn} {
+    set x_low [ext_spot $readout_spots $net $meet_y]
+    set x_high [ext_spot $core_spots $net $meet_y]
+    hwire m4 $meet_y [expr {min($x_low, $x_high) - 0.15}] [expr {max($x_low, $x_high) + 0.15}] 0.3
+}
+foreach net {wa wb} bank [list $bank_a $bank_b] {
+    set x [ext_spot $core_spots $net $bus_y]
+    via via4 $x $bus_y
+    via via5 $x $bus_y
+    via via6 $x $bus_y
+    set edge [lindex $bank 4]
+    hwire m7 $bus_y [expr {min($x, $edge) - 1.0}] [expr {max($x, $edge) + 1.0}] 2.0
+}
+lappend drawn XT. XI. XR. {XS[IR][PN][WV]} XE.* XM.* XH XP. XRI. XRG..
+
+# ports that the present netlist leaves unconnected still get a labelled pad
+set pad_x -16.0
+foreach port $unused_ports {
+    rect m2 [expr {$pad_x - 0.3}] -21.0 [expr {$pad_x + 0.3}] -20.4
+    label_at $port m2 $pad_x -20.7
+    set pad_x [expr {$pad_x - 1.2}]
+}
+
+file mkdir $out_dir
+gds write $out_dir/mazrik_slice.gds
+set handle [open $out_dir/drawn.txt w]
+puts $handle [join $drawn "\n"]
+close $handle
+quit -noprompt
