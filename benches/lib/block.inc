@@ -1,0 +1,94 @@
+* SUPPLY AND REFERENCE TAPS
+* Slices 1, 4 and 7 alone, with ideal taps and ideal phases, on the real bias and droop control.
+vdda vdda 0 {vdd}
+vt1 t1 0 {vrefn + 0.125 * (vrefp - vrefn)}
+vt4 t4 0 {vrefn + 0.5 * (vrefp - vrefn)}
+vt7 t7 0 {vrefn + 0.875 * (vrefp - vrefn)}
+vpd pd 0 0
+
+* PHASES
+* CLK rises at 2 ns and every 1.25 ns after. Eval is CLK high, rst ends 120 ps after the edge, w opens at
+* the falling edge for 300 ps, and the precharge runs from 285 ps before the edge to 60 ps after it.
+vevalb evalb 0 pulse({vdd} 0 2n 30p 30p 595p 1.25n)
+vrst rst 0 pulse(0 {vdd} 2n 30p 30p 90p 1.25n)
+vw w 0 pulse(0 {vdd} 1.375n 30p 30p 270p 1.25n)
+vpreb preb 0 pulse({vdd} 0 0.465n 30p 30p 315p 1.25n)
+
+* BIAS AND DROOP CONTROL
+xbias pd nbias vdda 0 mazrik_bias
+xdroop pd wbias vdda 0 mazrik_droop
+
+* SLICE 1
+vcm_p1 inp1_cm 0 {vcm}
+vcm_n1 inn1_cm 0 {vcm}
+vstim_p1 inp1_cm inp1_src pwl(0 0 1 0)
+vstim_n1 inn1_cm inn1_src pwl(0 0 1 0)
+rsource_p1 inp1_src vip1 50
+rsource_n1 inn1_src vin1 50
+xs1 vip1 vin1 t1 t7 nbias wbias pd rst evalb w preb ta1_0 ta1_1 ta1_2 ta1_3 ta1_4 tb1_0 tb1_1 tb1_2 tb1_3 tb1_4 therm1 vdda 0 mazrik_slice
+vta1_0 ta1_0 0 pwl(0 0 1 0)
+vta1_1 ta1_1 0 pwl(0 0 1 0)
+vta1_2 ta1_2 0 pwl(0 0 1 0)
+vta1_3 ta1_3 0 pwl(0 0 1 0)
+vta1_4 ta1_4 0 pwl(0 0 1 0)
+vtb1_0 tb1_0 0 pwl(0 0 1 0)
+vtb1_1 tb1_1 0 pwl(0 0 1 0)
+vtb1_2 tb1_2 0 pwl(0 0 1 0)
+vtb1_3 tb1_3 0 pwl(0 0 1 0)
+vtb1_4 tb1_4 0 pwl(0 0 1 0)
+cload1 therm1 0 10f
+
+* SLICE 4
+vcm_p4 inp4_cm 0 {vcm}
+vcm_n4 inn4_cm 0 {vcm}
+vstim_p4 inp4_cm inp4_src pwl(0 0 1 0)
+vstim_n4 inn4_cm inn4_src pwl(0 0 1 0)
+rsource_p4 inp4_src vip4 50
+rsource_n4 inn4_src vin4 50
+xs4 vip4 vin4 t4 t4 nbias wbias pd rst evalb w preb ta4_0 ta4_1 ta4_2 ta4_3 ta4_4 tb4_0 tb4_1 tb4_2 tb4_3 tb4_4 therm4 vdda 0 mazrik_slice
+vta4_0 ta4_0 0 pwl(0 0 1 0)
+vta4_1 ta4_1 0 pwl(0 0 1 0)
+vta4_2 ta4_2 0 pwl(0 0 1 0)
+vta4_3 ta4_3 0 pwl(0 0 1 0)
+vta4_4 ta4_4 0 pwl(0 0 1 0)
+vtb4_0 tb4_0 0 pwl(0 0 1 0)
+vtb4_1 tb4_1 0 pwl(0 0 1 0)
+vtb4_2 tb4_2 0 pwl(0 0 1 0)
+vtb4_3 tb4_3 0 pwl(0 0 1 0)
+vtb4_4 tb4_4 0 pwl(0 0 1 0)
+cload4 therm4 0 10f
+
+* SLICE 7
+vcm_p7 inp7_cm 0 {vcm}
+vcm_n7 inn7_cm 0 {vcm}
+vstim_p7 inp7_cm inp7_src pwl(0 0 1 0)
+vstim_n7 inn7_cm inn7_src pwl(0 0 1 0)
+rsource_p7 inp7_src vip7 50
+rsource_n7 inn7_src vin7 50
+xs7 vip7 vin7 t7 t1 nbias wbias pd rst evalb w preb ta7_0 ta7_1 ta7_2 ta7_3 ta7_4 tb7_0 tb7_1 tb7_2 tb7_3 tb7_4 therm7 vdda 0 mazrik_slice
+vta7_0 ta7_0 0 pwl(0 0 1 0)
+vta7_1 ta7_1 0 pwl(0 0 1 0)
+vta7_2 ta7_2 0 pwl(0 0 1 0)
+vta7_3 ta7_3 0 pwl(0 0 1 0)
+vta7_4 ta7_4 0 pwl(0 0 1 0)
+vtb7_0 tb7_0 0 pwl(0 0 1 0)
+vtb7_1 tb7_1 0 pwl(0 0 1 0)
+vtb7_2 tb7_2 0 pwl(0 0 1 0)
+vtb7_3 tb7_3 0 pwl(0 0 1 0)
+vtb7_4 tb7_4 0 pwl(0 0 1 0)
+cload7 therm7 0 10f
+
+* THE FOUR ABSENT SLICES
+* Their tail gates load nbias and wbias as in the whole flash.
+xan1 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xan2 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xan3 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xan4 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xan5 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xan6 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xan7 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xan8 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xaw1 0 wbias 0 0 sg13_lv_nmos w=16u l=0.5u ng=8
+xaw2 0 wbias 0 0 sg13_lv_nmos w=16u l=0.5u ng=8
+xaw3 0 wbias 0 0 sg13_lv_nmos w=16u l=0.5u ng=8
+xaw4 0 wbias 0 0 sg13_lv_nmos w=16u l=0.5u ng=8
