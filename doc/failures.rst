@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure below was met in simulation while the first cut was built. The run that showed it is
+Each failure below was met in simulation while the first cut and the preamplifier slice were built. The run that showed it is
 named with its corner; scratch benches of single blocks are described, not kept.
 
 Comparator slice
@@ -67,6 +67,79 @@ Regeneration too slow at slow for a 1 mV input
    decides at 0.96 to 1.0 ns, after W has closed at 0.975 ns. NMOS lengths of 0.2 to 0.5 um, PMOS
    lengths of 0.13 to 0.3 um and widths from one to four times the present ones did not close
    it. This is open: see the design review table.
+
+Comparator slice with preamplifier
+----------------------------------
+
+The slice was rebuilt with a static preamplifier and one well-stage pair. Unless said otherwise the
+runs below are schematic runs of slices 1, 4 and 7 alone on ideal phases (benches/lib/block.inc)
+with the project's bias, at the corner named.
+
+Wells lifted when the latch left reset
+   With the outputs held at VSS under a shared header, the header node and the rising outputs
+   lifted both wells by 70 to 125 mV through the PMOS junctions when the latch was released
+   (typical and slow). The lift is common, but a trim capacitor attenuates it as it attenuates
+   the droop, with the opposite sign, so while the wells still integrated after the release the
+   trim moved the threshold the wrong way at typical and the right way at slow. Matched
+   capacitors from the reset node took the charge back only at one corner. Fixed by ending the
+   integration at the release (below): the droop is then complete before the lift, and larger.
+
+Latch resting at VDD with a footer
+   As a cure for the lift, the latch was tried with its outputs resting at VDD and an NMOS
+   footer. Its NMOS then decide at full overdrive before the PMOS in the wells act, and the
+   latch-only bench (make latch, ten samples, all four draws) gave 92.9 mV of sigma in well
+   difference at typical and 142 mV at slow, against 11 mV for the same devices resting at VSS
+   under a header. The trim bench found thresholds beyond 500 mV. Reverted to outputs at VSS.
+
+Shorting switch with an uneven junction
+   In the footed latch above, the switch that shorted the outputs in reset was one PMOS with ng = 2, which puts about
+   0.6 um2 more junction on its source than on its drain. On the latch-only bench that was
+   50 mV of well difference at balance (typical). Two devices with drain and source swapped
+   removed it.
+
+Wells still falling during regeneration
+   With the well stage running until the latch decided, a falling well pulled its own PMOS
+   drain down through the junction. At slow, where the latch sits near its trip point with
+   little gain, that outweighed the body effect and a +100 mV input was decided as negative.
+   The well stage now stops when the latch is released (evalk = eval and not release).
+
+Switched-capacitor well-stage bias without an operating point
+   A switched capacitor from the clock set the well-stage current, as the review proposed. It
+   carries no DC current, so every transient began with no droop and the searches of the
+   threshold benches, which start from the operating point, read wrong codes for the first
+   three to five conversions; wake-up would have needed the same time. The current now comes
+   from an rppd from VDD into a diode. The window over which the wells integrate is set by gate
+   delays, which stretch at slow while the current falls, so the two partly cancel.
+
+Well-stage tail in triode
+   A 4/1 um tail under a 4/0.3 um pair sat at 0.18 V of drain voltage at typical, so the droop
+   followed the headroom and not the bias. The pair is now 12/0.5 um for a lower threshold and
+   the tail 16/0.5 um.
+
+Precharge too weak for the droop at slow
+   4 um precharge switches left the wells 30 mV below VDD at the next edge at slow, a memory of
+   the previous droop. They are 16 um now, with an 4 um equaliser.
+
+Latch reset still running when the precharge ended at slow
+   The loser of the previous decision was still rising when the precharge opened, and left 4 mV
+   of well difference. The local reset gates and the reset PMOS were widened, and the ideal
+   phases start the precharge 285 ps ahead of the edge.
+
+Precharge switches lifting the wells
+   The 16 um precharge switches lift both wells by about 80 mV as they open (typical). Half-size
+   dummies on a locally inverted phase were added, but the inverter switches before the
+   precharge PMOS has turned off, so most of the lift remains. Open: the lift is common and
+   comes before the integration window.
+
+Unbuffered local eval slow at slow
+   evalk drives the well-stage switch directly from a NOR and took 250 ps to rise at slow. It
+   is now buffered by two inverters.
+
+Trim too strong
+   With 1 kohm of degeneration the least trim step was 3.3 to 5.1 mV on slice 4 and the reach
+   above 100 mV (typical and slow), because a trim step scales as the unit's share of the well
+   capacitance over the well stage's gm/I and the preamplifier gain. The degeneration was cut
+   to 300 ohm and the well capacitance raised.
 
 Input switch and bias
 ---------------------
