@@ -11,7 +11,7 @@ PYTHON_EXE ?= python3
 LAYOUT_DIR := build/layout
 SLICE_GDS := $(LAYOUT_DIR)/mazrik_slice.gds
 
-.PHONY: all stimuli sim crossings offset-budget unit test clean layout drc lvs check-layout rules layout-png
+.PHONY: all stimuli sim crossings offset-budget latch unit test clean layout drc lvs check-layout rules layout-png
 
 all: test
 
@@ -41,6 +41,12 @@ crossings:
 offset-budget:
 	@$(SIGNOFF) sim benches/budget.toml budget --corner typ,slow -j 2 --out build/budget; status=$$?; \
 	tclsh scripts/offset_budget.tcl build/budget/spec doc/offset_budget.rst || status=1; \
+	exit $$status
+
+# Outside CI: the latch alone on ideal wells, ten mismatch samples at typical and slow.
+latch:
+	@$(SIGNOFF) sim benches/latch.toml latch --corner typ,slow --samples 10 -j 2 --out build/latch; status=$$?; \
+	tclsh scripts/latch_stats.tcl build/latch/spec || status=1; \
 	exit $$status
 
 unit:

@@ -1,5 +1,7 @@
-# Trim bench on slices 1, 4 and 7: untrimmed threshold, reach and steps of each bank, trim search,
-# residual. One conversion a decision, all in one transient; thresholds to 0.1 mV, reaches to 0.5 mV.
+# Trim bench on slices 1, 4 and 7 alone (benches/lib/block.inc: ideal phases and taps, the real bias
+# and droop blocks), the timing the slice was designed on: untrimmed threshold, reach and steps of
+# each bank, trim search, residual. One conversion a decision, all in one transient; thresholds to
+# 0.1 mV, reaches to 0.5 mV.
 
 source [file join [file dirname [file normalize [info script]]] lib bench.tcl]
 
@@ -11,14 +13,16 @@ set full 31
 set bench::warmup 1
 
 # Settings of different jobs alternate from one conversion to the next. Inputs change 0.25 ns ahead
-# of the rising edge, after the integration of the conversion before has ended (W closes about
-# 0.98 ns after the rising edge at slow), so that no conversion sees the next one's input. A change
-# of trim code costs one more conversion (bench::stream_plan).
+# of the rising edge, after the well stage of the conversion before has stopped, so that no
+# conversion sees the next one's input. Every change of setting is held for one conversion more
+# before a decision is read: without it the untrimmed threshold moved by 1.3 mV and the trimmed one
+# by 8 mV (trim, typical, no mismatch), because a decision still depended on the conversion before.
+set bench::settle 1
 set bench::lead 0.25e-9
 cd [spice::environment SIGNOFF_DIR]
 set saved [concat $therm [lmap k $slices {set k inp${k}_src}] [lmap k $slices {set k inn${k}_src}]]
 set session [spice::open_session trim "Mazrik trim search on slices 1, 4 and 7" [join [list \
-    ".include \"[file join $bench::root benches lib three.inc]\"" \
+    ".include \"[file join $bench::root benches lib block.inc]\"" \
     ".save [join [lmap node $saved {set node v($node)}]]"] \n]]
 bench::stream_open $session $slices $therm $slices
 
@@ -38,8 +42,8 @@ set wide_low [offsets [lrepeat 3 -0.5]]
 set wide_high [offsets [lrepeat 3 0.5]]
 set jobs [dict create \
     untrimmed [bench::threshold_job [lrepeat 3 {0 0}] [offsets {-0.016 -0.016 -0.016}] [offsets {0.016 0.016 0.016}] $fine $wide_low $wide_high] \
-    A31 [bench::threshold_job [lrepeat 3 [list $full 0]] [offsets {-0.016 -0.016 -0.016}] [offsets {0.112 0.112 0.112}] $coarse $wide_low $wide_high] \
-    B31 [bench::threshold_job [lrepeat 3 [list 0 $full]] [offsets {-0.112 -0.112 -0.112}] [offsets {0.016 0.016 0.016}] $coarse $wide_low $wide_high] \
+    A31 [bench::threshold_job [lrepeat 3 [list $full 0]] [offsets {0.016 0.016 0.016}] [offsets {0.272 0.272 0.272}] $coarse $wide_low $wide_high] \
+    B31 [bench::threshold_job [lrepeat 3 [list 0 $full]] [offsets {-0.272 -0.272 -0.272}] [offsets {-0.016 -0.016 -0.016}] $coarse $wide_low $wide_high] \
     trim [bench::trim_job 5 3]]
 set jobs [bench::run_jobs $jobs [ideals]]
 set untrimmed [bench::found $jobs untrimmed $slices]
@@ -60,7 +64,7 @@ foreach bank {A B} sign {1 -1} ends [list $raised $lowered] {
         set far {}
         foreach zero $untrimmed end $ends {
             if {$code == 1} {
-                set span [list -0.5e-3 3.5e-3]
+                set span [list -0.5e-3 7.5e-3]
             } else {
                 set reach [expr {abs($end - $zero)}]
                 set span [list [expr {0.3 * $reach - 1e-3}] [expr {0.85 * $reach + 1e-3}]]
@@ -75,7 +79,7 @@ foreach bank {A B} sign {1 -1} ends [list $raised $lowered] {
     }
 }
 dict set jobs trimmed [bench::threshold_job [lmap setting $trims {bench::codes {*}$setting}] \
-    [offsets {-0.003 -0.003 -0.003}] [offsets {0.003 0.003 0.003}] $fine $wide_low $wide_high]
+    [offsets {-0.008 -0.008 -0.008}] [offsets {0.008 0.008 0.008}] $fine $wide_low $wide_high]
 set jobs [bench::run_jobs $jobs [ideals]]
 set steps {}
 foreach name {A1 A15 A16 B1 B15 B16} {

@@ -80,6 +80,26 @@ test stream-plan-codes {a segment with other trim codes gets a conversion of its
     list $slots [dict get $bench::stream schedule]
 } -result {{1 2 4} {0 {{0.001} {{1 0}}} 1 {{0.001} {{1 0}}} 2 {{0.002} {{1 0}}} 3 {{0.003} {{0 1}}} 4 {{0.003} {{0 1}}}}}
 
+test stream-plan-no-settle {without settling a change of trim codes takes no extra conversion} -body {
+    set bench::warmup 1
+    set bench::settle 0
+    bench::stream_open nosession {""} {therm4} {4}
+    set slots [bench::stream_plan {{{0.001} {{1 0}}} {{0.002} {{0 1}}} {{0.003} {{0 1}}}}]
+    set bench::warmup 2
+    set bench::settle 1
+    set slots
+} -result {1 2 3}
+
+test stream-plan-two-settle {two settling conversions repeat the new setting twice} -body {
+    set bench::warmup 1
+    set bench::settle 2
+    bench::stream_open nosession {""} {therm4} {4}
+    set slots [bench::stream_plan {{{0.001} {{1 0}}} {{0.002} {{0 1}}}}]
+    set bench::warmup 2
+    set bench::settle 1
+    list $slots [dict get $bench::stream schedule]
+} -result {{1 4} {0 {{0.001} {{1 0}}} 1 {{0.001} {{1 0}}} 2 {{0.002} {{0 1}}} 3 {{0.002} {{0 1}}} 4 {{0.002} {{0 1}}}}}
+
 test stream-points {the held level stands until the falling edge ahead of the next conversion} -body {
     lmap value [bench::stream_points 5.55e-9 0.1 5 {-0.1 0.2}] {format %.4g $value}
 } -result {5.55e-09 0.1 7.605e-09 0.1 7.645e-09 -0.1 8.855e-09 -0.1 8.895e-09 0.2}

@@ -5,6 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases scripts]
 source [file join $root scripts crossings.tcl]
 source [file join $root scripts offset_budget.tcl]
+source [file join $root scripts latch_stats.tcl]
 
 proc text {path} {
     set f [open $path r]
@@ -52,5 +53,27 @@ test budget-units {sensitivity a unit of each draw} -body {
     list [format %.3f [per_unit delvto 0.003 0.0015]] [format %.3f [per_unit factuo 0.004 0.0002]] \
         [format %.3f [per_unit dl 2e-9 0.0004]]
 } -result {0.500 0.500 0.200}
+
+# LATCH
+test latch-figures-known {offset and time constant from a latch run log} -body {
+    latch_figures "t_large = 1.66e-09\noffset_mv = -6.1035e-03\ntau_ps = 6.0588e+01\n" {offset_mv tau_ps}
+} -result {offset_mv -6.1035e-03 tau_ps 6.0588e+01}
+
+test latch-figures-missing {a log without the time constant fails} -body {
+    latch_figures "offset_mv = 1.5\n" {offset_mv tau_ps}
+} -returnCodes error -match glob -result {*no tau_ps*}
+
+test latch-figures-garbled {a figure that is no number fails} -body {
+    latch_figures "offset_mv = nan\ntau_ps = 60\n" {offset_mv tau_ps}
+} -returnCodes error -match glob -result {*not a number*}
+
+test latch-spread-known {mean, sigma and ends of unequal samples, in either order} -body {
+    set low {offset_mv -2.0 tau_ps 50.0}
+    set high {offset_mv 4.0 tau_ps 70.0}
+    set forward [latch_spread [list $low $high] {offset_mv tau_ps}]
+    set backward [latch_spread [list $high $low] {offset_mv tau_ps}]
+    list [lmap value [dict get $forward offset_mv] {format %.3f $value}] \
+        [lmap value [dict get $backward tau_ps] {format %.3f $value}]
+} -result {{1.000 4.243 -2.000 4.000} {60.000 14.142 50.000 70.000}}
 
 cleanupTests

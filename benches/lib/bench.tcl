@@ -115,6 +115,7 @@ proc bench::convert {session segments inputs therm {trims {}}} {
 namespace eval bench {
     variable stream {}
     variable lead 0.625e-9      ;# input and trim codes change this long ahead of the rising edge
+    variable settle 1           ;# conversions added ahead of a change of trim codes
 }
 
 # inputs names the input sources by suffix, therm the readout of each input, trims the slice of each
@@ -155,12 +156,12 @@ proc bench::committed {now} {
 }
 
 # Plans segments into the next free slots and returns the slots. A segment whose trim codes differ
-# from those of the slot before gets one more conversion ahead of it with its own setting: switched
-# trim capacitance needs a whole precharge, and a threshold read right after the switch moved by up
-# to 2 mV (trim, typical).
+# from those of the slot before gets settle more conversions ahead of it with its own setting, for
+# a slice whose switched trim capacitance needs a whole precharge to recover.
 proc bench::stream_plan {segments} {
     variable stream
     variable warmup
+    variable settle
     set schedule [dict get $stream schedule]
     if {![llength $schedule]} {
         for {set n 0} {$n < $warmup} {incr n} {
@@ -173,8 +174,10 @@ proc bench::stream_plan {segments} {
     set previous [lindex $schedule end]
     foreach segment $segments {
         if {[lindex $segment 1] ne [lindex $previous 1]} {
-            lappend schedule $free $segment
-            incr free
+            for {set n 0} {$n < $settle} {incr n} {
+                lappend schedule $free $segment
+                incr free
+            }
         }
         lappend schedule $free $segment
         lappend slots $free

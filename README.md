@@ -118,6 +118,20 @@ devices with slow passives. `make offset-budget` runs the sensitivity bench of b
 at typical and slow on the matched groups listed in benches/offset_groups.txt. Both take tens of
 minutes, write generated documents and stay outside CI.
 
+The trim bench runs on slices 1, 4 and 7 alone with ideal phases and ideal taps, on the real bias
+and droop blocks (benches/lib/block.inc), which is the timing the slice was designed on. It finds
+the untrimmed threshold of each slice, the reach of each bank at code 31, the thresholds at codes
+1, 15 and 16 of both banks, runs the 5-bit trim search and measures the trimmed threshold, all by
+bisection in one transient. Thresholds are found to 0.1 mV and reaches to 0.5 mV. Every change of
+setting is held for one conversion before a decision is read, because a decision still depends on
+the conversion before.
+
+`make latch` runs the latch alone (benches/latch.sp, configuration benches/latch.toml) at typical
+and slow on ten mismatch samples. Both wells sit 100 mV below VDD, and the well difference that
+balances the latch is found by bisection. The regeneration time constant comes from |outp - outn|
+growing from 50 to 500 mV with 1 mV of well difference beyond balance. scripts/latch_stats.tcl
+prints the mean and sigma of both over the samples.
+
 `make test` is the test command that CI runs. It prints signoff/pending, the list of rows and
 parts not met or not built yet, each with its measured figure or reason. The last line of each
 `signoff run` is its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
