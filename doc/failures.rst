@@ -68,6 +68,24 @@ Regeneration too slow at slow for a 1 mV input
    lengths of 0.13 to 0.3 um and widths from one to four times the present ones did not close
    it. This is open: see the design review table.
 
+Latch offset in well difference
+   The latch alone on ideal wells, both 100 mV below VDD (make latch, ten mismatch samples,
+   schematic), needs a well difference with a sigma of 93 mV at typical and 142 mV at slow to
+   balance its own mismatch, with single samples at 206 mV and 346 mV. The wells act on the latch
+   only through the body effect of its PMOS, so their threshold mismatch counts many times over.
+   The regeneration time constant is 36 ps at typical and 61 ps at slow (sigma 1.8 and 4.7 ps),
+   and 1 mV of well difference beyond balance reaches 500 mV of output difference 361 ps after
+   release at typical and 646 ps at slow. This is open and sets how much well difference the
+   preamplifier and the trim banks must supply.
+
+Decisions that remember the conversion before
+   With the trim bench on slices 1, 4 and 7 alone (typical, no mismatch), a threshold found with
+   every conversion following one at another setting moved by 1.3 mV untrimmed and by up to 8 mV
+   trimmed against the same search with each setting held for one more conversion. Even with that
+   extra conversion the trimmed search at code 0 read 0.9 mV below the untrimmed search at the
+   same code. The trim bench now holds every change of setting for one conversion, which doubles
+   its cost. This is open.
+
 Input switch and bias
 ---------------------
 
