@@ -86,6 +86,12 @@ Decisions that remember the conversion before
    same code. The trim bench now holds every change of setting for one conversion, which doubles
    its cost. This is open.
 
+No threshold at full bank A at slow
+   With the trim bench on slices 1, 4 and 7 alone (slow, no mismatch), slice 7 at bank A code 31
+   never decided high for any input up to 500 mV above its ideal threshold, so the bench found no
+   reach and stopped. Bank A at full code then outweighs every input the slice can take. The
+   cause is not yet isolated. This is open.
+
 Input switch and bias
 ---------------------
 
