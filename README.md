@@ -40,10 +40,10 @@ simulated by `signoff run signoff/mazrik.toml`. Typical is tt, 1.2 V, 27 C; slow
 | Power at 800 MS/s | 5 mW | **6.30 mW** | | | conv |
 | Bias start-up (supply ramps, PD release) | 1 | 1 | 1 | 1 | bias |
 | Bias settling after PD release, to 1 % | | 5.8 ns | 5.2 ns | 5.7 ns | bias |
-| Trim reach, smaller direction, 20 seeds | 30 mV | **no value on most seeds** | **no value on most seeds** | | trim |
-| Trim reach without mismatch (`signoff sim` with `--samples 0`) | | 17.8 mV | | | trim |
-| Largest trim step (codes 0 to 1 and 15 to 16, both banks), without mismatch | | 1.47 mV | | | trim |
-| Offset before and after trim, largest of slices 1, 4 and 7, without mismatch | | 0.41 and 0.33 mV | | | trim |
+| Trim reach, smaller direction, 20 seeds | 30 mV | **no value on 2 of 2 seeds run** | **no value without mismatch** | | trim |
+| Trim reach without mismatch (`signoff sim` with `--samples 0`) | | 102.5 mV | **no threshold at bank A code 31** | | trim |
+| Largest trim step (codes 0 to 1 and 15 to 16, both banks), without mismatch | | 9.82 mV | | | trim |
+| Offset before and after trim, largest of slices 1, 4 and 7, without mismatch | | 1.22 and 2.09 mV | | | trim |
 | Random steps at 1 GS/s (stretch) | 0 | 61 | | | fast |
 
 Figures in bold miss their limit and stand in signoff/pending with their cause. The crossings of
