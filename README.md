@@ -105,6 +105,7 @@ command of this machine. `.ci/run` installs the Debian packages.
     make sim            # short ramp through the whole flash at typical, about 5 minutes; writes doc/ramp.png
     make crossings      # each block's shortest bench at four crossings of the corners; writes doc/crossings.rst
     make offset-budget  # threshold shift for each mismatch draw, slices 1, 4 and 7; writes doc/offset_budget.rst
+    make latch          # the latch alone, offset and time constant over ten mismatch samples, about 3 minutes
     make test           # the project's own tests, then signoff run on each configuration in signoff/
 
 `make sim` runs the ramp bench of benches/sim.toml, a configuration that CI does not read, and
