@@ -89,7 +89,8 @@ Latch resting at VDD with a footer
    footer. Its NMOS then decide at full overdrive before the PMOS in the wells act, and the
    latch-only bench (make latch, ten samples, all four draws) gave 92.9 mV of sigma in well
    difference at typical and 142 mV at slow, against 11 mV for the same devices resting at VSS
-   under a header. The trim bench found thresholds beyond 500 mV. Reverted to outputs at VSS.
+   under a header. Its regeneration time constant was 36 ps at typical and 61 ps at slow. The trim
+   bench found thresholds beyond 500 mV. Reverted to outputs at VSS.
 
 Shorting switch with an uneven junction
    In the footed latch above, the switch that shorted the outputs in reset was one PMOS with ng = 2, which puts about
@@ -140,6 +141,18 @@ Trim too strong
    above 100 mV (typical and slow), because a trim step scales as the unit's share of the well
    capacitance over the well stage's gm/I and the preamplifier gain. The degeneration was cut
    to 300 ohm and the well capacitance raised.
+
+Decisions that remember the conversion before
+   With the footed latch, the trim bench on slices 1, 4 and 7 alone (typical, no mismatch) found
+   a threshold 1.3 mV away untrimmed, and up to 8 mV away trimmed, when every conversion followed
+   one at another setting, against the same search with each setting held for one more
+   conversion. The trim bench holds every change of setting for one conversion, which doubles its
+   cost. Not re-measured on the latch resting at VSS.
+
+No threshold at full bank A at slow
+   With the footed latch, slice 7 at bank A code 31 never decided high for any input up to 500 mV
+   above its ideal threshold (trim bench, slow, no mismatch). With the latch resting at VSS the
+   threshold benches of slices 1, 4 and 7 alone found bank A at code 31 on every slice at slow.
 
 Input switch and bias
 ---------------------

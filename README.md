@@ -40,10 +40,10 @@ simulated by `signoff run signoff/mazrik.toml`. Typical is tt, 1.2 V, 27 C; slow
 | Power at 800 MS/s | 5 mW | **6.30 mW** | | | conv |
 | Bias start-up (supply ramps, PD release) | 1 | 1 | 1 | 1 | bias |
 | Bias settling after PD release, to 1 % | | 5.8 ns | 5.2 ns | 5.7 ns | bias |
-| Trim reach, smaller direction, 20 seeds | 30 mV | **no value on most seeds** | **no value on most seeds** | | trim |
-| Trim reach without mismatch (`signoff sim` with `--samples 0`) | | 17.8 mV | | | trim |
-| Largest trim step (codes 0 to 1 and 15 to 16, both banks), without mismatch | | 1.47 mV | | | trim |
-| Offset before and after trim, largest of slices 1, 4 and 7, without mismatch | | 0.41 and 0.33 mV | | | trim |
+| Trim reach, smaller direction, 20 seeds | 30 mV | **no value on 2 of 2 seeds run** | **no value without mismatch** | | trim |
+| Trim reach without mismatch (`signoff sim` with `--samples 0`) | | 102.5 mV | **no threshold at bank A code 31** | | trim |
+| Largest trim step (codes 0 to 1 and 15 to 16, both banks), without mismatch | | 9.82 mV | | | trim |
+| Offset before and after trim, largest of slices 1, 4 and 7, without mismatch | | 1.22 and 2.09 mV | | | trim |
 | Random steps at 1 GS/s (stretch) | 0 | 61 | | | fast |
 
 Figures in bold miss their limit and stand in signoff/pending with their cause. The crossings of
@@ -105,6 +105,7 @@ command of this machine. `.ci/run` installs the Debian packages.
     make sim            # short ramp through the whole flash at typical, about 5 minutes; writes doc/ramp.png
     make crossings      # each block's shortest bench at four crossings of the corners; writes doc/crossings.rst
     make offset-budget  # threshold shift for each mismatch draw, slices 1, 4 and 7; writes doc/offset_budget.rst
+    make latch          # the latch alone, offset and time constant over ten mismatch samples, about 3 minutes
     make test           # the project's own tests, then signoff run on each configuration in signoff/
 
 `make sim` runs the ramp bench of benches/sim.toml, a configuration that CI does not read, and
@@ -117,6 +118,20 @@ slow devices cold at 1.08 V, fast devices hot at 1.08 V, slow devices with fast 
 devices with slow passives. `make offset-budget` runs the sensitivity bench of benches/budget.toml
 at typical and slow on the matched groups listed in benches/offset_groups.txt. Both take tens of
 minutes, write generated documents and stay outside CI.
+
+The trim bench runs on slices 1, 4 and 7 alone with ideal phases and ideal taps, on the real bias
+and droop blocks (benches/lib/block.inc), which is the timing the slice was designed on. It finds
+the untrimmed threshold of each slice, the reach of each bank at code 31, the thresholds at codes
+1, 15 and 16 of both banks, runs the 5-bit trim search and measures the trimmed threshold, all by
+bisection in one transient. Thresholds are found to 0.1 mV and reaches to 0.5 mV. Every change of
+setting is held for one conversion before a decision is read, because a decision still depends on
+the conversion before.
+
+`make latch` runs the latch alone (benches/latch.sp, configuration benches/latch.toml) at typical
+and slow on ten mismatch samples. Both wells sit 100 mV below VDD, and the well difference that
+balances the latch is found by bisection. The regeneration time constant comes from |outp - outn|
+growing from 50 to 500 mV with 1 mV of well difference beyond balance. scripts/latch_stats.tcl
+prints the mean and sigma of both over the samples.
 
 `make test` is the test command that CI runs. It prints signoff/pending, the list of rows and
 parts not met or not built yet, each with its measured figure or reason. The last line of each
