@@ -2,19 +2,19 @@ Mazrik latch alone: well offset and regeneration time constant
 
 * SUPPLY, WELLS AND RELEASE
 * Both wells sit 100 mV below VDD, the depth of a balanced droop, and differ by dv (wa - wb).
-* The latch is held in reset with release low for 1 ns, then released.
+* The latch is held in reset with rloc high for 1 ns, then released.
 .param dv = 0
 vdd vdd 0 {vdd}
 vwa wa 0 {vdd - 0.1 + dv / 2}
 vwb wb 0 {vdd - 0.1 - dv / 2}
-vrelease release 0 pulse(0 {vdd} 1n 30p 30p 10n 20n)
+vrloc rloc 0 pulse({vdd} 0 1n 30p 30p 10n 20n)
 
-xlatch wa wb release outp outn vdd 0 mazrik_latch
+xlatch wa wb rloc outp outn vdd 0 mazrik_latch
 
 * INTERFACE LOAD
-* the gate of the slice's interface PMOS on each output
-xkpo vdd outp vdd vdd sg13_lv_pmos w=1u l=0.13u
-xkno vdd outn vdd vdd sg13_lv_pmos w=1u l=0.13u
+* the gate of the slice's interface NMOS on each output
+xkpn 0 outp 0 0 sg13_lv_nmos w=1u l=0.13u
+xknn 0 outn 0 0 sg13_lv_nmos w=1u l=0.13u
 
 .save v(outp) v(outn)
 

@@ -88,8 +88,8 @@ Latch resting at VDD with a footer
    As a cure for the lift, the latch was tried with its outputs resting at VDD and an NMOS
    footer. Its NMOS then decide at full overdrive before the PMOS in the wells act, and the
    latch-only bench (make latch, ten samples, all four draws) gave 92.9 mV of sigma in well
-   difference at typical and 142 mV at slow, against 11 mV for the same devices resting at VSS
-   under a header. Its regeneration time constant was 36 ps at typical and 61 ps at slow. The trim
+   difference at typical and 142 mV at slow, against 15.7 mV and 14.2 mV for the same devices
+   resting at VSS under a header (make latch, same seeds). Its regeneration time constant was 36 ps at typical and 61 ps at slow. The trim
    bench found thresholds beyond 500 mV. Reverted to outputs at VSS.
 
 Shorting switch with an uneven junction
@@ -97,6 +97,15 @@ Shorting switch with an uneven junction
    0.6 um2 more junction on its source than on its drain. On the latch-only bench that was
    50 mV of well difference at balance (typical). Two devices with drain and source swapped
    removed it.
+
+Latch sized on the latch-only bench
+   The latch-only bench at slow (all four draws, ten seeds) gave for outputs resting at VSS: 8 x
+   3/0.3 um PMOS and 8 x 1/0.3 um NMOS a side 96 ps of regeneration time constant; PMOS at
+   L = 0.2 um 68 to 75 ps, at 0.15 um 60 ps but 14.3 mV of sigma against 12.5 mV; four devices a
+   side of 8/0.2 um (PMOS) and 6/0.3 um (NMOS) 62 ps and 11 mV on a scratch copy. As drawn into the
+   slice (make latch): 14.2 mV of sigma and 61.8 ps at slow, 15.7 mV and 36.9 ps at typical. The
+   35 ps of the plan is missed at slow, so recovery at slow stays open; splitting a side into
+   separate devices averages the kit's length and width draws, which are not scaled by area.
 
 Wells still falling during regeneration
    With the well stage running until the latch decided, a falling well pulled its own PMOS
