@@ -36,14 +36,14 @@ proc offsets {values} {
 }
 
 # UNTRIMMED, FULL CODES AND TRIM SEARCH
-# The untrimmed threshold is looked for within 16 mV of its ideal value and each full code within
-# 112 mV beyond it; the wide ranges are 0.5 V either way.
+# The untrimmed threshold is looked for within 16 mV of its ideal value and each full code between
+# 5 and 120 mV beyond it; the wide ranges are 0.5 V either way.
 set wide_low [offsets [lrepeat 3 -0.5]]
 set wide_high [offsets [lrepeat 3 0.5]]
 set jobs [dict create \
     untrimmed [bench::threshold_job [lrepeat 3 {0 0}] [offsets {-0.016 -0.016 -0.016}] [offsets {0.016 0.016 0.016}] $fine $wide_low $wide_high] \
-    A31 [bench::threshold_job [lrepeat 3 [list $full 0]] [offsets {0.016 0.016 0.016}] [offsets {0.272 0.272 0.272}] $coarse $wide_low $wide_high] \
-    B31 [bench::threshold_job [lrepeat 3 [list 0 $full]] [offsets {-0.272 -0.272 -0.272}] [offsets {-0.016 -0.016 -0.016}] $coarse $wide_low $wide_high] \
+    A31 [bench::threshold_job [lrepeat 3 [list $full 0]] [offsets {0.005 0.005 0.005}] [offsets {0.12 0.12 0.12}] $coarse $wide_low $wide_high] \
+    B31 [bench::threshold_job [lrepeat 3 [list 0 $full]] [offsets {-0.12 -0.12 -0.12}] [offsets {-0.005 -0.005 -0.005}] $coarse $wide_low $wide_high] \
     trim [bench::trim_job 5 3]]
 set jobs [bench::run_jobs $jobs [ideals]]
 set untrimmed [bench::found $jobs untrimmed $slices]
@@ -72,8 +72,8 @@ foreach bank {A B} sign {1 -1} ends [list $raised $lowered] {
             set edges [lmap shift $span {expr {$zero + $sign * $shift}}]
             lappend lows [tcl::mathfunc::min {*}$edges]
             lappend highs [tcl::mathfunc::max {*}$edges]
-            lappend near [expr {min($zero, $end) - 0.02}]
-            lappend far [expr {max($zero, $end) + 0.02}]
+            lappend near [expr {min($zero, $end, [tcl::mathfunc::min {*}$edges]) - 0.02}]
+            lappend far [expr {max($zero, $end, [tcl::mathfunc::max {*}$edges]) + 0.02}]
         }
         dict set jobs $bank$code [bench::threshold_job [lrepeat 3 [bench::codes $bank $code]] $lows $highs $fine $near $far]
     }

@@ -129,6 +129,77 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
        ngspice session with all three slices at once. A whole run on a clean clone took 25 minutes on 8 cores
        (93 CPU minutes); a trim seed takes about 95 s, conv 14 minutes.
      - the time of each bench and corner, printed at the end of the CI log
+   * - R15
+     - The kit draws each device's L with 2 nm and W with 4 nm, unscaled by area, so the first
+       cut's 16/0.13 um latch PMOS, deciding at full Vgs, carried about 70 mV of well imbalance
+       and 150 to 220 mV at the input.
+     - serious
+     - A static preamplifier and one degenerated well-stage pair ahead of the wells; latch PMOS
+       at L = 0.2 um and NMOS at 0.3 um, each side four separate devices so that the length and
+       width draws average. The latch-only bench gives 14.2 mV of sigma in well difference at
+       slow and 15.7 mV at typical (doc/failures.rst). The offset budget of the new slice is not
+       written yet; doc/offset_budget.rst still describes the first cut.
+     - ``trim`` rows on 20 seeds, typical and slow; ``make latch``; ``make offset-budget``
+       (first cut only)
+   * - R16
+     - Latch sizes that hold the offset budget regenerate with 92 to 96 ps at slow against 35 ps.
+     - serious
+     - Sized on the latch-only bench at slow with all four draws: 61.8 ps at slow and 36.9 ps at
+       typical. Recovery at slow stays open behind the trim rows, as the plan orders.
+     - ``make latch``; ``recov.valid_ns`` at slow
+   * - R17
+     - With one trim unit on every slice the outer slices' first step exceeds 2.2 mV.
+     - serious
+     - Not closed. The step is set by the unit's share of the well capacitance over the well
+       stage's gm/I and the preamplifier gain; with 300 ohm of degeneration and 167 fF of well
+       cmim the threshold benches of slices 1, 4 and 7 alone (no mismatch) found a largest step
+       of 1.4 to 2.5 mV at typical and slow.
+     - ``trim.step_mv`` on slices 1, 4 and 7
+   * - R18
+     - The offset total is per slice, with its own slope ratio and the body coefficient at slow.
+     - serious
+     - Not closed: the offset budget generator handles the first cut's instances only.
+     - ``make offset-budget``; ``trim`` rows
+   * - R19
+     - In PD the VDD-side steering switches closed a path through the pairs and the tails; a
+       larger latch charges more a decision.
+     - serious
+     - The steering is gone: the well-stage tail is switched and its bias is pulled low in PD,
+       the preamplifier header is off and its outputs are pulled low. The slices' power is
+       printed per block.
+     - ``pdn.current_ua`` and its per-block figures; ``conv.power_mw`` and its per-block figures
+   * - R20
+     - In PD the preamplifier loads and the well stage leaked through the pairs.
+     - serious
+     - A PMOS header above the loads, off in PD, and NMOS pull-downs on the preamplifier outputs.
+     - ``pdn.current_ua`` (slices)
+   * - R21
+     - A well-stage current that follows the bias spreads the droop x0.61 to x1.77.
+     - serious
+     - The well-stage tail mirrors a diode fed through an rppd from VDD (mazrik_droop), and the
+       wells integrate only from the clock edge until the latch is released, a window of gate
+       delays that stretches at slow while that current falls. A switched capacitor from the
+       clock was tried first and dropped because it has no DC operating point
+       (doc/failures.rst).
+     - ``steps.well_droop_mv`` and ``recov.well_droop_mv`` at every corner
+   * - R22
+     - On the project's bias the preamplifier gain fell to 1.0 on the outer slice at slow.
+     - serious
+     - The loads are rppd like the bias resistor and the pairs run near the current density of
+       the bias core, for constant gm x R_L. No bench prints the gain yet; the trim reach of
+       slices 1, 4 and 7 at slow reflects it.
+     - ``trim`` rows at slow; a gain bench is not built
+   * - R23
+     - Two tails a slice double the nbias load, and the bias settled too late at slow.
+     - serious
+     - Boost and cut re-sized for 14 tail units: nbias settles in 5.2 ns at slow.
+     - ``bias.settle_ns``; ``wake.first_ns`` at every corner
+   * - R24
+     - The study's slice drew 581 uA at typical.
+     - serious
+     - Not closed: the well-stage current flows only during the integration window, but the
+       preamplifier and the wider latch remain.
+     - ``conv.power_mw`` and its per-block figures
    * - S1
      - With an NMOS footer the latch NMOS decide before the PMOS in the wells act, which
        multiplies the NMOS mismatch at the input.
