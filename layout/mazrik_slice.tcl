@@ -1,84 +1,86 @@
 # SIZES
-# Widths are totals as in netlist/mazrik_slice.spice; each is drawn as nf fingers of width/nf.
+# Widths are totals as in netlist/mazrik_slice.spice; each is drawn as nf fingers of width/nf. Devices
+# drawn in two halves (pairs, tails, footer, well-stage tail and switch, equaliser) are merged again by LVS.
 array set size {
-    switch0 {0.4 0.13 1}
-    switch1 {0.75 0.13 1}
-    switch2 {1.5 0.13 1}
-    switch3 {3 0.13 2}
-    switch4 {6 0.13 4}
+    header {8 0.13 4}
+    pulldown {0.3 0.13 1}
+    pair_half {2.1 1 1}
+    pair_dummy {2.1 1 1}
     tail_half {4 1 4}
-    pair_half {1.6 0.5 2}
-    pair_dummy {0.8 0.5 1}
-    steer {1 0.13 1}
-    eval_pull {3 0.13 1}
-    eval_leg {1 0.13 1}
-    eval_n_main {0.5 0.13 1}
-    eval_n_leg {0.2 0.13 1}
-    evalb_p {1 0.13 1}
-    evalb_n {0.5 0.13 1}
-    rst_inv_p {3 0.13 1}
-    rst_inv_n {1.5 0.13 1}
-    rloc_p {4 0.13 2}
-    rloc_n {6 0.13 2}
-    latch_p {16 0.13 8}
-    latch_n {8 0.3 8}
-    header_half {8 0.13 4}
-    clear {6 0.13 2}
-    precharge_well {8 0.13 4}
-    precharge_equal {4 0.13 2}
-    precharge {0.3 0.13 1}
-    precharge_foot {0.3 0.13 1}
-    foot {0.5 0.13 1}
-    sense {0.15 0.13 1}
-    drive_p {0.5 0.13 1}
-    drive_n {0.15 0.13 1}
-    set_reset {1.5 0.13 1}
+    well_pair {12 0.5 4}
+    well_tail_half {8 0.5 4}
+    well_switch_half {8 0.13 4}
+    eval_p {6 0.13 2}
+    eval_n {1.5 0.13 1}
+    eval_inv_p {3 0.13 1}
+    eval_inv_n {1.5 0.13 1}
+    evalk_p {8 0.13 4}
+    evalk_n {4 0.13 2}
+    rst_inv_p {4 0.13 2}
+    rst_inv_n {2 0.13 1}
+    rloc_p {8 0.13 4}
+    rloc_n {8 0.13 4}
+    release_p {24 0.13 8}
+    release_n {12 0.13 4}
+    latch_p {8 0.2 4}
+    latch_n {6 0.3 4}
+    footer_half {8 0.13 4}
+    clear {12 0.13 4}
+    short {2 0.13 1}
+    precharge {16 0.13 8}
+    equal_half {2 0.13 1}
+    cancel_p {2 0.13 1}
+    cancel_n {1 0.13 1}
+    cancel {9 0.13 4}
+    switch0 {0.3 0.13 1}
+    switch1 {0.3 0.13 1}
+    switch2 {0.6 0.13 1}
+    switch3 {1.2 0.13 1}
+    switch4 {2.4 0.13 1}
+    win_p {1 0.13 1}
+    win_n {0.5 0.13 1}
+    keep_top {2 0.13 1}
+    keep_out {1 0.13 1}
+    keep_low {0.5 0.13 1}
+    set_reset {2 0.13 1}
     hold_p {0.5 0.13 1}
     hold_n {0.3 0.13 1}
     buffer_p {1.5 0.13 1}
     buffer_n {0.75 0.13 1}
 }
-set trim_unit 4.1                ;# cmim side
-set well_cap 10.5
-set trim_pitch_x 6.0
-set trim_pitch_y 9.0             ;# room for the series link pad between rows
-set trim_gap 4.0                 ;# slice axis to the first trim column
-
-# Which columns and rows of the 4 x 4 trim grid hold which bit. Bits 0 and 1 are series chains
-# whose unit on the well is the highest of its rows. Bank B is the mirror image.
-set trim_plan {
-    {0 0 4} {0 1 4} {0 2 4} {0 3 4}
-    {1 0 0} {1 1 0} {1 2 0} {1 3 0}
-    {2 0 1} {2 1 1} {2 2 3} {2 3 3}
-    {3 0 dummy} {3 1 dummy} {3 2 dummy} {3 3 2}
+array set resistor {
+    load {1 22}
+    degeneration {0.5 1.8}
 }
+set trim_units {2 2.83 4 5.66 8.3}  ;# cmim sides of bits 0 to 4
+set dummy_unit 2
+set well_cap 7
+set trim_gap_x 1.0               ;# between trim columns
+set trim_row_gap 4.95            ;# room for the series link pad between rows
+set trim_gap 4.0                 ;# slice axis to the first trim column
 set track_pitch 0.7
 set device_gap 1.3
 
 # Interface and readout, left to right, mirrored about the slice axis where they come in pairs.
 set readout_nmos {
-    XKPN sense fp outp vss
-    XKPF foot kp w fp
-    XDPN drive_n dp kp vss
-    XSS set_reset qb dp vss
+    XKPL keep_low kp wn vss
+    XSR set_reset q kp vss
     XLNQ hold_n q qb vss
     XOBN buffer_n therm qb vss
     XLNB hold_n qb q vss
-    XSR set_reset q dn vss
-    XDNN drive_n dn kn vss
-    XKNF foot kn w fn
-    XKNN sense fn outn vss
+    XSS set_reset qb kn vss
+    XKNL keep_low kn wn vss
+    XWIN win_n wn w vss
 }
 set readout_pmos {
-    XKPX precharge_foot fp w vdd
-    XKPP precharge kp w vdd
-    XDPP drive_p dp kp vdd
+    XKPT keep_top kpt wn vdd
+    XKPO keep_out kp outp kpt
     XLPQ hold_p q qb vdd
     XOBP buffer_p therm qb vdd
     XLPB hold_p qb q vdd
-    XDNP drive_p dn kn vdd
-    XKNP precharge kn w vdd
-    XKNX precharge_foot fn w vdd
+    XKNO keep_out kn outn knt
+    XKNT keep_top knt wn vdd
+    XWIP win_p wn w vdd
 }
 set readout_labels {w therm}
 
@@ -130,6 +132,25 @@ proc label_at {name layer x y} {
     box [snap $x] [snap $y] [snap $x] [snap $y]
     label $name c $layer
     port make
+}
+
+# The generator names a cell by a short hash of its parameters, and two sizes can get one name, the
+# second then redrawing the first one's cell. A spare parameter gives it another name.
+array set generated {}
+
+proc generate {type name args} {
+    global generated
+    for {set variant 0} {$variant < 20} {incr variant} {
+        set extra [expr {$variant ? [list variant $variant] : {}}]
+        set parameters [magic::gencell_defaults $type sg13g2 [dict create {*}$args {*}$extra]]
+        set def ${type}_[magic::get_gencell_hash $parameters]
+        if {![info exists generated($def)] || $generated($def) eq [list $type $args]} {
+            set generated($def) [list $type $args]
+            magic::gencell sg13g2::$type $name {*}$args {*}$extra
+            return
+        }
+    }
+    error "no free cell name for $type $args"
 }
 
 # TAPS
@@ -184,8 +205,7 @@ proc mos {name type total_w l nf x y tap args} {
     set mirror [dict get $options -mirror]
     set finger_w [expr {double($total_w) / $nf}]
     box [snap $x] [snap $y] [snap $x] [snap $y]
-    magic::gencell sg13g2::$type $name w $finger_w l $l nf $nf topc 1 botc 0 \
-        conn_gates 1 viagate 0 full_metal 1
+    generate $type $name w $finger_w l $l nf $nf topc 1 botc 0 conn_gates 1 viagate 0 full_metal 1
     select cell $name
     lassign [box values] ix1 iy1 ix2 iy2
     if {$flip} {
@@ -482,119 +502,98 @@ proc route_channel {lower upper track_y0 labels} {
 # (MIM.e), so a top plate is reached only from above, through TopVia2. A link joins the top plate of
 # one unit to the bottom plate (Metal5) of the unit above: TopMetal2 up to a TopMetal1 pad in the
 # gap, then TopVia1 down to a Metal5 tongue of the upper plate.
-proc cap_unit {name cx cy} {
-    global trim_unit
-    set half [expr {($trim_unit + 1.2) / 2.0}]
+proc cap_unit {name unit cx cy} {
+    set half [expr {($unit + 1.2) / 2.0}]
     box [snap [expr {$cx - $half}]] [snap [expr {$cy - $half}]] [snap [expr {$cx - $half}]] [snap [expr {$cy - $half}]]
-    magic::gencell sg13g2::cap_cmim $name w $trim_unit l $trim_unit
+    generate cap_cmim $name w $unit l $unit
 }
 
-proc cap_link {cx cy {tongue 1}} {
-    global trim_unit trim_pitch_y
-    set plate [expr {($trim_unit + 1.2) / 2.0}]
-    set top_plate [expr {$trim_unit / 2.0 - 0.2}]
+proc cap_link {unit pitch cx cy {tongue 1}} {
+    set plate [expr {($unit + 1.2) / 2.0}]
+    set top_plate [expr {$unit / 2.0 - 0.2}]
     set pad_y [expr {$cy + $top_plate + 1.64 + 0.95}]
     via via6 $cx $cy
     vwire m7 $cx [expr {$cy - 1.0}] [expr {$pad_y + 1.0}] 2.0
     via via6 $cx $pad_y
     via via5 $cx $pad_y
     if {$tongue} {
-        rect m5 [expr {$cx - 0.31}] [expr {$pad_y - 0.31}] [expr {$cx + 0.31}] [expr {$cy + $trim_pitch_y - $plate}]
+        rect m5 [expr {$cx - 0.31}] [expr {$pad_y - 0.31}] [expr {$cx + 0.31}] [expr {$cy + $pitch - $plate}]
     }
 }
 
-# side: -1 draws bank A left of the slice axis, +1 draws bank B mirrored on the right.
+# Each bit is a column of three units in series, the unit on the well at the top. A column of dummy
+# units is placed on the inner edge and the well capacitor on the outer one. side: -1 draws bank A left
+# of the slice axis, +1 draws bank B mirrored on the right.
 proc trim_bank {bank side base_y} {
-    global trim_plan trim_pitch_x trim_pitch_y trim_gap trim_unit size well_cap
-    set plate [expr {($trim_unit + 1.2) / 2.0}]
-    set array_y [expr {$base_y + 6.0 + $plate}]
-    array set units {}
-    foreach entry $trim_plan {
-        lassign $entry column row bit
-        set cx [expr {$side * ($trim_gap + $plate + $column * $trim_pitch_x)}]
-        set cy [expr {$array_y + $row * $trim_pitch_y}]
-        lappend units($bit) [list $column $row $cx $cy]
-        cap_unit ${bank}c${column}${row} $cx $cy
-    }
+    global trim_units dummy_unit trim_gap_x trim_row_gap trim_gap size well_cap
+    set largest [tcl::mathfunc::max {*}$trim_units]
+    set pitch [expr {$largest + $trim_row_gap}]
+    set array_y [expr {$base_y + 6.0 + ($largest + 1.2) / 2.0}]
+    set top_y [expr {$array_y + 2 * $pitch + ($largest + 1.2) / 2.0 + 2.0}]
     set well [string map {a wa b wb} $bank]
-    set top_y [expr {$array_y + 3 * $trim_pitch_y + $plate + 2.0}]
-    set wells {}
-    set bottoms {}
-
-    # series chains and parallel groups
-    foreach bit {0 1 2 3 4} {
-        set group [lsort -integer -index 1 $units($bit)]
-        if {$bit <= 1} {
-            for {set i 0} {$i < [llength $group] - 1} {incr i} {
-                lassign [lindex $group $i] column row cx cy
-                cap_link $cx $cy
-            }
-            lappend wells [lindex $group end]
-            lassign [lindex $group 0] column row cx cy
-            lappend bottoms $bit $cx $cy
-        } else {
-            for {set i 0} {$i < [llength $group] - 1} {incr i} {
-                lassign [lindex $group $i] column row cx cy
-                rect m5 [expr {$cx - $plate}] [expr {$cy + $plate}] [expr {$cx + $plate}] [expr {$cy + $trim_pitch_y - $plate}]
-            }
-            foreach unit $group {
-                lappend wells $unit
-            }
-            lassign [lindex $group 0] column row cx cy
-            lappend bottoms $bit $cx $cy
-        }
-    }
-
-    # dummies: plates shorted, tied to vss
-    set dummies [lsort -integer -index 1 $units(dummy)]
-    foreach unit $dummies {
-        lassign $unit column row cx cy
-        if {$unit ne [lindex $dummies end]} {
-            cap_link $cx $cy
-            rect m5 [expr {$cx - $plate}] [expr {$cy + $plate}] [expr {$cx + $plate}] [expr {$cy + $trim_pitch_y - $plate}]
-        } else {
-            cap_link $cx $cy 0
-            rect m5 [expr {$cx - 0.31}] [expr {$cy + $plate}] [expr {$cx + 0.31}] [expr {$cy + $plate + 2.2}]
-        }
-    }
-
-    # well bus on TopMetal2
+    set edge $trim_gap
     set columns {}
-    foreach unit $wells {
-        lassign $unit column row cx cy
-        via via6 $cx $cy
-        dict lappend columns $cx $cy
+    foreach bit [concat dummy {0 1 2 3 4}] unit [concat $dummy_unit $trim_units] {
+        set plate [expr {($unit + 1.2) / 2.0}]
+        set cx [expr {$side * ($edge + $plate)}]
+        set edge [expr {$edge + 2 * $plate + $trim_gap_x}]
+        lappend columns $bit $unit $cx
+        for {set row 0} {$row < 3} {incr row} {
+            cap_unit ${bank}${bit}c${row} $unit $cx [expr {$array_y + $row * $pitch}]
+        }
     }
-    foreach cx [dict keys $columns] {
-        set lowest [tcl::mathfunc::min {*}[dict get $columns $cx]]
-        vwire m7 $cx [expr {$lowest - 1.0}] $top_y 2.0
-    }
-    set xs [lsort -real [dict keys $columns]]
-    hwire m7 $top_y [expr {[lindex $xs 0] - 1.0}] [expr {[lindex $xs end] + 1.0}] 2.0
-    label_at $well m7 [lindex $xs 0] $top_y
+    set outer [expr {$edge - $trim_gap_x}]
 
-    # switches, one under each column, bit 1 shares the column of bit 3
+    # series chains, well bus on TopMetal2
+    set xs {}
+    set bottoms {}
+    foreach {bit unit cx} $columns {
+        set plate [expr {($unit + 1.2) / 2.0}]
+        if {$bit eq "dummy"} {
+            # plates shorted, tied to vss
+            for {set row 0} {$row < 3} {incr row} {
+                set cy [expr {$array_y + $row * $pitch}]
+                if {$row < 2} {
+                    cap_link $unit $pitch $cx $cy
+                    rect m5 [expr {$cx - $plate}] [expr {$cy + $plate}] [expr {$cx + $plate}] [expr {$cy + $pitch - $plate}]
+                } else {
+                    cap_link $unit $pitch $cx $cy 0
+                    rect m5 [expr {$cx - 0.31}] [expr {$cy + $plate}] [expr {$cx + 0.31}] [expr {$cy + $plate + 2.2}]
+                }
+            }
+            set dummy [list $cx $plate]
+            continue
+        }
+        cap_link $unit $pitch $cx $array_y
+        cap_link $unit $pitch $cx [expr {$array_y + $pitch}]
+        set cy [expr {$array_y + 2 * $pitch}]
+        via via6 $cx $cy
+        vwire m7 $cx [expr {$cy - 1.0}] $top_y 2.0
+        lappend xs $cx
+        lappend bottoms $bit $cx $plate
+    }
+
+    # switches, one under each column
     set switch_y [expr {$base_y + 1.5}]
     set devices {}
-    foreach {bit cx cy} $bottoms {
+    foreach {bit cx plate} $bottoms {
         lassign $size(switch$bit) w l nf
-        set offset [expr {$bit == 1 ? 1.4 : ($bit == 3 ? -1.4 : 0.0)}]
-        set device [mos X${bank}${bit}S sg13_lv_nmos $w $l $nf [expr {$cx + $offset * $side - 0.5}] $switch_y vss -mirror [expr {$side > 0}]]
-        dict set devices $bit $device
-        dict set devices y$bit $cy
+        dict set devices $bit [mos X${bank}${bit}S sg13_lv_nmos $w $l $nf [expr {$cx - 0.5}] $switch_y vss -mirror [expr {$side > 0}]]
     }
     set tap_y [dict get [dict get $devices 0] tap_y]
-    # well capacitor outboard of the bank, top plate on the bus, bottom plate to the tap strip
+
+    # well capacitor outboard, top plate on the bus, bottom plate to the tap strip
     set well_half [expr {($well_cap + 1.2) / 2.0}]
-    set outer [expr {$trim_gap + 2 * $plate + 3 * $trim_pitch_x}]
-    set well_x [expr {$side * ($outer + 1.0 + $well_half)}]
+    set well_x [expr {$side * ($outer + 1.5 + $well_half)}]
     set well_y [expr {$top_y - 2.0 - $well_half}]
     box [snap [expr {$well_x - $well_half}]] [snap [expr {$well_y - $well_half}]] \
         [snap [expr {$well_x - $well_half}]] [snap [expr {$well_y - $well_half}]]
-    magic::gencell sg13g2::cap_cmim X[string toupper $bank]CF w $well_cap l $well_cap
+    generate cap_cmim X[string toupper $bank]CF w $well_cap l $well_cap
     via via6 $well_x $well_y
     vwire m7 $well_x [expr {$well_y - 1.0}] $top_y 2.0
-    hwire m7 $top_y [expr {min($well_x, [lindex $xs 0]) - 1.0}] [expr {max($well_x, [lindex $xs end]) + 1.0}] 2.0
+    set xs [lsort -real [concat $xs $well_x]]
+    hwire m7 $top_y [expr {[lindex $xs 0] - 1.0}] [expr {[lindex $xs end] + 1.0}] 2.0
+    label_at $well m7 [lindex $xs 0] $top_y
     set tongue_y [expr {$well_y - $well_half - 0.5}]
     rect m5 [expr {$well_x - 0.3}] $tongue_y [expr {$well_x + 0.3}] [expr {$well_y - $well_half}]
     via via4 $well_x $tongue_y
@@ -603,31 +602,30 @@ proc trim_bank {bank side base_y} {
     set x_right [expr {$side < 0 ? -$trim_gap + 1.0 : $well_x + 1.0}]
     ptap_strip $x_left $x_right $tap_y
     label_at vss m1 [expr {($x_left + $x_right) / 2.0}] [expr {$tap_y + 0.15}]
+    vwire m4 $well_x $tap_y $tongue_y 0.3
+    stack m1 m4 $well_x [expr {$tap_y + 0.15}]
 
     # bottom plates down to the switch drains on Metal4
-    foreach bit {0 1 2 3 4} {
+    foreach {bit cx plate} $bottoms {
         set device [dict get $devices $bit]
         lassign [dict get $device drain] x1 x2 dy
-        set cy [dict get $devices y$bit]
-        set cx [expr {($x1 + $x2) / 2.0}]
-        set via_y [expr {$cy - $plate - 0.5}]
-        rect m5 [expr {$cx - 0.3}] $via_y [expr {$cx + 0.3}] [expr {$cy - $plate}]
-        via via4 $cx $via_y
-        vwire m4 $cx $dy $via_y 0.3
-        stack m2 m4 $cx $dy
+        set dx [expr {($x1 + $x2) / 2.0}]
+        set via_y [expr {$array_y - $plate - 0.5}]
+        rect m5 [expr {min($cx, $dx) - 0.3}] $via_y [expr {max($cx, $dx) + 0.3}] [expr {$array_y - $plate}]
+        via via4 $dx $via_y
+        vwire m4 $dx $dy $via_y 0.3
+        stack m2 m4 $dx $dy
         lassign [dict get $device gate] gx - gy
         label_at t${bank}${bit} m2 $gx $gy
     }
 
-    vwire m4 $well_x $tap_y $tongue_y 0.3
-    stack m1 m4 $well_x [expr {$tap_y + 0.15}]
-
     # dummies to the tap strip
-    lassign [lindex $dummies 0] column row cx cy
+    lassign $dummy cx plate
     set dx [expr {$cx + 2.0 * $side}]
-    rect m5 [expr {$cx - $plate}] [expr {$cy - $plate - 0.5}] [expr {$dx + 0.3}] [expr {$cy - $plate}]
-    via via4 $dx [expr {$cy - $plate - 0.3}]
-    vwire m4 $dx $tap_y [expr {$cy - $plate - 0.3}] 0.3
+    rect m5 [expr {min($cx - $plate, $dx - 0.3)}] [expr {$array_y - $plate - 0.5}] \
+        [expr {max($cx + $plate, $dx + 0.3)}] [expr {$array_y - $plate}]
+    via via4 $dx [expr {$array_y - $plate - 0.3}]
+    vwire m4 $dx $tap_y [expr {$array_y - $plate - 0.3}] 0.3
     stack m1 m4 $dx [expr {$tap_y + 0.15}]
     set inner [expr {$side < 0 ? [lindex $xs end] : [lindex $xs 0]}]
     return [list $x_left $x_right $tap_y $top_y $inner]
@@ -649,8 +647,9 @@ proc device_row {devices type x0 y tap flip} {
         set x [expr {$ix2 + $device_gap}]
         dict lappend pins $drain [dict get $device drain]
         dict lappend pins $gate [dict get $device gate]
+        # a free source of the upside-down row lies beyond its drains, so it leaves on Metal4
         if {$source ne $tap} {
-            dict lappend pins $source [dict get $device source]
+            dict lappend pins $source [concat [dict get $device source] [list {} $flip]]
         }
     }
     return [list $placed $pins [expr {$x - $device_gap}]]
@@ -737,71 +736,98 @@ proc readout {x0 y0 {ext {}}} {
 
 
 # CORE
-# Pairs, tails, steering, local eval and reset, latch, header and precharge: an NMOS row, a channel
-# and an upside-down PMOS row, each drawn outward from the slice axis. The right half is mirrored.
-# The input and reference pairs are split in halves, ABBA between dummies, inside split tails.
+# Preamplifier, well stage, latch, precharge, local eval and reset: an NMOS row, a channel and an
+# upside-down PMOS row, each drawn outward from the slice axis. The right half is the mirror image.
+# Each pair of the preamplifier is split in halves, ABBA between dummies, inside split tails.
 set core_nmos_left {
-    XMNA latch_n outp outn vss
-    XRA clear outp rloc vss
-    XEN2 eval_n_leg evalk outp vss
-    XEN1 eval_n_main evalk evalb vss
-    XEBN evalb_n evalbk evalk vss
-    XSIPW steer wa evalk dip
-    XSIPV steer vdd evalbk dip
-    XSINW steer wb evalk din
-    XSINV steer vdd evalbk din
+    XMNA1 latch_n outp outn ft
+    XMNA2 latch_n outp outn ft
+    XMNA3 latch_n outp outn ft
+    XMNA4 latch_n outp outn ft
+    XFa footer_half ft release vss
+    XWA well_pair wa op sa
+    XWSa well_switch_half wts evalk vss
+    XWTa well_tail_half wt wbias wts
+    XPDP pulldown op pd vss
     XTIb tail_half si nbias vss
     XDI1 pair_dummy vss vss vss
-    XIPb pair_half dip vip si
-    XINb pair_half din vin si
-    XINa pair_half din vin si
-    XIPa pair_half dip vip si
+    XIPb pair_half on vip si
+    XINb pair_half op vin si
+    XINa pair_half op vin si
+    XIPa pair_half on vip si
     XDI2 pair_dummy vss vss vss
     XTIa tail_half si nbias vss
+    XEN1 eval_n ekb evalb vss
+    XEN2 eval_n ekb release vss
+    XEIN eval_inv_n ek1 ekb vss
+    XEON evalk_n evalk ek1 vss
 }
 set core_nmos_right {
-    XMNB latch_n outn outp vss
-    XRB clear outn rloc vss
-    XEN3 eval_n_leg evalk outn vss
+    XMNB1 latch_n outn outp ft
+    XMNB2 latch_n outn outp ft
+    XMNB3 latch_n outn outp ft
+    XMNB4 latch_n outn outp ft
+    XFb footer_half ft release vss
+    XWB well_pair wb on sb
+    XWSb well_switch_half wts evalk vss
+    XWTb well_tail_half wt wbias wts
+    XPDN pulldown on pd vss
+    XTRb tail_half sr nbias vss
+    XDR1 pair_dummy vss vss vss
+    XRPb pair_half op refp sr
+    XRNb pair_half on refn sr
+    XRNa pair_half on refn sr
+    XRPa pair_half op refp sr
+    XDR2 pair_dummy vss vss vss
+    XTRa tail_half sr nbias vss
     XRIN rst_inv_n rstb rst vss
     XRGN1 rloc_n rloc rstb rg
     XRGN2 rloc_n rg preb vss
-    XSRNW steer wa evalk drn
-    XSRNV steer vdd evalbk drn
-    XSRPW steer wb evalk drp
-    XSRPV steer vdd evalbk drp
-    XTRb tail_half sr nbias vss
-    XDR1 pair_dummy vss vss vss
-    XRPb pair_half drp refp sr
-    XRNb pair_half drn refn sr
-    XRNa pair_half drn refn sr
-    XRPa pair_half drp refp sr
-    XDR2 pair_dummy vss vss vss
-    XTRa tail_half sr nbias vss
+    XRLN release_n release rloc vss
+    XPIN cancel_n prebn preb vss
 }
 set core_pmos_left {
-    XHa header_half ps rloc vdd
-    XMPA latch_p outp outn ps
-    XPA precharge_well wa preb vdd
-    XPE precharge_equal wa preb wb
-    XEP1 eval_pull e1 evalb vdd
-    XEP2 eval_leg e2 outp e1
-    XEP3 eval_leg evalk outn e2
-    XEP4 eval_leg e3 outn e1
-    XEP5 eval_leg evalk outp e3
+    XPEa equal_half wa preb wb
+    XPA precharge wa preb vdd
+    XDA cancel wa prebn wa
+    XMPA1 latch_p outp outn vdd
+    XMPA2 latch_p outp outn vdd
+    XMPA3 latch_p outp outn vdd
+    XMPA4 latch_p outp outn vdd
+    XRA clear outp release vdd
+    XRE1 short outp release outn
+    XPH header pt pd vdd
+    XEP1 eval_p e1 evalb vdd
+    XEP2 eval_p ekb release e1
+    XEIP eval_inv_p ek1 ekb vdd
+    XEOP evalk_p evalk ek1 vdd
 }
 set core_pmos_right {
-    XHb header_half ps rloc vdd
-    XMPB latch_p outn outp ps
-    XPB precharge_well wb preb vdd
-    XEBP evalb_p evalbk evalk vdd
+    XPEb equal_half wa preb wb
+    XPB precharge wb preb vdd
+    XDB cancel wb prebn wb
+    XMPB1 latch_p outn outp vdd
+    XMPB2 latch_p outn outp vdd
+    XMPB3 latch_p outn outp vdd
+    XMPB4 latch_p outn outp vdd
+    XRB clear outn release vdd
+    XRE2 short outn release outp
+    XPIP cancel_p prebn preb vdd
     XRIP rst_inv_p rstb rst vdd
     XRGP1 rloc_p rloc rstb vdd
     XRGP2 rloc_p rloc preb vdd
+    XRLP release_p release rloc vdd
 }
-array set floating_well {XMPA wa XMPB wb}
-set core_labels {vip vin refp refn nbias evalb rst preb}
-set unused_ports {wbias pd}
+# rppd under the rows: name, size, ends (inner first), side
+set core_resistors {
+    XLP load pt op -1
+    XRSA degeneration sa wt -1
+    XLN load pt on 1
+    XRSB degeneration sb wt 1
+}
+array set floating_well {XMPA1 wa XMPA2 wa XMPA3 wa XMPA4 wa XMPB1 wb XMPB2 wb XMPB3 wb XMPB4 wb}
+set core_labels {vip vin refp refn nbias wbias pd evalb rst preb}
+set unused_ports {}
 set nmos_axis_gap 2.6           ;# keeps the slice axis free for the lines down to the banks and readout
 set pmos_axis_gap 0.6
 set well_gap 6.0                ;# n-wells of different nets 1.8 um apart (NW.b1), each 2.71 um beyond its devices
@@ -882,8 +908,48 @@ proc well_groups {placed tap_y} {
     return $pins
 }
 
+# Resistors lie in a row under the core, outward from the slice axis, and rise to the channel on
+# Metal4. Stacks inside the channel would land on the tracks of other nets.
+proc place_resistors {y} {
+    global core_resistors resistor
+    set cursor(-1) -3.5
+    set cursor(1) 3.5
+    set pins {}
+    foreach {name key plus minus side} $core_resistors {
+        lassign $resistor($key) w l
+        box [snap $cursor($side)] [snap $y] [snap $cursor($side)] [snap $y]
+        generate rppd $name w $w l $l guard 0 bar 0
+        select cell $name
+        clockwise 90
+        lassign [box values] ix1 iy1 ix2 iy2
+        if {$side < 0} {
+            move w [snap [expr {$ix2 - $cursor($side)}]]
+        } else {
+            move e [snap [expr {$cursor($side) - $ix1}]]
+        }
+        lassign [box values] ix1 iy1 ix2 iy2
+        select clear
+        set cy [snap [expr {($iy1 + $iy2) / 2.0}]]
+        # each head has a Metal2 bar along the body, where the channel picks its spot
+        set reach [expr {min(2.0, max(0.0, 0.5 * ($ix2 - $ix1) - 1.2))}]
+        foreach net [list $plus $minus] head [list [expr {$side < 0 ? $ix2 - 0.19 : $ix1 + 0.19}] \
+                [expr {$side < 0 ? $ix1 + 0.19 : $ix2 - 0.19}]] {
+            set end [expr {$head < ($ix1 + $ix2) / 2.0 ? $head + $reach : $head - $reach}]
+            via via1 $head $cy
+            hwire m2 $cy [expr {min($head, $end)}] [expr {max($head, $end)}] 0.3
+            if {$reach >= 0.7} {
+                dict lappend pins $net [list [snap [expr {min($head, $end) + 0.3}]] [snap [expr {max($head, $end) - 0.3}]] $cy {} 1]
+            } else {
+                dict lappend pins $net [list [snap [expr {$head - 0.05}]] [snap [expr {$head + 0.05}]] $cy {} 1]
+            }
+        }
+        set cursor($side) [expr {($side < 0 ? $ix1 : $ix2) + $side * 2.0}]
+    }
+    return $pins
+}
+
 proc core {y0 ext} {
-    global core_nmos_left core_nmos_right core_pmos_left core_pmos_right core_labels
+    global core_nmos_left core_nmos_right core_pmos_left core_pmos_right core_labels core_resistors
     global track_pitch size nmos_axis_gap pmos_axis_gap
     set nmos [concat [axis_half $core_nmos_left -1 sg13_lv_nmos [expr {$y0 + 1.0}] vss 0 $nmos_axis_gap] \
         [axis_half $core_nmos_right 1 sg13_lv_nmos [expr {$y0 + 1.0}] vss 0 $nmos_axis_gap]]
@@ -927,6 +993,9 @@ proc core {y0 ext} {
     foreach {net pins} [well_groups $pmos $ntap_y] {
         dict lappend pmos_pins $net {*}$pins
     }
+    foreach {net pins} [place_resistors [expr {$y0 - 2.5}]] {
+        dict lappend nmos_pins $net {*}$pins
+    }
     set first [lindex [lsort -real -index 0 [lmap entry $pmos {dict get [lindex $entry 3] bbox}]] 0]
     label_at vdd m1 [expr {[lindex $first 0] - 0.4}] [expr {$ntap_y + 0.15}]
 
@@ -951,8 +1020,6 @@ box 0 0 0 0
 set drawn {}
 set bank_a [trim_bank a -1 0.0]
 set bank_b [trim_bank b 1 0.0]
-lappend drawn {XA[0-4].*} {XB[0-4].*} XCFA XCFB
-lappend drawn XKP. XDP. XSS XLNQ XOBN XOBP XLNB XSR XDN. XKN. XLPQ XLPB
 
 # latch outputs down the slice axis to the readout, wells across to the trim buses
 set meet_y -3.0
@@ -964,7 +1031,7 @@ set readout_spots [readout -13.0 -22.0 [list outp [list [list -4.0 -1.6 $meet_y 
 set vdd_y [expr {$readout_ntap_y + 1.2}]
 rect m1 -0.3 [expr {$readout_ntap_y + 0.3}] 0.3 [expr {$vdd_y + 0.2}]
 # TopMetal2 pads of the two wells 2 um apart (TM2.b)
-set core_spots [core [expr {$bus_y + 3.0}] [list outp [list [list -0.9 -0.9 $meet_y fixed 2]] \
+set core_spots [core [expr {$bus_y + 6.0}] [list outp [list [list -0.9 -0.9 $meet_y fixed 2]] \
     outn [list [list 0.9 0.9 $meet_y fixed 2]] wa [list [list -2.0 -2.0 $bus_y fixed 2]] wb [list [list 2.0 2.0 $bus_y fixed 2]] \
     vdd [list [list 0.0 0.0 $vdd_y fixed 3]]]]
 foreach net {outp outn} {
@@ -980,7 +1047,7 @@ foreach net {wa wb} bank [list $bank_a $bank_b] {
     set edge [lindex $bank 4]
     hwire m7 $bus_y [expr {min($x, $edge) - 1.0}] [expr {max($x, $edge) + 1.0}] 2.0
 }
-lappend drawn XT. XI. XR. {XS[IR][PN][WV]} XE.* XM.* XH XP. XRI. XRG..
+lappend drawn X.*
 
 # ports that the present netlist leaves unconnected still get a labelled pad
 set pad_x -16.0

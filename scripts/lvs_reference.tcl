@@ -1,6 +1,7 @@
 # Usage: tclsh scripts/lvs_reference.tcl NETLIST DRAWN OUT
 # Writes the part of the slice netlist that the layout draws, as a subcircuit of the same name whose
-# ports are the slice ports it touches and every net it shares with the part not drawn yet.
+# ports are the slice ports it touches and every net it shares with the part not drawn yet. Subcircuits
+# of the same file are flattened into it.
 
 if {[llength $argv] != 3} {
     puts stderr "usage: lvs_reference.tcl NETLIST DRAWN OUT"
@@ -20,25 +21,79 @@ proc read_file {path} {
 }
 
 # PARSE
-set name ""
-set ports {}
-set devices {}
+# Every subcircuit of the file is read; the last is the block, and instances of the others inside
+# it are flattened, with the instance name before each device and internal net.
+set subckts {}
+set current ""
 foreach line [split [string map {"\n+" " "} [read_file $netlist_path]] "\n"] {
     set line [string trim [regsub {;.*$} $line ""]]
     if {$line eq "" || [string index $line 0] eq "*"} continue
     set words [regexp -all -inline {\S+} $line]
     set keyword [string tolower [lindex $words 0]]
     if {$keyword eq ".subckt"} {
-        set name [lindex $words 1]
-        set ports [lrange $words 2 end]
+        set current [lindex $words 1]
+        lappend order $current
+        dict set subckts $current ports [lrange $words 2 end]
+        dict set subckts $current devices {}
     } elseif {$keyword eq ".ends"} {
-        break
-    } elseif {[string match {[xX]*} $keyword]} {
-        lappend devices $words
+        set current ""
+    } elseif {$current ne "" && [string match {[xX]*} $keyword]} {
+        dict with subckts $current { lappend devices $words }
     }
 }
-if {$name eq "" || [llength $devices] == 0} {
+if {$subckts eq {}} {
     puts stderr "lvs_reference: no subcircuit in $netlist_path"
+    exit 1
+}
+set name [lindex $order end]
+set ports [dict get $subckts $name ports]
+
+proc flatten {subckts words} {
+    set nets {}
+    set params {}
+    foreach word [lrange $words 1 end] {
+        if {[string first = $word] >= 0} {
+            lappend params $word
+        } else {
+            lappend nets $word
+        }
+    }
+    set model [lindex $nets end]
+    if {![dict exists $subckts $model]} {
+        return [list $words]
+    }
+    set instance [lindex $words 0]
+    set map {}
+    foreach port [dict get $subckts $model ports] net [lrange $nets 0 end-1] {
+        dict set map $port $net
+    }
+    set result {}
+    foreach inner [dict get $subckts $model devices] {
+        set inner_nets {}
+        set inner_rest {}
+        set in_nets 1
+        foreach word [lrange $inner 1 end] {
+            if {[string first = $word] >= 0} { set in_nets 0 }
+            if {$in_nets} { lappend inner_nets $word } else { lappend inner_rest $word }
+        }
+        set mapped {}
+        foreach net [lrange $inner_nets 0 end-1] {
+            lappend mapped [expr {[dict exists $map $net] ? [dict get $map $net] : "${instance}_$net"}]
+        }
+        foreach device [flatten $subckts [concat [list ${instance}_[lindex $inner 0]] $mapped \
+                [lindex $inner_nets end] $inner_rest]] {
+            lappend result $device
+        }
+    }
+    return $result
+}
+
+set devices {}
+foreach words [dict get $subckts $name devices] {
+    lappend devices {*}[flatten $subckts $words]
+}
+if {[llength $devices] == 0} {
+    puts stderr "lvs_reference: no device in $name"
     exit 1
 }
 
