@@ -59,7 +59,7 @@ set trim_gap_x 1.0               ;# between trim columns
 set trim_row_gap 4.95            ;# room for the series link pad between rows
 set trim_gap 4.0                 ;# slice axis to the first trim column
 set track_pitch 0.7
-set device_gap 1.3
+set device_gap 1.6                ;# a gate pad may step 0.25 um outward towards the next drain bar
 
 # Interface and readout, left to right, mirrored about the slice axis where they come in pairs.
 set readout_nmos {
@@ -320,7 +320,7 @@ proc spot_clear {x net spots} {
 }
 
 # Spots are handed out over a whole row in the order of the right ends of the pins' ranges, each
-# pin taking the leftmost spot it can. A pin takes the spot of a pin of its own net across the
+# pin taking the leftmost spot it can, pins from beyond the lower row first. A pin takes the spot of a pin of its own net across the
 # channel where it can reach it.
 proc pin_range {pin} {
     lassign $pin x1 x2 y side
@@ -346,11 +346,44 @@ proc pick_row {pins other} {
             lappend items [list $high $low $net $pin]
         }
     }
+    # in the lower row, pins from beyond the row have the narrowest choice, so they are served first
+    set items [lsort -real -index 0 $items]
+    set outside {}
+    set inside {}
+    foreach item $items {
+        if {$other eq {} && [lindex $item 3 4] ni {"" 0}} {
+            lappend outside $item
+        } else {
+            lappend inside $item
+        }
+    }
     set spots {}
-    foreach item [lsort -real -index 0 $items] {
+    foreach item [concat $outside $inside] {
         lassign $item high low net pin
         lassign $pin x1 x2 y side through
         set found ""
+        # such a pin takes the spot farthest from the narrow ranges (gate pads) of other nets in the row
+        if {$item in $outside && $high > $low} {
+            set best -1
+            for {set x [snap $low]} {$x <= $high} {set x [snap [expr {$x + 0.05}]]} {
+                if {![spot_clear $x $net $spots]} continue
+                set margin 1e9
+                foreach other_item $inside {
+                    lassign $other_item other_high other_low other_net
+                    if {$other_net eq $net || $other_high - $other_low > 1.0} continue
+                    set distance [expr {$x < $other_low ? $other_low - $x : ($x > $other_high ? $x - $other_high : 0.0)}]
+                    set margin [expr {min($margin, $distance)}]
+                }
+                if {$margin > $best} {
+                    set best $margin
+                    set found $x
+                }
+            }
+            if {$found ne ""} {
+                lappend spots [list $net $found $x1 $x2 $y $through]
+                continue
+            }
+        }
         foreach spot $other {
             lassign $spot other_net other_x
             if {$other_net eq $net && $other_x >= $low && $other_x <= $high
@@ -510,7 +543,8 @@ proc cap_unit {name unit cx cy} {
 
 proc cap_link {unit pitch cx cy {tongue 1}} {
     set plate [expr {($unit + 1.2) / 2.0}]
-    set top_plate [expr {$unit / 2.0 - 0.2}]
+    # a small plate is covered by the TopVia2 pad rather than by its own TopMetal1
+    set top_plate [expr {max($unit / 2.0 - 0.2, 0.95)}]
     set pad_y [expr {$cy + $top_plate + 1.64 + 0.95}]
     via via6 $cx $cy
     vwire m7 $cx [expr {$cy - 1.0}] [expr {$pad_y + 1.0}] 2.0
@@ -529,7 +563,8 @@ proc trim_bank {bank side base_y} {
     set largest [tcl::mathfunc::max {*}$trim_units]
     set pitch [expr {$largest + $trim_row_gap}]
     set array_y [expr {$base_y + 6.0 + ($largest + 1.2) / 2.0}]
-    set top_y [expr {$array_y + 2 * $pitch + ($largest + 1.2) / 2.0 + 2.0}]
+    # clear of the link above the top dummy unit (TM2.b)
+    set top_y [expr {$array_y + 2 * $pitch + max(($largest + 1.2) / 2.0 + 2.0, 7.6)}]
     set well [string map {a wa b wb} $bank]
     set edge $trim_gap
     set columns {}
@@ -695,6 +730,9 @@ proc readout {x0 y0 {ext {}}} {
         foreach net [list $drain $gate $source] {
             dict incr uses $net
         }
+    }
+    foreach net [dict keys $ext] {
+        dict incr uses $net
     }
     set tracks 0
     dict for {net count} $uses {
@@ -909,11 +947,12 @@ proc well_groups {placed tap_y} {
 }
 
 # Resistors lie in a row under the core, outward from the slice axis, and rise to the channel on
-# Metal4. Stacks inside the channel would land on the tracks of other nets.
+# Metal4. Stacks inside the channel would land on the tracks of other nets. The generator puts a
+# Metal2 pad on each head.
 proc place_resistors {y} {
     global core_resistors resistor
-    set cursor(-1) -3.5
-    set cursor(1) 3.5
+    set cursor(-1) -4.6
+    set cursor(1) 4.6
     set pins {}
     foreach {name key plus minus side} $core_resistors {
         lassign $resistor($key) w l
@@ -930,20 +969,18 @@ proc place_resistors {y} {
         lassign [box values] ix1 iy1 ix2 iy2
         select clear
         set cy [snap [expr {($iy1 + $iy2) / 2.0}]]
-        # each head has a Metal2 bar along the body, where the channel picks its spot
+        # each head has a Metal2 bar, 1.6 um beyond the body and up to 2 um along it, where the
+        # channel picks its spot
         set reach [expr {min(2.0, max(0.0, 0.5 * ($ix2 - $ix1) - 1.2))}]
         foreach net [list $plus $minus] head [list [expr {$side < 0 ? $ix2 - 0.19 : $ix1 + 0.19}] \
                 [expr {$side < 0 ? $ix1 + 0.19 : $ix2 - 0.19}]] {
-            set end [expr {$head < ($ix1 + $ix2) / 2.0 ? $head + $reach : $head - $reach}]
-            via via1 $head $cy
-            hwire m2 $cy [expr {min($head, $end)}] [expr {max($head, $end)}] 0.3
-            if {$reach >= 0.7} {
-                dict lappend pins $net [list [snap [expr {min($head, $end) + 0.3}]] [snap [expr {max($head, $end) - 0.3}]] $cy {} 1]
-            } else {
-                dict lappend pins $net [list [snap [expr {$head - 0.05}]] [snap [expr {$head + 0.05}]] $cy {} 1]
-            }
+            set inward [expr {$head < ($ix1 + $ix2) / 2.0 ? 1 : -1}]
+            set bar_a [expr {$head - 1.6 * $inward}]
+            set bar_b [expr {$head + $reach * $inward}]
+            hwire m2 $cy [expr {min($bar_a, $bar_b)}] [expr {max($bar_a, $bar_b)}] 0.3
+            dict lappend pins $net [list [snap [expr {min($bar_a, $bar_b) + 0.5}]] [snap [expr {max($bar_a, $bar_b) - 0.5}]] $cy {} 1]
         }
-        set cursor($side) [expr {($side < 0 ? $ix1 : $ix2) + $side * 2.0}]
+        set cursor($side) [expr {($side < 0 ? $ix1 : $ix2) + $side * 3.6}]
     }
     return $pins
 }
