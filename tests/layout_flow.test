@@ -40,6 +40,13 @@ test reference {drawn devices, ports they touch, the net shared with the rest} -
         [read_lines [file join $out ports.txt]]
 } -result {0 {.subckt block in bias vss load} {XN1 XN2} {{in bias vss load}}}
 
+test reference-nested {the last subcircuit is the block, the other one flattened into it} -body {
+    lassign [run lvs_reference.tcl [file join $cases nested.spice] [file join $cases drawn_all.txt] \
+        [file join $out nested.spice]] code output
+    set lines [read_lines [file join $out nested.spice]]
+    list $code [lindex $lines 1] [lsearch -all -inline -regexp $lines {^[xX]}]
+} -result {0 {.subckt top p n vss} {{XT t p vss vss sg13_lv_nmos w=2u l=0.13u} {xcore_XA p n t vss sg13_lv_nmos w=1u l=0.13u} {xcore_XB n p t vss sg13_lv_nmos w=1u l=0.13u}}}
+
 test reference-no-device {empty list of drawn devices} -body {
     lindex [run lvs_reference.tcl [file join $cases block.spice] [file join $cases drawn_empty.txt] \
         [file join $out empty.spice]] 0
