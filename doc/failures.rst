@@ -311,3 +311,38 @@ rppd lost when the GDS is read back
    body, and its GDS output writes no EXTBlock. make layout now adds EXTBlock over the body and
    heads of every rppd, grown by 0.18 um as Magic's own output rule would, after which the same
    layout extracts as rppd w=1u l=21.5u and stays DRC clean.
+
+Generator cells sharing one name
+   Magic names a generated cell by a short hash of its parameters. In the redrawn slice the
+   precharge PMOS (2 um fingers, nf = 8) and the reset PMOS (3 um, nf = 4) hashed to one name, as
+   did the header and the release driver, so the second call redrew the first one's cell. The
+   gate pad lines, placed from the first cell's labels, then crossed the drains of the redrawn
+   cell and LVS found pd, preb, vdd, wa and wb on one net. The layout script now works out the
+   name before each call and adds a spare parameter when it is taken by another size.
+
+Resistor heads stacked inside the channel
+   The first placement stood the preamplifier loads upright beside the rows. Their head stacks
+   landed in the channel, on the Metal3 tracks of other nets that ran past them. The four rppd
+   now lie in a row under the core, and their heads reach the channel on Metal4 like the NMOS row.
+   Their pins are served first, each at the spot farthest from the gate pads of other nets, since
+   the degeneration resistors are too short to offer a wide choice.
+
+Series link pad too close on a small unit (TM1.b)
+   The link pad above a trim unit was placed from the unit's own top plate. A 2 um unit's plate
+   is smaller than the 1.9 um TopVia2 pad over it, so the pad came 1.49 um from that pad. The link
+   now starts from whichever of the two is larger, and the well bus is raised 0.3 um above the
+   top link of the dummy column (TM2.b).
+
+Gate pad stepping onto the next drain bar (M2.b)
+   A gate pad may move 0.25 um outward to find a free spot, and its Metal2 extension then came
+   0.1 um from the drain bar of the device beside it. Devices in a row are now 1.6 um apart.
+
+Readout channel short of two tracks
+   The readout counted only nets used twice in its own rows, so outp and outn, which come from the
+   core, had no room. The top track sat under the PMOS gate pads (M2.b). Nets from beyond the
+   block are now counted too.
+
+Free PMOS sources of the readout routed through the device
+   The interface now has PMOS whose sources are not on the tap strip (kpt and knt). The readout
+   row still brought such sources down on Metal2, across the device's own drain, and LVS found kp
+   on kpt and kn on knt. The readout now sends them on Metal4 as the core does.

@@ -63,19 +63,35 @@ schematic). The run gave no conversion error outside the 5 mV guard band.
 
 The comparator slice is drawn by layout/mazrik_slice.tcl in Magic from the kit's own device
 generators, with every device size a variable at the top of the script. The trim banks sit left
-and right of the slice axis, the core (pairs, tails, steering, latch, precharge, local eval and
-reset) above them and the interface and readout below. Each row of transistors faces a routing
-channel of Metal3 tracks, reached on Metal4 (and on Metal2 from the upper row).
+and right of the slice axis, the core above them and the interface and readout below. Each row of
+transistors faces a routing channel of Metal3 tracks, reached on Metal4 (and on Metal2 from the
+upper row).
+
+- The core's NMOS row holds the latch NMOS and footer at the axis, then the well-stage pair, its
+  tail and switch, and the preamplifier pairs. Each pair is split in halves, placed ABBA between
+  dummies inside its split tail, with the input pair left of the axis and the reference pair
+  mirrored on the right. Local eval and local reset logic fill the outer ends.
+- The core's PMOS row is upside down above the channel. The four latch PMOS of each side sit in
+  their own n-well (WA left, WB right), mirrored about the axis, between the precharge devices
+  and the reset and shorting switches.
+- The two rppd loads and the two degeneration resistors lie in a row under the core.
+- Each trim bit is a column of three units in series, the unit on the well at the top, with its
+  switch underneath. A column of dummy units sits on the inner edge of each bank and the well
+  capacitor on the outer edge. Bank B is the mirror image of bank A.
+
+The slice measures 183.9 x 109.5 um (0.020 mm2), from build/layout/mazrik_slice.gds as made by
+`make layout`.
 
     make layout       # build/layout/mazrik_slice.gds and its extracted netlist
     make drc          # the kit's KLayout deck, one thread
-    make lvs          # netgen with the kit's set-up, against the drawn part of the slice netlist
+    make lvs          # netgen with the kit's set-up, against the slice netlist
     make rules        # our own check of LU.b and the wide-line spacing rules (also in make test)
     make layout-png   # doc/slice_layout.png
 
-The first cut is DRC clean, passes our own rule check, and matches every device of
-netlist/mazrik_slice.spice but the estimated capacitors (cparasitic). signoff/slice.toml judges
-it and carries a planted layout fault.
+The slice is DRC clean in the kit's deck, passes our own rule check, and matches
+netlist/mazrik_slice.spice in LVS, the latch subcircuit flattened into it. signoff/slice.toml
+judges it and carries a planted layout fault. The whole flash of signoff/mazrik.toml simulates
+the slice extracted with its capacitances.
 
 ![Slice layout](doc/slice_layout.png)
 
