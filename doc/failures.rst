@@ -346,3 +346,13 @@ Free PMOS sources of the readout routed through the device
    The interface now has PMOS whose sources are not on the tap strip (kpt and knt). The readout
    row still brought such sources down on Metal2, across the device's own drain, and LVS found kp
    on kpt and kn on knt. The readout now sends them on Metal4 as the core does.
+
+Extracted slice decides one way only
+   On the extracted slice at typical (recov of signoff/slice.toml, slices 1, 4 and 7 on ideal
+   phases) every THERM stays high over the whole threshold search. With vid = 0 on slice 7 the
+   preamplifier and well stage respond as on the schematic (on 0.2 V above op, wb 0.1 V below wa
+   before release), yet outn falls in every conversion. The schematic of the same bench finds all
+   three thresholds within 2 mV of their ideal values. The cause is not found yet. The netlist
+   warns that a falling well pulls its own PMOS drains down through their junctions, and the
+   drawn latch PMOS carry their full drain junctions on the floating wells, so this is the first
+   suspect.
