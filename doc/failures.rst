@@ -355,4 +355,5 @@ Extracted slice decides one way only
    three thresholds within 2 mV of their ideal values. The cause is not found yet. The netlist
    warns that a falling well pulls its own PMOS drains down through their junctions, and the
    drawn latch PMOS carry their full drain junctions on the floating wells, so this is the first
-   suspect.
+   suspect. The extraction also shows the drawn wells out of balance: 55.5 fF in all on wa against
+   45.6 fF on wb, and 7.1 fF from wa to outp against 3.4 fF from wb to outn.
