@@ -352,8 +352,10 @@ Extracted slice decides one way only
    phases) every THERM stays high over the whole threshold search. With vid = 0 on slice 7 the
    preamplifier and well stage respond as on the schematic (on 0.2 V above op, wb 0.1 V below wa
    before release), yet outn falls in every conversion. The schematic of the same bench finds all
-   three thresholds within 2 mV of their ideal values. The cause is not found yet. The netlist
-   warns that a falling well pulls its own PMOS drains down through their junctions, and the
-   drawn latch PMOS carry their full drain junctions on the floating wells, so this is the first
-   suspect. The extraction also shows the drawn wells out of balance: 55.5 fF in all on wa against
-   45.6 fF on wb, and 7.1 fF from wa to outp against 3.4 fF from wb to outn.
+   three thresholds within 2 mV of their ideal values. Two scratch runs of the same transient
+   narrow it down. With the drawn devices but none of the extracted capacitances, slice 7 decides
+   correctly (THERM7 low, THERM1 high). With the capacitances kept and the drawn drain and source
+   junctions replaced by the model's own estimates, outn still falls. The wiring capacitance is
+   therefore the cause. It is out of balance: 55.5 fF in all on wa against 45.6 fF on wb, and
+   7.1 fF from wa to outp against 3.4 fF from wb to outn. The fix, balanced routing of the wells
+   and latch outputs, is still to be drawn.
