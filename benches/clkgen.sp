@@ -11,10 +11,11 @@ vdd vdd 0 {vdd}
 xclkgen clk pd rst evalb w preb vdd 0 mazrik_clkgen
 
 * PHASE LOADS
-* seven slices and their wiring
-xload_evalb evalb 0 cparasitic c=70f
-xload_preb preb 0 cparasitic c=110f
-xload_rst rst 0 cparasitic c=50f
+* Gate charge of seven slices over a full swing plus 25 fF of wire. One slice takes 71 fF on preb,
+* 8 fF on rst, 9.5 fF on evalb and 2.1 fF on w.
+xload_evalb evalb 0 cparasitic c=92f
+xload_preb preb 0 cparasitic c=525f
+xload_rst rst 0 cparasitic c=81f
 xload_w w 0 cparasitic c=40f
 
 .control

@@ -59,7 +59,7 @@ test switchable {each listed instance gets a delvto source on its own control no
 
 test groups-table {the group table of the project reads} -body {
     lindex [perturb::groups [file join $root benches offset_groups.txt]] 3
-} -result {steering {XSIPW XSRNW} {XSINW XSRPW}}
+} -result {well_pair XWA XWB}
 
 test groups-garbled {a row without two sides fails} -body {
     perturb::groups [file join $root tests cases perturb one_side.txt]

@@ -17,6 +17,7 @@ vpd pd 0 pwl(0 0 1 0)
 * SHARED BLOCKS
 xladder vrefp vrefn pd t1 t2 t3 t4 t5 t6 t7 vdda 0 mazrik_ladder
 xbias pd nbias vddb 0 mazrik_bias
+xdroop pd wbias vddb 0 mazrik_droop
 xclkgen clk pd rst evalb w preb vddc 0 mazrik_clkgen
 
 * SLICE 1, OWN INPUT FROM 50 OHM
@@ -27,7 +28,7 @@ vstim_n1 inn1_cm inn1_src pwl(0 0 1 0)
 rsource_p1 inp1_src inp1 50
 rsource_n1 inn1_src inn1 50
 xinsw1 inp1 inn1 pd vip1 vin1 vdda 0 mazrik_insw
-xs1 vip1 vin1 t1 t7 nbias nbias pd rst evalb w preb ta1_0 ta1_1 ta1_2 ta1_3 ta1_4 tb1_0 tb1_1 tb1_2 tb1_3 tb1_4 therm1 vdda 0 mazrik_slice
+xs1 vip1 vin1 t1 t7 nbias wbias pd rst evalb w preb ta1_0 ta1_1 ta1_2 ta1_3 ta1_4 tb1_0 tb1_1 tb1_2 tb1_3 tb1_4 therm1 vdda 0 mazrik_slice
 vta1_0 ta1_0 0 pwl(0 0 1 0)
 vta1_1 ta1_1 0 pwl(0 0 1 0)
 vta1_2 ta1_2 0 pwl(0 0 1 0)
@@ -50,7 +51,7 @@ vstim_n4 inn4_cm inn4_src pwl(0 0 1 0)
 rsource_p4 inp4_src inp4 50
 rsource_n4 inn4_src inn4 50
 xinsw4 inp4 inn4 pd vip4 vin4 vdda 0 mazrik_insw
-xs4 vip4 vin4 t4 t4 nbias nbias pd rst evalb w preb ta4_0 ta4_1 ta4_2 ta4_3 ta4_4 tb4_0 tb4_1 tb4_2 tb4_3 tb4_4 therm4 vdda 0 mazrik_slice
+xs4 vip4 vin4 t4 t4 nbias wbias pd rst evalb w preb ta4_0 ta4_1 ta4_2 ta4_3 ta4_4 tb4_0 tb4_1 tb4_2 tb4_3 tb4_4 therm4 vdda 0 mazrik_slice
 vta4_0 ta4_0 0 pwl(0 0 1 0)
 vta4_1 ta4_1 0 pwl(0 0 1 0)
 vta4_2 ta4_2 0 pwl(0 0 1 0)
@@ -73,7 +74,7 @@ vstim_n7 inn7_cm inn7_src pwl(0 0 1 0)
 rsource_p7 inp7_src inp7 50
 rsource_n7 inn7_src inn7 50
 xinsw7 inp7 inn7 pd vip7 vin7 vdda 0 mazrik_insw
-xs7 vip7 vin7 t7 t1 nbias nbias pd rst evalb w preb ta7_0 ta7_1 ta7_2 ta7_3 ta7_4 tb7_0 tb7_1 tb7_2 tb7_3 tb7_4 therm7 vdda 0 mazrik_slice
+xs7 vip7 vin7 t7 t1 nbias wbias pd rst evalb w preb ta7_0 ta7_1 ta7_2 ta7_3 ta7_4 tb7_0 tb7_1 tb7_2 tb7_3 tb7_4 therm7 vdda 0 mazrik_slice
 vta7_0 ta7_0 0 pwl(0 0 1 0)
 vta7_1 ta7_1 0 pwl(0 0 1 0)
 vta7_2 ta7_2 0 pwl(0 0 1 0)
@@ -89,12 +90,27 @@ xcw_vip7 vip7 0 cparasitic c=20f
 xcw_vin7 vin7 0 cparasitic c=20f
 
 * WIRING AND THE FOUR ABSENT SLICES
-* The phase nets, nbias and the taps carry the wire of the whole flash and the gates of the slices left out.
-xcw_rst rst 0 cparasitic c=80f
-xcw_evalb evalb 0 cparasitic c=45f
-xcw_w w 0 cparasitic c=40f
-xcw_preb preb 0 cparasitic c=150f
-xcw_nbias nbias 0 cparasitic c=600f
+* The phase nets and the taps carry the wire of the whole flash. The gate charge of the slices left out
+* is added to the phase nets (71 fF a slice on preb, 8 fF on rst, 9.5 fF on evalb, 2.1 fF on w), and
+* their tail devices hang on nbias and wbias.
+xcw_rst rst 0 cparasitic c=57f
+xcw_evalb evalb 0 cparasitic c=63f
+xcw_w w 0 cparasitic c=33f
+xcw_preb preb 0 cparasitic c=310f
+xcw_nbias nbias 0 cparasitic c=30f
+xcw_wbias wbias 0 cparasitic c=30f
+xan1 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xan2 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xan3 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xan4 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xan5 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xan6 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xan7 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xan8 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
+xaw1 0 wbias 0 0 sg13_lv_nmos w=16u l=0.5u ng=8
+xaw2 0 wbias 0 0 sg13_lv_nmos w=16u l=0.5u ng=8
+xaw3 0 wbias 0 0 sg13_lv_nmos w=16u l=0.5u ng=8
+xaw4 0 wbias 0 0 sg13_lv_nmos w=16u l=0.5u ng=8
 xcw_t1 t1 0 cparasitic c=10f
 xcw_t2 t2 0 cparasitic c=10f
 xcw_t3 t3 0 cparasitic c=10f
