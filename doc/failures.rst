@@ -187,6 +187,38 @@ Power-down current averaged from a coarse time step
    pdn now integrates each supply current on a capacitor in the deck, which the simulator
    integrates with its own method: 632 nA at a 1 ns step against 609 nA at 5 ps.
 
+Reset and precharge on one gated clock
+   With the new slice the precharge line carries about 525 fF (71 fF of gate a slice and wire)
+   against 110 fF before. On the one gated clock ck_n, rst rose 86 ps and preb 92 ps after CLK
+   and rst fell only 30 ps later without reaching the rail (clkgen, typical, schematic). The
+   slice's local reset is rst or not preb, so rst rising after preb would release the latch for
+   a moment. The preb stage now has a gated clock of its own (ckp_n), and rst rises about 25 ps
+   ahead of preb.
+
+d1 not back low at slow
+   Upsizing the d1 inverter for the wider rst stage left the 1.5 um stacked pull-up of d1b too
+   weak. At slow, d1b was at 0.77 V and d1 at 0.92 V when CLK rose, so rst gave a 0.22 V runt
+   (clkgen, slow, scratch deck). The stack is now 8 um a device.
+
+w width from an rppd and MIM delay
+   An RC delay (rppd into a MIM cap) in place of the long-channel stage was tried to hold the w
+   width over corners. The slow ramp it gives is read by an inverter whose trip point moves with
+   the corner, and the width still stretched 1.55 times from typical to slow (clkgen, typical and
+   slow, scratch deck), no better than the long-channel stage, which was kept.
+
+Precharge and w at slow
+   w stretches 1.3 times and the step from the end of w to the fall of preb 0.9 times from
+   typical to slow, while preb must rise within about 120 ps of the next CLK rise. With w 300 ps
+   wide at typical the precharge was 165 ps at slow (clkgen, slow, schematic). w is now 260 ps
+   wide at typical, which leaves 230 ps of precharge at slow.
+
+Preb header leakage
+   The preb pull-up and its power-down header (96 and 192 um) leak about 250 nA at fast in
+   power-down even stacked, and the clock generator draws 0.98 uA there (pdn, fast, schematic).
+   A 300 um thick-oxide header cut the clock generator alone to 0.53 uA with the clock stopped
+   but delayed preb to 134 ps after CLK (clkgen alone, fast and typical, scratch deck), so it
+   was not kept. Open.
+
 Kickback
 --------
 
