@@ -163,6 +163,23 @@ No threshold at full bank A at slow
    above its ideal threshold (trim bench, slow, no mismatch). With the latch resting at VSS the
    threshold benches of slices 1, 4 and 7 alone found bank A at code 31 on every slice at slow.
 
+Trim rows on the preamplifier slice
+   Three recorded attempts, each with the trim bench (schematic):
+
+   1. First cut, latch PMOS 16/0.13 um: 33 of 40 seeds gave no value, thresholds beyond 400 mV
+      (trim on the whole flash, typical and slow).
+   2. Preamplifier slice with the footed latch: no value at typical on either of two mismatch
+      samples, slice 7 more than 500 mV above its ideal threshold (trim on slices 1, 4 and 7
+      alone).
+   3. Preamplifier slice with the latch at VSS under a header, 300 ohm of degeneration and
+      167 fF of well cmim (trim on slices 1, 4 and 7 alone, typical, two mismatch samples):
+      untrimmed offsets of 30.6 and 83.9 mV at the worst slice, a reach of 15.8 to 47.2 mV with
+      bank A moving some thresholds the wrong way, residuals of 56.6 and 130.9 mV. Without
+      mismatch the same slices trim the right way at typical and slow with steps of 0.4 to 2.5 mV
+      and a reach of 32 to 71 mV. The mismatch of the preamplifier and well stage is not yet
+      broken down, because the offset budget generator reads only the first cut's instances.
+
+
 Input switch and bias
 ---------------------
 

@@ -3,21 +3,23 @@
 Mazrik is a 3-bit, 800 MS/s flash ADC hard macro in IHP SG13G2 for the receive lanes of a PAM-4
 optical link. Seven hot n-well comparators compare a differential input (400 mV peak-to-peak full
 scale, 0.7 V common mode) with seven thresholds 50 mV apart and hand a thermometer code to the lane
-logic. Each comparator's latch has its two PMOS in floating n-wells; the input and reference pairs
-discharge the wells unequally, and the threshold imbalance of the PMOS decides the latch. Each
-comparator carries a 5-bit capacitive offset trim on each well. The macro powers down between
-bursts and wakes within tens of nanoseconds.
+logic. Each comparator subtracts its reference from the input in a static preamplifier, and one
+well-stage pair discharges the two floating n-wells of its latch unequally from the clock edge until
+the latch is released; the threshold imbalance of the latch PMOS then decides it. Each comparator
+carries a 5-bit capacitive offset trim on each well. The macro powers down between bursts and wakes
+within tens of nanoseconds.
 
 ```
-                 +-----------+  vip,vin   +-------------------------------------------+
- INP,INN --50R-->| insw (TG) |----------->| slice k = 1..7                            |
-                 +-----------+            |  input pair --+                           |
- VREFP --PD sw--+                         |               +-> wells WA,WB -> latch    |
-                | ladder, 8 rppd steps -->|  ref pair   --+    -> interface -> readout --> THERM[k]
- VREFN ---------+  taps t1..t7            |  trim banks A,B on the wells              |
-                                          +-------------------------------------------+
- CLK ---> clkgen (PD gating, rst, evalb, w, preb) --------> all slices
- PD  ---> bias (beta multiplier, start-up, wake boost) --nbias--> all tails
+                 +-----------+  vip,vin   +------------------------------------------------+
+ INP,INN --50R-->| insw (TG) |----------->| slice k = 1..7                                 |
+                 +-----------+            |  preamplifier (input and ref pairs, rppd loads) |
+ VREFP --PD sw--+                         |   -> well-stage pair -> wells WA,WB -> latch    |
+                | ladder, 8 rppd steps -->|   -> interface -> readout ---------------------> THERM[k]
+ VREFN ---------+  taps t1..t7            |  trim banks A,B on the wells                   |
+                                          +------------------------------------------------+
+ CLK ---> clkgen (PD gating, rst, evalb, w, preb) ------------> all slices
+ PD  ---> bias (beta multiplier, start-up, wake boost) --nbias--> preamplifier tails
+ PD  ---> droop (rppd current into a diode) ------------wbias--> well-stage tails
 ```
 
 ## Results
@@ -60,6 +62,13 @@ against its input, with the ideal code for the same input (ramp of benches/sim.t
 schematic). The run gave no conversion error outside the 5 mV guard band.
 
 ## Slice layout
+
+The drawn slice follows the revision before the last one, whose latch rested at VDD with a footer
+and whose interface had PMOS inputs. The schematic went back to a latch resting at VSS under a
+header, so LVS of the drawn slice against netlist/mazrik_slice.spice does not match, and the
+whole-flash benches run on the schematic slice (signoff/pending). On the earlier revision the drawn
+slice was DRC clean and matched LVS, but its extraction decided one way at typical because the
+wiring on WA and WB is out of balance (doc/failures.rst).
 
 The comparator slice is drawn by layout/mazrik_slice.tcl in Magic from the kit's own device
 generators, with every device size a variable at the top of the script. The trim banks sit left
