@@ -31,28 +31,30 @@ simulated by `signoff run signoff/mazrik.toml`. Typical is tt, 1.2 V, 27 C; slow
 | Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
 | Ramp, 256 samples at 800 MS/s, errors outside 5 mV | 0 | 0 | | | conv |
-| Random steps, 128 samples at 800 MS/s, errors outside 5 mV | 0 | 0 | | | conv |
-| Random steps, errors outside 10 mV | 0 | 0 | **99** | 0 | steps |
-| Deepest well droop, whole flash | 300 mV | 135 mV | 175 mV | 136 mV | steps |
-| Recovery, 1 mV after 200 mV, slices 1, 4, 7 | 1.25 ns | 1.09 ns | **never valid** | 0.96 ns | recov |
-| Deepest well droop, recovery | 300 mV | 136 mV | 177 mV | 137 mV | recov |
-| Peak kickback at a tap | 1.5 mV | **2.84 mV** | **1.83 mV** | **3.24 mV** | kick |
-| First correct conversion after PD release | 20 ns | 4.7 ns | **search fails** | 4.7 ns | wake |
-| Power-down current | 2 uA | | | **2.74 uA** | pdn |
-| Power at 800 MS/s | 5 mW | **6.30 mW** | | | conv |
-| Bias start-up (supply ramps, PD release) | 1 | 1 | 1 | 1 | bias |
-| Bias settling after PD release, to 1 % | | 5.8 ns | 5.2 ns | 5.7 ns | bias |
-| Trim reach, smaller direction, 20 seeds | 30 mV | **no value on 2 of 2 seeds run** | **no value without mismatch** | | trim |
-| Trim reach without mismatch (`signoff sim` with `--samples 0`) | | 102.5 mV | **no threshold at bank A code 31** | | trim |
-| Largest trim step (codes 0 to 1 and 15 to 16, both banks), without mismatch | | 9.82 mV | | | trim |
-| Offset before and after trim, largest of slices 1, 4 and 7, without mismatch | | 1.22 and 2.09 mV | | | trim |
-| Random steps at 1 GS/s (stretch) | 0 | 61 | | | fast |
+| Random steps, 128 samples at 800 MS/s, errors outside 5 mV | 0 | **3** | | | conv |
+| Random steps, errors outside 10 mV | 0 | 0 | **107** | 0 | steps |
+| Deepest well droop, whole flash | 300 mV | 82 mV | 113 mV | 86 mV | steps |
+| Recovery, 1 mV after 200 mV, slices 1, 4, 7 | 1.25 ns | **never valid** | **never valid** | **never valid** | recov |
+| Deepest well droop, recovery | 300 mV | 149 mV | 164 mV | 161 mV | recov |
+| Peak kickback at a tap | 1.5 mV | 0.22 mV | 0.15 mV | 0.33 mV | kick |
+| Power at 800 MS/s | 5 mW | **9.42 mW** | | | conv |
+| Trim reach, smaller direction, 20 seeds | 30 mV | **-28.2 to -174.4 mV** (17 seeds) | **-46.1 to -380 mV** (4 seeds) | | trim |
+| Untrimmed offset, largest of slices 1, 4 and 7 | | 30.6 to 152.1 mV | 27.3 to 101.0 mV | | trim |
+| Residual offset after the trim search | 3 mV | **56.6 to 319.3 mV** | **59.8 to 476.8 mV** | | trim |
+
+The figures are from one CI run on a clean clone (schematic), read while it was still running:
+the trim rows at slow had 4 of 20 seeds done, and pdn, bias, wake and fast had not started. The
+power-down current (3.99 uA at fast, pdn) and the bias figures (settling 5.8, 5.2 and 5.7 ns)
+are from the block runs of the clock generator and bias before this slice. The slice's trim
+without mismatch (slices 1, 4 and 7 alone on ideal phases, typical and slow) moves the threshold
+the right way with steps of 0.4 to 2.5 mV and a reach of 32 to 71 mV.
 
 Figures in bold miss their limit and stand in signoff/pending with their cause. The crossings of
 the corners (`make crossings`, doc/crossings.rst) miss the power-down current and the kickback in
-all four cases and the recovery with slow devices. The ladder's tap
-errors are -0.07 mV on every tap and the block powers at typical are 3.19 mW for the slices, 2.92
-mW for the clock generator, 0.14 mW for the bias and 0.04 mW from the references (conv). The
+all four cases and the recovery with slow devices, on the first cut's blocks. The ladder's tap
+errors are -0.07 mV on every tap and the block powers at typical are 6.62 mW for the slices, 2.51
+mW for the clock generator, 0.25 mW for the bias and droop blocks and 0.04 mW from the references
+(conv). The
 model and the trim logic are not built yet.
 
 ![Ramp conversion at typical](doc/ramp.png)
