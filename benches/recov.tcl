@@ -6,8 +6,13 @@ source [file join [file dirname [file normalize [info script]]] lib bench.tcl]
 set slices {1 4 7}
 set therm [lmap k $slices {set k therm$k}]
 cd [spice::environment SIGNOFF_DIR]
-set session [spice::open_session recov "Mazrik recovery on slices 1, 4 and 7" \
-    ".include \"[file join $bench::root benches lib three.inc]\""]
+# A caller may set fixture (files to include, from the project root) and title before sourcing this.
+if {![info exists fixture]} {
+    set fixture [list [file join benches lib three.inc]]
+    set title "Mazrik recovery on slices 1, 4 and 7"
+}
+set includes [lmap path $fixture {format ".include \"%s\"" [file join $bench::root $path]}]
+set session [spice::open_session recov $title [join $includes "\n"]]
 
 # THRESHOLDS
 set decide {apply {{inputs} {
