@@ -39,15 +39,16 @@ simulated by `signoff run signoff/mazrik.toml`. Typical is tt, 1.2 V, 27 C; slow
 | Peak kickback at a tap | 1.5 mV | 0.22 mV | 0.15 mV | 0.33 mV | kick |
 | Power at 800 MS/s | 5 mW | **9.42 mW** | | | conv |
 | Power-down current | 2 uA | | | **4.01 uA** | pdn |
-| First correct conversion after PD release | 20 ns | | **search fails** | | wake |
+| First correct conversion after PD release | 20 ns | **22.2 ns** | **search fails** | **22.2 ns** | wake |
 | Bias settling after PD release, to 1 % | | 5.8 ns | 5.2 ns | 5.7 ns | bias |
 | Trim reach, smaller direction, 20 seeds | 30 mV | **-28.2 to -174.4 mV** (17 seeds) | **-46.1 to -380 mV** (4 seeds) | | trim |
 | Untrimmed offset, largest of slices 1, 4 and 7 | | 30.6 to 152.1 mV | 27.3 to 101.0 mV | | trim |
 | Residual offset after the trim search | 3 mV | **56.6 to 319.3 mV** | **59.8 to 476.8 mV** | | trim |
 
 The figures are from one CI run on a clean clone (schematic), read while it was still running:
-the trim rows at slow had 4 of 20 seeds done, wake at typical and fast and the fast bench were
-still running, and the slice's own configuration (signoff/slice.toml) had not started. The slice's trim
+the trim rows at slow had 4 of 20 seeds done when the table was written (12 of the 40 trim runs
+gave no value at all), and the slice's own configuration (signoff/slice.toml) had not finished.
+The stretch row at 1 GS/s gave 34 wrong samples (fast, typical). The slice's trim
 without mismatch (slices 1, 4 and 7 alone on ideal phases, typical and slow) moves the threshold
 the right way with steps of 0.4 to 2.5 mV and a reach of 32 to 71 mV.
 
