@@ -6,6 +6,8 @@ set config [file join $root benches crossings.toml]
 set limits [file join $root signoff mazrik.limits.toml]
 set benches {bias pdn kick recov}
 
+source [file join [file dirname [file normalize [info script]]] rst.tcl]
+
 proc slurp {path} {
     if {![file readable $path]} {
         error "crossings: cannot read $path"
@@ -118,19 +120,6 @@ proc judge {rows figure values} {
     return [list [join $bounds ", "] $verdict]
 }
 
-# An RST list-table from a header row and body rows.
-proc table {header rows} {
-    set lines [list ".. list-table::" "   :header-rows: 1" ""]
-    foreach row [concat [list $header] $rows] {
-        set first 1
-        foreach item $row {
-            lappend lines [string trimright [expr {$first ? "   * - $item" : "     - $item"}]]
-            set first 0
-        }
-    }
-    lappend lines ""
-    return $lines
-}
 
 if {[info script] ne $::argv0} {
     return

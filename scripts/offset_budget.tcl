@@ -8,6 +8,8 @@ set slices {1 4 7}
 set draws {delvto factuo dl dw}
 
 # Sigma of a draw as written, and the unit of its sensitivity.
+source [file join [file dirname [file normalize [info script]]] rst.tcl]
+
 proc shown {draw sigma} {
     switch -- $draw {
         delvto {format "%.2f mV" [expr {1e3 * $sigma}]}
@@ -66,18 +68,6 @@ proc load {path} {
     return [list $nominal $rows]
 }
 
-proc table {header rows} {
-    set lines [list ".. list-table::" "   :header-rows: 1" ""]
-    foreach row [concat [list $header] $rows] {
-        set first 1
-        foreach item $row {
-            lappend lines [string trimright [expr {$first ? "   * - $item" : "     - $item"}]]
-            set first 0
-        }
-    }
-    lappend lines ""
-    return $lines
-}
 
 if {[info script] ne $::argv0} {
     return
