@@ -7,10 +7,10 @@ vt7 t7 0 {vrefn + 0.875 * (vrefp - vrefn)}
 vpd pd 0 0
 
 * PHASES
-* CLK rises at 2 ns and every 1.25 ns after. Eval is CLK high, rst ends 120 ps after the edge, w opens at
+* CLK rises at 2 ns and every 1.25 ns after. Eval is CLK high, rst ends 250 ps after the edge, w opens at
 * the falling edge for 300 ps, and the precharge runs from 285 ps before the edge to 60 ps after it.
 vevalb evalb 0 pulse({vdd} 0 2n 30p 30p 595p 1.25n)
-vrst rst 0 pulse(0 {vdd} 2n 30p 30p 90p 1.25n)
+vrst rst 0 pulse(0 {vdd} 2n 30p 30p 220p 1.25n)
 vw w 0 pulse(0 {vdd} 1.375n 30p 30p 270p 1.25n)
 vpreb preb 0 pulse({vdd} 0 0.465n 30p 30p 315p 1.25n)
 
