@@ -180,6 +180,37 @@ Trim rows on the preamplifier slice
       broken down, because the offset budget generator reads only the first cut's instances.
 
 
+Integration running on into regeneration
+   With evalk taken from the latch release, the well stage stopped one NOR and two inverters after
+   the latch was released, and its pair kept drawing from the wells for another 200 ps while it
+   charged its own source node. In a scratch transient of slices 1, 4 and 7 on ideal phases
+   (typical, vid = 5 mV on slice 4) the well difference was 0.3 to 0.9 mV when the latch was
+   released and 4.5 mV when it decided, so the latch saw mostly what arrived during its own
+   regeneration, together with the pull of each falling well on its own PMOS drain. This is the
+   likely cause of bank A moving thresholds the wrong way under mismatch in the third attempt
+   above. Integration now runs while CLK and rst are both high. ek1, a NAND of evalbn and rst, lifts
+   the pair's sources to VDD - Vt one gate after rst falls, and rloc releases the latch a gate later.
+
+Well capacitance too large for the integration current
+   With 167 fF of cmim a side the well came to about 430 fF with the junctions of the latch,
+   precharge and trim devices (100 uA a side dropped the wells 70 mV in 300 ps, same transient).
+   The balanced droop was 60 to 70 mV and the gain from the input to the well difference 0.4 to 0.8
+   at release, so the latch's 14 to 16 mV of well-referred sigma came to 20 mV or more at the input.
+   The cmim was removed (about 75 fF a well), the precharge switches halved to 8 um and the
+   dummies cut to 3 um, because the smaller well took a 170 mV lift from the precharge without
+   them and a 70 mV fall with the 9 um ones.
+
+Release kick sets the sign of the trim
+   When rloc falls the header lifts the latch's source node by about 0.8 V, and the wells rise 270
+   to 300 mV with it through the PMOS junctions and channels (typical). That lift is larger than
+   the droop of the integration, so a well with more capacitance ends up lower, not higher. With
+   bank A on WA, code 1 moved the thresholds of slices 1, 4 and 7 by -2.6 to -3.2 mV and code 16
+   by -34 to -43 mV (thr, typical, no mismatch). Bank A now sits on WB, so TA still raises the
+   threshold, and each bit is six cmim in series (1.05 fF unit) to bring the first step under
+   2.2 mV: code 1 moves the thresholds by 1.7 to 2.1 mV (same bench). A 40 fF cmim on each well
+   was also tried against the lift: it halved the lift but cut the balanced droop to 67 mV and the
+   gain to the wells from 1.65 to 1.08, and was removed.
+
 Input switch and bias
 ---------------------
 
