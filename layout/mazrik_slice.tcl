@@ -1,13 +1,15 @@
 # SIZES
 # Widths are totals as in netlist/mazrik_slice.spice; each is drawn as nf fingers of width/nf. Devices
-# drawn in two halves (pairs, tails, footer, well-stage tail and switch, equaliser) are merged again by LVS.
+# drawn in two halves (pairs, tails, header, well pair, well-stage tail and switch, equaliser) are merged
+# again by LVS. Dummies are tied to vss and dropped by LVS.
 array set size {
-    header {8 0.13 4}
+    preamp_header {8 0.13 4}
     pulldown {0.3 0.13 1}
     pair_half {2.1 1 1}
     pair_dummy {2.1 1 1}
     tail_half {4 1 4}
-    well_pair {12 0.5 4}
+    well_pair_half {6 0.5 2}
+    well_dummy {3 0.5 1}
     well_tail_half {8 0.5 4}
     well_switch_half {8 0.13 4}
     eval_p {6 0.13 2}
@@ -20,13 +22,11 @@ array set size {
     rst_inv_n {2 0.13 1}
     rloc_p {8 0.13 4}
     rloc_n {8 0.13 4}
-    release_p {24 0.13 8}
-    release_n {12 0.13 4}
     latch_p {8 0.2 4}
     latch_n {6 0.3 4}
-    footer_half {8 0.13 4}
-    clear {12 0.13 4}
-    short {2 0.13 1}
+    latch_dummy {1.5 0.3 1}
+    header_half {16 0.13 8}
+    clear {8 0.13 4}
     precharge {16 0.13 8}
     equal_half {2 0.13 1}
     cancel_p {2 0.13 1}
@@ -37,11 +37,11 @@ array set size {
     switch2 {0.6 0.13 1}
     switch3 {1.2 0.13 1}
     switch4 {2.4 0.13 1}
-    win_p {1 0.13 1}
-    win_n {0.5 0.13 1}
-    keep_top {2 0.13 1}
-    keep_out {1 0.13 1}
-    keep_low {0.5 0.13 1}
+    keep_top {0.5 0.13 1}
+    keep_foot {1 0.13 1}
+    keep_in {1 0.13 1}
+    drive_p {1.5 0.13 1}
+    drive_n {0.3 0.13 1}
     set_reset {2 0.13 1}
     hold_p {0.5 0.13 1}
     hold_n {0.3 0.13 1}
@@ -50,37 +50,48 @@ array set size {
 }
 array set resistor {
     load {1 22}
-    degeneration {0.5 1.8}
+    degeneration {1 1}
 }
-set trim_units {2 2.83 4 5.66 8.3}  ;# cmim sides of bits 0 to 4
+set trim_units {2 2.83 4 5.66 8}  ;# cmim sides of bits 0 to 4
+set trim_series 3                 ;# cmim in series per bit
 set dummy_unit 2
-set well_cap 7
+set well_cap 10.5
+
+# SPACING
 set trim_gap_x 1.0               ;# between trim columns
 set trim_row_gap 4.95            ;# room for the series link pad between rows
 set trim_gap 4.0                 ;# slice axis to the first trim column
 set track_pitch 0.7
 set device_gap 1.6                ;# a gate pad may step 0.25 um outward towards the next drain bar
 
-# Interface and readout, left to right, mirrored about the slice axis where they come in pairs.
-set readout_nmos {
-    XKPL keep_low kp wn vss
-    XSR set_reset q kp vss
+# Interface and readout, outward from the slice axis: the outp side left, the outn side right.
+set readout_nmos_left {
+    XKPN keep_in fp outp vss
+    XKPF keep_foot kp w fp
+    XDPN drive_n dp kp vss
+    XSS set_reset qb dp vss
     XLNQ hold_n q qb vss
     XOBN buffer_n therm qb vss
-    XLNB hold_n qb q vss
-    XSS set_reset qb kn vss
-    XKNL keep_low kn wn vss
-    XWIN win_n wn w vss
 }
-set readout_pmos {
-    XKPT keep_top kpt wn vdd
-    XKPO keep_out kp outp kpt
+set readout_nmos_right {
+    XKNN keep_in fn outn vss
+    XKNF keep_foot kn w fn
+    XDNN drive_n dn kn vss
+    XSR set_reset q dn vss
+    XLNB hold_n qb q vss
+}
+set readout_pmos_left {
+    XKPX keep_top fp w vdd
+    XKPP keep_top kp w vdd
+    XDPP drive_p dp kp vdd
     XLPQ hold_p q qb vdd
     XOBP buffer_p therm qb vdd
+}
+set readout_pmos_right {
+    XKNX keep_top fn w vdd
+    XKNP keep_top kn w vdd
+    XDNP drive_p dn kn vdd
     XLPB hold_p qb q vdd
-    XKNO keep_out kn outn knt
-    XKNT keep_top knt wn vdd
-    XWIP win_p wn w vdd
 }
 set readout_labels {w therm}
 
@@ -312,7 +323,7 @@ proc spot_clear {x net spots} {
     foreach other $spots {
         lassign $other other_net other_x
         set distance [expr {abs($other_x - $x)}]
-        if {$distance < 0.65 && !($other_net eq $net && $distance < 0.001)} {
+        if {$distance < 0.649 && !($other_net eq $net && $distance < 0.001)} {
             return 0
         }
     }
@@ -338,7 +349,9 @@ proc pin_range {pin} {
     return [list [expr {$x1 - 0.3}] [expr {$x2 + 0.3}]]
 }
 
-proc pick_row {pins other} {
+# low_nets gives the rank of the nets whose tracks come first. Their pins through the far row keep clear
+# of every pin of that row but those of nets ranked lower.
+proc pick_row {pins other {low_nets {}}} {
     set items {}
     foreach {net list} $pins {
         foreach pin $list {
@@ -365,7 +378,7 @@ proc pick_row {pins other} {
         # such a pin takes the spot farthest from the narrow ranges (gate pads) of other nets in the row
         if {$item in $outside && $high > $low} {
             set best -1
-            for {set x [snap $low]} {$x <= $high} {set x [snap [expr {$x + 0.05}]]} {
+            for {set x [snap $low]} {$x <= $high + 0.0001} {set x [snap [expr {$x + 0.05}]]} {
                 if {![spot_clear $x $net $spots]} continue
                 set margin 1e9
                 foreach other_item $inside {
@@ -397,10 +410,19 @@ proc pick_row {pins other} {
         # a pin through the far row keeps clear of that row's pins of its own net unless it meets one
         # exactly; other nets there are kept apart by the track order
         set own ""
-        for {set x [snap $low]} {$own eq "" && $x <= $high} {set x [snap [expr {$x + 0.05}]]} {
+        foreach spot $spots {
+            lassign $spot other_net other_x
+            if {$own eq "" && $found eq "" && $other_net eq $net && $other_x >= $low && $other_x <= $high
+                    && [spot_clear $other_x $net $spots]} {
+                set own $other_x
+            }
+        }
+        for {set x [snap $low]} {$own eq "" && $x <= $high + 0.0001} {set x [snap [expr {$x + 0.05}]]} {
             if {[spot_clear $x $net $spots] && ($through eq "" || $through == 0
                     || [spot_clear $x $net [lmap spot $other {
-                        if {[lindex $spot 0] ne $net} continue
+                        set other_net [lindex $spot 0]
+                        if {$other_net ne $net && !([dict exists $low_nets $net] && !([dict exists $low_nets $other_net]
+                                && [dict get $low_nets $other_net] < [dict get $low_nets $net]))} continue
                         set spot
                     }]])} {
                 set own $x
@@ -425,8 +447,10 @@ proc pick_row {pins other} {
 
 # lower, upper: net -> pins ({x1 x2 y ?side? ?through?}) below and above the channel. through: 1 for
 # Metal4 from a Metal2 bar, 2 for a bare Metal4 end beyond the block, 3 for Metal4 from a tap strip.
-proc route_channel {lower upper track_y0 labels} {
-    global track_pitch
+# pairs: nets that share one track, one left of the slice axis and its mirror image right of it.
+# bottom: nets whose tracks come first, from the bottom up, whatever the order found.
+proc route_channel {lower upper track_y0 labels {pairs {}} {bottom {}}} {
+    global track_pitch track_y
 
     # spots
     set picked(lower) [pick_row $lower {}]
@@ -434,7 +458,16 @@ proc route_channel {lower upper track_y0 labels} {
     foreach spot $picked(lower) {
         lappend through $spot
     }
-    set picked(upper) [pick_row $upper $through]
+    set low_nets {}
+    foreach net $bottom {
+        dict set low_nets $net [lsearch $bottom $net]
+    }
+    foreach {left right} $pairs {
+        if {$left in $bottom} {
+            dict set low_nets $right [lsearch $bottom $left]
+        }
+    }
+    set picked(upper) [pick_row $upper $through $low_nets]
     set spots {}
     foreach side {lower upper} {
         foreach spot $picked($side) {
@@ -445,9 +478,16 @@ proc route_channel {lower upper track_y0 labels} {
     }
 
     # track order
+    set group {}
+    foreach spot $spots {
+        dict set group [lindex $spot 0] [lindex $spot 0]
+    }
+    foreach {left right} $pairs {
+        dict set group $right $left
+    }
     set nets {}
     foreach spot $spots {
-        set net [lindex $spot 0]
+        set net [dict get $group [lindex $spot 0]]
         if {$net ni $nets} {
             lappend nets $net
         }
@@ -459,7 +499,7 @@ proc route_channel {lower upper track_y0 labels} {
         foreach b $spots {
             lassign $b net_b side_b xb - - - layer_b
             if {$side_b eq "upper" && $layer_b eq "m4" && $net_a ne $net_b && abs($xa - $xb) < 0.65} {
-                dict lappend below $net_b $net_a
+                dict lappend below [dict get $group $net_b] [dict get $group $net_a]
             }
         }
     }
@@ -483,13 +523,22 @@ proc route_channel {lower upper track_y0 labels} {
             error "channel tracks cannot be ordered: [dict get $below]"
         }
     }
+    set order [concat $bottom [lmap net $order { expr {$net in $bottom ? [continue] : $net} }]]
+    set shield [lsearch $order shield]
+    dict for {net others} $below {
+        foreach other $others {
+            if {[lsearch $order $other] > [lsearch $order $net]} {
+                error "track of $other must lie below that of $net"
+            }
+        }
+    }
 
     # draw
     set tracks {}
     set vias {}
     foreach spot $spots {
         lassign $spot net side x x1 x2 y layer deep
-        set ty [expr {$track_y0 + [lsearch $order $net] * $track_pitch}]
+        set ty [expr {$track_y0 + [lsearch $order [dict get $group $net]] * $track_pitch}]
         if {($x < $x1 || $x > $x2) && $deep != 3} {
             hwire m2 $y [expr {min($x, $x1) - 0.2}] [expr {max($x, $x2) + 0.2}] 0.4
         }
@@ -512,8 +561,9 @@ proc route_channel {lower upper track_y0 labels} {
             dict lappend vias $net,$kind $x
         }
     }
-    foreach net $order {
-        set ty [expr {$track_y0 + [lsearch $order $net] * $track_pitch}]
+    foreach net [dict keys $tracks] {
+        set ty [expr {$track_y0 + [lsearch $order [dict get $group $net]] * $track_pitch}]
+        set track_y($net) $ty
         set xs [lsort -real [dict get $tracks $net]]
         for {set i 1} {$i < [llength $xs]} {incr i} {
             set a [lindex $xs [expr {$i - 1}]]
@@ -526,6 +576,14 @@ proc route_channel {lower upper track_y0 labels} {
         if {$net in $labels} {
             label_at $net m3 [lindex $xs 0] $ty
         }
+    }
+
+    # A shield track runs the width of the channel and meets the vdd line up the slice axis.
+    if {$shield >= 0} {
+        set xs [lsort -real [lmap spot $spots {lindex $spot 2}]]
+        set ty [expr {$track_y0 + $shield * $track_pitch}]
+        hwire m3 $ty [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] 0.3
+        via via3 0.0 $ty
     }
     return $spots
 }
@@ -667,29 +725,8 @@ proc trim_bank {bank side base_y} {
 }
 
 # INTERFACE AND READOUT
-# A row of NMOS on a substrate tap strip, a routing channel, then an upside-down row of PMOS under
-# an n-well tap strip.
-proc device_row {devices type x0 y tap flip} {
-    global size device_gap
-    set x $x0
-    set placed {}
-    set pins {}
-    foreach {name key drain gate source} $devices {
-        lassign $size($key) w l nf
-        set device [mos $name $type $w $l $nf $x $y [expr {$source eq $tap ? $tap : ""}] -flip $flip]
-        dict set placed $name $device
-        lassign [dict get $device bbox] ix1 iy1 ix2 iy2
-        set x [expr {$ix2 + $device_gap}]
-        dict lappend pins $drain [dict get $device drain]
-        dict lappend pins $gate [dict get $device gate]
-        # a free source of the upside-down row lies beyond its drains, so it leaves on Metal4
-        if {$source ne $tap} {
-            dict lappend pins $source [concat [dict get $device source] [list {} $flip]]
-        }
-    }
-    return [list $placed $pins [expr {$x - $device_gap}]]
-}
-
+# An NMOS row on a substrate tap strip, a routing channel, then an upside-down PMOS row under an n-well
+# tap strip, each drawn outward from the slice axis.
 # Pins that have no partner in the block are labelled where they are.
 proc split_lone {lower upper labels} {
     set count {}
@@ -713,20 +750,31 @@ proc split_lone {lower upper labels} {
 }
 
 # ext: net -> pins beyond the block, reached through the PMOS row.
-proc readout {x0 y0 {ext {}}} {
-    global readout_nmos readout_pmos readout_labels track_pitch size readout_ntap_y
-    lassign [device_row $readout_nmos sg13_lv_nmos $x0 [expr {$y0 + 1.0}] vss 0] nmos nmos_pins nmos_end
-    set tap_y [dict get [lindex [dict values $nmos] 0] tap_y]
-    ptap_strip [expr {$x0 - 1.0}] [expr {$nmos_end + 0.5}] $tap_y
-    label_at vss m1 [expr {$x0 - 0.5}] [expr {$tap_y + 0.15}]
-
+proc readout {y0 ext} {
+    global readout_nmos_left readout_nmos_right readout_pmos_left readout_pmos_right readout_labels
+    global track_pitch size readout_ntap_y readout_axis_gap
+    set nmos [concat \
+        [axis_half $readout_nmos_left -1 sg13_lv_nmos [expr {$y0 + 1.0}] vss 0 $readout_axis_gap] \
+        [axis_half $readout_nmos_right 1 sg13_lv_nmos [expr {$y0 + 1.0}] vss 0 $readout_axis_gap]]
+    set x1 1e9
+    set x2 -1e9
     set top -1e9
-    foreach device [dict values $nmos] {
+    foreach entry $nmos {
+        set device [lindex $entry 3]
+        lassign [dict get $device bbox] ix1 iy1 ix2 iy2
+        set x1 [expr {min($x1, $ix1)}]
+        set x2 [expr {max($x2, $ix2)}]
         set top [expr {max($top, [lindex [dict get $device drain] 2])}]
+        set tap_y [dict get $device tap_y]
     }
+    ptap_strip [expr {$x1 - 1.0}] [expr {$x2 + 1.0}] $tap_y
+    label_at vss m1 [expr {$x1 - 0.5}] [expr {$tap_y + 0.15}]
+    set nmos_pins [collect_pins $nmos]
+
+    set all [concat $readout_nmos_left $readout_nmos_right $readout_pmos_left $readout_pmos_right]
     set channel_y [expr {$top + 1.0}]
     set uses {}
-    foreach {name key drain gate source} [concat $readout_nmos $readout_pmos] {
+    foreach {name key drain gate source} $all {
         foreach net [list $drain $gate $source] {
             dict incr uses $net
         }
@@ -741,23 +789,22 @@ proc readout {x0 y0 {ext {}}} {
 
     # PMOS upside down above the channel, tap strip on top
     set tallest 0
-    foreach {name key drain gate source} $readout_pmos {
+    foreach {name key drain gate source} [concat $readout_pmos_left $readout_pmos_right] {
         lassign $size($key) w l nf
         set tallest [expr {max($tallest, double($w) / $nf)}]
     }
     set channel_top [expr {$channel_y + ($tracks - 1) * $track_pitch}]
     set pmos_y [expr {$channel_top + 1.2 + $tallest + 1.0}]
-    lassign [device_row $readout_pmos sg13_lv_pmos $x0 $pmos_y vdd 1] pmos pmos_pins pmos_end
-    set ntap_y [dict get [lindex [dict values $pmos] 0] tap_y]
-    set pmos_bottom 1e9
-    foreach device [dict values $pmos] {
-        set pmos_bottom [expr {min($pmos_bottom, [lindex [dict get $device bbox] 1])}]
-    }
-    rect nwell [expr {$x0 - 1.31}] [expr {$pmos_bottom - 0.1}] [expr {$pmos_end + 0.81}] [expr {$ntap_y + 0.5}]
-    ntap_strip [expr {$x0 - 1.0}] [expr {$pmos_end + 0.5}] $ntap_y
-    label_at vdd m1 [expr {$x0 - 0.5}] [expr {$ntap_y + 0.15}]
+    set pmos [concat \
+        [axis_half $readout_pmos_left -1 sg13_lv_pmos $pmos_y vdd 1 $readout_axis_gap] \
+        [axis_half $readout_pmos_right 1 sg13_lv_pmos $pmos_y vdd 1 $readout_axis_gap]]
+    set ntap_y [dict get [lindex $pmos 0 3] tap_y]
+    well_groups $pmos $ntap_y
+    set first [lindex [lsort -real -index 0 [lmap entry $pmos {dict get [lindex $entry 3] bbox}]] 0]
+    label_at vdd m1 [expr {[lindex $first 0] - 0.4}] [expr {$ntap_y + 0.15}]
     set readout_ntap_y $ntap_y
 
+    set pmos_pins [collect_pins $pmos 1]
     foreach {net pins} $pmos_pins {
         foreach pin $pins {
             if {[lindex $pin 2] < $channel_top + 0.8} {
@@ -769,7 +816,7 @@ proc readout {x0 y0 {ext {}}} {
         dict lappend pmos_pins $net {*}$pins
     }
     lassign [split_lone $nmos_pins $pmos_pins $readout_labels] lower upper
-    return [route_channel $lower $upper $channel_y $readout_labels]
+    return [route_channel $lower $upper $channel_y $readout_labels {outp outn}]
 }
 
 
@@ -778,12 +825,15 @@ proc readout {x0 y0 {ext {}}} {
 # upside-down PMOS row, each drawn outward from the slice axis. The right half is the mirror image.
 # Each pair of the preamplifier is split in halves, ABBA between dummies, inside split tails.
 set core_nmos_left {
-    XMNA1 latch_n outp outn ft
-    XMNA2 latch_n outp outn ft
-    XMNA3 latch_n outp outn ft
-    XMNA4 latch_n outp outn ft
-    XFa footer_half ft release vss
-    XWA well_pair wa op sa
+    XMNA1 latch_n outp outn vss
+    XMNB1 latch_n outn outp vss
+    XMNB2 latch_n outn outp vss
+    XMNA2 latch_n outp outn vss
+    XDLa latch_dummy vss vss vss
+    XRA clear outp rloc vss
+    XWAa well_pair_half wa op sa
+    XWBa well_pair_half wb on sb
+    XDWa well_dummy vss vss vss
     XWSa well_switch_half wts evalk vss
     XWTa well_tail_half wt wbias wts
     XPDP pulldown op pd vss
@@ -796,17 +846,20 @@ set core_nmos_left {
     XDI2 pair_dummy vss vss vss
     XTIa tail_half si nbias vss
     XEN1 eval_n ekb evalb vss
-    XEN2 eval_n ekb release vss
+    XEN2 eval_n ekb rstb vss
     XEIN eval_inv_n ek1 ekb vss
     XEON evalk_n evalk ek1 vss
 }
 set core_nmos_right {
-    XMNB1 latch_n outn outp ft
-    XMNB2 latch_n outn outp ft
-    XMNB3 latch_n outn outp ft
-    XMNB4 latch_n outn outp ft
-    XFb footer_half ft release vss
-    XWB well_pair wb on sb
+    XMNB3 latch_n outn outp vss
+    XMNA3 latch_n outp outn vss
+    XMNA4 latch_n outp outn vss
+    XMNB4 latch_n outn outp vss
+    XDLb latch_dummy vss vss vss
+    XRB clear outn rloc vss
+    XWBb well_pair_half wb on sb
+    XWAb well_pair_half wa op sa
+    XDWb well_dummy vss vss vss
     XWSb well_switch_half wts evalk vss
     XWTb well_tail_half wt wbias wts
     XPDN pulldown on pd vss
@@ -821,40 +874,36 @@ set core_nmos_right {
     XRIN rst_inv_n rstb rst vss
     XRGN1 rloc_n rloc rstb rg
     XRGN2 rloc_n rg preb vss
-    XRLN release_n release rloc vss
     XPIN cancel_n prebn preb vss
 }
 set core_pmos_left {
     XPEa equal_half wa preb wb
     XPA precharge wa preb vdd
     XDA cancel wa prebn wa
-    XMPA1 latch_p outp outn vdd
-    XMPA2 latch_p outp outn vdd
-    XMPA3 latch_p outp outn vdd
-    XMPA4 latch_p outp outn vdd
-    XRA clear outp release vdd
-    XRE1 short outp release outn
-    XPH header pt pd vdd
+    XMPA1 latch_p outp outn ps
+    XMPA2 latch_p outp outn ps
+    XMPA3 latch_p outp outn ps
+    XMPA4 latch_p outp outn ps
+    XHa header_half ps rloc vdd
+    XPH preamp_header pt pd vdd
     XEP1 eval_p e1 evalb vdd
-    XEP2 eval_p ekb release e1
+    XEP2 eval_p ekb rstb e1
     XEIP eval_inv_p ek1 ekb vdd
     XEOP evalk_p evalk ek1 vdd
 }
 set core_pmos_right {
-    XPEb equal_half wa preb wb
+    XPEb equal_half wb preb wa
     XPB precharge wb preb vdd
     XDB cancel wb prebn wb
-    XMPB1 latch_p outn outp vdd
-    XMPB2 latch_p outn outp vdd
-    XMPB3 latch_p outn outp vdd
-    XMPB4 latch_p outn outp vdd
-    XRB clear outn release vdd
-    XRE2 short outn release outp
+    XMPB1 latch_p outn outp ps
+    XMPB2 latch_p outn outp ps
+    XMPB3 latch_p outn outp ps
+    XMPB4 latch_p outn outp ps
+    XHb header_half ps rloc vdd
     XPIP cancel_p prebn preb vdd
     XRIP rst_inv_p rstb rst vdd
     XRGP1 rloc_p rloc rstb vdd
     XRGP2 rloc_p rloc preb vdd
-    XRLP release_p release rloc vdd
 }
 # rppd under the rows: name, size, ends (inner first), side
 set core_resistors {
@@ -865,9 +914,9 @@ set core_resistors {
 }
 array set floating_well {XMPA1 wa XMPA2 wa XMPA3 wa XMPA4 wa XMPB1 wb XMPB2 wb XMPB3 wb XMPB4 wb}
 set core_labels {vip vin refp refn nbias wbias pd evalb rst preb}
-set unused_ports {}
-set nmos_axis_gap 2.6           ;# keeps the slice axis free for the lines down to the banks and readout
-set pmos_axis_gap 0.6
+set nmos_axis_gap 3.8           ;# keeps the slice axis free for the lines down to the banks and readout
+set pmos_axis_gap 1.0
+set readout_axis_gap 0.8
 set well_gap 6.0                ;# n-wells of different nets 1.8 um apart (NW.b1), each 2.71 um beyond its devices
 
 # Places devices outward from the axis on one side; returns placed devices in placement order.
@@ -939,9 +988,9 @@ proc well_groups {placed tap_y} {
         rect nwell [expr {$x1 - 2.71}] [expr {$y1 - 0.1}] [expr {$x2 + 2.71}] [expr {$tap_y + 0.5}]
         ntap_strip [expr {$x1 - 2.4}] [expr {$x2 + 2.4}] $tap_y
         set left [expr {$x2 < 0}]
-        set pin_x [expr {$left ? $x1 - 1.5 : $x2 + 1.5}]
-        dict lappend pins $well [list $pin_x $pin_x [expr {$tap_y + 0.15}] \
-            [expr {$left ? "outward_left" : "outward_right"}] 3]
+        set pin_a [expr {$left ? $x1 - 1.9 : $x2 + 0.8}]
+        set pin_b [expr {$left ? $x1 - 0.8 : $x2 + 1.9}]
+        dict lappend pins $well [list $pin_a $pin_b [expr {$tap_y + 0.15}] {} 3]
     }
     return $pins
 }
@@ -1036,8 +1085,41 @@ proc core {y0 ext} {
     set first [lindex [lsort -real -index 0 [lmap entry $pmos {dict get [lindex $entry 3] bbox}]] 0]
     label_at vdd m1 [expr {[lindex $first 0] - 0.4}] [expr {$ntap_y + 0.15}]
 
-    lassign [split_lone $nmos_pins $pmos_pins $core_labels] lower upper
-    return [route_channel $lower $upper $channel_y $core_labels]
+    lassign [split_lone [mirror_names $nmos_pins] [mirror_names $pmos_pins] $core_labels] lower upper
+    return [route_channel $lower $upper $channel_y $core_labels {wa wb wb_l wa_r outp outn outn_l outp_r} \
+        {outp outn_l wa wb_l shield}]
+}
+
+# WIRING OF THE WELLS AND LATCH OUTPUTS
+# wa and outp keep left of the slice axis and wb and outn right of it, each on the same track as its
+# mirror image. A pin of wa or outp on the right is wired as wa_r or outp_r on its own track and
+# joined to wa or outp below the core, and likewise wb_l and outn_l on the left. This keeps their
+# capacitance equal, which decides the latch.
+array set mirror_name {wa,1 wa_r wb,-1 wb_l outp,1 outp_r outn,-1 outn_l}
+
+proc mirror_names {pins} {
+    global mirror_name
+    set result {}
+    foreach {net list} $pins {
+        foreach pin $list {
+            lassign $pin x1 x2
+            set side [expr {$x1 + $x2 > 0 ? 1 : -1}]
+            set name [expr {[info exists mirror_name($net,$side)] ? $mirror_name($net,$side) : $net}]
+            dict lappend result $name $pin
+        }
+    }
+    return $result
+}
+
+# Joins the Metal4 line at x_from to the one at x_to across the axis at height y: Metal5 on the near
+# side and TopMetal1 on the far side, so that each of a mirrored pair of joins is drawn alike.
+proc cross_axis {x_from x_to y} {
+    via via4 $x_from $y
+    hwire m5 $y $x_from 0.0 0.62
+    via via5 0.0 $y
+    hwire m6 $y 0.0 $x_to 1.66
+    via via5 $x_to $y
+    via via4 $x_to $y
 }
 
 # Finds the Metal4 spot that the channel chose for a pin beyond the block.
@@ -1057,25 +1139,40 @@ box 0 0 0 0
 set drawn {}
 set bank_a [trim_bank a -1 0.0]
 set bank_b [trim_bank b 1 0.0]
-
-# latch outputs down the slice axis to the readout, wells across to the trim buses
-set meet_y -3.0
 set bus_y [lindex $bank_a 3]
-set readout_spots [readout -13.0 -22.0 [list outp [list [list -4.0 -1.6 $meet_y {} 2]] \
-    outn [list [list 1.6 4.5 $meet_y {} 2]]]]
+
+# latch outputs down the slice axis to the readout
+set meet_y -3.0
+set readout_spots [readout -22.0 [list outp [list [list -4.3 -1.6 $meet_y {} 2]] \
+    outn [list [list 1.6 4.3 $meet_y {} 2]]]]
 
 # vdd of the core comes down the axis onto a tab of the readout's tap strip
 set vdd_y [expr {$readout_ntap_y + 1.2}]
 rect m1 -0.3 [expr {$readout_ntap_y + 0.3}] 0.3 [expr {$vdd_y + 0.2}]
-# TopMetal2 pads of the two wells 2 um apart (TM2.b)
-set core_spots [core [expr {$bus_y + 6.0}] [list outp [list [list -0.9 -0.9 $meet_y fixed 2]] \
-    outn [list [list 0.9 0.9 $meet_y fixed 2]] wa [list [list -2.0 -2.0 $bus_y fixed 2]] wb [list [list 2.0 2.0 $bus_y fixed 2]] \
-    vdd [list [list 0.0 0.0 $vdd_y fixed 3]]]]
+
+# Axis lines, 0.65 um apart: vdd, outp and outn, their mirror names, wa and wb, theirs. The joins
+# across the axis sit between the banks and the core, 3.4 um apart for TopMetal1 (TM1.b).
+set join_y [expr {$bus_y + 3.5}]
+set core_y [expr {$join_y + 4 * 3.4 + 2.0}]
+set core_spots [core $core_y [list \
+    vdd [list [list 0.0 0.0 $vdd_y fixed 3]] \
+    outp [list [list -0.7 -0.7 $meet_y fixed 2]] outn [list [list 0.7 0.7 $meet_y fixed 2]] \
+    outn_l [list [list -1.35 -1.35 [expr {$join_y + 6.8}] fixed 2]] \
+    outp_r [list [list 1.35 1.35 [expr {$join_y + 6.8}] fixed 2]] \
+    wa [list [list -2.0 -2.0 $bus_y fixed 2]] wb [list [list 2.0 2.0 $bus_y fixed 2]] \
+    wb_l [list [list -2.65 -2.65 $join_y fixed 2]] wa_r [list [list 2.65 2.65 $join_y fixed 2]]]]
+cross_axis -2.0 2.65 $join_y
+cross_axis 2.0 -2.65 [expr {$join_y + 3.4}]
+cross_axis -0.7 1.35 [expr {$join_y + 6.8}]
+cross_axis 0.7 -1.35 [expr {$join_y + 10.2}]
+
 foreach net {outp outn} {
     set x_low [ext_spot $readout_spots $net $meet_y]
     set x_high [ext_spot $core_spots $net $meet_y]
     hwire m4 $meet_y [expr {min($x_low, $x_high) - 0.15}] [expr {max($x_low, $x_high) + 0.15}] 0.3
 }
+
+# wells across to the trim buses on TopMetal2, pads 2 um apart (TM2.b)
 foreach net {wa wb} bank [list $bank_a $bank_b] {
     set x [ext_spot $core_spots $net $bus_y]
     via via4 $x $bus_y
@@ -1085,14 +1182,7 @@ foreach net {wa wb} bank [list $bank_a $bank_b] {
     hwire m7 $bus_y [expr {min($x, $edge) - 1.0}] [expr {max($x, $edge) + 1.0}] 2.0
 }
 lappend drawn X.*
-
-# ports that the present netlist leaves unconnected still get a labelled pad
-set pad_x -16.0
-foreach port $unused_ports {
-    rect m2 [expr {$pad_x - 0.3}] -21.0 [expr {$pad_x + 0.3}] -20.4
-    label_at $port m2 $pad_x -20.7
-    set pad_x [expr {$pad_x - 1.2}]
-}
+foreach n [lsort [array names track_y]] { puts "TRACK $n $track_y($n)" }
 
 file mkdir $out_dir
 gds write $out_dir/mazrik_slice.gds
