@@ -351,7 +351,7 @@ proc pin_range {pin} {
 
 # low_nets gives the rank of the nets whose tracks come first. Their pins through the far row keep clear
 # of every pin of that row but those of nets ranked lower.
-proc pick_row {pins other {low_nets {}}} {
+proc pick_row {pins other {low_nets {}} {taken {}}} {
     set items {}
     foreach {net list} $pins {
         foreach pin $list {
@@ -370,7 +370,7 @@ proc pick_row {pins other {low_nets {}}} {
             lappend inside $item
         }
     }
-    set spots {}
+    set spots $taken
     foreach item [concat $outside $inside] {
         lassign $item high low net pin
         lassign $pin x1 x2 y side through
@@ -442,7 +442,54 @@ proc pick_row {pins other {low_nets {}}} {
         }
         lappend spots [list $net $found $x1 $x2 $y [expr {$through eq "" ? 0 : $through}]]
     }
-    return $spots
+    return [lrange $spots [llength $taken] end]
+}
+
+# MIRRORED SPOTS
+# In a mirrored block the right half picks its spots as the mirror image of the left, outward from the
+# axis, so that a net and its mirror image get equal wiring.
+proc mirror_pins {pins} {
+    set result {}
+    foreach {net list} $pins {
+        foreach pin $list {
+            set rest [lrange $pin 3 end]
+            if {[llength $rest]} {
+                lset rest 0 [string map {outward_left outward_right outward_right outward_left} \
+                    [expr {[lindex $rest 0] in {1 -1} ? -[lindex $rest 0] : [lindex $rest 0]}]]
+            }
+            dict lappend result $net [concat [list [expr {-[lindex $pin 1]}] [expr {-[lindex $pin 0]}] \
+                [lindex $pin 2]] $rest]
+        }
+    }
+    return $result
+}
+
+proc mirror_spots {spots} {
+    lmap spot $spots {
+        lassign $spot net x x1 x2 y through
+        list $net [expr {-$x}] [expr {-$x2}] [expr {-$x1}] $y $through
+    }
+}
+
+# side -1: pins left of the axis and on it; side 1: pins right of it
+proc half_pins {pins side} {
+    set result {}
+    foreach {net list} $pins {
+        foreach pin $list {
+            set centre [expr {[lindex $pin 0] + [lindex $pin 1]}]
+            if {$side < 0 ? $centre <= 0.001 : $centre > 0.001} {
+                dict lappend result $net $pin
+            }
+        }
+    }
+    return $result
+}
+
+proc pick_halves {pins other low_nets} {
+    set left [pick_row [half_pins $pins -1] $other $low_nets]
+    set near [lmap spot $left { expr {[lindex $spot 1] > -0.65 ? $spot : [continue]} }]
+    set right [pick_row [mirror_pins [half_pins $pins 1]] [mirror_spots $other] $low_nets [mirror_spots $near]]
+    return [concat $left [mirror_spots $right]]
 }
 
 # lower, upper: net -> pins ({x1 x2 y ?side? ?through?}) below and above the channel. through: 1 for
@@ -453,11 +500,6 @@ proc route_channel {lower upper track_y0 labels {pairs {}} {bottom {}}} {
     global track_pitch track_y
 
     # spots
-    set picked(lower) [pick_row $lower {}]
-    set through {}
-    foreach spot $picked(lower) {
-        lappend through $spot
-    }
     set low_nets {}
     foreach net $bottom {
         dict set low_nets $net [lsearch $bottom $net]
@@ -467,7 +509,13 @@ proc route_channel {lower upper track_y0 labels {pairs {}} {bottom {}}} {
             dict set low_nets $right [lsearch $bottom $left]
         }
     }
-    set picked(upper) [pick_row $upper $through $low_nets]
+    if {$pairs eq {}} {
+        set picked(lower) [pick_row $lower {}]
+        set picked(upper) [pick_row $upper $picked(lower) $low_nets]
+    } else {
+        set picked(lower) [pick_halves $lower {} {}]
+        set picked(upper) [pick_halves $upper $picked(lower) $low_nets]
+    }
     set spots {}
     foreach side {lower upper} {
         foreach spot $picked($side) {
@@ -1182,7 +1230,6 @@ foreach net {wa wb} bank [list $bank_a $bank_b] {
     hwire m7 $bus_y [expr {min($x, $edge) - 1.0}] [expr {max($x, $edge) + 1.0}] 2.0
 }
 lappend drawn X.*
-foreach n [lsort [array names track_y]] { puts "TRACK $n $track_y($n)" }
 
 file mkdir $out_dir
 gds write $out_dir/mazrik_slice.gds
