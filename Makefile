@@ -11,7 +11,7 @@ PYTHON_EXE ?= python3
 LAYOUT_DIR := build/layout
 SLICE_GDS := $(LAYOUT_DIR)/mazrik_slice.gds
 
-.PHONY: all stimuli sim crossings offset-budget latch unit test clean layout drc lvs check-layout rules layout-png
+.PHONY: all stimuli sim crossings offset-budget latch unit test clean layout drc lvs check-layout rules layout-png balance
 
 all: test
 
@@ -82,7 +82,12 @@ lvs: $(SLICE_GDS)
 	grep 'Final result\|Property errors\|port errors' lvs.out; \
 	grep -q 'Final result: Circuits match uniquely\.$$' lvs.out && ! grep -q 'Property errors\|port errors' lvs.out
 
-check-layout: drc lvs rules
+check-layout: drc lvs rules balance
+
+# Wiring capacitance of wa against wb and outp against outn, from sign-off's extraction.
+balance: $(SLICE_GDS)
+	$(SIGNOFF) extract signoff/slice.toml mazrik_slice
+	tclsh scripts/wiring_balance.tcl build/extracted/mazrik_slice.spice
 
 rules: $(SLICE_GDS)
 	$(PYTHON_EXE) scripts/layout_rules.py $(SLICE_GDS)

@@ -661,16 +661,17 @@ proc cap_link {unit pitch cx cy {tongue 1}} {
     }
 }
 
-# Each bit is a column of three units in series, the unit on the well at the top. A column of dummy
+# Each bit is a column of trim_series units in series, the unit on the well at the top. A column of dummy
 # units is placed on the inner edge and the well capacitor on the outer one. side: -1 draws bank A left
 # of the slice axis, +1 draws bank B mirrored on the right.
 proc trim_bank {bank side base_y} {
-    global trim_units dummy_unit trim_gap_x trim_row_gap trim_gap size well_cap
+    global trim_units trim_series dummy_unit trim_gap_x trim_row_gap trim_gap size well_cap
     set largest [tcl::mathfunc::max {*}$trim_units]
+    set last [expr {$trim_series - 1}]
     set pitch [expr {$largest + $trim_row_gap}]
     set array_y [expr {$base_y + 6.0 + ($largest + 1.2) / 2.0}]
     # clear of the link above the top dummy unit (TM2.b)
-    set top_y [expr {$array_y + 2 * $pitch + max(($largest + 1.2) / 2.0 + 2.0, 7.6)}]
+    set top_y [expr {$array_y + $last * $pitch + max(($largest + 1.2) / 2.0 + 2.0, 7.6)}]
     set well [string map {a wa b wb} $bank]
     set edge $trim_gap
     set columns {}
@@ -679,7 +680,7 @@ proc trim_bank {bank side base_y} {
         set cx [expr {$side * ($edge + $plate)}]
         set edge [expr {$edge + 2 * $plate + $trim_gap_x}]
         lappend columns $bit $unit $cx
-        for {set row 0} {$row < 3} {incr row} {
+        for {set row 0} {$row < $trim_series} {incr row} {
             cap_unit ${bank}${bit}c${row} $unit $cx [expr {$array_y + $row * $pitch}]
         }
     }
@@ -692,9 +693,9 @@ proc trim_bank {bank side base_y} {
         set plate [expr {($unit + 1.2) / 2.0}]
         if {$bit eq "dummy"} {
             # plates shorted, tied to vss
-            for {set row 0} {$row < 3} {incr row} {
+            for {set row 0} {$row < $trim_series} {incr row} {
                 set cy [expr {$array_y + $row * $pitch}]
-                if {$row < 2} {
+                if {$row < $last} {
                     cap_link $unit $pitch $cx $cy
                     rect m5 [expr {$cx - $plate}] [expr {$cy + $plate}] [expr {$cx + $plate}] [expr {$cy + $pitch - $plate}]
                 } else {
@@ -705,9 +706,10 @@ proc trim_bank {bank side base_y} {
             set dummy [list $cx $plate]
             continue
         }
-        cap_link $unit $pitch $cx $array_y
-        cap_link $unit $pitch $cx [expr {$array_y + $pitch}]
-        set cy [expr {$array_y + 2 * $pitch}]
+        for {set row 0} {$row < $last} {incr row} {
+            cap_link $unit $pitch $cx [expr {$array_y + $row * $pitch}]
+        }
+        set cy [expr {$array_y + $last * $pitch}]
         via via6 $cx $cy
         vwire m7 $cx [expr {$cy - 1.0}] $top_y 2.0
         lappend xs $cx

@@ -92,4 +92,49 @@ test extblock-missing {missing layout} -body {
     extblock absent.gds
 } -result 1
 
+# WIRING BALANCE
+proc balance {path} {
+    global root
+    set code [catch {exec tclsh [file join $root scripts wiring_balance.tcl] $path 2>@1} output]
+    return [list $code $output]
+}
+
+proc write_case {name text} {
+    global out
+    set path [file join $out $name]
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+    return $path
+}
+
+test balance {sums in every unit, both pairs within 2 %} -body {
+    balance [file join $cases balance.spice]
+} -result {0 {wa      52.00 fF  wb      53.00 fF   1.90 %  ok
+outp    52.00 fF  outn    52.00 fF   0.00 %  ok}}
+
+test balance-wa-heavy {wa 2.5 % above wb} -body {
+    lindex [balance [write_case heavy.spice "C0 wa 0 40.5f\nC1 wb 0 39.5f\nC2 outp 0 1f\nC3 outn 0 1f"]] 0
+} -result 1
+
+test balance-wb-heavy {wb 2.5 % above wa} -body {
+    lindex [balance [write_case light.spice "C0 wa 0 39.5f\nC1 wb 0 40.5f\nC2 outp 0 1f\nC3 outn 0 1f"]] 0
+} -result 1
+
+test balance-outputs {outn twice outp} -body {
+    lindex [balance [write_case outputs.spice "C0 wa 0 1f\nC1 wb 0 1f\nC2 outp 0 1f\nC3 outn 0 2f"]] 0
+} -result 1
+
+test balance-missing-net {no capacitance on outn} -body {
+    lindex [balance [write_case no_outn.spice "C0 wa 0 1f\nC1 wb 0 1f\nC2 outp 0 1f"]] 0
+} -result 1
+
+test balance-garbled {value that is no number} -body {
+    lindex [balance [write_case garbled.spice "C0 wa 0 1f\nC1 wb 0 1x\nC2 outp 0 1f\nC3 outn 0 1f"]] 0
+} -result 1
+
+test balance-missing-file {missing extraction} -body {
+    lindex [balance [file join $cases absent.spice]] 0
+} -result 1
+
 cleanupTests
