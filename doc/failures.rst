@@ -503,3 +503,46 @@ Extracted slice decides one way only
    therefore the cause. It is out of balance: 55.5 fF in all on wa against 45.6 fF on wb, and
    7.1 fF from wa to outp against 3.4 fF from wb to outn. The fix, balanced routing of the wells
    and latch outputs, is still to be drawn.
+
+Redrawn slice: well and output wiring out of balance
+   The slice was redrawn for the latch at VSS under a shared header, with the wells, their PMOS
+   and the latch outputs mirrored about the slice axis. Each of wa, wb, outp and outn keeps to
+   its own half on one Metal3 track, shared with its mirror image, and a pin on the other half
+   joins it below the core. The first drawing still gave wa 75.25 against wb 77.29 fF and outp
+   101.94 against outn 104.50 fF (sign-off's extraction, summed over every capacitor of the
+   net). The tracks next to the shared ones belonged to other nets that ran further on one side
+   than on the other, such as pt beside outn_l (5.1 fF against 0.7 fF on the outp side). The
+   four shared tracks now lie at the bottom of the channel, under a shield track tied to vdd
+   that spans the channel, which gave wa 76.67 against 77.61 fF and outp 98.80 against 98.91 fF.
+
+Channel spots picked from the left on both halves
+   Spots were handed out left to right over the whole row, each pin taking the leftmost free
+   one, so pins on the right half moved towards the axis while their mirror images moved away
+   from it. The right half now picks its spots as the mirror image of the left: wa 77.89 against
+   wb 78.05 fF and outp 99.22 against outn 99.57 fF (make balance).
+
+Forced track order against the through pins
+   With the shared tracks forced to the bottom, three pins coming down through the PMOS row
+   landed within 0.65 um of lower pins of other nets, which would have put two Metal4 lines on
+   one spot (the equaliser source beside the vdd line up the axis, the wa well tap beside a
+   well-stage tail pin, the wb well tap beside a pin of op). A through pin of a bottom net now
+   keeps clear of every pin of the other row whose net lies above it, the PMOS row starts 1 um
+   from the axis, and a well tap may take its pin anywhere along 1.1 um of its strip.
+
+Axis lines one rounding step too close
+   The lines up the slice axis sit exactly 0.65 um apart, the pitch of the channel spots. The
+   spacing test read 0.6499 um for two of them, and a fixed spot at 0.7 um snapped to a value
+   just past its own range, so the script found no spot for it. Both tests now allow for the
+   rounding.
+
+Shared spot missed by the search grid
+   The source of a well-pair half could not share the spot of the degeneration resistor of the
+   same net, because the search steps by 0.05 um from the end of the range and stepped past it,
+   and every other spot lay within 0.65 um of it. A pin now tries the spots of its own net in
+   the row first.
+
+Notches in the joins across the axis (M5.b, TM1.b)
+   Each join across the axis runs on Metal5 to a TopVia1 on the axis and on TopMetal1 beyond it.
+   A 0.3 um Metal5 line between a 0.4 um via pad and a 0.62 um TopVia1 pad, and a 1.64 um
+   TopMetal1 line beside a 1.66 um pad, left notches under the minimum spacing. Each line is now
+   as wide as its pads.

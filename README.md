@@ -68,44 +68,59 @@ schematic). The run gave no conversion error outside the 5 mV guard band.
 
 ## Slice layout
 
-The drawn slice follows the revision before the last one, whose latch rested at VDD with a footer
-and whose interface had PMOS inputs. The schematic went back to a latch resting at VSS under a
-header, so LVS of the drawn slice against netlist/mazrik_slice.spice does not match, and the
-whole-flash benches run on the schematic slice (signoff/pending). On the earlier revision the drawn
-slice was DRC clean and matched LVS, but its extraction decided one way at typical because the
-wiring on WA and WB is out of balance (doc/failures.rst).
-
 The comparator slice is drawn by layout/mazrik_slice.tcl in Magic from the kit's own device
-generators, with every device size a variable at the top of the script. The trim banks sit left
-and right of the slice axis, the core above them and the interface and readout below. Each row of
-transistors faces a routing channel of Metal3 tracks, reached on Metal4 (and on Metal2 from the
-upper row).
+generators. Every device size the script draws is in the table at its top, so a change of the
+trim units, the well stage or the precharge is made there and the rest of the slice follows. The
+trim banks sit left and right of the slice axis, the core above them and the interface and readout
+below. Each row of transistors faces a routing channel of Metal3 tracks, reached on Metal4 (and on
+Metal2 from the upper row), and each row is drawn outward from the axis.
 
-- The core's NMOS row holds the latch NMOS and footer at the axis, then the well-stage pair, its
-  tail and switch, and the preamplifier pairs. Each pair is split in halves, placed ABBA between
-  dummies inside its split tail, with the input pair left of the axis and the reference pair
-  mirrored on the right. Local eval and local reset logic fill the outer ends.
+- The core's NMOS row holds the latch NMOS at the axis, common-centroid (ABBA on the left, BAAB on
+  the right) between dummies, then the reset NMOS, the well-stage pair split in halves and placed
+  the same way, its tail and switch, and the preamplifier pairs. Each preamplifier pair is split in
+  halves, placed ABBA between dummies inside its split tail, with the input pair left of the axis
+  and the reference pair mirrored on the right. Local eval and local reset logic fill the outer ends.
 - The core's PMOS row is upside down above the channel. The four latch PMOS of each side sit in
-  their own n-well (WA left, WB right), mirrored about the axis, between the precharge devices
-  and the reset and shorting switches.
+  their own n-well (wa left, wb right), mirrored about the axis, between the precharge devices and
+  the header, which is split in halves.
 - The two rppd loads and the two degeneration resistors lie in a row under the core.
-- Each trim bit is a column of three units in series, the unit on the well at the top, with its
-  switch underneath. A column of dummy units sits on the inner edge of each bank and the well
-  capacitor on the outer edge. Bank B is the mirror image of bank A.
+- Each trim bit is a column of units in series (three now, set by trim_series), the unit on the
+  well at the top, with its switch underneath. A column of dummy units sits on the inner edge of
+  each bank and the well capacitor on the outer edge. Bank B is the mirror image of bank A.
+- The interface and readout are one more pair of rows, the outp side left of the axis and the outn
+  side right of it.
 
-The slice measures 183.9 x 109.5 um (0.020 mm2), from build/layout/mazrik_slice.gds as made by
-`make layout`.
+A few fF of imbalance on the wells decides the latch one way, so wa, wb, outp and outn are wired
+as mirror images. Each keeps to its own half on a track that it shares with its mirror image, at
+the bottom of the channel under a shield track tied to vdd, and a pin on the other half (the
+cross-coupled gates, the equaliser and one well-pair half) is wired under another name on a second
+shared track. The two names of each net are joined between the banks and the core, on Metal5 up
+to the axis and on TopMetal1 beyond it, so both joins of a pair are drawn alike. The right half of
+each channel picks its spots as the mirror image of the left. `make balance` sums the wiring
+capacitance of each net from sign-off's extraction and fails beyond 2 %:
+
+| Net | Wiring | Net | Wiring | Difference |
+|---|---|---|---|---|
+| wa | 77.89 fF | wb | 78.05 fF | 0.20 % |
+| outp | 99.22 fF | outn | 99.57 fF | 0.35 % |
+
+The slice measures 201.7 x 121.1 um (0.024 mm2), from build/layout/mazrik_slice.gds as made by
+`make layout`. The same script with trim units of twice the area and a well stage of twice the
+width, or with one cmim of up to 6 x 6 um a bit, draws a DRC-clean slice with the latch,
+interface and readout unchanged.
 
     make layout       # build/layout/mazrik_slice.gds and its extracted netlist
     make drc          # the kit's KLayout deck, one thread
     make lvs          # netgen with the kit's set-up, against the slice netlist
     make rules        # our own check of LU.b and the wide-line spacing rules (also in make test)
+    make balance      # wiring capacitance of wa against wb and outp against outn
     make layout-png   # doc/slice_layout.png
 
 The slice is DRC clean in the kit's deck, passes our own rule check, and matches
 netlist/mazrik_slice.spice in LVS, the latch subcircuit flattened into it. signoff/slice.toml
-judges it and carries a planted layout fault. The whole flash of signoff/mazrik.toml simulates
-the slice extracted with its capacitances.
+judges it (drc and lvs pass) and carries a planted layout fault. The whole flash of
+signoff/mazrik.toml still simulates the schematic slice, because the slice has no layout key
+there yet (signoff/pending).
 
 ![Slice layout](doc/slice_layout.png)
 
