@@ -502,7 +502,7 @@ Extracted slice decides one way only
    junctions replaced by the model's own estimates, outn still falls. The wiring capacitance is
    therefore the cause. It is out of balance: 55.5 fF in all on wa against 45.6 fF on wb, and
    7.1 fF from wa to outp against 3.4 fF from wb to outn. The fix, balanced routing of the wells
-   and latch outputs, is still to be drawn.
+   and latch outputs, came with the redrawn slice (below).
 
 Redrawn slice: well and output wiring out of balance
    The slice was redrawn for the latch at VSS under a shared header, with the wells, their PMOS

@@ -105,9 +105,10 @@ capacitance of each net from sign-off's extraction and fails beyond 2 %:
 | outp | 99.22 fF | outn | 99.57 fF | 0.35 % |
 
 The slice measures 201.7 x 121.1 um (0.024 mm2), from build/layout/mazrik_slice.gds as made by
-`make layout`. The same script with trim units of twice the area and a well stage of twice the
-width, or with one cmim of up to 6 x 6 um a bit, draws a DRC-clean slice with the latch,
-interface and readout unchanged.
+`make layout`. Two scratch copies of the script, one with trim units of twice the area and a well
+stage of twice the width (219.9 x 130.0 um) and one with a single cmim of up to 6 x 6 um a bit
+(201.7 x 94.2 um), drew DRC-clean slices in the kit's deck with the latch, interface and readout
+unchanged, and wa and wb within 0.3 % and outp and outn within 0.35 % in Magic's own extraction.
 
     make layout       # build/layout/mazrik_slice.gds and its extracted netlist
     make drc          # the kit's KLayout deck, one thread
