@@ -339,10 +339,7 @@ proc pin_range {pin} {
     if {$x1 == $x2} {
         switch -- $side {
             1 { return [list [expr {$x1 - 0.05}] [expr {$x1 + 0.25}]] }
-            0 { return [list [expr {$x1 - 0.6}] [expr {$x1 + 0.6}]] }
             fixed { return [list $x1 $x1] }
-            outward_right { return [list $x1 [expr {$x1 + 0.6}]] }
-            outward_left { return [list [expr {$x1 - 0.6}] $x1] }
             default { return [list [expr {$x1 - 0.25}] [expr {$x1 + 0.05}]] }
         }
     }
@@ -454,8 +451,7 @@ proc mirror_pins {pins} {
         foreach pin $list {
             set rest [lrange $pin 3 end]
             if {[llength $rest]} {
-                lset rest 0 [string map {outward_left outward_right outward_right outward_left} \
-                    [expr {[lindex $rest 0] in {1 -1} ? -[lindex $rest 0] : [lindex $rest 0]}]]
+                lset rest 0 [expr {[lindex $rest 0] in {1 -1} ? -[lindex $rest 0] : [lindex $rest 0]}]
             }
             dict lappend result $net [concat [list [expr {-[lindex $pin 1]}] [expr {-[lindex $pin 0]}] \
                 [lindex $pin 2]] $rest]
@@ -872,8 +868,10 @@ proc readout {y0 ext} {
 
 # CORE
 # Preamplifier, well stage, latch, precharge, local eval and reset: an NMOS row, a channel and an
-# upside-down PMOS row, each drawn outward from the slice axis. The right half is the mirror image.
-# Each pair of the preamplifier is split in halves, ABBA between dummies, inside split tails.
+# upside-down PMOS row, each drawn outward from the slice axis. The two halves are mirror images out
+# to the preamplifier pairs, and only the local logic at the ends differs. The latch NMOS and the
+# well pair run A B B A left of the axis and B A A B right of it, and each pair of the preamplifier
+# is split in halves, ABBA between dummies, inside split tails.
 set core_nmos_left {
     XMNA1 latch_n outp outn vss
     XMNB1 latch_n outn outp vss
