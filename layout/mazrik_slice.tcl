@@ -1133,6 +1133,8 @@ proc core {y0 ext} {
     set first [lindex [lsort -real -index 0 [lmap entry $pmos {dict get [lindex $entry 3] bbox}]] 0]
     label_at vdd m1 [expr {[lindex $first 0] - 0.4}] [expr {$ntap_y + 0.15}]
 
+    # The shared tracks lie at the bottom under a shield, so that their neighbours are alike on both
+    # halves. A track of another net beside them ran further on one side.
     lassign [split_lone [mirror_names $nmos_pins] [mirror_names $pmos_pins] $core_labels] lower upper
     return [route_channel $lower $upper $channel_y $core_labels {wa wb wb_l wa_r outp outn outn_l outp_r} \
         {outp outn_l wa wb_l shield}]
@@ -1141,8 +1143,8 @@ proc core {y0 ext} {
 # WIRING OF THE WELLS AND LATCH OUTPUTS
 # wa and outp keep left of the slice axis and wb and outn right of it, each on the same track as its
 # mirror image. A pin of wa or outp on the right is wired as wa_r or outp_r on its own track and
-# joined to wa or outp below the core, and likewise wb_l and outn_l on the left. This keeps their
-# capacitance equal, which decides the latch.
+# joined to wa or outp below the core, and likewise wb_l and outn_l on the left. Their capacitance
+# must stay equal, because a few fF of imbalance on the wells decides the latch.
 array set mirror_name {wa,1 wa_r wb,-1 wb_l outp,1 outp_r outn,-1 outn_l}
 
 proc mirror_names {pins} {
