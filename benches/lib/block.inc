@@ -8,11 +8,11 @@ vpd pd 0 0
 
 * PHASES
 * CLK rises at 2 ns and every 1.25 ns after. Eval is CLK high, rst ends 250 ps after the edge, w opens at
-* the falling edge for 300 ps, and the precharge runs from 285 ps before the edge to 60 ps after it.
+* the falling edge and closes 400 ps later, and the precharge runs from 200 ps before the edge to 60 ps after it.
 vevalb evalb 0 pulse({vdd} 0 2n 30p 30p 595p 1.25n)
 vrst rst 0 pulse(0 {vdd} 2n 30p 30p 220p 1.25n)
-vw w 0 pulse(0 {vdd} 1.375n 30p 30p 270p 1.25n)
-vpreb preb 0 pulse({vdd} 0 0.465n 30p 30p 315p 1.25n)
+vw w 0 pulse(0 {vdd} 1.375n 30p 30p 340p 1.25n)
+vpreb preb 0 pulse({vdd} 0 0.55n 30p 30p 230p 1.25n)
 
 * BIAS AND DROOP CONTROL
 xbias pd nbias vdda 0 mazrik_bias
