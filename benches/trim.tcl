@@ -35,61 +35,93 @@ proc offsets {values} {
     lmap value $values ideal [ideals] {expr {$value + $ideal}}
 }
 
-# UNTRIMMED, FULL CODES AND TRIM SEARCH
-# The untrimmed threshold is looked for within 16 mV of its ideal value and each full code between
-# 5 and 120 mV beyond it; the wide ranges are 0.5 V either way.
-set wide_low [offsets [lrepeat 3 -0.5]]
-set wide_high [offsets [lrepeat 3 0.5]]
+# A threshold job at one setting a slice. Its fallback bracket grows toward 0.5 V either side of
+# the ideal threshold.
+proc job {codes lows highs resolution} {
+    set wide_lows [lmap low $lows ideal [ideals] {expr {min($low, $ideal - 0.5)}}]
+    set wide_highs [lmap high $highs ideal [ideals] {expr {max($high, $ideal + 0.5)}}]
+    bench::threshold_job $codes $lows $highs $resolution $wide_lows $wide_highs
+}
+
+# Windows from near to far beyond each centre, in the direction sign of a bank.
+proc beyond {centres sign near far} {
+    set lows {}
+    set highs {}
+    foreach centre $centres {
+        set edges [list [expr {$centre + $sign * $near}] [expr {$centre + $sign * $far}]]
+        lappend lows [tcl::mathfunc::min {*}$edges]
+        lappend highs [tcl::mathfunc::max {*}$edges]
+    }
+    list $lows $highs
+}
+
+# UNTRIMMED AND TRIM SEARCH
+# The untrimmed threshold is looked for within 16 mV of its ideal value.
 set jobs [dict create \
-    untrimmed [bench::threshold_job [lrepeat 3 {0 0}] [offsets {-0.016 -0.016 -0.016}] [offsets {0.016 0.016 0.016}] $fine $wide_low $wide_high] \
-    A31 [bench::threshold_job [lrepeat 3 [list $full 0]] [offsets {0.005 0.005 0.005}] [offsets {0.12 0.12 0.12}] $coarse $wide_low $wide_high] \
-    B31 [bench::threshold_job [lrepeat 3 [list 0 $full]] [offsets {-0.12 -0.12 -0.12}] [offsets {-0.005 -0.005 -0.005}] $coarse $wide_low $wide_high] \
+    untrimmed [job [lrepeat 3 {0 0}] [offsets {-0.016 -0.016 -0.016}] [offsets {0.016 0.016 0.016}] $fine] \
     trim [bench::trim_job 5 3]]
 set jobs [bench::run_jobs $jobs [ideals]]
 set untrimmed [bench::found $jobs untrimmed $slices]
-set raised [bench::found $jobs A31 $slices]
-set lowered [bench::found $jobs B31 $slices]
 set trims [search::trim_result [dict get $jobs trim state]]
 
-# STEPS AND RESIDUAL
-# Code 1 is looked for within 3.5 mV of the untrimmed threshold, codes 15 and 16 between 0.3 and
-# 0.85 of the reach, because a binary bank on the wells compresses, and the trimmed threshold
-# within 3 mV of its target.
+# FULL CODES AND RESIDUAL
+# Each full code is looked for from 10 mV short of the untrimmed threshold to 120 mV beyond, and the
+# trimmed threshold within 4 mV of its target.
 set jobs [dict create]
-foreach bank {A B} sign {1 -1} ends [list $raised $lowered] {
-    foreach code {1 15 16} {
-        set lows {}
-        set highs {}
-        set near {}
-        set far {}
-        foreach zero $untrimmed end $ends {
-            if {$code == 1} {
-                set span [list -0.5e-3 7.5e-3]
-            } else {
-                set reach [expr {abs($end - $zero)}]
-                set span [list [expr {0.3 * $reach - 1e-3}] [expr {0.85 * $reach + 1e-3}]]
-            }
-            set edges [lmap shift $span {expr {$zero + $sign * $shift}}]
-            lappend lows [tcl::mathfunc::min {*}$edges]
-            lappend highs [tcl::mathfunc::max {*}$edges]
-            lappend near [expr {min($zero, $end, [tcl::mathfunc::min {*}$edges]) - 0.02}]
-            lappend far [expr {max($zero, $end, [tcl::mathfunc::max {*}$edges]) + 0.02}]
-        }
-        dict set jobs $bank$code [bench::threshold_job [lrepeat 3 [bench::codes $bank $code]] $lows $highs $fine $near $far]
-    }
+foreach bank {A B} sign {1 -1} {
+    dict set jobs ${bank}31 [job [lrepeat 3 [bench::codes $bank $full]] {*}[beyond $untrimmed $sign -0.01 0.12] $coarse]
 }
-dict set jobs trimmed [bench::threshold_job [lmap setting $trims {bench::codes {*}$setting}] \
-    [offsets {-0.008 -0.008 -0.008}] [offsets {0.008 0.008 0.008}] $fine $wide_low $wide_high]
+dict set jobs trimmed [job [lmap setting $trims {bench::codes {*}$setting}] \
+    [offsets {-0.004 -0.004 -0.004}] [offsets {0.004 0.004 0.004}] $fine]
 set jobs [bench::run_jobs $jobs [ideals]]
-set steps {}
-foreach name {A1 A15 A16 B1 B15 B16} {
+set raised [bench::found $jobs A31 $slices]
+set lowered [bench::found $jobs B31 $slices]
+set residuals [bench::found $jobs trimmed $slices]
+
+# STEP WINDOWS
+# The windows scale with the bank's mean step over its full code (unit), so that a small step takes
+# few decisions; a step beyond its window is still found by the fallback. Code 1 is looked for from
+# one unit short of the untrimmed threshold to three beyond, code 15 between 0.3 and 0.85 of the
+# reach (a binary bank on the wells compresses), code 16 from two units short of code 15 to four
+# beyond, each window 0.2 mV wider on both sides.
+proc step_window {bank centres ends near far} {
+    set sign [expr {$bank eq "A" ? 1 : -1}]
+    set lows {}
+    set highs {}
+    foreach centre $centres zero $::untrimmed end $ends {
+        set unit [expr {abs($end - $zero) / 31.0}]
+        set edges [list [expr {$centre + $sign * ($near * $unit - 2e-4)}] [expr {$centre + $sign * ($far * $unit + 2e-4)}]]
+        lappend lows [tcl::mathfunc::min {*}$edges]
+        lappend highs [tcl::mathfunc::max {*}$edges]
+    }
+    list $lows $highs
+}
+
+# CODES 1 AND 15
+set jobs [dict create]
+foreach bank {A B} ends [list $raised $lowered] {
+    dict set jobs ${bank}1 [job [lrepeat 3 [bench::codes $bank 1]] {*}[step_window $bank $untrimmed $ends -1 3] $fine]
+    dict set jobs ${bank}15 [job [lrepeat 3 [bench::codes $bank 15]] {*}[step_window $bank $untrimmed $ends 9.3 26.35] $fine]
+}
+set jobs [bench::run_jobs $jobs [ideals]]
+foreach name {A1 B1 A15 B15} {
     set at($name) [bench::found $jobs $name $slices]
 }
+
+# CODE 16
+set jobs [dict create]
+foreach bank {A B} ends [list $raised $lowered] {
+    dict set jobs ${bank}16 [job [lrepeat 3 [bench::codes $bank 16]] {*}[step_window $bank $at(${bank}15) $ends -2 4] $fine]
+}
+set jobs [bench::run_jobs $jobs [ideals]]
+set at(A16) [bench::found $jobs A16 $slices]
+set at(B16) [bench::found $jobs B16 $slices]
+spice::close_session $session
+
+set steps {}
 foreach zero $untrimmed a1 $at(A1) a15 $at(A15) a16 $at(A16) b1 $at(B1) b15 $at(B15) b16 $at(B16) {
     lappend steps [measure::bank_steps $zero $a1 $a15 $a16 $b1 $b15 $b16]
 }
-set residuals [bench::found $jobs trimmed $slices]
-spice::close_session $session
 
 # FIGURES
 set range Inf

@@ -503,3 +503,33 @@ Extracted slice decides one way only
    therefore the cause. It is out of balance: 55.5 fF in all on wa against 45.6 fF on wb, and
    7.1 fF from wa to outp against 3.4 fF from wb to outn. The fix, balanced routing of the wells
    and latch outputs, is still to be drawn.
+
+Benches
+-------
+
+Late fallback of the threshold searches
+   The bisection noticed a threshold outside its first window only once the bracket had closed
+   onto the window's edge, and then bisected the whole range of 0.5 V on either side. Such a
+   threshold cost 23 decisions against 9 inside a 32 mV window. The trim bench also placed the
+   windows of the full codes around the ideal threshold instead of the untrimmed one, so an offset
+   of more than a few millivolts sent them to the wide range as well. A mismatch sample with
+   offsets up to 49 mV took 240 conversions (trim, typical, sample 2, schematic). An edge not yet
+   decided is now decided once the bracket is a quarter of its window, and beyond it the bracket
+   doubles toward the wide limit, which takes 13 to 19 decisions for a threshold 20 to 450 mV
+   outside a 32 mV window. The full codes are searched from the untrimmed threshold and the step
+   windows scale with the bank's mean step. The same sample now takes 174 conversions.
+
+Looser time-step tolerance moved the trim thresholds
+   With trtol doubled to 14 the trim bench needed about 14 % less CPU time for each simulated
+   nanosecond, but its untrimmed thresholds moved by up to 1.1 mV and the steps at codes 1, 15
+   and 16 by up to 2 mV (trim, typical, sample 1, schematic). The default is kept. KLU saved
+   nothing, because device evaluation takes 40 s of the 44 s of a 16-conversion run of the trim
+   block, and a 100 ps step limit made a 22 ns run of the whole flash 15 % slower with more
+   rejected steps (both typical, scratch decks).
+
+Step thresholds that depend on the order of the searches
+   The same mismatch sample searched in a new order of jobs gave the untrimmed and trimmed
+   thresholds within 0.05 mV and the reaches within their 0.5 mV resolution, but the threshold of
+   slice 1 at code 1 of bank A moved by 0.32 mV (trim, typical, sample 2, schematic). A setting
+   held for one conversion still leaves the decision dependent on the setting two conversions
+   earlier, so step_mv is good to about 0.3 mV, not to the 0.1 mV of its search.

@@ -79,6 +79,42 @@ test widen-bad-range {a wide range that does not hold the narrow one fails} -bod
     search::bisector {-0.01} {0.01} 1e-4 {0.0} {0.4}
 } -returnCodes error -match glob -result {*does not hold*}
 
+# Runs a search against comparators with known thresholds; returns the thresholds and the count.
+proc counted {state thresholds} {
+    set count 0
+    while {[llength [set points [search::probe $state]]]} {
+        set state [search::feed $state [ideal $thresholds $points]]
+        incr count
+    }
+    list [lmap value [search::result $state] {format %.4f $value}] $count [search::widened $state]
+}
+
+test edge-early {a threshold 0.3 V beyond a 32 mV range is found in 19 decisions, not 9 narrow and 14 wide} -body {
+    counted [search::bisector {-0.016} {0.016} 1e-4 {-0.5} {0.5}] {0.3001}
+} -result {0.3001 19 1}
+
+test edge-inside {a threshold inside the range costs at most one decision more than plain bisection} -body {
+    list [counted [search::bisector {-0.016} {0.016} 1e-4 {-0.5} {0.5}] {0.0071}] \
+        [counted [search::bisector {-0.016} {0.016} 1e-4 {-0.5} {0.5}] {-0.0149}]
+} -result {{0.0071 9 0} {-0.0149 10 0}}
+
+test edge-both-orders {slices beyond opposite edges are each found and listed, in either order} -body {
+    list [counted [search::bisector {-0.01 -0.01} {0.01 0.01} 1e-4 {-0.4 -0.4} {0.4 0.4}] {-0.0877 0.1323}] \
+        [counted [search::bisector {-0.01 -0.01} {0.01 0.01} 1e-4 {-0.4 -0.4} {0.4 0.4}] {0.1323 -0.0877}]
+} -result {{{-0.0877 0.1323} 16 {1 1}} {{0.1323 -0.0877} 16 {1 1}}}
+
+test edge-at-wide-limit {the fallback stops at the wide limit and a threshold beyond it fails} -body {
+    counted [search::bisector {-0.01} {0.01} 1e-4 {-0.05} {0.05}] {-0.0512}
+} -returnCodes error -match glob -result {*threshold 0 outside*}
+
+test edge-no-wide {without a wide range a threshold just beyond the edge fails} -body {
+    counted [search::bisector {-0.01} {0.01} 1e-4] {0.0101}
+} -returnCodes error -match glob -result {*threshold 0 outside*}
+
+test edge-unfinished {the result of an unfinished search fails} -body {
+    search::result [search::bisector {-0.01} {0.01} 1e-4]
+} -returnCodes error -match glob -result {*not finished*}
+
 test feed-count {a decision list of the wrong length fails} -body {
     search::feed [search::bisector {-0.01 0.0} {0.01 0.02} 1e-4] {1}
 } -returnCodes error -match glob -result {*decisions*}

@@ -6,9 +6,11 @@
 namespace eval search {}
 
 # BISECTION STATE
-# A bracket is verified at an edge once a decision was made there. A threshold whose bracket
-# keeps an unverified edge lies outside it: with a wide range given, that slice is searched again
-# between the verified edge and the wide limit, and listed in widened; without one, it fails.
+# A bracket edge is verified once a decision was made there. Once a bracket touching an unverified
+# edge has shrunk to a quarter of its first width, that edge is decided next, so a threshold
+# outside the first range costs two or three decisions before it is noticed. Beyond the edge the
+# bracket then grows toward the wide limit, doubling each time (listed in widened); a threshold
+# beyond the wide limit, or beyond the first range without a wide one, fails.
 proc search::bisector {lows highs resolution {wide_lows {}} {wide_highs {}}} {
     if {[llength $lows] != [llength $highs]} {
         error "search: [llength $lows] lower and [llength $highs] upper bounds"
@@ -29,28 +31,50 @@ proc search::bisector {lows highs resolution {wide_lows {}} {wide_highs {}}} {
         }
     }
     dict create lows $lows highs $highs resolution $resolution \
-        wide_lows $wide_lows wide_highs $wide_highs \
-        verified_low [lrepeat $count 0] verified_high [lrepeat $count 0] widened [lrepeat $count 0]
+        wide_lows $wide_lows wide_highs $wide_highs spans [lmap low $lows high $highs {expr {$high - $low}}] \
+        verified_low [lrepeat $count 0] verified_high [lrepeat $count 0] widened [lrepeat $count 0] \
+        outside [lrepeat $count 0]
 }
 
-# Points to decide next, one a slice, or nothing when every bracket is narrower than the resolution.
-proc search::probe {state} {
-    set state [settle $state]
-    set resolution [dict get $state resolution]
-    set open 0
-    foreach low [dict get $state lows] high [dict get $state highs] {
-        if {$high - $low >= $resolution} {
-            set open 1
+proc search::put {state key i value} {
+    dict set state $key [lreplace [dict get $state $key] $i $i $value]
+}
+
+# The next point of one slice and whether its search is still open.
+proc search::next_point {state i} {
+    set low [lindex [dict get $state lows] $i]
+    set high [lindex [dict get $state highs] $i]
+    set above [lindex [dict get $state verified_low] $i]
+    set below [lindex [dict get $state verified_high] $i]
+    if {[lindex [dict get $state outside] $i]} {
+        return [list $low 0]
+    }
+    set width [expr {$high - $low}]
+    if {$width <= 0.25 * [lindex [dict get $state spans] $i] || [lindex [dict get $state widened] $i]} {
+        if {!$above && $below} {
+            return [list $low 1]
+        }
+        if {$above && !$below} {
+            return [list $high 1]
         }
     }
-    if {!$open} {
-        return {}
+    list [expr {0.5 * ($low + $high)}] [expr {!$above || !$below || $width >= [dict get $state resolution]}]
+}
+
+# Points to decide next, one a slice, or nothing when every bracket is verified and narrower than
+# the resolution.
+proc search::probe {state} {
+    set open 0
+    set points {}
+    for {set i 0} {$i < [llength [dict get $state lows]]} {incr i} {
+        lassign [next_point $state $i] point more
+        lappend points $point
+        set open [expr {$open || $more}]
     }
-    lmap low [dict get $state lows] high [dict get $state highs] {expr {0.5 * ($low + $high)}}
+    expr {$open ? $points : {}}
 }
 
 proc search::feed {state bits} {
-    set state [settle $state]
     set points [probe $state]
     if {[llength $bits] != [llength $points]} {
         error "search: [llength $bits] decisions for [llength $points] slices"
@@ -60,35 +84,42 @@ proc search::feed {state bits} {
         if {$bit ni {0 1}} {
             error "search: decision $bit is neither 0 nor 1"
         }
-        if {$bit} {
-            dict set state highs [lreplace [dict get $state highs] $i $i $point]
-            dict set state verified_high [lreplace [dict get $state verified_high] $i $i 1]
-        } else {
-            dict set state lows [lreplace [dict get $state lows] $i $i $point]
-            dict set state verified_low [lreplace [dict get $state verified_low] $i $i 1]
+        if {[lindex [dict get $state outside] $i]} {
+            incr i
+            continue
         }
-        incr i
-    }
-    settle $state
-}
-
-# Opens a slice whose bracket closed on an unverified edge toward its wide limit, once.
-proc search::settle {state} {
-    set resolution [dict get $state resolution]
-    set i 0
-    foreach low [dict get $state lows] high [dict get $state highs] \
-            above [dict get $state verified_low] below [dict get $state verified_high] \
-            wide_low [dict get $state wide_lows] wide_high [dict get $state wide_highs] \
-            widened [dict get $state widened] {
-        if {$high - $low < $resolution && !$widened} {
-            if {!$above && $wide_low < $low} {
-                dict set state lows [lreplace [dict get $state lows] $i $i $wide_low]
-                dict set state widened [lreplace [dict get $state widened] $i $i 1]
-            } elseif {!$below && $wide_high > $high} {
-                dict set state highs [lreplace [dict get $state highs] $i $i $wide_high]
-                dict set state widened [lreplace [dict get $state widened] $i $i 1]
+        set low [lindex [dict get $state lows] $i]
+        set high [lindex [dict get $state highs] $i]
+        set span [lindex [dict get $state spans] $i]
+        if {$bit} {
+            set high $point
+            set state [put $state verified_high $i 1]
+            if {$point <= $low && ![lindex [dict get $state verified_low] $i]} {
+                set wide [lindex [dict get $state wide_lows] $i]
+                if {$point <= $wide} {
+                    set state [put $state outside $i 1]
+                } else {
+                    set low [expr {max($wide, $point - $span)}]
+                    set state [put $state spans $i [expr {2 * $span}]]
+                    set state [put $state widened $i 1]
+                }
+            }
+        } else {
+            set low $point
+            set state [put $state verified_low $i 1]
+            if {$point >= $high && ![lindex [dict get $state verified_high] $i]} {
+                set wide [lindex [dict get $state wide_highs] $i]
+                if {$point >= $wide} {
+                    set state [put $state outside $i 1]
+                } else {
+                    set high [expr {min($wide, $point + $span)}]
+                    set state [put $state spans $i [expr {2 * $span}]]
+                    set state [put $state widened $i 1]
+                }
             }
         }
+        set state [put $state lows $i $low]
+        set state [put $state highs $i $high]
         incr i
     }
     return $state
@@ -96,15 +127,13 @@ proc search::settle {state} {
 
 # The thresholds of a finished search; one outside every range searched fails.
 proc search::result {state} {
-    set state [settle $state]
     if {[llength [probe $state]]} {
         error "search: the search has not finished"
     }
     set result {}
     set i 0
-    foreach low [dict get $state lows] high [dict get $state highs] \
-            above [dict get $state verified_low] below [dict get $state verified_high] {
-        if {!$above || !$below} {
+    foreach low [dict get $state lows] high [dict get $state highs] outside [dict get $state outside] {
+        if {$outside} {
             error "search: threshold $i outside the range searched ($low to $high)"
         }
         lappend result [expr {0.5 * ($low + $high)}]
@@ -114,7 +143,7 @@ proc search::result {state} {
 }
 
 proc search::widened {state} {
-    dict get [settle $state] widened
+    dict get $state widened
 }
 
 # Bisection of several thresholds at once, until every bracket is narrower than resolution.

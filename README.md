@@ -157,6 +157,13 @@ bisection in one transient. Thresholds are found to 0.1 mV and reaches to 0.5 mV
 setting is held for one conversion before a decision is read, because a decision still depends on
 the conversion before.
 
+Each search starts from a narrow window: the untrimmed threshold within 16 mV of its ideal value,
+the full codes from the untrimmed threshold, the steps in windows scaled by the bank's mean step,
+and the trimmed threshold within 4 mV of its target. Once the bracket has shrunk to a quarter of
+the window, an edge not yet decided is decided next. A threshold beyond it is followed by a bracket
+that doubles toward 0.5 V on either side of the ideal threshold, and the bench prints which
+searches left their window.
+
 `make latch` runs the latch alone (benches/latch.sp, configuration benches/latch.toml) at typical
 and slow on ten mismatch samples. Both wells sit 100 mV below VDD, and the well difference that
 balances the latch is found by bisection. The regeneration time constant comes from |outp - outn|
