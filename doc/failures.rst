@@ -517,7 +517,8 @@ Late fallback of the threshold searches
    decided is now decided once the bracket is a quarter of its window, and beyond it the bracket
    doubles toward the wide limit, which takes 13 to 19 decisions for a threshold 20 to 450 mV
    outside a 32 mV window. The full codes are searched from the untrimmed threshold and the step
-   windows scale with the bank's mean step. The same sample now takes 174 conversions.
+   windows scale with the bank's mean step. The same sample now takes 174 conversions, and two
+   samples take 566 s of CPU time against 993 s (trim, typical, samples 1 and 2, schematic).
 
 Looser time-step tolerance moved the trim thresholds
    With trtol doubled to 14 the trim bench needed about 14 % less CPU time for each simulated
