@@ -15,13 +15,14 @@ set includes [lmap path $fixture {format ".include \"%s\"" [file join $bench::ro
 set session [spice::open_session recov $title [join $includes "\n"]]
 
 # THRESHOLDS
-set decide {apply {{inputs} {
-    global session slices therm
-    lindex [bench::convert $session [list [list $inputs {}]] $slices $therm] 0
-}}}
+# One transient for the search. Its stop point is cleared before the recovery sequence, which is a
+# transient of its own from the operating point.
+bench::stream_open $session $slices $therm [lrepeat 3 ""]
 set lows [lmap k $slices {expr {[bench::ideal $k] - 0.06}}]
 set highs [lmap k $slices {expr {[bench::ideal $k] + 0.06}}]
-set thresholds [search::bisect $lows $highs 1e-4 $decide]
+set jobs [bench::run_jobs [dict create zero [bench::threshold_job {} $lows $highs 1e-4 {} {}]] {}]
+set thresholds [bench::found $jobs zero $slices]
+spice::ask $session "delete all"
 
 # RECOVERY SEQUENCE
 # Three full-scale conversions, then two at 1 mV beyond the threshold, for each sign in turn.

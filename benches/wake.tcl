@@ -19,16 +19,22 @@ set session [spice::open_session wake "Mazrik wake-up, whole flash" [join [list 
     "vpd pd 0 pwl(0 0 1 0)"] \n]]
 
 # THRESHOLDS
-# One conversion of each slice a transient, in three segments of the one input.
-set decide {apply {{inputs} {
-    global session slices
-    set segments [lmap input $inputs {list [list $input] {}}]
-    set levels [bench::convert $session $segments {""} [lmap k $slices {set k therm$k}]]
-    list [lindex $levels 0 0] [lindex $levels 1 1] [lindex $levels 2 2]
-}}}
+# All decisions in one transient on the one input. Each round holds slice 1's input for one
+# conversion and then decides slices 1, 4 and 7 in turn, so every decision follows the same input
+# as when each round was a transient of its own.
+bench::stream_open $session {""} [lmap k $slices {set k therm$k}] {""}
 set lows [lmap k $slices {expr {[bench::ideal $k] - 0.06}}]
 set highs [lmap k $slices {expr {[bench::ideal $k] + 0.06}}]
-set thresholds [search::bisect $lows $highs 1e-4 $decide]
+set state [search::bisector $lows $highs 1e-4]
+while {[llength [set points [search::probe $state]]]} {
+    set segments [list [list [lrange $points 0 0]]]
+    foreach point $points {
+        lappend segments [list [list $point]]
+    }
+    set levels [bench::stream_read [lrange [bench::stream_plan $segments] 1 end]]
+    set state [search::feed $state [list [lindex $levels 0 0] [lindex $levels 1 1] [lindex $levels 2 2]]]
+}
+set thresholds [search::result $state]
 spice::close_session $session
 
 # RELEASES FROM EQUILIBRIUM

@@ -534,3 +534,14 @@ Step thresholds that depend on the order of the searches
    slice 1 at code 1 of bank A moved by 0.32 mV (trim, typical, sample 2, schematic). A setting
    held for one conversion still leaves the decision dependent on the setting two conversions
    earlier, so step_mv is good to about 0.3 mV, not to the 0.1 mV of its search.
+
+Threshold searches restarted from the operating point
+   The wake and recovery benches ran a new transient, with its operating point and warm-up, for
+   every decision of their threshold searches. Both now decide in one transient, with the
+   conversions streamed as in the trim bench. The wake bench keeps the order of its conversions:
+   each round holds the input of slice 1 for one conversion and then decides slices 1, 4 and 7 in
+   turn. On slices 1, 4 and 7 alone (recov of signoff/slice.toml, typical, schematic) the
+   thresholds, recovery times and well droop came out unchanged, in 67 s of CPU time against
+   103 s. On the whole flash the slices read 0 at the top of their search ranges on the present
+   netlist (wake and recov, typical, schematic), so both versions stop with a threshold outside
+   the range. Their decisions agree for as far as both searches went.

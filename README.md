@@ -162,7 +162,8 @@ the full codes from the untrimmed threshold, the steps in windows scaled by the 
 and the trimmed threshold within 4 mV of its target. Once the bracket has shrunk to a quarter of
 the window, an edge not yet decided is decided next. A threshold beyond it is followed by a bracket
 that doubles toward 0.5 V on either side of the ideal threshold, and the bench prints which
-searches left their window.
+searches left their window. The wake and recovery benches also run their threshold searches in
+one transient each.
 
 `make latch` runs the latch alone (benches/latch.sp, configuration benches/latch.toml) at typical
 and slow on ten mismatch samples. Both wells sit 100 mV below VDD, and the well difference that
