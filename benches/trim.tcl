@@ -43,18 +43,6 @@ proc job {codes lows highs resolution} {
     bench::threshold_job $codes $lows $highs $resolution $wide_lows $wide_highs
 }
 
-# Windows from near to far beyond each centre, in the direction sign of a bank.
-proc beyond {centres sign near far} {
-    set lows {}
-    set highs {}
-    foreach centre $centres {
-        set edges [list [expr {$centre + $sign * $near}] [expr {$centre + $sign * $far}]]
-        lappend lows [tcl::mathfunc::min {*}$edges]
-        lappend highs [tcl::mathfunc::max {*}$edges]
-    }
-    list $lows $highs
-}
-
 # UNTRIMMED AND TRIM SEARCH
 # The untrimmed threshold is looked for within 16 mV of its ideal value.
 set jobs [dict create \
@@ -69,7 +57,7 @@ set trims [search::trim_result [dict get $jobs trim state]]
 # trimmed threshold within 4 mV of its target.
 set jobs [dict create]
 foreach bank {A B} sign {1 -1} {
-    dict set jobs ${bank}31 [job [lrepeat 3 [bench::codes $bank $full]] {*}[beyond $untrimmed $sign -0.01 0.12] $coarse]
+    dict set jobs ${bank}31 [job [lrepeat 3 [bench::codes $bank $full]] {*}[search::beyond $untrimmed $sign {-0.01 -0.01 -0.01} {0.12 0.12 0.12}] $coarse]
 }
 dict set jobs trimmed [job [lmap setting $trims {bench::codes {*}$setting}] \
     [offsets {-0.004 -0.004 -0.004}] [offsets {0.004 0.004 0.004}] $fine]
@@ -85,16 +73,9 @@ set residuals [bench::found $jobs trimmed $slices]
 # reach (a binary bank on the wells compresses), code 16 from two units short of code 15 to four
 # beyond, each window 0.2 mV wider on both sides.
 proc step_window {bank centres ends near far} {
-    set sign [expr {$bank eq "A" ? 1 : -1}]
-    set lows {}
-    set highs {}
-    foreach centre $centres zero $::untrimmed end $ends {
-        set unit [expr {abs($end - $zero) / 31.0}]
-        set edges [list [expr {$centre + $sign * ($near * $unit - 2e-4)}] [expr {$centre + $sign * ($far * $unit + 2e-4)}]]
-        lappend lows [tcl::mathfunc::min {*}$edges]
-        lappend highs [tcl::mathfunc::max {*}$edges]
-    }
-    list $lows $highs
+    set units [lmap zero $::untrimmed end $ends {expr {abs($end - $zero) / 31.0}}]
+    search::beyond $centres [expr {$bank eq "A" ? 1 : -1}] \
+        [lmap unit $units {expr {$near * $unit - 2e-4}}] [lmap unit $units {expr {$far * $unit + 2e-4}}]
 }
 
 # CODES 1 AND 15

@@ -115,6 +115,23 @@ test edge-unfinished {the result of an unfinished search fails} -body {
     search::result [search::bisector {-0.01} {0.01} 1e-4]
 } -returnCodes error -match glob -result {*not finished*}
 
+test beyond-both-directions {windows beyond two centres, upward and downward} -body {
+    list [search::beyond {0.01 -0.02} 1 {0.005 -0.001} {0.12 0.003}] \
+        [search::beyond {0.01 -0.02} -1 {0.005 -0.001} {0.12 0.003}]
+} -result {{{0.015 -0.021} {0.13 -0.017}} {{-0.11 -0.023} {0.005 -0.019}}}
+
+test beyond-count {a distance list of the wrong length fails} -body {
+    search::beyond {0.01 -0.02} 1 {0.005} {0.12 0.003}
+} -returnCodes error -match glob -result {*2 centres with 1 near*}
+
+test beyond-garbled {a centre that is not a number fails} -body {
+    search::beyond {0.01 nan} 1 {0.005 0.005} {0.12 0.12}
+} -returnCodes error -match glob -result {*not a number*}
+
+test beyond-sign {a direction other than 1 or -1 fails} -body {
+    search::beyond {0.01} 2 {0.005} {0.12}
+} -returnCodes error -match glob -result {*neither 1 nor -1*}
+
 test feed-count {a decision list of the wrong length fails} -body {
     search::feed [search::bisector {-0.01 0.0} {0.01 0.02} 1e-4] {1}
 } -returnCodes error -match glob -result {*decisions*}

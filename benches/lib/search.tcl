@@ -155,6 +155,31 @@ proc search::bisect {lows highs resolution decide {wide_lows {}} {wide_highs {}}
     return [result $state]
 }
 
+# WINDOWS
+# Windows from near to far beyond each centre, in the direction of sign (1 up, -1 down), with one
+# near and one far distance a centre; returns the lower and the upper edges.
+proc search::beyond {centres sign nears fars} {
+    if {$sign ni {1 -1}} {
+        error "search: direction $sign is neither 1 nor -1"
+    }
+    if {[llength $nears] != [llength $centres] || [llength $fars] != [llength $centres]} {
+        error "search: [llength $centres] centres with [llength $nears] near and [llength $fars] far distances"
+    }
+    set lows {}
+    set highs {}
+    foreach centre $centres near $nears far $fars {
+        foreach value [list $centre $near $far] {
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                error "search: window from a value that is not a number: $value"
+            }
+        }
+        set edges [list [expr {$centre + $sign * $near}] [expr {$centre + $sign * $far}]]
+        lappend lows [tcl::mathfunc::min {*}$edges]
+        lappend highs [tcl::mathfunc::max {*}$edges]
+    }
+    list $lows $highs
+}
+
 # SUCCESSIVE-APPROXIMATION TRIM STATE
 # Bank A raises a threshold and bank B lowers it. The input is held at each slice's target: a high
 # decision means the threshold is still below it. The first decision, at code 0, picks the bank.
