@@ -535,6 +535,14 @@ Step thresholds that depend on the order of the searches
    held for one conversion still leaves the decision dependent on the setting two conversions
    earlier, so step_mv is good to about 0.3 mV, not to the 0.1 mV of its search.
 
+Points planned ahead moved the full-code thresholds
+   A trim bench that ran each search in consecutive conversions, planning the next point while a
+   decision was still in flight, took 200 s of CPU time a sample against 283 s. The decisions then
+   followed another input at the same setting instead of the same input held, and the reach of
+   slice 1 moved by 0.8 mV up and 1.5 mV down, beyond the 0.5 mV resolution, with residuals
+   moving by up to 0.15 mV (trim, typical, samples 1 and 2, schematic). The slices still carry
+   the previous input into a decision, so the held conversion stays and the change was dropped.
+
 Threshold searches restarted from the operating point
    The wake and recovery benches ran a new transient, with its operating point and warm-up, for
    every decision of their threshold searches. Both now decide in one transient, with the
