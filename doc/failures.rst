@@ -577,3 +577,53 @@ Notches in the joins across the axis (M5.b, TM1.b)
    A 0.3 um Metal5 line between a 0.4 um via pad and a 0.62 um TopVia1 pad, and a 1.64 um
    TopMetal1 line beside a 1.66 um pad, left notches under the minimum spacing. Each line is now
    as wide as its pads.
+
+Benches
+-------
+
+Late fallback of the threshold searches
+   The bisection noticed a threshold outside its first window only once the bracket had closed
+   onto the window's edge, and then bisected the whole range of 0.5 V on either side. Such a
+   threshold cost 23 decisions against 9 inside a 32 mV window. The trim bench also placed the
+   windows of the full codes around the ideal threshold instead of the untrimmed one, so an offset
+   of more than a few millivolts sent them to the wide range as well. A mismatch sample with
+   offsets up to 49 mV took 240 conversions (trim, typical, sample 2, schematic). An edge not yet
+   decided is now decided once the bracket is a quarter of its window, and beyond it the bracket
+   doubles toward the wide limit, which takes 13 to 19 decisions for a threshold 20 to 450 mV
+   outside a 32 mV window. The full codes are searched from the untrimmed threshold and the step
+   windows scale with the bank's mean step. The same sample now takes 174 conversions, and two
+   samples take 566 s of CPU time against 993 s (trim, typical, samples 1 and 2, schematic).
+
+Looser time-step tolerance moved the trim thresholds
+   With trtol doubled to 14 the trim bench needed about 14 % less CPU time for each simulated
+   nanosecond, but its untrimmed thresholds moved by up to 1.1 mV and the steps at codes 1, 15
+   and 16 by up to 2 mV (trim, typical, sample 1, schematic). The default is kept. KLU saved
+   nothing, because device evaluation takes 40 s of the 44 s of a 16-conversion run of the trim
+   block, and a 100 ps step limit made a 22 ns run of the whole flash 15 % slower with more
+   rejected steps (both typical, scratch decks).
+
+Step thresholds that depend on the order of the searches
+   The same mismatch sample searched in a new order of jobs gave the untrimmed and trimmed
+   thresholds within 0.05 mV and the reaches within their 0.5 mV resolution, but the threshold of
+   slice 1 at code 1 of bank A moved by 0.32 mV (trim, typical, sample 2, schematic). A setting
+   held for one conversion still leaves the decision dependent on the setting two conversions
+   earlier, so step_mv is good to about 0.3 mV, not to the 0.1 mV of its search.
+
+Points planned ahead moved the full-code thresholds
+   A trim bench that ran each search in consecutive conversions, planning the next point while a
+   decision was still in flight, took 200 s of CPU time a sample against 283 s. The decisions then
+   followed another input at the same setting instead of the same input held, and the reach of
+   slice 1 moved by 0.8 mV up and 1.5 mV down, beyond the 0.5 mV resolution, with residuals
+   moving by up to 0.15 mV (trim, typical, samples 1 and 2, schematic). The slices still carry
+   the previous input into a decision, so the held conversion stays and the change was dropped.
+
+Threshold searches restarted from the operating point
+   The wake and recovery benches ran a new transient, with its operating point and warm-up, for
+   every decision of their threshold searches. Both now decide in one transient, with the
+   conversions streamed as in the trim bench. The wake bench keeps the order of its conversions:
+   each round holds the input of slice 1 for one conversion and then decides slices 1, 4 and 7 in
+   turn. On slices 1, 4 and 7 alone (recov of signoff/slice.toml, typical, schematic) the
+   thresholds, recovery times and well droop came out unchanged, in 67 s of CPU time against
+   103 s. On the whole flash the slices read 0 at the top of their search ranges on the present
+   netlist (wake and recov, typical, schematic), so both versions stop with a threshold outside
+   the range. Their decisions agree for as far as both searches went.
