@@ -1,21 +1,22 @@
 # SIZES
 # Widths are totals as in netlist/mazrik_slice.spice; each is drawn as nf fingers of width/nf. Devices
-# drawn in two halves (pairs, tails, header, well pair, well-stage tail and switch, equaliser) are merged
-# again by LVS. Dummies are tied to vss and dropped by LVS.
+# drawn in two halves (pairs, tails, header, well-stage tail and switch) are merged again by LVS.
+# Dummies are tied to vss and dropped by LVS.
 array set size {
     preamp_header {8 0.13 4}
     pulldown {0.3 0.13 1}
     pair_half {2.1 1 1}
     pair_dummy {2.1 1 1}
     tail_half {4 1 4}
-    well_pair_half {6 0.5 2}
+    well_pair {6 0.5 2}
     well_dummy {3 0.5 1}
-    well_tail_half {8 0.5 4}
+    well_tail_half {2 0.5 1}
     well_switch_half {8 0.13 4}
-    eval_p {6 0.13 2}
-    eval_n {1.5 0.13 1}
-    eval_inv_p {3 0.13 1}
-    eval_inv_n {1.5 0.13 1}
+    well_lift {4 0.13 2}
+    eval_inv_p {2 0.13 1}
+    eval_inv_n {1 0.13 1}
+    eval_nand_p {4 0.13 2}
+    eval_nand_n {4 0.13 2}
     evalk_p {8 0.13 4}
     evalk_n {4 0.13 2}
     rst_inv_p {4 0.13 2}
@@ -27,16 +28,16 @@ array set size {
     latch_dummy {1.5 0.3 1}
     header_half {16 0.13 8}
     clear {8 0.13 4}
-    precharge {16 0.13 8}
-    equal_half {2 0.13 1}
+    precharge {8 0.13 4}
+    equal {2 0.13 1}
     cancel_p {2 0.13 1}
     cancel_n {1 0.13 1}
-    cancel {9 0.13 4}
+    cancel {3 0.13 2}
     switch0 {0.3 0.13 1}
     switch1 {0.3 0.13 1}
     switch2 {0.6 0.13 1}
     switch3 {1.2 0.13 1}
-    switch4 {2.4 0.13 1}
+    switch4 {2.4 0.13 2}
     keep_top {0.5 0.13 1}
     keep_foot {1 0.13 1}
     keep_in {1 0.13 1}
@@ -52,15 +53,14 @@ array set resistor {
     load {1 22}
     degeneration {1 1}
 }
-set trim_units {2 2.83 4 5.66 8}  ;# cmim sides of bits 0 to 4
-set trim_series 3                 ;# cmim in series per bit
+set trim_units {2 2.83 4 5.66 7.8}  ;# cmim sides of bits 0 to 4
+set trim_series 6                   ;# cmim in series per bit
 set dummy_unit 2
-set well_cap 10.5
 
 # SPACING
 set trim_gap_x 1.0               ;# between trim columns
 set trim_row_gap 4.95            ;# room for the series link pad between rows
-set trim_gap 4.0                 ;# slice axis to the first trim column
+set trim_gap 4.0                 ;# readout to the first trim column
 set track_pitch 0.7
 set device_gap 1.6                ;# a gate pad may step 0.25 um outward towards the next drain bar
 
@@ -148,6 +148,7 @@ proc label_at {name layer x y} {
 # The generator names a cell by a short hash of its parameters, and two sizes can get one name, the
 # second then redrawing the first one's cell. A spare parameter gives it another name.
 array set generated {}
+set high_nets {}
 
 proc generate {type name args} {
     global generated
@@ -209,7 +210,7 @@ proc def_geometry {def} {
 # tap: "vss" or "vdd" puts the source bar on a tap strip, "dummy" also ties drain and gate to it,
 # anything else leaves the source free. Options: -flip 1 turns the device upside down, so its drains
 # and gate face down, and y is then its top; -mirror 1 turns it left for right, with its gate pad on
-# the right; -anchor right makes x its right edge.
+# the right; -anchor right makes x its right edge, -anchor centre its middle.
 proc mos {name type total_w l nf x y tap args} {
     set options [dict merge {-flip 0 -mirror 0 -anchor left} $args]
     set flip [dict get $options -flip]
@@ -230,6 +231,14 @@ proc mos {name type total_w l nf x y tap args} {
     if {[dict get $options -anchor] eq "right"} {
         lassign [box values] ix1 iy1 ix2 iy2
         move w [snap [expr {$ix2 - $x}]]
+    } elseif {[dict get $options -anchor] eq "centre"} {
+        lassign [box values] ix1 iy1 ix2 iy2
+        set shift [snap [expr {($ix1 + $ix2) / 2.0 - $x}]]
+        if {$shift > 0} {
+            move w $shift
+        } elseif {$shift < 0} {
+            move e [expr {-$shift}]
+        }
     }
     lassign [box values] ix1 iy1 ix2 iy2
     select clear
@@ -335,6 +344,10 @@ proc spot_clear {x net spots} {
 # channel where it can reach it.
 proc pin_range {pin} {
     lassign $pin x1 x2 y side
+    # a resistor head keeps its spot on its own bar, as a line out to the side ends beside the head
+    if {$side eq "inside"} {
+        return [list $x1 $x2]
+    }
     # a gate pad may only grow outward, away from its own drains
     if {$x1 == $x2} {
         switch -- $side {
@@ -347,8 +360,11 @@ proc pin_range {pin} {
 }
 
 # low_nets gives the rank of the nets whose tracks come first. Their pins through the far row keep clear
-# of every pin of that row but those of nets ranked lower.
+# of every pin of that row but those of nets ranked lower. high_nets does the same for the nets whose
+# tracks come last: every pin through the far row keeps clear of their pins, but for those of a net
+# ranked higher still.
 proc pick_row {pins other {low_nets {}} {taken {}}} {
+    global high_nets
     set items {}
     foreach {net list} $pins {
         foreach pin $list {
@@ -418,7 +434,9 @@ proc pick_row {pins other {low_nets {}} {taken {}}} {
             if {[spot_clear $x $net $spots] && ($through eq "" || $through == 0
                     || [spot_clear $x $net [lmap spot $other {
                         set other_net [lindex $spot 0]
-                        if {$other_net ne $net && !([dict exists $low_nets $net] && !([dict exists $low_nets $other_net]
+                        set below_high [expr {[dict exists $high_nets $other_net] && !([dict exists $high_nets $net]
+                                && [dict get $high_nets $net] > [dict get $high_nets $other_net])}]
+                        if {$other_net ne $net && !$below_high && !([dict exists $low_nets $net] && !([dict exists $low_nets $other_net]
                                 && [dict get $low_nets $other_net] < [dict get $low_nets $net]))} continue
                         set spot
                     }]])} {
@@ -491,18 +509,26 @@ proc pick_halves {pins other low_nets} {
 # lower, upper: net -> pins ({x1 x2 y ?side? ?through?}) below and above the channel. through: 1 for
 # Metal4 from a Metal2 bar, 2 for a bare Metal4 end beyond the block, 3 for Metal4 from a tap strip.
 # pairs: nets that share one track, one left of the slice axis and its mirror image right of it.
-# bottom: nets whose tracks come first, from the bottom up, whatever the order found.
-proc route_channel {lower upper track_y0 labels {pairs {}} {bottom {}}} {
-    global track_pitch track_y
+# bottom: nets whose tracks come first, from the bottom up, whatever the order found; top: nets whose
+# tracks come last.
+proc route_channel {lower upper track_y0 labels {pairs {}} {bottom {}} {top {}}} {
+    global track_pitch track_y high_nets
 
     # spots
     set low_nets {}
     foreach net $bottom {
         dict set low_nets $net [lsearch $bottom $net]
     }
+    set high_nets {}
+    foreach net $top {
+        dict set high_nets $net [lsearch $top $net]
+    }
     foreach {left right} $pairs {
         if {$left in $bottom} {
             dict set low_nets $right [lsearch $bottom $left]
+        }
+        if {$left in $top} {
+            dict set high_nets $right [lsearch $top $left]
         }
     }
     if {$pairs eq {}} {
@@ -567,8 +593,7 @@ proc route_channel {lower upper track_y0 labels {pairs {}} {bottom {}}} {
             error "channel tracks cannot be ordered: [dict get $below]"
         }
     }
-    set order [concat $bottom [lmap net $order { expr {$net in $bottom ? [continue] : $net} }]]
-    set shield [lsearch $order shield]
+    set order [concat $bottom [lmap net $order { expr {$net in $bottom || $net in $top ? [continue] : $net} }] $top]
     dict for {net others} $below {
         foreach other $others {
             if {[lsearch $order $other] > [lsearch $order $net]} {
@@ -623,7 +648,7 @@ proc route_channel {lower upper track_y0 labels {pairs {}} {bottom {}}} {
     }
 
     # A shield track runs the width of the channel and meets the vdd line up the slice axis.
-    if {$shield >= 0} {
+    foreach shield [lsearch -all $order shield] {
         set xs [lsort -real [lmap spot $spots {lindex $spot 2}]]
         set ty [expr {$track_y0 + $shield * $track_pitch}]
         hwire m3 $ty [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] 0.3
@@ -657,19 +682,27 @@ proc cap_link {unit pitch cx cy {tongue 1}} {
     }
 }
 
-# Each bit is a column of trim_series units in series, the unit on the well at the top. A column of dummy
-# units is placed on the inner edge and the well capacitor on the outer one. side: -1 draws bank A left
-# of the slice axis, +1 draws bank B mirrored on the right.
-proc trim_bank {bank side base_y} {
-    global trim_units trim_series dummy_unit trim_gap_x trim_row_gap trim_gap size well_cap
+# Each bit is a column of trim_series units in series, the unit on the well at the top, under the well
+# bus. A column of dummy units is placed on the inner edge. Bank A sits on wb and is drawn right of
+# the slice axis (side 1), bank B on wa left of it (side -1), each beside its own well's devices.
+# inner: distance from the axis to the inner edge of the dummy column.
+proc bank_height {} {
+    global trim_units trim_series trim_row_gap
+    set largest [tcl::mathfunc::max {*}$trim_units]
+    set plate [expr {($largest + 1.2) / 2.0}]
+    return [expr {6.0 + $plate + ($trim_series - 1) * ($largest + $trim_row_gap) + max($plate + 2.0, 7.6)}]
+}
+
+proc trim_bank {bank side base_y inner} {
+    global trim_units trim_series dummy_unit trim_gap_x trim_row_gap size
     set largest [tcl::mathfunc::max {*}$trim_units]
     set last [expr {$trim_series - 1}]
     set pitch [expr {$largest + $trim_row_gap}]
     set array_y [expr {$base_y + 6.0 + ($largest + 1.2) / 2.0}]
     # clear of the link above the top dummy unit (TM2.b)
     set top_y [expr {$array_y + $last * $pitch + max(($largest + 1.2) / 2.0 + 2.0, 7.6)}]
-    set well [string map {a wa b wb} $bank]
-    set edge $trim_gap
+    set well [string map {a wb b wa} $bank]
+    set edge $inner
     set columns {}
     foreach bit [concat dummy {0 1 2 3 4}] unit [concat $dummy_unit $trim_units] {
         set plate [expr {($unit + 1.2) / 2.0}]
@@ -721,28 +754,15 @@ proc trim_bank {bank side base_y} {
     }
     set tap_y [dict get [dict get $devices 0] tap_y]
 
-    # well capacitor outboard, top plate on the bus, bottom plate to the tap strip
-    set well_half [expr {($well_cap + 1.2) / 2.0}]
-    set well_x [expr {$side * ($outer + 1.5 + $well_half)}]
-    set well_y [expr {$top_y - 2.0 - $well_half}]
-    box [snap [expr {$well_x - $well_half}]] [snap [expr {$well_y - $well_half}]] \
-        [snap [expr {$well_x - $well_half}]] [snap [expr {$well_y - $well_half}]]
-    generate cap_cmim X[string toupper $bank]CF w $well_cap l $well_cap
-    via via6 $well_x $well_y
-    vwire m7 $well_x [expr {$well_y - 1.0}] $top_y 2.0
-    set xs [lsort -real [concat $xs $well_x]]
+    # well bus
+    set xs [lsort -real $xs]
     hwire m7 $top_y [expr {[lindex $xs 0] - 1.0}] [expr {[lindex $xs end] + 1.0}] 2.0
     label_at $well m7 [lindex $xs 0] $top_y
-    set tongue_y [expr {$well_y - $well_half - 0.5}]
-    rect m5 [expr {$well_x - 0.3}] $tongue_y [expr {$well_x + 0.3}] [expr {$well_y - $well_half}]
-    via via4 $well_x $tongue_y
 
-    set x_left [expr {$side < 0 ? $well_x - 1.0 : $trim_gap - 1.0}]
-    set x_right [expr {$side < 0 ? -$trim_gap + 1.0 : $well_x + 1.0}]
+    set x_left [expr {$side < 0 ? -$outer - 1.0 : $inner - 1.0}]
+    set x_right [expr {$side < 0 ? -$inner + 1.0 : $outer + 1.0}]
     ptap_strip $x_left $x_right $tap_y
     label_at vss m1 [expr {($x_left + $x_right) / 2.0}] [expr {$tap_y + 0.15}]
-    vwire m4 $well_x $tap_y $tongue_y 0.3
-    stack m1 m4 $well_x [expr {$tap_y + 0.15}]
 
     # bottom plates down to the switch drains on Metal4
     foreach {bit cx plate} $bottoms {
@@ -766,8 +786,7 @@ proc trim_bank {bank side base_y} {
     via via4 $dx [expr {$array_y - $plate - 0.3}]
     vwire m4 $dx $tap_y [expr {$array_y - $plate - 0.3}] 0.3
     stack m1 m4 $dx [expr {$tap_y + 0.15}]
-    set inner [expr {$side < 0 ? [lindex $xs end] : [lindex $xs 0]}]
-    return [list $x_left $x_right $tap_y $top_y $inner]
+    return [list [expr {[lindex $xs 0] - 1.0}] [expr {[lindex $xs end] + 1.0}] $top_y]
 }
 
 # INTERFACE AND READOUT
@@ -798,7 +817,7 @@ proc split_lone {lower upper labels} {
 # ext: net -> pins beyond the block, reached through the PMOS row.
 proc readout {y0 ext} {
     global readout_nmos_left readout_nmos_right readout_pmos_left readout_pmos_right readout_labels
-    global track_pitch size readout_ntap_y readout_axis_gap
+    global track_pitch size readout_ntap_y readout_axis_gap readout_reach
     set nmos [concat \
         [axis_half $readout_nmos_left -1 sg13_lv_nmos [expr {$y0 + 1.0}] vss 0 $readout_axis_gap] \
         [axis_half $readout_nmos_right 1 sg13_lv_nmos [expr {$y0 + 1.0}] vss 0 $readout_axis_gap]]
@@ -815,6 +834,7 @@ proc readout {y0 ext} {
     }
     ptap_strip [expr {$x1 - 1.0}] [expr {$x2 + 1.0}] $tap_y
     label_at vss m1 [expr {$x1 - 0.5}] [expr {$tap_y + 0.15}]
+    set readout_reach [expr {max(-$x1, $x2) + 3.5}]
     set nmos_pins [collect_pins $nmos]
 
     set all [concat $readout_nmos_left $readout_nmos_right $readout_pmos_left $readout_pmos_right]
@@ -879,8 +899,7 @@ set core_nmos_left {
     XMNA2 latch_n outp outn vss
     XDLa latch_dummy vss vss vss
     XRA clear outp rloc vss
-    XWAa well_pair_half wa op sa
-    XWBa well_pair_half wb on sb
+    XWA well_pair wa op sa
     XDWa well_dummy vss vss vss
     XWSa well_switch_half wts evalk vss
     XWTa well_tail_half wt wbias wts
@@ -893,10 +912,11 @@ set core_nmos_left {
     XIPa pair_half on vip si
     XDI2 pair_dummy vss vss vss
     XTIa tail_half si nbias vss
-    XEN1 eval_n ekb evalb vss
-    XEN2 eval_n ekb rstb vss
-    XEIN eval_inv_n ek1 ekb vss
+    XEIN eval_inv_n evalbn evalb vss
+    XENN2 eval_nand_n en evalbn vss
+    XENN1 eval_nand_n ek1 rst en
     XEON evalk_n evalk ek1 vss
+    XWU well_lift vdd ek1 wt
 }
 set core_nmos_right {
     XMNB3 latch_n outn outp vss
@@ -905,8 +925,7 @@ set core_nmos_right {
     XMNB4 latch_n outn outp vss
     XDLb latch_dummy vss vss vss
     XRB clear outn rloc vss
-    XWBb well_pair_half wb on sb
-    XWAb well_pair_half wa op sa
+    XWB well_pair wb on sb
     XDWb well_dummy vss vss vss
     XWSb well_switch_half wts evalk vss
     XWTb well_tail_half wt wbias wts
@@ -925,7 +944,6 @@ set core_nmos_right {
     XPIN cancel_n prebn preb vss
 }
 set core_pmos_left {
-    XPEa equal_half wa preb wb
     XPA precharge wa preb vdd
     XDA cancel wa prebn wa
     XMPA1 latch_p outp outn ps
@@ -934,13 +952,12 @@ set core_pmos_left {
     XMPA4 latch_p outp outn ps
     XHa header_half ps rloc vdd
     XPH preamp_header pt pd vdd
-    XEP1 eval_p e1 evalb vdd
-    XEP2 eval_p ekb rstb e1
-    XEIP eval_inv_p ek1 ekb vdd
+    XEIP eval_inv_p evalbn evalb vdd
+    XENP1 eval_nand_p ek1 evalbn vdd
+    XENP2 eval_nand_p ek1 rst vdd
     XEOP evalk_p evalk ek1 vdd
 }
 set core_pmos_right {
-    XPEb equal_half wb preb wa
     XPB precharge wb preb vdd
     XDB cancel wb prebn wb
     XMPB1 latch_p outn outp ps
@@ -953,6 +970,8 @@ set core_pmos_right {
     XRGP1 rloc_p rloc rstb vdd
     XRGP2 rloc_p rloc preb vdd
 }
+# the equaliser sits on the axis, its drain on the wa side and its source on the wb side
+set core_pmos_axis {XPE equal wa preb wb}
 # rppd under the rows: name, size, ends (inner first), side
 set core_resistors {
     XLP load pt op -1
@@ -963,7 +982,7 @@ set core_resistors {
 array set floating_well {XMPA1 wa XMPA2 wa XMPA3 wa XMPA4 wa XMPB1 wb XMPB2 wb XMPB3 wb XMPB4 wb}
 set core_labels {vip vin refp refn nbias wbias pd evalb rst preb}
 set nmos_axis_gap 3.8           ;# keeps the slice axis free for the lines down to the banks and readout
-set pmos_axis_gap 1.0
+set pmos_axis_gap 3.0           ;# room for the equaliser on the axis
 set readout_axis_gap 0.8
 set well_gap 6.0                ;# n-wells of different nets 1.8 um apart (NW.b1), each 2.71 um beyond its devices
 
@@ -1013,7 +1032,8 @@ proc collect_pins {placed {through 0}} {
 }
 
 # N-wells of the upper row, one for each run of devices on the same well net, each with its own tap
-# strip and a pin on it at its outer end.
+# strip and a pin on it. A well on wa or wb takes its pin at the inner end, next to the precharge
+# devices, and the others at the outer end.
 proc well_groups {placed tap_y} {
     set sorted [lsort -real -index 0 [lmap entry $placed {
         list [lindex [dict get [lindex $entry 3] bbox] 0] $entry
@@ -1036,6 +1056,9 @@ proc well_groups {placed tap_y} {
         rect nwell [expr {$x1 - 2.71}] [expr {$y1 - 0.1}] [expr {$x2 + 2.71}] [expr {$tap_y + 0.5}]
         ntap_strip [expr {$x1 - 2.4}] [expr {$x2 + 2.4}] $tap_y
         set left [expr {$x2 < 0}]
+        if {$well in {wa wb}} {
+            set left [expr {!$left}]
+        }
         set pin_a [expr {$left ? $x1 - 1.9 : $x2 + 0.8}]
         set pin_b [expr {$left ? $x1 - 0.8 : $x2 + 1.9}]
         dict lappend pins $well [list $pin_a $pin_b [expr {$tap_y + 0.15}] {} 3]
@@ -1066,8 +1089,9 @@ proc place_resistors {y} {
         lassign [box values] ix1 iy1 ix2 iy2
         select clear
         set cy [snap [expr {($iy1 + $iy2) / 2.0}]]
-        # each head has a Metal2 bar, 1.6 um beyond the body and up to 2 um along it, where the
-        # channel picks its spot
+        # Each head has a Metal2 bar, 1.6 um beyond the body and up to 2 um along it, where the
+        # channel picks its spot. A spot is kept 0.6 um from the head, as a via pad nearer to the
+        # head's own Metal2 left a notch under M2.b.
         set reach [expr {min(2.0, max(0.0, 0.5 * ($ix2 - $ix1) - 1.2))}]
         foreach net [list $plus $minus] head [list [expr {$side < 0 ? $ix2 - 0.19 : $ix1 + 0.19}] \
                 [expr {$side < 0 ? $ix1 + 0.19 : $ix2 - 0.19}]] {
@@ -1075,16 +1099,22 @@ proc place_resistors {y} {
             set bar_a [expr {$head - 1.6 * $inward}]
             set bar_b [expr {$head + $reach * $inward}]
             hwire m2 $cy [expr {min($bar_a, $bar_b)}] [expr {max($bar_a, $bar_b)}] 0.3
-            dict lappend pins $net [list [snap [expr {min($bar_a, $bar_b) + 0.5}]] [snap [expr {max($bar_a, $bar_b) - 0.5}]] $cy {} 1]
+            if {$reach >= 1.1} {
+                set range [list [expr {$head + 0.6 * $inward}] [expr {$bar_b - 0.5 * $inward}]]
+            } else {
+                set range [list [expr {$bar_a + 0.5 * $inward}] [expr {$head - 0.6 * $inward}]]
+            }
+            dict lappend pins $net [list [snap [tcl::mathfunc::min {*}$range]] [snap [tcl::mathfunc::max {*}$range]] $cy inside 1]
         }
         set cursor($side) [expr {($side < 0 ? $ix1 : $ix2) + $side * 3.6}]
     }
     return $pins
 }
 
-proc core {y0 ext} {
-    global core_nmos_left core_nmos_right core_pmos_left core_pmos_right core_labels core_resistors
-    global track_pitch size nmos_axis_gap pmos_axis_gap
+# drop_y: where the wells leave the core for their trim banks, straight down from the well pair.
+proc core {y0 ext drop_y} {
+    global core_nmos_left core_nmos_right core_pmos_left core_pmos_right core_pmos_axis core_labels
+    global core_resistors track_pitch size nmos_axis_gap pmos_axis_gap
     set nmos [concat [axis_half $core_nmos_left -1 sg13_lv_nmos [expr {$y0 + 1.0}] vss 0 $nmos_axis_gap] \
         [axis_half $core_nmos_right 1 sg13_lv_nmos [expr {$y0 + 1.0}] vss 0 $nmos_axis_gap]]
     set x1 1e9
@@ -1104,10 +1134,18 @@ proc core {y0 ext} {
     foreach {net pins} $ext {
         dict lappend nmos_pins $net {*}$pins
     }
+    foreach entry $nmos {
+        lassign $entry name role well device drain
+        if {$name in {XWA XWB}} {
+            lassign [dict get $device drain] dx1 dx2
+            dict lappend nmos_pins $drain [list [expr {$dx1 - 0.5}] [expr {$dx2 + 0.5}] $drop_y {} 2]
+        }
+    }
 
     set channel_y [expr {$top + 1.0}]
     set uses {}
-    foreach {name key drain gate source} [concat $core_nmos_left $core_nmos_right $core_pmos_left $core_pmos_right] {
+    foreach {name key drain gate source} [concat $core_nmos_left $core_nmos_right $core_pmos_left $core_pmos_right \
+            $core_pmos_axis] {
         foreach net [list $drain $gate $source] {
             dict set uses $net 1
         }
@@ -1122,6 +1160,10 @@ proc core {y0 ext} {
     set pmos_y [expr {$channel_top + 1.2 + $tallest + 1.0}]
     set pmos [concat [axis_half $core_pmos_left -1 sg13_lv_pmos $pmos_y vdd 1 $pmos_axis_gap] \
         [axis_half $core_pmos_right 1 sg13_lv_pmos $pmos_y vdd 1 $pmos_axis_gap]]
+    lassign $core_pmos_axis name key drain gate source
+    lassign $size($key) w l nf
+    set device [mos $name sg13_lv_pmos $w $l $nf 0.0 $pmos_y "" -flip 1 -anchor centre]
+    lappend pmos [list $name "" vdd $device $drain $gate $source]
     set ntap_y [dict get [lindex $pmos 0 3] tap_y]
     set pmos_pins [collect_pins $pmos 1]
     foreach {net pins} [well_groups $pmos $ntap_y] {
@@ -1133,19 +1175,21 @@ proc core {y0 ext} {
     set first [lindex [lsort -real -index 0 [lmap entry $pmos {dict get [lindex $entry 3] bbox}]] 0]
     label_at vdd m1 [expr {[lindex $first 0] - 0.4}] [expr {$ntap_y + 0.15}]
 
-    # The shared tracks lie at the bottom under a shield, so that their neighbours are alike on both
-    # halves. A track of another net beside them ran further on one side.
+    # The shared output tracks lie at the bottom under a shield, so that their neighbours are alike on
+    # both halves. The wells take the top track, next to the PMOS row that holds most of their pins,
+    # with the vdd track under them.
     lassign [split_lone [mirror_names $nmos_pins] [mirror_names $pmos_pins] $core_labels] lower upper
-    return [route_channel $lower $upper $channel_y $core_labels {wa wb wb_l wa_r outp outn outn_l outp_r} \
-        {outp outn_l wa wb_l shield}]
+    return [route_channel $lower $upper $channel_y $core_labels {wa wb outp outn outn_l outp_r} \
+        {outp outn_l shield} {vdd wa}]
 }
 
 # WIRING OF THE WELLS AND LATCH OUTPUTS
 # wa and outp keep left of the slice axis and wb and outn right of it, each on the same track as its
-# mirror image. A pin of wa or outp on the right is wired as wa_r or outp_r on its own track and
-# joined to wa or outp below the core, and likewise wb_l and outn_l on the left. Their capacitance
-# must stay equal, because a few fF of imbalance on the wells decides the latch.
-array set mirror_name {wa,1 wa_r wb,-1 wb_l outp,1 outp_r outn,-1 outn_l}
+# mirror image. The wells have pins on their own side only. The latch outputs cross over at the latch
+# gates, so a pin of outp on the right is wired as outp_r on its own track and joined to outp below
+# the core, and likewise outn_l on the left. Their capacitance must stay equal, because a few fF of
+# imbalance decides the latch.
+array set mirror_name {outp,1 outp_r outn,-1 outn_l}
 
 proc mirror_names {pins} {
     global mirror_name
@@ -1187,11 +1231,8 @@ proc ext_spot {spots net y} {
 load mazrik_slice -silent
 box 0 0 0 0
 set drawn {}
-set bank_a [trim_bank a -1 0.0]
-set bank_b [trim_bank b 1 0.0]
-set bus_y [lindex $bank_a 3]
 
-# latch outputs down the slice axis to the readout
+# readout under the core
 set meet_y -3.0
 set readout_spots [readout -22.0 [list outp [list [list -4.3 -1.6 $meet_y {} 2]] \
     outn [list [list 1.6 4.3 $meet_y {} 2]]]]
@@ -1200,21 +1241,24 @@ set readout_spots [readout -22.0 [list outp [list [list -4.3 -1.6 $meet_y {} 2]]
 set vdd_y [expr {$readout_ntap_y + 1.2}]
 rect m1 -0.3 [expr {$readout_ntap_y + 0.3}] 0.3 [expr {$vdd_y + 0.2}]
 
-# Axis lines, 0.65 um apart: vdd, outp and outn, their mirror names, wa and wb, theirs. The joins
-# across the axis sit between the banks and the core, 3.4 um apart for TopMetal1 (TM1.b).
-set join_y [expr {$bus_y + 3.5}]
-set core_y [expr {$join_y + 4 * 3.4 + 2.0}]
+# Axis lines, 0.65 um apart: vdd, outp and outn, and their mirror names. The two joins across the
+# axis sit between the readout and the core, 3.4 um apart for TopMetal1 (TM1.b).
+set join_y [expr {$meet_y + 3.5}]
+set core_y [expr {$join_y + 3.4 + 5.4}]
+
+# trim banks either side of the readout, their well buses just under the core
+set bus_y [expr {$core_y - 4.2}]
+set base_y [expr {$bus_y - [bank_height]}]
+set inner [expr {$readout_reach + $trim_gap}]
+set banks [dict create wa [trim_bank b -1 $base_y $inner] wb [trim_bank a 1 $base_y $inner]]
+
 set core_spots [core $core_y [list \
     vdd [list [list 0.0 0.0 $vdd_y fixed 3]] \
     outp [list [list -0.7 -0.7 $meet_y fixed 2]] outn [list [list 0.7 0.7 $meet_y fixed 2]] \
-    outn_l [list [list -1.35 -1.35 [expr {$join_y + 6.8}] fixed 2]] \
-    outp_r [list [list 1.35 1.35 [expr {$join_y + 6.8}] fixed 2]] \
-    wa [list [list -2.0 -2.0 $bus_y fixed 2]] wb [list [list 2.0 2.0 $bus_y fixed 2]] \
-    wb_l [list [list -2.65 -2.65 $join_y fixed 2]] wa_r [list [list 2.65 2.65 $join_y fixed 2]]]]
-cross_axis -2.0 2.65 $join_y
-cross_axis 2.0 -2.65 [expr {$join_y + 3.4}]
-cross_axis -0.7 1.35 [expr {$join_y + 6.8}]
-cross_axis 0.7 -1.35 [expr {$join_y + 10.2}]
+    outn_l [list [list -1.35 -1.35 $join_y fixed 2]] \
+    outp_r [list [list 1.35 1.35 $join_y fixed 2]]] $bus_y]
+cross_axis -0.7 1.35 $join_y
+cross_axis 0.7 -1.35 [expr {$join_y + 3.4}]
 
 foreach net {outp outn} {
     set x_low [ext_spot $readout_spots $net $meet_y]
@@ -1222,14 +1266,16 @@ foreach net {outp outn} {
     hwire m4 $meet_y [expr {min($x_low, $x_high) - 0.15}] [expr {max($x_low, $x_high) + 0.15}] 0.3
 }
 
-# wells across to the trim buses on TopMetal2, pads 2 um apart (TM2.b)
-foreach net {wa wb} bank [list $bank_a $bank_b] {
+# wells down onto their bank buses
+foreach net {wa wb} {
     set x [ext_spot $core_spots $net $bus_y]
+    lassign [dict get $banks $net] bus_x1 bus_x2
+    if {$x < $bus_x1 || $x > $bus_x2} {
+        error "$net leaves the core at $x, off its bank bus ($bus_x1 to $bus_x2)"
+    }
     via via4 $x $bus_y
     via via5 $x $bus_y
     via via6 $x $bus_y
-    set edge [lindex $bank 4]
-    hwire m7 $bus_y [expr {min($x, $edge) - 1.0}] [expr {max($x, $edge) + 1.0}] 2.0
 }
 lappend drawn X.*
 
