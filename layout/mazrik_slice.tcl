@@ -149,6 +149,7 @@ proc label_at {name layer x y} {
 # second then redrawing the first one's cell. A spare parameter gives it another name.
 array set generated {}
 set high_nets {}
+set centred_nets {outp outn outp_r outn_l}
 
 proc generate {type name args} {
     global generated
@@ -364,7 +365,7 @@ proc pin_range {pin} {
 # tracks come last: every pin through the far row keeps clear of their pins, but for those of a net
 # ranked higher still.
 proc pick_row {pins other {low_nets {}} {taken {}}} {
-    global high_nets
+    global high_nets centred_nets
     set items {}
     foreach {net list} $pins {
         foreach pin $list {
@@ -388,6 +389,20 @@ proc pick_row {pins other {low_nets {}} {taken {}}} {
         lassign $item high low net pin
         lassign $pin x1 x2 y side through
         set found ""
+        # A latch output takes the free spot nearest the middle of its drain bar, away from the gate
+        # pads on either side, as its line to the channel ran beside the other output's otherwise.
+        if {$net in $centred_nets && $high - $low > 1.0 && $through in {"" 0}} {
+            set middle [expr {($low + $high) / 2.0}]
+            for {set x [snap $low]} {$x <= $high + 0.0001} {set x [snap [expr {$x + 0.05}]]} {
+                if {[spot_clear $x $net $spots] && ($found eq "" || abs($x - $middle) < abs($found - $middle))} {
+                    set found $x
+                }
+            }
+            if {$found ne ""} {
+                lappend spots [list $net $found $x1 $x2 $y 0]
+                continue
+            }
+        }
         # such a pin takes the spot farthest from the narrow ranges (gate pads) of other nets in the row
         if {$item in $outside && $high > $low} {
             set best -1
@@ -512,7 +527,7 @@ proc pick_halves {pins other low_nets} {
 # bottom: nets whose tracks come first, from the bottom up, whatever the order found; top: nets whose
 # tracks come last.
 proc route_channel {lower upper track_y0 labels {pairs {}} {bottom {}} {top {}}} {
-    global track_pitch track_y high_nets
+    global track_pitch track_y high_nets channel_tracks
 
     # spots
     set low_nets {}
@@ -593,10 +608,65 @@ proc route_channel {lower upper track_y0 labels {pairs {}} {bottom {}} {top {}}}
             error "channel tracks cannot be ordered: [dict get $below]"
         }
     }
-    set order [concat $bottom [lmap net $order { expr {$net in $bottom || $net in $top ? [continue] : $net} }] $top]
+
+    # Nets whose spans lie 0.8 um apart or more share a track, each net as low as the nets that must
+    # pass under it allow. The forced nets keep tracks of their own.
+    set span {}
+    foreach spot $spots {
+        lassign $spot net side x
+        set key [dict get $group $net]
+        if {[dict exists $span $key]} {
+            lassign [dict get $span $key] low high
+            set x [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        } else {
+            set x [list $x $x]
+        }
+        dict set span $key $x
+    }
+    set level {}
+    set count 0
+    foreach net $bottom {
+        dict set level $net $count
+        incr count
+    }
+    set floor $count
+    set used {}
+    foreach net $order {
+        if {$net in $bottom || $net in $top} continue
+        set lowest $floor
+        if {[dict exists $below $net]} {
+            foreach other [dict get $below $net] {
+                if {[dict exists $level $other]} {
+                    set lowest [expr {max($lowest, [dict get $level $other] + 1)}]
+                }
+            }
+        }
+        lassign [dict get $span $net] low high
+        for {set track $lowest} {1} {incr track} {
+            set free 1
+            if {[dict exists $used $track]} {
+                foreach other [dict get $used $track] {
+                    lassign $other a b
+                    if {$low < $b + 0.8 && $high > $a - 0.8} {
+                        set free 0
+                        break
+                    }
+                }
+            }
+            if {$free} break
+        }
+        dict set level $net $track
+        dict lappend used $track [list $low $high]
+        set count [expr {max($count, $track + 1)}]
+    }
+    foreach net $top {
+        dict set level $net $count
+        incr count
+    }
+    set channel_tracks $count
     dict for {net others} $below {
         foreach other $others {
-            if {[lsearch $order $other] > [lsearch $order $net]} {
+            if {[dict get $level $other] >= [dict get $level $net]} {
                 error "track of $other must lie below that of $net"
             }
         }
@@ -607,7 +677,7 @@ proc route_channel {lower upper track_y0 labels {pairs {}} {bottom {}} {top {}}}
     set vias {}
     foreach spot $spots {
         lassign $spot net side x x1 x2 y layer deep
-        set ty [expr {$track_y0 + [lsearch $order [dict get $group $net]] * $track_pitch}]
+        set ty [expr {$track_y0 + [dict get $level [dict get $group $net]] * $track_pitch}]
         if {($x < $x1 || $x > $x2) && $deep != 3} {
             hwire m2 $y [expr {min($x, $x1) - 0.2}] [expr {max($x, $x2) + 0.2}] 0.4
         }
@@ -631,7 +701,7 @@ proc route_channel {lower upper track_y0 labels {pairs {}} {bottom {}} {top {}}}
         }
     }
     foreach net [dict keys $tracks] {
-        set ty [expr {$track_y0 + [lsearch $order [dict get $group $net]] * $track_pitch}]
+        set ty [expr {$track_y0 + [dict get $level [dict get $group $net]] * $track_pitch}]
         set track_y($net) $ty
         set xs [lsort -real [dict get $tracks $net]]
         for {set i 1} {$i < [llength $xs]} {incr i} {
@@ -648,9 +718,9 @@ proc route_channel {lower upper track_y0 labels {pairs {}} {bottom {}} {top {}}}
     }
 
     # A shield track runs the width of the channel and meets the vdd line up the slice axis.
-    foreach shield [lsearch -all $order shield] {
+    foreach shield [lsearch -all -inline -glob [concat $bottom $top] shield*] {
         set xs [lsort -real [lmap spot $spots {lindex $spot 2}]]
-        set ty [expr {$track_y0 + $shield * $track_pitch}]
+        set ty [expr {$track_y0 + [dict get $level $shield] * $track_pitch}]
         hwire m3 $ty [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] 0.3
         via via3 0.0 $ty
     }
@@ -817,7 +887,7 @@ proc split_lone {lower upper labels} {
 # ext: net -> pins beyond the block, reached through the PMOS row.
 proc readout {y0 ext} {
     global readout_nmos_left readout_nmos_right readout_pmos_left readout_pmos_right readout_labels
-    global track_pitch size readout_ntap_y readout_axis_gap readout_reach
+    global track_pitch size readout_ntap_y readout_axis_gap readout_reach measured channel_tracks
     set nmos [concat \
         [axis_half $readout_nmos_left -1 sg13_lv_nmos [expr {$y0 + 1.0}] vss 0 $readout_axis_gap] \
         [axis_half $readout_nmos_right 1 sg13_lv_nmos [expr {$y0 + 1.0}] vss 0 $readout_axis_gap]]
@@ -852,6 +922,9 @@ proc readout {y0 ext} {
     dict for {net count} $uses {
         if {$count > 1 && $net ni {vss vdd}} { incr tracks }
     }
+    if {[info exists measured(readout)]} {
+        set tracks $measured(readout)
+    }
 
     # PMOS upside down above the channel, tap strip on top
     set tallest 0
@@ -882,7 +955,9 @@ proc readout {y0 ext} {
         dict lappend pmos_pins $net {*}$pins
     }
     lassign [split_lone $nmos_pins $pmos_pins $readout_labels] lower upper
-    return [route_channel $lower $upper $channel_y $readout_labels {outp outn}]
+    set spots [route_channel $lower $upper $channel_y $readout_labels {outp outn}]
+    set measured(readout) $channel_tracks
+    return $spots
 }
 
 
@@ -1114,7 +1189,7 @@ proc place_resistors {y} {
 # drop_y: where the wells leave the core for their trim banks, straight down from the well pair.
 proc core {y0 ext drop_y} {
     global core_nmos_left core_nmos_right core_pmos_left core_pmos_right core_pmos_axis core_labels
-    global core_resistors track_pitch size nmos_axis_gap pmos_axis_gap
+    global core_resistors track_pitch size nmos_axis_gap pmos_axis_gap measured channel_tracks
     set nmos [concat [axis_half $core_nmos_left -1 sg13_lv_nmos [expr {$y0 + 1.0}] vss 0 $nmos_axis_gap] \
         [axis_half $core_nmos_right 1 sg13_lv_nmos [expr {$y0 + 1.0}] vss 0 $nmos_axis_gap]]
     set x1 1e9
@@ -1151,6 +1226,9 @@ proc core {y0 ext drop_y} {
         }
     }
     set tracks [expr {[dict size $uses] + 1}]
+    if {[info exists measured(core)]} {
+        set tracks $measured(core)
+    }
     set tallest 0
     foreach {name key drain gate source} [concat $core_pmos_left $core_pmos_right] {
         lassign $size($key) w l nf
@@ -1179,8 +1257,10 @@ proc core {y0 ext drop_y} {
     # both halves. The wells take the top track, next to the PMOS row that holds most of their pins,
     # with the vdd track under them.
     lassign [split_lone [mirror_names $nmos_pins] [mirror_names $pmos_pins] $core_labels] lower upper
-    return [route_channel $lower $upper $channel_y $core_labels {wa wb outp outn outn_l outp_r} \
-        {outp outn_l shield} {vdd wa}]
+    set spots [route_channel $lower $upper $channel_y $core_labels {wa wb outp outn outn_l outp_r} \
+        {outp gap} {gap_top outn_l vdd gap_wells wa}]
+    set measured(core) $channel_tracks
+    return $spots
 }
 
 # WIRING OF THE WELLS AND LATCH OUTPUTS
@@ -1228,56 +1308,64 @@ proc ext_spot {spots net y} {
 }
 
 # MAIN
-load mazrik_slice -silent
-box 0 0 0 0
-set drawn {}
+# The first pass, in a scratch cell, finds how many tracks each channel needs, and the second draws
+# the slice with exactly that many.
+proc draw_slice {cell} {
+    global readout_ntap_y readout_reach trim_gap
+    load $cell -silent
+    box 0 0 0 0
 
-# readout under the core
-set meet_y -3.0
-set readout_spots [readout -22.0 [list outp [list [list -4.3 -1.6 $meet_y {} 2]] \
-    outn [list [list 1.6 4.3 $meet_y {} 2]]]]
+    # readout under the core
+    set meet_y -3.0
+    set readout_spots [readout -22.0 [list outp [list [list -4.3 -1.6 $meet_y {} 2]] \
+        outn [list [list 1.6 4.3 $meet_y {} 2]]]]
 
-# vdd of the core comes down the axis onto a tab of the readout's tap strip
-set vdd_y [expr {$readout_ntap_y + 1.2}]
-rect m1 -0.3 [expr {$readout_ntap_y + 0.3}] 0.3 [expr {$vdd_y + 0.2}]
+    # vdd of the core comes down the axis onto a tab of the readout's tap strip
+    set vdd_y [expr {$readout_ntap_y + 1.2}]
+    rect m1 -0.3 [expr {$readout_ntap_y + 0.3}] 0.3 [expr {$vdd_y + 0.2}]
 
-# Axis lines, 0.65 um apart: vdd, outp and outn, and their mirror names. The two joins across the
-# axis sit between the readout and the core, 3.4 um apart for TopMetal1 (TM1.b).
-set join_y [expr {$meet_y + 3.5}]
-set core_y [expr {$join_y + 3.4 + 5.4}]
+    # Axis lines, 0.65 um apart: vdd, outp and outn, and their mirror names. The two joins across the
+    # axis sit between the readout and the core, 3.4 um apart for TopMetal1 (TM1.b).
+    set join_y [expr {$meet_y + 3.5}]
+    set core_y [expr {$join_y + 3.4 + 5.4}]
 
-# trim banks either side of the readout, their well buses just under the core
-set bus_y [expr {$core_y - 4.2}]
-set base_y [expr {$bus_y - [bank_height]}]
-set inner [expr {$readout_reach + $trim_gap}]
-set banks [dict create wa [trim_bank b -1 $base_y $inner] wb [trim_bank a 1 $base_y $inner]]
+    # trim banks either side of the readout, their well buses just under the core
+    set bus_y [expr {$core_y - 4.2}]
+    set base_y [expr {$bus_y - [bank_height]}]
+    set inner [expr {$readout_reach + $trim_gap}]
+    set banks [dict create wa [trim_bank b -1 $base_y $inner] wb [trim_bank a 1 $base_y $inner]]
 
-set core_spots [core $core_y [list \
-    vdd [list [list 0.0 0.0 $vdd_y fixed 3]] \
-    outp [list [list -0.7 -0.7 $meet_y fixed 2]] outn [list [list 0.7 0.7 $meet_y fixed 2]] \
-    outn_l [list [list -1.35 -1.35 $join_y fixed 2]] \
-    outp_r [list [list 1.35 1.35 $join_y fixed 2]]] $bus_y]
-cross_axis -0.7 1.35 $join_y
-cross_axis 0.7 -1.35 [expr {$join_y + 3.4}]
+    set core_spots [core $core_y [list \
+        vdd [list [list 0.0 0.0 $vdd_y fixed 3]] \
+        outp [list [list -0.7 -0.7 $meet_y fixed 2]] outn [list [list 0.7 0.7 $meet_y fixed 2]] \
+        outn_l [list [list -2.0 -2.0 $join_y fixed 2]] \
+        outp_r [list [list 2.0 2.0 $join_y fixed 2]]] $bus_y]
+    cross_axis -0.7 2.0 $join_y
+    cross_axis 0.7 -2.0 [expr {$join_y + 3.4}]
 
-foreach net {outp outn} {
-    set x_low [ext_spot $readout_spots $net $meet_y]
-    set x_high [ext_spot $core_spots $net $meet_y]
-    hwire m4 $meet_y [expr {min($x_low, $x_high) - 0.15}] [expr {max($x_low, $x_high) + 0.15}] 0.3
-}
-
-# wells down onto their bank buses
-foreach net {wa wb} {
-    set x [ext_spot $core_spots $net $bus_y]
-    lassign [dict get $banks $net] bus_x1 bus_x2
-    if {$x < $bus_x1 || $x > $bus_x2} {
-        error "$net leaves the core at $x, off its bank bus ($bus_x1 to $bus_x2)"
+    foreach net {outp outn} {
+        set x_low [ext_spot $readout_spots $net $meet_y]
+        set x_high [ext_spot $core_spots $net $meet_y]
+        hwire m4 $meet_y [expr {min($x_low, $x_high) - 0.15}] [expr {max($x_low, $x_high) + 0.15}] 0.3
     }
-    via via4 $x $bus_y
-    via via5 $x $bus_y
-    via via6 $x $bus_y
+
+    # wells down onto their bank buses
+    foreach net {wa wb} {
+        set x [ext_spot $core_spots $net $bus_y]
+        lassign [dict get $banks $net] bus_x1 bus_x2
+        if {$x < $bus_x1 || $x > $bus_x2} {
+            error "$net leaves the core at $x, off its bank bus ($bus_x1 to $bus_x2)"
+        }
+        via via4 $x $bus_y
+        via via5 $x $bus_y
+        via via6 $x $bus_y
+    }
 }
-lappend drawn X.*
+
+array set measured {}
+draw_slice mazrik_slice_trial
+draw_slice mazrik_slice
+set drawn {X.*}
 
 file mkdir $out_dir
 gds write $out_dir/mazrik_slice.gds
