@@ -1326,8 +1326,8 @@ proc draw_slice {cell} {
 
     # Axis lines, 0.65 um apart: vdd, outp and outn, and their mirror names. The two joins across the
     # axis sit between the readout and the core, 3.4 um apart for TopMetal1 (TM1.b).
-    set join_y [expr {$meet_y + 3.5}]
-    set core_y [expr {$join_y + 3.4 + 5.4}]
+    set join_y [expr {$meet_y + 1.0}]
+    set core_y [expr {$join_y + 3.4 + 3.0}]
 
     # trim banks either side of the readout, their well buses just under the core
     set bus_y [expr {$core_y - 4.2}]
