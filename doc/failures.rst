@@ -577,3 +577,41 @@ Notches in the joins across the axis (M5.b, TM1.b)
    A 0.3 um Metal5 line between a 0.4 um via pad and a 0.62 um TopVia1 pad, and a 1.64 um
    TopMetal1 line beside a 1.66 um pad, left notches under the minimum spacing. Each line is now
    as wide as its pads.
+
+Well wiring as large as the wells
+   The drawing made for the well cmim put 78 fF of wiring on each of wa and wb and 17.9 fF
+   between them. Each well ran on a track across its whole half of the channel, beside the track
+   of the other well's second name, and both reached their banks below the core on lines up the
+   axis. Without the cmim a well holds about 75 fF of its own, so this wiring would have halved
+   the droop and the gain of the well stage in the extracted slice. We now draw the well pair
+   whole on its own well's side and the equaliser on the axis, so neither well has a pin on the
+   other half. The bank of each well sits under that well's devices and is reached straight down
+   from the well-pair drain, each well takes the top track over an empty track and the vdd track,
+   and nets that lie apart share channel tracks, which made the core channel 22 tracks high
+   instead of 36. make balance gives wa 28.26 fF and wb 28.48 fF, with 0.70 fF between them.
+
+Latch outputs over their wiring target
+   After the redraw of the wells outp and outn still carried 88 fF each, 32.9 fF of it between
+   them. Their tracks lay side by side, and the drain lines of the latch PMOS came down the whole
+   channel beside the gate lines of the other output. The mirror names outn_l and outp_r now run
+   near the top of the channel and outp and outn at the bottom, each beside an empty track, a
+   drain line takes the spot in the middle of its drain bar, and the axis lines of the two names
+   are 1.3 um apart. make balance gives 65.79 fF on outp and 65.86 fF on outn, with 11.19 fF
+   between them. About 30 fF of each lies within the latch devices as drawn, and the channel will
+   not get much lower while 14 nets of both halves pass under the latch.
+
+Channel spot beside a resistor head (M2.b)
+   A spot picked on the Metal2 bar of a degeneration resistor came 0.12 um from the head's own
+   Metal2, where 0.21 um is needed, once at the end of a 0.4 um extension and once at the edge of
+   a via pad. A spot is now picked only on the bar and at least 0.6 um from the head.
+
+Well line across a latch source line
+   With wa forced onto the top track, its line up from the well-pair drain met a source line of a
+   latch PMOS coming down through the PMOS row (the script stopped: track of wa must lie below
+   that of ps). Lines through the upper row now keep clear of every lower pin of a net whose track
+   is forced to the top.
+
+Planted fault no longer applying
+   The trim gap now counts from the readout, and its new comment sat in the context of the planted
+   trim pitch fault, so patch rejected the hunk and the fault check failed. The context line of
+   the patch was brought in line with the script.

@@ -322,8 +322,8 @@ proc mos {name type total_w l nf x y tap args} {
 }
 
 # ROUTING IN A CHANNEL
-# Each net of a channel owns one Metal3 track. Pins of the lower row rise to it on Metal4 and pins of
-# the upper row come down on Metal2, so the two never meet. Pins that pass through the upper row (its
+# Each net of a channel runs on one Metal3 track, which nets lying apart may share. Pins of the lower
+# row rise to it on Metal4 and pins of the upper row come down on Metal2, so the two never meet. Pins that pass through the upper row (its
 # free sources, its well taps, lines leaving the block) use Metal4 too; where one of them shares a
 # spot with a lower pin of another net, the lower net takes the lower track. A cycle in that order
 # is an error to be solved by placement. Spots of one row are 0.65 um apart.
@@ -964,9 +964,10 @@ proc readout {y0 ext} {
 # CORE
 # Preamplifier, well stage, latch, precharge, local eval and reset: an NMOS row, a channel and an
 # upside-down PMOS row, each drawn outward from the slice axis. The two halves are mirror images out
-# to the preamplifier pairs, and only the local logic at the ends differs. The latch NMOS and the
-# well pair run A B B A left of the axis and B A A B right of it, and each pair of the preamplifier
-# is split in halves, ABBA between dummies, inside split tails.
+# to the preamplifier pairs, and only the local logic at the ends differs. The latch NMOS run
+# A B B A left of the axis and B A A B right of it, and each pair of the preamplifier is split in
+# halves, ABBA between dummies, inside split tails. Each device of the well pair stays whole on its
+# own well's side, so no well line crosses the axis.
 set core_nmos_left {
     XMNA1 latch_n outp outn vss
     XMNB1 latch_n outn outp vss
@@ -1056,7 +1057,7 @@ set core_resistors {
 }
 array set floating_well {XMPA1 wa XMPA2 wa XMPA3 wa XMPA4 wa XMPB1 wb XMPB2 wb XMPB3 wb XMPB4 wb}
 set core_labels {vip vin refp refn nbias wbias pd evalb rst preb}
-set nmos_axis_gap 3.8           ;# keeps the slice axis free for the lines down to the banks and readout
+set nmos_axis_gap 3.8           ;# keeps the slice axis free for the lines down to the readout
 set pmos_axis_gap 3.0           ;# room for the equaliser on the axis
 set readout_axis_gap 0.8
 set well_gap 6.0                ;# n-wells of different nets 1.8 um apart (NW.b1), each 2.71 um beyond its devices
@@ -1253,9 +1254,10 @@ proc core {y0 ext drop_y} {
     set first [lindex [lsort -real -index 0 [lmap entry $pmos {dict get [lindex $entry 3] bbox}]] 0]
     label_at vdd m1 [expr {[lindex $first 0] - 0.4}] [expr {$ntap_y + 0.15}]
 
-    # The shared output tracks lie at the bottom under a shield, so that their neighbours are alike on
-    # both halves. The wells take the top track, next to the PMOS row that holds most of their pins,
-    # with the vdd track under them.
+    # The latch outputs take the bottom track and their mirror names a track near the top, each
+    # beside an empty track, so that a drain line from one row does not run the height of the channel
+    # beside a gate line of the other output. The wells take the top track, next to the PMOS row that
+    # holds most of their pins, over an empty track and the vdd track.
     lassign [split_lone [mirror_names $nmos_pins] [mirror_names $pmos_pins] $core_labels] lower upper
     set spots [route_channel $lower $upper $channel_y $core_labels {wa wb outp outn outn_l outp_r} \
         {outp gap} {gap_top outn_l vdd gap_wells wa}]
@@ -1324,8 +1326,9 @@ proc draw_slice {cell} {
     set vdd_y [expr {$readout_ntap_y + 1.2}]
     rect m1 -0.3 [expr {$readout_ntap_y + 0.3}] 0.3 [expr {$vdd_y + 0.2}]
 
-    # Axis lines, 0.65 um apart: vdd, outp and outn, and their mirror names. The two joins across the
-    # axis sit between the readout and the core, 3.4 um apart for TopMetal1 (TM1.b).
+    # Axis lines: vdd, outp and outn 0.7 um either side of it, and their mirror names 2 um either
+    # side. The two joins across the axis sit between the readout and the core, 3.4 um apart for
+    # TopMetal1 (TM1.b).
     set join_y [expr {$meet_y + 1.0}]
     set core_y [expr {$join_y + 3.4 + 3.0}]
 

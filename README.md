@@ -71,44 +71,51 @@ schematic). The run gave no conversion error outside the 5 mV guard band.
 The comparator slice is drawn by layout/mazrik_slice.tcl in Magic from the kit's own device
 generators. Every device size the script draws is in the table at its top, so a change of the
 trim units, the well stage or the precharge is made there and the rest of the slice follows. The
-trim banks sit left and right of the slice axis, the core above them and the interface and readout
-below. Each row of transistors faces a routing channel of Metal3 tracks, reached on Metal4 (and on
-Metal2 from the upper row), and each row is drawn outward from the axis.
+core sits at the top, the interface and readout under it on the slice axis, and the two trim banks
+either side of the readout, their well buses just under the core. Each row of transistors faces a
+routing channel of Metal3 tracks, reached on Metal4 (and on Metal2 from the upper row), and each
+row is drawn outward from the axis. Nets that lie apart share a track, and the script draws the
+slice twice, the first time in a scratch cell to find how many tracks each channel needs.
 
 - The core's NMOS row holds the latch NMOS at the axis, common-centroid (ABBA on the left, BAAB on
-  the right) between dummies, then the reset NMOS, the well-stage pair split in halves and placed
-  the same way, its tail and switch, and the preamplifier pairs. Each preamplifier pair is split in
-  halves, placed ABBA between dummies inside its split tail, with the input pair left of the axis
-  and the reference pair mirrored on the right. Local eval and local reset logic fill the outer ends.
-- The core's PMOS row is upside down above the channel. The four latch PMOS of each side sit in
-  their own n-well (wa left, wb right), mirrored about the axis, between the precharge devices and
-  the header, which is split in halves.
+  the right) between dummies, then the reset NMOS, the well-stage pair (XWA whole on the left, XWB
+  whole on the right), its tail and switch, and the preamplifier pairs. Each preamplifier pair is
+  split in halves, placed ABBA between dummies inside its split tail, with the input pair left of
+  the axis and the reference pair mirrored on the right. Local eval, the well lift XWU and local
+  reset fill the outer ends.
+- The core's PMOS row is upside down above the channel. The equaliser XPE sits on the axis, its
+  drain on the wa side and its source on the wb side. Outward from it come the precharge switch and
+  its charge-cancelling dummy, the four latch PMOS of the side in their own n-well (wa left, wb
+  right) and the header, which is split in halves.
 - The two rppd loads and the two degeneration resistors lie in a row under the core.
-- Each trim bit is a column of units in series (three now, set by trim_series), the unit on the
-  well at the top, with its switch underneath. A column of dummy units sits on the inner edge of
-  each bank and the well capacitor on the outer edge. Bank B is the mirror image of bank A.
-- The interface and readout are one more pair of rows, the outp side left of the axis and the outn
-  side right of it.
+- Each trim bit is a column of six units in series, the unit on the well at the top, with its
+  switch underneath. A column of dummy units sits on the inner edge of each bank. Bank A (on wb) is
+  right of the axis and bank B (on wa) left of it, each under its own well's devices.
 
-A few fF of imbalance on the wells decides the latch one way, so wa, wb, outp and outn are wired
-as mirror images. Each keeps to its own half on a track that it shares with its mirror image, at
-the bottom of the channel under a shield track tied to vdd, and a pin on the other half (the
-cross-coupled gates, the equaliser and one well-pair half) is wired under another name on a second
-shared track. The two names of each net are joined between the banks and the core, on Metal5 up
-to the axis and on TopMetal1 beyond it, so both joins of a pair are drawn alike. The right half of
-each channel picks its spots as the mirror image of the left. `make balance` sums the wiring
-capacitance of each net from sign-off's extraction and fails beyond 2 %:
+The wells carry no capacitor of their own, so their wiring is kept short. wa and wb have pins on
+their own half only, on the top track of the channel next to the PMOS row that holds most of them,
+over an empty track and the vdd track. Each well leaves the core straight down from its well-pair
+drain onto the TopMetal2 bus of its bank. The latch outputs cross over at the latch gates, so a pin
+of outp on the right half is wired as outp_r and one of outn on the left as outn_l. outp and outn
+share the bottom track and the two other names a track near the top, each beside an empty track.
+The two names of each output are joined between the readout and the core, on Metal5 up to the axis
+and on TopMetal1 beyond it, so both joins are drawn alike. The right half of each channel picks its
+spots as the mirror image of the left, and a latch output takes the spot nearest the middle of its
+drain bar. `make balance` sums the wiring capacitance of each net from sign-off's extraction
+(`signoff extract`, every capacitor of the net) and fails beyond 2 %:
 
-| Net | Wiring | Net | Wiring | Difference |
-|---|---|---|---|---|
-| wa | 77.89 fF | wb | 78.05 fF | 0.20 % |
-| outp | 99.22 fF | outn | 99.57 fF | 0.35 % |
+| Net | Wiring | Net | Wiring | Difference | Between the two |
+|---|---|---|---|---|---|
+| wa | 28.26 fF | wb | 28.48 fF | 0.79 % | 0.70 fF |
+| outp | 65.79 fF | outn | 65.86 fF | 0.11 % | 11.19 fF |
 
-The slice measures 201.7 x 121.1 um (0.024 mm2), from build/layout/mazrik_slice.gds as made by
-`make layout`. Two scratch copies of the script, one with trim units of twice the area and a well
-stage of twice the width (219.9 x 130.0 um) and one with a single cmim of up to 6 x 6 um a bit
-(201.7 x 94.2 um), drew DRC-clean slices in the kit's deck with the latch, interface and readout
-unchanged, and wa and wb within 0.3 % and outp and outn within 0.35 % in Magic's own extraction.
+About 30 fF of each latch output lies within the sixteen latch devices that it drains or gates, as
+the script draws them: Magic's extraction of one latch NMOS and one latch PMOS drawn alone by the
+script's device procedure gave 2.0 and 2.9 fF on a drain and 1.3 and 1.25 fF on a gate, most of it
+against the device's own source. 11 fF of each output lies against the header node ps.
+
+The slice measures 193.1 x 111.4 um (0.0215 mm2), from build/layout/mazrik_slice.gds as made by
+`make layout`.
 
     make layout       # build/layout/mazrik_slice.gds and its extracted netlist
     make drc          # the kit's KLayout deck, one thread
