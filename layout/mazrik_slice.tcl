@@ -323,10 +323,11 @@ proc mos {name type total_w l nf x y tap args} {
 
 # ROUTING IN A CHANNEL
 # Each net of a channel runs on one Metal3 track, which nets lying apart may share. Pins of the lower
-# row rise to it on Metal4 and pins of the upper row come down on Metal2, so the two never meet. Pins that pass through the upper row (its
-# free sources, its well taps, lines leaving the block) use Metal4 too; where one of them shares a
-# spot with a lower pin of another net, the lower net takes the lower track. A cycle in that order
-# is an error to be solved by placement. Spots of one row are 0.65 um apart.
+# row rise to it on Metal4 and pins of the upper row come down on Metal2, so the two never meet. Pins
+# that pass through the upper row (its free sources, its well taps, lines leaving the block) use
+# Metal4 too; where one of them shares a spot with a lower pin of another net, the lower net takes
+# the lower track. A cycle in that order is an error to be solved by placement. Spots of one row are
+# 0.65 um apart.
 
 # Clear of every spot within 0.65 um but one of the same net at exactly x.
 proc spot_clear {x net spots} {
@@ -525,7 +526,7 @@ proc pick_halves {pins other low_nets} {
 # Metal4 from a Metal2 bar, 2 for a bare Metal4 end beyond the block, 3 for Metal4 from a tap strip.
 # pairs: nets that share one track, one left of the slice axis and its mirror image right of it.
 # bottom: nets whose tracks come first, from the bottom up, whatever the order found; top: nets whose
-# tracks come last.
+# tracks come last. A name there with no pins leaves its track empty.
 proc route_channel {lower upper track_y0 labels {pairs {}} {bottom {}} {top {}}} {
     global track_pitch track_y high_nets channel_tracks
 
@@ -716,14 +717,6 @@ proc route_channel {lower upper track_y0 labels {pairs {}} {bottom {}} {top {}}}
             label_at $net m3 [lindex $xs 0] $ty
         }
     }
-
-    # A shield track runs the width of the channel and meets the vdd line up the slice axis.
-    foreach shield [lsearch -all -inline -glob [concat $bottom $top] shield*] {
-        set xs [lsort -real [lmap spot $spots {lindex $spot 2}]]
-        set ty [expr {$track_y0 + [dict get $level $shield] * $track_pitch}]
-        hwire m3 $ty [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] 0.3
-        via via3 0.0 $ty
-    }
     return $spots
 }
 
@@ -904,7 +897,7 @@ proc readout {y0 ext} {
     }
     ptap_strip [expr {$x1 - 1.0}] [expr {$x2 + 1.0}] $tap_y
     label_at vss m1 [expr {$x1 - 0.5}] [expr {$tap_y + 0.15}]
-    set readout_reach [expr {max(-$x1, $x2) + 3.5}]
+    set readout_reach [expr {max(-$x1, $x2) + 3.5}]  ;# past the n-well of its PMOS row
     set nmos_pins [collect_pins $nmos]
 
     set all [concat $readout_nmos_left $readout_nmos_right $readout_pmos_left $readout_pmos_right]
@@ -1226,7 +1219,7 @@ proc core {y0 ext drop_y} {
             dict set uses $net 1
         }
     }
-    set tracks [expr {[dict size $uses] + 1}]
+    set tracks [dict size $uses]
     if {[info exists measured(core)]} {
         set tracks $measured(core)
     }
