@@ -102,7 +102,8 @@ The two names of each output are joined between the readout and the core, on Met
 and on TopMetal1 beyond it, so both joins are drawn alike. The right half of each channel picks its
 spots as the mirror image of the left, and a latch output takes the spot nearest the middle of its
 drain bar. `make balance` sums the wiring capacitance of each net from sign-off's extraction
-(`signoff extract`, every capacitor of the net) and fails beyond 2 %:
+(`signoff extract`, every capacitor of the net) and fails beyond 2 %. The capacitance between the
+two nets of a pair is read from the same netlist (build/extracted/mazrik_slice.spice).
 
 | Net | Wiring | Net | Wiring | Difference | Between the two |
 |---|---|---|---|---|---|
@@ -111,8 +112,8 @@ drain bar. `make balance` sums the wiring capacitance of each net from sign-off'
 
 About 30 fF of each latch output lies within the sixteen latch devices that it drains or gates, as
 the script draws them: Magic's extraction of one latch NMOS and one latch PMOS drawn alone by the
-script's device procedure gave 2.0 and 2.9 fF on a drain and 1.3 and 1.25 fF on a gate, most of it
-against the device's own source. 11 fF of each output lies against the header node ps.
+script's device procedure gave 2.0 and 2.9 fF on a drain, mostly against the device's own source,
+and 1.3 and 1.25 fF on a gate. 11 fF of each output lies against the header node ps.
 
 The slice measures 193.1 x 111.4 um (0.0215 mm2), from build/layout/mazrik_slice.gds as made by
 `make layout`.
