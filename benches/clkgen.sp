@@ -1,4 +1,4 @@
-Mazrik clock generator alone: phases, precharge width and power at 800 MS/s
+Mazrik clock generator alone: phases, reset window, precharge width and power at 800 MS/s
 
 * CLOCK FROM 50 OHM
 * CLK rises at 1 ns + k x 1.25 ns. PD is released at 5 ns, while CLK is high,
@@ -27,6 +27,7 @@ let low = supply_v * 0.2
 let high = supply_v * 0.8
 
 * POWER-DOWN STATE
+* rst, w and preb low, evalb high
 meas tran pd_rst_v find v(rst) at=4.5n
 meas tran pd_evalb_v find v(evalb) at=4.5n
 meas tran pd_w_v find v(w) at=4.5n
@@ -39,6 +40,9 @@ meas tran t_first_rst trig v(rst) val=$&half rise=1 targ v(rst) val=$&half fall=
 meas tran t_first_eval trig v(evalb) val=$&half fall=1 targ v(evalb) val=$&half rise=1
 
 * EDGES OF ONE STEADY CYCLE
+* rst_fall_ps ends the well integration of every slice, and rst_lead_ps is how far rst
+* rises ahead of preb, which must stay positive because the slice resets its latch on rst
+* or not preb.
 * CLK rises at 13.5 ns and falls at 14.125 ns, and preb rises again after the next rise at 14.75 ns
 meas tran clk_rise when v(clk)=$&half rise=1 td=13.4n
 meas tran clk_fall when v(clk)=$&half fall=1 td=14n
@@ -47,6 +51,7 @@ meas tran evalb_fall when v(evalb)=$&half fall=1 td=13.4n
 meas tran evalb_rise when v(evalb)=$&half rise=1 td=14n
 meas tran rst_rise when v(rst)=$&half rise=1 td=13.4n
 meas tran rst_fall when v(rst)=$&half fall=1 td=13.4n
+meas tran preb_rise_now when v(preb)=$&half rise=1 td=13.4n
 meas tran w_rise when v(w)=$&half rise=1 td=14n
 meas tran w_fall when v(w)=$&half fall=1 td=14n
 meas tran preb_fall when v(preb)=$&half fall=1 td=14n
@@ -70,6 +75,8 @@ let evalb_fall_ps = (evalb_fall - clk_rise) * 1e12
 let evalb_rise_ps = (evalb_rise - clk_fall) * 1e12
 let rst_rise_ps = (rst_rise - clk_rise) * 1e12
 let rst_fall_ps = (rst_fall - clk_rise) * 1e12
+let rst_width_ps = (rst_fall - rst_rise) * 1e12
+let rst_lead_ps = (preb_rise_now - rst_rise) * 1e12
 let w_rise_ps = (w_rise - clk_fall) * 1e12
 let w_fall_ps = (w_fall - clk_fall) * 1e12
 let w_width_ps = (w_fall - w_rise) * 1e12
@@ -100,6 +107,8 @@ echo evalb_fall_ps = $&evalb_fall_ps
 echo evalb_rise_ps = $&evalb_rise_ps
 echo rst_rise_ps = $&rst_rise_ps
 echo rst_fall_ps = $&rst_fall_ps
+echo rst_width_ps = $&rst_width_ps
+echo rst_lead_ps = $&rst_lead_ps
 echo w_rise_ps = $&w_rise_ps
 echo w_fall_ps = $&w_fall_ps
 echo w_width_ps = $&w_width_ps

@@ -331,6 +331,62 @@ Preb header leakage
    but delayed preb to 134 ps after CLK (clkgen alone, fast and typical, scratch deck), so it
    was not kept. Open.
 
+Clock generator for the long reset window
+-----------------------------------------
+
+The generator was rebuilt so that rst ends the well integration about 250 ps after the clock
+edge, and for power. Scratch runs below are of the clock generator alone on the phase loads of
+the clkgen bench, some with one supply per section.
+
+Slow ramps read by loaded inverters
+   The first chain read each long-channel node with an inverter that also drove the next
+   gates. Every stage lagged 50 to 140 ps behind its ramp and rst fell 330 to 450 ps after CLK
+   at typical (scratch, typical). Each slow node now feeds one small inverter with a high trip
+   point, and the drivers follow that inverter.
+
+Reset rising after the precharge
+   rst and preb are each driven one stage after a gate of their own on CLK. With a 44 um preb
+   pull-up and the preb gate as fast as the rst gate, rst rose 2 ps after preb at slow (clkgen,
+   slow, schematic), which would release the slice's latch for a moment. The preb gate was
+   narrowed, and rst now leads preb by 26 to 36 ps at every corner (clkgen, schematic).
+
+Precharge after the next edge at slow
+   pre_go first read w through three PMOS in series. With 36 um of pull-down gate it lagged w by
+   120 ps at slow, and preb fell after the next CLK rising edge (scratch, slow). pre_go now reads
+   r2, which falls with w, and preb follows w by 61 ps at fast and 150 ps at slow (clkgen,
+   schematic).
+
+CLK pumping the write timing node in power-down
+   The r1 pull-down had CLK on the NMOS next to VSS. In power-down each CLK fall coupled the node
+   between the two NMOS below ground and r1 was recharged from VDD: 212 nA at fast with the clock
+   running against 4 nA with it stopped (scratch, fast, one supply per section). CLK is now on
+   the NMOS next to r1, which brings it to 9 nA.
+
+Synchroniser cells leaking in power-down
+   The two flops, the latch and the inverters of the release synchroniser leaked 127 nA at fast
+   in power-down (scratch, fast). The flops and the latch now sit on a rail that is cut and held
+   at VSS in power-down, and their reset is released only once the rail is up (51 nA).
+
+Enable late after release at slow
+   On the cut rail the first evaluation after release lasted 268 ps at slow (clkgen, slow,
+   schematic). The rail dipped 140 mV while the latch switched, and an inv_2 drove the 80 fF of
+   enable. A 150 fF cmim on the rail, a nor3_2 and a driver of its own for enable give 447 ps,
+   still short of the 620 ps of a steady cycle (the previous generator gave 534 ps). Open.
+
+Precharge held high in power-down
+   With preb held high in power-down, the slices' latches left reset (their local reset is rst
+   or not preb) over wells that were no longer precharged, and the slices drew 1167 uA at fast
+   (pdn, fast, schematic). preb is held low in power-down again. Its 60 um pull-up on a 120 um
+   header then leaks about 150 nA, and the clock generator draws 0.42 uA (pdn, fast,
+   schematic). Open against 0.3 uA.
+
+Clock power above 1 mW
+   The four phase loads alone take C V^2 f = 0.85 mW at typical (738 fF). The generator draws
+   1.52 mW (clkgen, typical, schematic), against 2.41 mW before: evalb 0.15 mW for a 0.11 mW
+   load, rst 0.29 mW for 0.09 mW, w with pre_go, which shares its header, 0.25 mW for 0.05 mW,
+   and preb 0.83 mW for 0.61 mW. The rest is the drain and gate charge of drivers sized for the edges and the order of rst and preb,
+   and the timing chains. Open.
+
 Kickback
 --------
 

@@ -2,101 +2,114 @@
 * The deck must include the kit's standard-cell SPICE (sg13g2_stdcell.spice).
 
 * RELEASE SYNCHRONISER
-* The flops see CLK only through a NOR with PD, so no flop node toggles in power-down.
-* CLK drives the PMOS next to the output: on the PMOS next to VDD it pumped 150 nA
-* through the stack in power-down at fast.
-* Two rising-edge flops give a full period to settle a release close to an edge. The
-* latch passes run only while CLK is low, so enable never changes while CLK is high
-* and the first internal cycle starts on a whole rising edge.
-Xpdinv pdb pd vdd vss sg13g2_inv_1
-Xpdbuf pd_hold pdb vdd vss sg13g2_inv_2
-Xcknor clkfall pd clk vdd vss sg13g2_nor2_1                ; CLK on the inner PMOS
+* The flops and the latch sit on their own rail, cut and held at VSS in power-down, where the
+* cells alone leaked 90 nA at fast. pdb releases their reset only once the rail is up.
+* Two rising-edge flops give a full period to settle a release close to an edge, and the
+* latch passes run only while CLK is low, so the first internal cycle starts on a whole
+* rising edge. enable stops their clock once it is high, and has a driver of its own under a
+* header, since an inv_2 brought it up after the next CLK edge at slow.
+XMsh vdd_sync pd vdd vdd sg13_lv_pmos w=2u l=0.13u             ; flop rail, switches only at release
+XMsl vdd_sync pd vss vss sg13_lv_nmos w=0.3u l=0.13u           ; rail held low, no mid-level inputs
+XCsync vdd_sync vss cap_cmim w=10u l=10u                      ; 150 fF, carries the flop edges at release
+Xsyncok sync_low vdd_sync vdd vss sg13g2_inv_1
+Xpdnor pdb pd sync_low vdd vss sg13g2_nor2_2                   ; 120 fF of cut gates and resets
+Xcknor clkfall pd enable clk vdd vss sg13g2_nor3_2             ; CLK on the PMOS next to the output
 Xckinv clkrise clkfall vdd vss sg13g2_inv_1
-Xarm armed armed_n clkrise vdd pdb vdd vss sg13g2_dfrbp_1
-Xrun run run_n clkrise armed pdb vdd vss sg13g2_dfrbp_1
-Xopen run_l run clkfall pdb vdd vss sg13g2_dlhrq_1
-Xrunb run_b run_l vdd vss sg13g2_inv_2
-Xenb enable run_b vdd vss sg13g2_inv_4
-
-* GATED CLOCK
-* CLK comes from a 50 ohm source, so it drives the first gate of each phase itself
-* and the phases follow it by one or two stages. Every phase is gated by enable, so
-* in power-down the logic alone holds evalb and preb at their rest levels and rst
-* and w low.
-XMgp1 ck_n clk vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
-XMgp2 ck_n enable vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMgn1 ck_n clk gate_m vss sg13_lv_nmos w=24u l=0.13u ng=12
-XMgn2 gate_m enable vss vss sg13_lv_nmos w=24u l=0.13u ng=12
-
-* The precharge stage has a gated clock of its own, so that its 250 fF of gate does not slow the
-* rst edge.
-XMcp1 ckp_n clk vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
-XMcp2 ckp_n enable vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMcn1 ckp_n clk ckp_m vss sg13_lv_nmos w=48u l=0.13u ng=24 ; 250 fF
-XMcn2 ckp_m enable vss vss sg13_lv_nmos w=48u l=0.13u ng=24
-
-* DELAY CHAIN
-* d1 ends rst. d1b is held low in power-down, so that both PMOS of the rst stage
-* are off and stack their leakage. d2b ends w through a long-channel NMOS, whose
-* threshold falls with length, so it stretches less at slow than a minimum inverter
-* and leaves the precharge its width there. The stages are skewed toward the timed
-* edges, and every other edge still ends well inside half a period at slow.
-XMd1ap d1a ck_n vdd vdd sg13_lv_pmos w=10u l=0.13u ng=5
-XMd1an d1a ck_n vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMd1bp1 d1b_top pd_hold vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
-XMd1bp2 d1b d1a d1b_top vdd sg13_lv_pmos w=8u l=0.13u ng=4
-XMd1bn1 d1b d1a vss vss sg13_lv_nmos w=10u l=0.13u ng=5
-XMd1bn2 d1b pd_hold vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMd1p d1 d1b vdd vdd sg13_lv_pmos w=28u l=0.13u ng=14 ; 80 um of rst gate
-XMd1n d1 d1b vss vss sg13_lv_nmos w=6u l=0.13u ng=3
-XMd2p d2_raw ck_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-XMd2n d2_raw ck_n vss vss sg13_lv_nmos w=0.3u l=0.4u ; sets the w width
-XMd2bp d2b d2_raw vdd vdd sg13_lv_pmos w=10u l=0.13u ng=5
-XMd2bn d2b d2_raw vss vss sg13_lv_nmos w=1u l=0.13u
-XMd2p2 d2 d2b vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMd2n2 d2 d2b vss vss sg13_lv_nmos w=6u l=0.13u ng=3
+Xarm armed armed_n clkrise vdd_sync pdb vdd_sync vss sg13g2_dfrbp_1
+Xrun run run_n clkrise armed pdb vdd_sync vss sg13g2_dfrbp_1
+Xopen run_l run clkfall pdb vdd_sync vss sg13g2_dlhrq_1
+Xrunb run_b run_l vdd vss sg13g2_inv_1
+XMenh en_top pd vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3      ; header, static gate
+XMenp enable run_b en_top vdd sg13_lv_pmos w=6u l=0.13u ng=2    ; 80 fF within half a period at slow
+XMenn enable run_b vss vss sg13_lv_nmos w=2u l=0.13u          ; untimed edge
 
 * EVALUATE
-* evalb is low exactly while CLK is high
-XMevp1 evalb clk vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; 92 fF
-XMevp2 evalb enable vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMevn1 evalb clk ev_m vss sg13_lv_nmos w=12u l=0.13u ng=6
-XMevn2 ev_m enable vss vss sg13_lv_nmos w=12u l=0.13u ng=6
+* evalb is low exactly while CLK is high. In power-down CLK still turns the top NMOS on, so two
+* cut devices stay off below it.
+XMevp1 evalb clk vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8       ; 92 fF, 35 ps edge
+XMevp2 evalb enable vdd vdd sg13_lv_pmos w=0.5u l=0.13u        ; keeper while CLK is high in PD
+XMevn1 evalb clk ev_m1 vss sg13_lv_nmos w=18u l=0.13u ng=6     ; three in series, 35 ps edge
+XMevn2 ev_m1 enable ev_m2 vss sg13_lv_nmos w=18u l=0.13u ng=6  ; static gate
+XMevn3 ev_m2 pdb vss vss sg13_lv_nmos w=18u l=0.13u ng=6       ; static gate
 
-* RESET
-* rst is high from the fall of ck_n to the rise of d1. It must rise ahead of preb, or the
-* slice's reset would lapse for a moment between the two.
-XMrsp1 rst_top d1 vdd vdd sg13_lv_pmos w=48u l=0.13u ng=16 ; 81 fF, rises ahead of preb
-XMrsp2 rst ck_n rst_top vdd sg13_lv_pmos w=48u l=0.13u ng=16
-XMrsn1 rst ck_n vss vss sg13_lv_nmos w=1u l=0.13u
-XMrsn2 rst d1 vss vss sg13_lv_nmos w=32u l=0.13u ng=16
+* RESET TIMING
+* rst_slow falls slowly from the CLK rising edge through a long-channel NMOS, whose threshold
+* falls with length, so the rst width stretches less at slow than a chain of minimum gates.
+* The sense inverter has a high trip point and is small, so reading the ramp draws little.
+XMsrp1 rst_slow clk vdd vdd sg13_lv_pmos w=1u l=0.13u          ; recharged within half a period
+XMsrp2 rst_slow enable vdd vdd sg13_lv_pmos w=0.5u l=0.13u     ; holds it in PD
+XMsrn1 rst_slow clk sr_m vss sg13_lv_nmos w=0.4u l=0.4u        ; sets the rst width
+XMsrn2 sr_m enable vss vss sg13_lv_nmos w=1u l=0.13u           ; cut in PD
+XMsdp rst_sense rst_slow vdd vdd sg13_lv_pmos w=1.5u l=0.13u   ; trip point near the top of the ramp
+XMsdn rst_sense rst_slow vss vss sg13_lv_nmos w=0.3u l=0.13u   ; weak, little crowbar on the ramp
+XMsbp1 sb_m pd vdd vdd sg13_lv_pmos w=1.5u l=0.13u             ; untimed edge, back high before the next CLK
+XMsbp2 rst_end_n rst_sense sb_m vdd sg13_lv_pmos w=3u l=0.13u  ; as XMsbp1
+XMsbn rst_end_n rst_sense vss vss sg13_lv_nmos w=3u l=0.13u    ; 26 fF, ends rst
+XMsbk rst_end_n pd vss vss sg13_lv_nmos w=0.3u l=0.13u         ; low in PD, so the rst_n stack has two devices off
 
-* WRITE WINDOW
-* w is high from CLK falling to the rise of d2b. d2b stays high from power-down
-* until the first internal CLK rising edge, so it also holds w low in power-down.
-* The pull-up shares the header of preb, which never switches at the same edge.
-XMwp1 w_top d2b preb_top vdd sg13_lv_pmos w=20u l=0.13u ng=10 ; 40 fF
-XMwp2 w clk w_top vdd sg13_lv_pmos w=20u l=0.13u ng=10
-XMwn1 w clk vss vss sg13_lv_nmos w=2u l=0.13u
-XMwn2 w d2b vss vss sg13_lv_nmos w=12u l=0.13u ng=6
+* RESET DRIVER
+* rst = clk and enable and rst_end_n. rst_end_n sits in the middle of the stack, so only one
+* inner node is charged when it turns off. rst must rise ahead of preb, because the slice's
+* latch reset is rst or not preb.
+XMrgp1 rst_n clk vdd vdd sg13_lv_pmos w=1u l=0.13u             ; holds rst_n while CLK is low
+XMrgp2 rst_n enable vdd vdd sg13_lv_pmos w=0.5u l=0.13u        ; holds rst_n in PD
+XMrgp3 rst_n rst_end_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2  ; sharp rst fall
+XMrgn1 rst_n clk rg_m1 vss sg13_lv_nmos w=12u l=0.13u ng=4     ; CLK on top, rst_n falls first
+XMrgn2 rg_m1 rst_end_n rg_m2 vss sg13_lv_nmos w=12u l=0.13u ng=4 ; as XMrgn1
+XMrgn3 rg_m2 enable vss vss sg13_lv_nmos w=16u l=0.13u ng=4    ; static gate
+XMrsh rst_top pd vdd vdd sg13_lv_pmos w=28u l=0.13u ng=7       ; header, static gate
+XMrsp rst rst_n rst_top vdd sg13_lv_pmos w=20u l=0.13u ng=5    ; 81 fF, 25 ps or more ahead of preb
+XMrsn rst rst_n vss vss sg13_lv_nmos w=8u l=0.13u ng=2         ; 20-80 % fall near 30 ps
+
+* WRITE WINDOW TIMING
+* n1 falls slowly from the CLK falling edge through a long-channel NMOS and sets where w ends.
+* r1 pulls down only while CLK is high, so it reads that ramp without crowbar and floats low
+* for the first part of the w window. CLK is on the NMOS next to r1: on the one next to VSS,
+* CLK pumped 200 nA through r1 in power-down at fast.
+XMw1p n1 evalb vdd vdd sg13_lv_pmos w=0.8u l=0.13u             ; untimed edge
+XMw1n n1 evalb vss vss sg13_lv_nmos w=0.4u l=0.6u              ; sets the w width
+XMw2p r1 n1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2             ; ends w
+XMw2n1 r1 clk w2_m vss sg13_lv_nmos w=2u l=0.13u               ; untimed edge
+XMw2n2 w2_m n1 vss vss sg13_lv_nmos w=2u l=0.13u               ; as XMw2n1
+XMw3p1 r2 r1 vdd vdd sg13_lv_pmos w=2u l=0.13u                 ; untimed edge
+XMw3p2 r2 enable vdd vdd sg13_lv_pmos w=0.5u l=0.13u           ; holds r2 high in PD
+XMw3n1 r2 r1 w3_m vss sg13_lv_nmos w=8u l=0.13u ng=2           ; starts the precharge
+XMw3n2 w3_m enable w3_n vss sg13_lv_nmos w=8u l=0.13u ng=2     ; static gate
+XMw3n3 w3_n pdb vss vss sg13_lv_nmos w=8u l=0.13u ng=2         ; static gate
+
+* WRITE DRIVER
+* w = not clk and not r1, one stage after CLK falls. The header is off in power-down, where r1
+* keeps the middle device off as well.
+XMwh w_top pd vdd vdd sg13_lv_pmos w=20u l=0.13u ng=5          ; header shared with pre_go
+XMwp1 w_mid r1 w_top vdd sg13_lv_pmos w=8u l=0.13u ng=2        ; as XMwp2
+XMwp2 w clk w_mid vdd sg13_lv_pmos w=8u l=0.13u ng=2           ; 40 fF within 60 ps of CLK falling
+XMwn1 w clk vss vss sg13_lv_nmos w=1u l=0.13u                  ; holds w while CLK is high
+XMwn2 w r1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2              ; ends w
 
 * PRECHARGE
-* pre_go reads the w line itself, so preb falls only once w is low. d2 holds pre_go
-* low while w rises at CLK falling. ckp_n is in both
-* halves of the preb stage, so preb rises one stage after evalb falls without
-* fighting its pull-down. The header is off in power-down, where preb is low, and
-* stacks the leakage of the wide pull-up.
-XMgop1 go_top d2 vdd vdd sg13_lv_pmos w=28u l=0.13u ng=14
-XMgop2 pre_go w go_top vdd sg13_lv_pmos w=28u l=0.13u ng=14
-XMgon1 pre_go d2 vss vss sg13_lv_nmos w=1.5u l=0.13u
-XMgon2 pre_go w vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMpgp0 preb_top pd_hold vdd vdd sg13_lv_pmos w=192u l=0.13u ng=48
-XMpgp1 preb ckp_n preb_top vdd sg13_lv_pmos w=96u l=0.13u ng=32 ; 525 fF by 80 ps after the CLK rise
-XMpgp2 preb pre_go vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMpgn1 preb pre_go pre_m vss sg13_lv_nmos w=56u l=0.13u ng=28 ; keeps 230 ps of precharge at slow
-XMpgn2 pre_m ckp_n vss vss sg13_lv_nmos w=56u l=0.13u ng=28
+* pre_go = not clk and not r2. r2 falls with w and preb follows two stages later on a 14 times
+* larger load, so the precharge starts 60 ps or more after w at every corner. The pre_go
+* pull-up hangs from the w header, since w rises at CLK falling and pre_go 300 ps later.
+* The CLK NMOS drops pre_go as the preb pull-up turns on.
+XMgop1 go_1 r2 w_top vdd sg13_lv_pmos w=12u l=0.13u ng=3       ; 30 fF of preb pull-down gate
+XMgop2 pre_go clk go_1 vdd sg13_lv_pmos w=12u l=0.13u ng=3     ; as XMgop1
+XMgon1 pre_go clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2       ; off before ckp_n turns the pull-up on
+XMgon2 pre_go r2 vss vss sg13_lv_nmos w=0.5u l=0.13u           ; holds pre_go low in PD
+XMcpp1 ckp_n clk vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2        ; untimed edge
+XMcpp2 ckp_n enable vdd vdd sg13_lv_pmos w=0.5u l=0.13u        ; keeper while CLK is high in PD
+XMcpn1 ckp_n clk cp_m1 vss sg13_lv_nmos w=12u l=0.13u ng=6     ; 80 fF, slower than rst_n so rst leads
+XMcpn2 cp_m1 enable cp_m2 vss sg13_lv_nmos w=12u l=0.13u ng=6  ; static gate
+XMcpn3 cp_m2 pdb vss vss sg13_lv_nmos w=12u l=0.13u ng=6       ; static gate
 
-* WIRE LOADS
-Xwckn ck_n vss cparasitic c=3f
+* PRECHARGE DRIVER
+* preb is held low in power-down, so the slices keep their wells at VDD and their latches in
+* reset. With preb high there, the latches left reset over floating wells and the slices drew
+* 1.2 mA. The header stacks the pull-up against VDD, and it still leaks about 150 nA at fast.
+XMpgh preb_top pd vdd vdd sg13_lv_pmos w=120u l=0.13u ng=30    ; header, static gate
+XMpgp preb ckp_n preb_top vdd sg13_lv_pmos w=60u l=0.13u ng=30 ; 525 fF, 50 % near 110 ps
+XMpgk1 preb_hold pd vdd vdd sg13_lv_pmos w=1u l=0.13u          ; keeper off in PD
+XMpgk2 preb pre_go preb_hold vdd sg13_lv_pmos w=1u l=0.13u     ; holds preb while CLK is low
+XMpgn1 preb pre_go vss vss sg13_lv_nmos w=24u l=0.13u ng=12    ; 200 ps of precharge at slow
+XMpgd preb pd vss vss sg13_lv_nmos w=1u l=0.13u                ; preb low in PD
 
 .ends
