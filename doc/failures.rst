@@ -348,7 +348,7 @@ Reset rising after the precharge
    rst and preb are each driven one stage after a gate of their own on CLK. With a 44 um preb
    pull-up and the preb gate as fast as the rst gate, rst rose 2 ps after preb at slow (clkgen,
    slow, schematic), which would release the slice's latch for a moment. The preb gate was
-   narrowed, and rst now leads preb by 26 to 36 ps at every corner (clkgen, schematic).
+   narrowed, and rst now leads preb by 22 to 28 ps at every corner (clkgen, schematic).
 
 Precharge after the next edge at slow
    pre_go first read w through three PMOS in series. With 36 um of pull-down gate it lagged w by
@@ -377,13 +377,13 @@ Precharge held high in power-down
    With preb held high in power-down, the slices' latches left reset (their local reset is rst
    or not preb) over wells that were no longer precharged, and the slices drew 1167 uA at fast
    (pdn, fast, schematic). preb is held low in power-down again. Its 60 um pull-up on a 120 um
-   header then leaks about 150 nA, and the clock generator draws 0.42 uA (pdn, fast,
+   header then leaks about 150 nA, and the clock generator draws 0.41 uA (pdn, fast,
    schematic). Open against 0.3 uA.
 
 Clock power above 1 mW
    The four phase loads alone take C V^2 f = 0.85 mW at typical (738 fF). The generator draws
-   1.52 mW (clkgen, typical, schematic), against 2.41 mW before: evalb 0.15 mW for a 0.11 mW
-   load, rst 0.29 mW for 0.09 mW, w with pre_go, which shares its header, 0.25 mW for 0.05 mW,
+   1.50 mW (clkgen, typical, schematic), against 2.41 mW before: evalb 0.15 mW for a 0.11 mW
+   load, rst 0.28 mW for 0.09 mW, w with pre_go, which shares its header, 0.25 mW for 0.05 mW,
    and preb 0.83 mW for 0.61 mW. The rest is the drain and gate charge of drivers sized for the edges and the order of rst and preb,
    and the timing chains. Open.
 

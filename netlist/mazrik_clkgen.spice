@@ -6,8 +6,8 @@
 * cells alone leaked 90 nA at fast. pdb releases their reset only once the rail is up.
 * Two rising-edge flops give a full period to settle a release close to an edge, and the
 * latch passes run only while CLK is low, so the first internal cycle starts on a whole
-* rising edge. enable stops their clock once it is high, and has a driver of its own under a
-* header, since an inv_2 brought it up after the next CLK edge at slow.
+* rising edge. enable stops their clock once it is high. It has a driver of its own under a
+* header, stronger than an inv_2 for the same leakage, and still comes late at slow.
 XMsh vdd_sync pd vdd vdd sg13_lv_pmos w=2u l=0.13u             ; flop rail, switches only at release
 XMsl vdd_sync pd vss vss sg13_lv_nmos w=0.3u l=0.13u           ; rail held low, no mid-level inputs
 XCsync vdd_sync vss cap_cmim w=10u l=10u                      ; 150 fF, carries the flop edges at release
@@ -20,7 +20,7 @@ Xrun run run_n clkrise armed pdb vdd_sync vss sg13g2_dfrbp_1
 Xopen run_l run clkfall pdb vdd_sync vss sg13g2_dlhrq_1
 Xrunb run_b run_l vdd vss sg13g2_inv_1
 XMenh en_top pd vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3      ; header, static gate
-XMenp enable run_b en_top vdd sg13_lv_pmos w=6u l=0.13u ng=2    ; 80 fF within half a period at slow
+XMenp enable run_b en_top vdd sg13_lv_pmos w=6u l=0.13u ng=2    ; 80 fF of cut and keeper gates
 XMenn enable run_b vss vss sg13_lv_nmos w=2u l=0.13u          ; untimed edge
 
 * EVALUATE
@@ -38,7 +38,7 @@ XMevn3 ev_m2 pdb vss vss sg13_lv_nmos w=18u l=0.13u ng=6       ; static gate
 * The sense inverter has a high trip point and is small, so reading the ramp draws little.
 XMsrp1 rst_slow clk vdd vdd sg13_lv_pmos w=1u l=0.13u          ; recharged within half a period
 XMsrp2 rst_slow enable vdd vdd sg13_lv_pmos w=0.5u l=0.13u     ; holds it in PD
-XMsrn1 rst_slow clk sr_m vss sg13_lv_nmos w=0.4u l=0.4u        ; sets the rst width
+XMsrn1 rst_slow clk sr_m vss sg13_lv_nmos w=0.3u l=0.4u        ; sets the rst width
 XMsrn2 sr_m enable vss vss sg13_lv_nmos w=1u l=0.13u           ; cut in PD
 XMsdp rst_sense rst_slow vdd vdd sg13_lv_pmos w=1.5u l=0.13u   ; trip point near the top of the ramp
 XMsdn rst_sense rst_slow vss vss sg13_lv_nmos w=0.3u l=0.13u   ; weak, little crowbar on the ramp
@@ -57,8 +57,8 @@ XMrgp3 rst_n rst_end_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2  ; sharp rst fall
 XMrgn1 rst_n clk rg_m1 vss sg13_lv_nmos w=12u l=0.13u ng=4     ; CLK on top, rst_n falls first
 XMrgn2 rg_m1 rst_end_n rg_m2 vss sg13_lv_nmos w=12u l=0.13u ng=4 ; as XMrgn1
 XMrgn3 rg_m2 enable vss vss sg13_lv_nmos w=16u l=0.13u ng=4    ; static gate
-XMrsh rst_top pd vdd vdd sg13_lv_pmos w=28u l=0.13u ng=7       ; header, static gate
-XMrsp rst rst_n rst_top vdd sg13_lv_pmos w=20u l=0.13u ng=5    ; 81 fF, 25 ps or more ahead of preb
+XMrsh rst_top pd vdd vdd sg13_lv_pmos w=20u l=0.13u ng=5       ; header, static gate
+XMrsp rst rst_n rst_top vdd sg13_lv_pmos w=14u l=0.13u ng=4    ; 81 fF, 20 ps or more ahead of preb
 XMrsn rst rst_n vss vss sg13_lv_nmos w=8u l=0.13u ng=2         ; 20-80 % fall near 30 ps
 
 * WRITE WINDOW TIMING
