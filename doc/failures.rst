@@ -378,14 +378,16 @@ Precharge held high in power-down
    or not preb) over wells that were no longer precharged, and the slices drew 1167 uA at fast
    (pdn, fast, schematic). preb is held low in power-down again. Its 60 um pull-up on a 120 um
    header then leaks about 150 nA, and the clock generator draws 0.41 uA (pdn, fast,
-   schematic). Open against 0.3 uA.
+   schematic), inside its 0.5 uA share in Mazrik architecture (Revision 2, Power and
+   power-down current) but above the 0.3 uA aimed for. Open.
 
 Clock power above 1 mW
-   The four phase loads alone take C V^2 f = 0.85 mW at typical (738 fF). The generator draws
+   The budget is 1.0 mW (Mazrik architecture, Revision 2, Power and power-down current), and
+   the four phase loads alone take C V^2 f = 0.85 mW at typical (738 fF). The generator draws
    1.50 mW (clkgen, typical, schematic), against 2.41 mW before: evalb 0.15 mW for a 0.11 mW
    load, rst 0.28 mW for 0.09 mW, w with pre_go, which shares its header, 0.25 mW for 0.05 mW,
-   and preb 0.83 mW for 0.61 mW. The rest is the drain and gate charge of drivers sized for the edges and the order of rst and preb,
-   and the timing chains. Open.
+   and preb 0.83 mW for 0.61 mW. The rest is the drain and gate charge of drivers sized for
+   the edges and for the order of rst and preb, and the two timing chains. Open.
 
 Kickback
 --------
