@@ -11,12 +11,12 @@ vdd vdd 0 {vdd}
 xclkgen clk pd rst evalb w preb vdd 0 mazrik_clkgen
 
 * PHASE LOADS
-* Gate charge of seven slices over a full swing plus 25 fF of wire. One slice takes 71 fF on preb,
-* 8 fF on rst, 9.5 fF on evalb and 2.1 fF on w.
-xload_evalb evalb 0 cparasitic c=92f
-xload_preb preb 0 cparasitic c=525f
-xload_rst rst 0 cparasitic c=81f
-xload_w w 0 cparasitic c=40f
+* Gate charge of seven slices over a full swing plus 25 fF of wire. One slice takes about 63 fF on preb,
+* 10 fF on rst, 15 fF on evalb and 7 fF on w.
+xload_evalb evalb 0 cparasitic c=130f
+xload_preb preb 0 cparasitic c=466f
+xload_rst rst 0 cparasitic c=95f
+xload_w w 0 cparasitic c=74f
 
 .control
 save v(clk) v(clk_src) v(rst) v(evalb) v(w) v(preb) v(vdd) i(vdd) i(vclk)

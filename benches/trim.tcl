@@ -1,5 +1,5 @@
-# Trim bench on slices 1, 4 and 7 alone (benches/lib/block.inc: ideal phases and taps, the real bias
-# and droop blocks), the timing the slice was designed on: untrimmed threshold, reach and steps of
+# Trim bench on slices 1, 4 and 7 alone (benches/lib/block.inc: ideal taps, the real clock generator, bias
+# and droop blocks): untrimmed threshold, reach and steps of
 # each bank, trim search, residual. One conversion a decision, all in one transient; thresholds to
 # 0.1 mV, reaches to 0.5 mV.
 

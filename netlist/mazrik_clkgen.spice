@@ -67,7 +67,7 @@ XMrsn rst rst_n vss vss sg13_lv_nmos w=8u l=0.13u ng=2         ; 20-80 % fall ne
 * for the first part of the w window. CLK is on the NMOS next to r1: on the one next to VSS,
 * CLK pumped 200 nA through r1 in power-down at fast.
 XMw1p n1 evalb vdd vdd sg13_lv_pmos w=0.8u l=0.13u             ; untimed edge
-XMw1n n1 evalb vss vss sg13_lv_nmos w=0.4u l=0.6u              ; sets the w width
+XMw1n n1 evalb vss vss sg13_lv_nmos w=1u l=0.6u                ; sets the w width, so the precharge has 300 ps at slow
 XMw2p r1 n1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2             ; ends w
 XMw2n1 r1 clk w2_m vss sg13_lv_nmos w=2u l=0.13u               ; untimed edge
 XMw2n2 w2_m n1 vss vss sg13_lv_nmos w=2u l=0.13u               ; as XMw2n1

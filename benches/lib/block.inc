@@ -1,18 +1,17 @@
 * SUPPLY AND REFERENCE TAPS
-* Slices 1, 4 and 7 alone, with ideal taps and ideal phases, on the real bias and droop control.
+* Slices 1, 4 and 7 alone, with ideal taps, on the real clock generator, bias and droop control.
 vdda vdda 0 {vdd}
 vt1 t1 0 {vrefn + 0.125 * (vrefp - vrefn)}
 vt4 t4 0 {vrefn + 0.5 * (vrefp - vrefn)}
 vt7 t7 0 {vrefn + 0.875 * (vrefp - vrefn)}
 vpd pd 0 0
 
-* PHASES
-* CLK rises at 2 ns and every 1.25 ns after. Eval is CLK high, rst ends 250 ps after the edge, w opens at
-* the falling edge and closes 400 ps later, and the precharge runs from 200 ps before the edge to 60 ps after it.
-vevalb evalb 0 pulse({vdd} 0 2n 30p 30p 595p 1.25n)
-vrst rst 0 pulse(0 {vdd} 2n 30p 30p 220p 1.25n)
-vw w 0 pulse(0 {vdd} 1.375n 30p 30p 340p 1.25n)
-vpreb preb 0 pulse({vdd} 0 0.55n 30p 30p 230p 1.25n)
+* CLOCK
+* CLK from 50 ohm rises at 2 ns and every 1.25 ns after, and the clock generator makes the phases.
+vddc vddc 0 {vdd}
+vclk clk_src 0 pulse(0 {vdd} 1.98n 40p 40p 585p 1.25n)
+rclk clk_src clk 50
+xclkgen clk pd rst evalb w preb vddc 0 mazrik_clkgen
 
 * BIAS AND DROOP CONTROL
 xbias pd nbias vdda 0 mazrik_bias
@@ -79,7 +78,12 @@ vtb7_4 tb7_4 0 pwl(0 0 1 0)
 cload7 therm7 0 10f
 
 * THE FOUR ABSENT SLICES
-* Their tail gates load nbias and wbias as in the whole flash.
+* Their gate charge and the wire of the whole flash load the phases (a slice takes about 63 fF on preb,
+* 10 fF on rst, 15 fF on evalb and 7 fF on w), and their tail gates load nbias and wbias.
+xcw_rst rst 0 cparasitic c=65f
+xcw_evalb evalb 0 cparasitic c=85f
+xcw_w w 0 cparasitic c=53f
+xcw_preb preb 0 cparasitic c=277f
 xan1 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
 xan2 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
 xan3 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
@@ -88,7 +92,7 @@ xan5 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
 xan6 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
 xan7 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
 xan8 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
-xaw1 0 wbias 0 0 sg13_lv_nmos w=16u l=0.5u ng=8
-xaw2 0 wbias 0 0 sg13_lv_nmos w=16u l=0.5u ng=8
-xaw3 0 wbias 0 0 sg13_lv_nmos w=16u l=0.5u ng=8
-xaw4 0 wbias 0 0 sg13_lv_nmos w=16u l=0.5u ng=8
+xaw1 0 wbias 0 0 sg13_lv_nmos w=2u l=0.5u
+xaw2 0 wbias 0 0 sg13_lv_nmos w=2u l=0.5u
+xaw3 0 wbias 0 0 sg13_lv_nmos w=2u l=0.5u
+xaw4 0 wbias 0 0 sg13_lv_nmos w=2u l=0.5u

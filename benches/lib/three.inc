@@ -91,12 +91,12 @@ xcw_vin7 vin7 0 cparasitic c=20f
 
 * WIRING AND THE FOUR ABSENT SLICES
 * The phase nets and the taps carry the wire of the whole flash. The gate charge of the slices left out
-* is added to the phase nets (71 fF a slice on preb, 8 fF on rst, 9.5 fF on evalb, 2.1 fF on w), and
+* is added to the phase nets (about 63 fF a slice on preb, 10 fF on rst, 15 fF on evalb and 7 fF on w), and
 * their tail devices hang on nbias and wbias.
-xcw_rst rst 0 cparasitic c=57f
-xcw_evalb evalb 0 cparasitic c=63f
-xcw_w w 0 cparasitic c=33f
-xcw_preb preb 0 cparasitic c=310f
+xcw_rst rst 0 cparasitic c=65f
+xcw_evalb evalb 0 cparasitic c=85f
+xcw_w w 0 cparasitic c=53f
+xcw_preb preb 0 cparasitic c=277f
 xcw_nbias nbias 0 cparasitic c=30f
 xcw_wbias wbias 0 cparasitic c=30f
 xan1 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
@@ -107,10 +107,10 @@ xan5 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
 xan6 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
 xan7 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
 xan8 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
-xaw1 0 wbias 0 0 sg13_lv_nmos w=16u l=0.5u ng=8
-xaw2 0 wbias 0 0 sg13_lv_nmos w=16u l=0.5u ng=8
-xaw3 0 wbias 0 0 sg13_lv_nmos w=16u l=0.5u ng=8
-xaw4 0 wbias 0 0 sg13_lv_nmos w=16u l=0.5u ng=8
+xaw1 0 wbias 0 0 sg13_lv_nmos w=2u l=0.5u
+xaw2 0 wbias 0 0 sg13_lv_nmos w=2u l=0.5u
+xaw3 0 wbias 0 0 sg13_lv_nmos w=2u l=0.5u
+xaw4 0 wbias 0 0 sg13_lv_nmos w=2u l=0.5u
 xcw_t1 t1 0 cparasitic c=10f
 xcw_t2 t2 0 cparasitic c=10f
 xcw_t3 t3 0 cparasitic c=10f
