@@ -616,7 +616,16 @@ Planted fault no longer applying
    trim pitch fault, so patch rejected the hunk and the fault check failed. The context line of
    the patch was brought in line with the script.
 
+Drain nodes of the well pair on unequal tracks
+   With the drain switches XCA and XCB added between the well pair and the wells, the new nodes
+   da and db each took a track of their own, and the channel gave them different neighbours. da
+   carried 10.47 fF and db 8.80 fF, with 3.69 fF from da to wa but 2.84 fF from db to wb
+   (sign-off's extraction as written by make balance). da and db now share one track as mirror
+   images, as the wells do. That gives 10.47 and 10.98 fF, 3.69 fF from each to its own well, and
+   28.93 fF on wa against 29.17 fF on wb, with 0.70 fF between the wells.
+
 Benches
+-------
 -------
 
 Late fallback of the threshold searches

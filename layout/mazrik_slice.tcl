@@ -10,9 +10,9 @@ array set size {
     tail_half {4 1 4}
     well_pair {6 0.5 2}
     well_dummy {3 0.5 1}
-    well_tail_half {2 0.5 1}
-    well_switch_half {8 0.13 4}
-    well_lift {4 0.13 2}
+    drain_switch {4 0.13 2}
+    well_tail_half {1 0.5 1}
+    well_switch_half {4 0.13 2}
     eval_inv_p {2 0.13 1}
     eval_inv_n {1 0.13 1}
     eval_nand_p {4 0.13 2}
@@ -960,7 +960,7 @@ proc readout {y0 ext} {
 # to the preamplifier pairs, and only the local logic at the ends differs. The latch NMOS run
 # A B B A left of the axis and B A A B right of it, and each pair of the preamplifier is split in
 # halves, ABBA between dummies, inside split tails. Each device of the well pair stays whole on its
-# own well's side, so no well line crosses the axis.
+# own well's side, with its drain switch between it and the reset NMOS, so no well line crosses the axis.
 set core_nmos_left {
     XMNA1 latch_n outp outn vss
     XMNB1 latch_n outn outp vss
@@ -968,7 +968,8 @@ set core_nmos_left {
     XMNA2 latch_n outp outn vss
     XDLa latch_dummy vss vss vss
     XRA clear outp rloc vss
-    XWA well_pair wa op sa
+    XCA drain_switch wa evalk da
+    XWA well_pair da op sa
     XDWa well_dummy vss vss vss
     XWSa well_switch_half wts evalk vss
     XWTa well_tail_half wt wbias wts
@@ -985,7 +986,6 @@ set core_nmos_left {
     XENN2 eval_nand_n en evalbn vss
     XENN1 eval_nand_n ek1 rst en
     XEON evalk_n evalk ek1 vss
-    XWU well_lift vdd ek1 wt
 }
 set core_nmos_right {
     XMNB3 latch_n outn outp vss
@@ -994,7 +994,8 @@ set core_nmos_right {
     XMNB4 latch_n outn outp vss
     XDLb latch_dummy vss vss vss
     XRB clear outn rloc vss
-    XWB well_pair wb on sb
+    XCB drain_switch wb evalk db
+    XWB well_pair db on sb
     XDWb well_dummy vss vss vss
     XWSb well_switch_half wts evalk vss
     XWTb well_tail_half wt wbias wts
@@ -1180,7 +1181,7 @@ proc place_resistors {y} {
     return $pins
 }
 
-# drop_y: where the wells leave the core for their trim banks, straight down from the well pair.
+# drop_y: where the wells leave the core for their trim banks, straight down from the drain switches.
 proc core {y0 ext drop_y} {
     global core_nmos_left core_nmos_right core_pmos_left core_pmos_right core_pmos_axis core_labels
     global core_resistors track_pitch size nmos_axis_gap pmos_axis_gap measured channel_tracks
@@ -1205,7 +1206,7 @@ proc core {y0 ext drop_y} {
     }
     foreach entry $nmos {
         lassign $entry name role well device drain
-        if {$name in {XWA XWB}} {
+        if {$name in {XCA XCB}} {
             lassign [dict get $device drain] dx1 dx2
             dict lappend nmos_pins $drain [list [expr {$dx1 - 0.5}] [expr {$dx2 + 0.5}] $drop_y {} 2]
         }
@@ -1252,7 +1253,7 @@ proc core {y0 ext drop_y} {
     # beside a gate line of the other output. The wells take the top track, next to the PMOS row that
     # holds most of their pins, over an empty track and the vdd track.
     lassign [split_lone [mirror_names $nmos_pins] [mirror_names $pmos_pins] $core_labels] lower upper
-    set spots [route_channel $lower $upper $channel_y $core_labels {wa wb outp outn outn_l outp_r} \
+    set spots [route_channel $lower $upper $channel_y $core_labels {wa wb da db outp outn outn_l outp_r} \
         {outp gap} {gap_top outn_l vdd gap_wells wa}]
     set measured(core) $channel_tracks
     return $spots
@@ -1263,7 +1264,8 @@ proc core {y0 ext drop_y} {
 # mirror image. The wells have pins on their own side only. The latch outputs cross over at the latch
 # gates, so a pin of outp on the right is wired as outp_r on its own track and joined to outp below
 # the core, and likewise outn_l on the left. Their capacitance must stay equal, because a few fF of
-# imbalance decides the latch.
+# imbalance decides the latch. da and db share one track too, because on tracks of their own they met
+# different neighbours and coupled unequally into the wells.
 array set mirror_name {outp,1 outp_r outn,-1 outn_l}
 
 proc mirror_names {pins} {

@@ -78,11 +78,11 @@ row is drawn outward from the axis. Nets that lie apart share a track, and the s
 slice twice, the first time in a scratch cell to find how many tracks each channel needs.
 
 - The core's NMOS row holds the latch NMOS at the axis, common-centroid (ABBA on the left, BAAB on
-  the right) between dummies, then the reset NMOS, the well-stage pair (XWA whole on the left, XWB
-  whole on the right), its tail and switch, and the preamplifier pairs. Each preamplifier pair is
-  split in halves, placed ABBA between dummies inside its split tail, with the input pair left of
-  the axis and the reference pair mirrored on the right. Local eval, the well lift XWU and local
-  reset fill the outer ends.
+  the right) between dummies, then the reset NMOS, the drain switch of each well (XCA on the left,
+  XCB on the right), the well-stage pair (XWA whole on the left, XWB whole on the right), its tail
+  and switch, and the preamplifier pairs. Each preamplifier pair is split in halves, placed ABBA
+  between dummies inside its split tail, with the input pair left of the axis and the reference
+  pair mirrored on the right. Local eval and local reset fill the outer ends.
 - The core's PMOS row is upside down above the channel. The equaliser XPE sits on the axis, its
   drain on the wa side and its source on the wb side. Outward from it come the precharge switch and
   its charge-cancelling dummy, the four latch PMOS of the side in their own n-well (wa left, wb
@@ -94,8 +94,9 @@ slice twice, the first time in a scratch cell to find how many tracks each chann
 
 The wells carry no capacitor of their own, so their wiring is kept short. wa and wb have pins on
 their own half only, on the top track of the channel next to the PMOS row that holds most of them,
-over an empty track and the vdd track. Each well leaves the core straight down from its well-pair
-drain onto the TopMetal2 bus of its bank. The latch outputs cross over at the latch gates, so a pin
+over an empty track and the vdd track. Each well leaves the core straight down from the drain of its
+drain switch onto the TopMetal2 bus of its bank. The drain nodes of the pair (da, db) share one
+track as mirror images, like the wells. The latch outputs cross over at the latch gates, so a pin
 of outp on the right half is wired as outp_r and one of outn on the left as outn_l. outp and outn
 share the bottom track and the two other names a track near the top, each beside an empty track.
 The two names of each output are joined between the readout and the core, on Metal5 up to the axis
@@ -107,15 +108,15 @@ two nets of a pair is read from the same netlist (build/extracted/mazrik_slice.s
 
 | Net | Wiring | Net | Wiring | Difference | Between the two |
 |---|---|---|---|---|---|
-| wa | 28.26 fF | wb | 28.48 fF | 0.79 % | 0.70 fF |
-| outp | 65.79 fF | outn | 65.86 fF | 0.11 % | 11.19 fF |
+| wa | 28.93 fF | wb | 29.17 fF | 0.81 % | 0.70 fF |
+| outp | 66.33 fF | outn | 66.39 fF | 0.09 % | 11.18 fF |
 
 About 30 fF of each latch output lies within the sixteen latch devices that it drains or gates, as
 the script draws them: Magic's extraction of one latch NMOS and one latch PMOS drawn alone by the
 script's device procedure gave 2.0 and 2.9 fF on a drain, mostly against the device's own source,
 and 1.3 and 1.25 fF on a gate. 11 fF of each output lies against the header node ps.
 
-The slice measures 193.1 x 111.4 um (0.0215 mm2), from build/layout/mazrik_slice.gds as made by
+The slice measures 194.0 x 112.1 um (0.0217 mm2), from build/layout/mazrik_slice.gds as made by
 `make layout`.
 
     make layout       # build/layout/mazrik_slice.gds and its extracted netlist
