@@ -211,6 +211,34 @@ Release kick sets the sign of the trim
    was also tried against the lift: it halved the lift but cut the balanced droop to 67 mV and the
    gain to the wells from 1.65 to 1.08, and was removed.
 
+Well stage still drawing after evalk falls
+   Switching only the tail left the pair to charge its own source node from the wells for about
+   200 ps after evalk fell, while the latch regenerated. Three stops were tried on the block
+   bench (slices 1, 4 and 7, vid = 5 mV on slice 4, typical and slow):
+
+   1. An NMOS from VDD lifting the pair's sources to VDD - Vt while evalk is low. It stopped
+      the pair at once, but the tail then had to pull the sources back down before the next
+      integration, which cost 50 to 100 ps of a 250 ps window and dropped the gain to the wells
+      to 0.8 at typical and 0.6 at slow.
+   2. The tail switch above the tail, so that only the pair's sources are left to charge. The
+      falling gate of the switch pulled those sources down by 0.4 V and the pair drew 85 uA
+      from the wells for another 150 ps.
+   3. Drain switches between the pair and the wells, gated by evalk with the tail. The wells
+      hold still once evalk falls. This is kept.
+
+Latch too slow for the cycle at slow
+   At slow (1.08 V, -20 C) the latch NMOS and PMOS thresholds nearly add up to the supply, and
+   the latch-only bench gives a 62 ps time constant with the wells 100 mV below VDD and 72 ps
+   with them 200 mV above it, where the release lift puts them. A well difference of 1 mV
+   resolves 568 and 674 ps after release. On the block bench with the clock generator the latch
+   is released 520 ps after the edge at slow and a 5 mV input decides 620 ps later, after w has
+   closed (about 1.01 ns). Inputs within several millivolts of the threshold are then read from
+   the previous decision, which shows as hysteresis in the threshold searches at slow. A footer
+   that holds the latch NMOS off for three gate delays after release was tried on the latch-only
+   bench and made it slower (690 ps for 1 mV), so it was dropped. The w window now ends earlier
+   at every corner so that the precharge keeps about 230 ps at slow; the slow corner stays open.
+
+
 Input switch and bias
 ---------------------
 
