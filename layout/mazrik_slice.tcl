@@ -13,12 +13,8 @@ array set size {
     drain_switch {4 0.13 2}
     well_tail_half {1 0.5 1}
     well_switch_half {4 0.13 2}
-    eval_inv_p {2 0.13 1}
-    eval_inv_n {1 0.13 1}
-    eval_nand_p {4 0.13 2}
-    eval_nand_n {4 0.13 2}
-    evalk_p {8 0.13 4}
-    evalk_n {4 0.13 2}
+    eval_p {6 0.13 2}
+    eval_n {3 0.13 2}
     rst_inv_p {4 0.13 2}
     rst_inv_n {2 0.13 1}
     rloc_p {8 0.13 4}
@@ -982,10 +978,8 @@ set core_nmos_left {
     XIPa pair_half on vip si
     XDI2 pair_dummy vss vss vss
     XTIa tail_half si nbias vss
-    XEIN eval_inv_n evalbn evalb vss
-    XENN2 eval_nand_n en evalbn vss
-    XENN1 eval_nand_n ek1 rst en
-    XEON evalk_n evalk ek1 vss
+    XEN1 eval_n evalk evalb vss
+    XEN2 eval_n evalk rstb vss
 }
 set core_nmos_right {
     XMNB3 latch_n outn outp vss
@@ -1022,10 +1016,8 @@ set core_pmos_left {
     XMPA4 latch_p outp outn ps
     XHa header_half ps rloc vdd
     XPH preamp_header pt pd vdd
-    XEIP eval_inv_p evalbn evalb vdd
-    XENP1 eval_nand_p ek1 evalbn vdd
-    XENP2 eval_nand_p ek1 rst vdd
-    XEOP evalk_p evalk ek1 vdd
+    XEP1 eval_p e1 evalb vdd
+    XEP2 eval_p evalk rstb e1
 }
 set core_pmos_right {
     XPB precharge wb preb vdd

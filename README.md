@@ -82,7 +82,7 @@ slice twice, the first time in a scratch cell to find how many tracks each chann
   XCB on the right), the well-stage pair (XWA whole on the left, XWB whole on the right), its tail
   and switch, and the preamplifier pairs. Each preamplifier pair is split in halves, placed ABBA
   between dummies inside its split tail, with the input pair left of the axis and the reference
-  pair mirrored on the right. Local eval and local reset fill the outer ends.
+  pair mirrored on the right. The local eval NOR fills the left end and the local reset the right end.
 - The core's PMOS row is upside down above the channel. The equaliser XPE sits on the axis, its
   drain on the wa side and its source on the wb side. Outward from it come the precharge switch and
   its charge-cancelling dummy, the four latch PMOS of the side in their own n-well (wa left, wb
@@ -108,15 +108,15 @@ two nets of a pair is read from the same netlist (build/extracted/mazrik_slice.s
 
 | Net | Wiring | Net | Wiring | Difference | Between the two |
 |---|---|---|---|---|---|
-| wa | 28.93 fF | wb | 29.17 fF | 0.81 % | 0.70 fF |
-| outp | 66.33 fF | outn | 66.39 fF | 0.09 % | 11.18 fF |
+| wa | 29.39 fF | wb | 29.56 fF | 0.57 % | 0.72 fF |
+| outp | 66.83 fF | outn | 66.89 fF | 0.09 % | 11.45 fF |
 
 About 30 fF of each latch output lies within the sixteen latch devices that it drains or gates, as
 the script draws them: Magic's extraction of one latch NMOS and one latch PMOS drawn alone by the
 script's device procedure gave 2.0 and 2.9 fF on a drain, mostly against the device's own source,
 and 1.3 and 1.25 fF on a gate. 11 fF of each output lies against the header node ps.
 
-The slice measures 194.0 x 112.1 um (0.0217 mm2), from build/layout/mazrik_slice.gds as made by
+The slice measures 188.6 x 113.1 um (0.0213 mm2), from build/layout/mazrik_slice.gds as made by
 `make layout`.
 
     make layout       # build/layout/mazrik_slice.gds and its extracted netlist
