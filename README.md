@@ -82,7 +82,8 @@ slice twice, the first time in a scratch cell to find how many tracks each chann
   XCB on the right), the well-stage pair (XWA whole on the left, XWB whole on the right), its tail
   and switch, and the preamplifier pairs. Each preamplifier pair is split in halves, placed ABBA
   between dummies inside its split tail, with the input pair left of the axis and the reference
-  pair mirrored on the right. The local eval NOR fills the left end and the local reset the right end.
+  pair mirrored on the right. The local eval NOR fills the left end and the local reset the right
+  end.
 - The core's PMOS row is upside down above the channel. The equaliser XPE sits on the axis, its
   drain on the wa side and its source on the wb side. Outward from it come the precharge switch and
   its charge-cancelling dummy, the four latch PMOS of the side in their own n-well (wa left, wb
