@@ -12,10 +12,10 @@ xclkgen clk pd rst evalb w preb vdd 0 mazrik_clkgen
 
 * PHASE LOADS
 * Gate charge of seven slices over a full swing plus 25 fF of wire. One slice takes about 63 fF on preb,
-* 10 fF on rst, 15 fF on evalb and 7 fF on w.
+* 17 fF on rst, 15 fF on evalb and 7 fF on w.
 xload_evalb evalb 0 cparasitic c=130f
 xload_preb preb 0 cparasitic c=466f
-xload_rst rst 0 cparasitic c=95f
+xload_rst rst 0 cparasitic c=144f
 xload_w w 0 cparasitic c=74f
 
 .control

@@ -137,8 +137,12 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
      - A static preamplifier and one degenerated well-stage pair ahead of the wells; latch PMOS
        at L = 0.2 um and NMOS at 0.3 um, each side four separate devices so that the length and
        width draws average. The latch-only bench gives 14.2 mV of sigma in well difference at
-       slow and 15.7 mV at typical (doc/failures.rst). The offset budget of the new slice is not
-       written yet; doc/offset_budget.rst still describes the first cut.
+       slow and 15.7 mV at typical (doc/failures.rst). The wells now integrate only until the
+       latch is released, which raised the gain to the wells from 0.4 to 0.8 to about 1.2 at
+       typical, and the trim bench (typical, two seeds, schematic) found an untrimmed sigma of
+       8.8 to 11.7 mV on slices 1, 4 and 7. A scratch run with the kit's draws on the latch alone
+       gave about 10 mV at typical, so the latch still dominates. The offset budget of the new
+       slice is not written yet; doc/offset_budget.rst still describes the first cut.
      - ``trim`` rows on 20 seeds, typical and slow; ``make latch``; ``make offset-budget``
        (first cut only)
    * - R16
@@ -150,10 +154,11 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
    * - R17
      - With one trim unit on every slice the outer slices' first step exceeds 2.2 mV.
      - serious
-     - Not closed. The step is set by the unit's share of the well capacitance over the well
-       stage's gm/I and the preamplifier gain; with 300 ohm of degeneration and 167 fF of well
-       cmim the threshold benches of slices 1, 4 and 7 alone (no mismatch) found a largest step
-       of 1.4 to 2.5 mV at typical and slow.
+     - Not closed. The release lift of the wells, not their droop, now sets the step, because a
+       well with more capacitance rises less when the latch is released; each bit is six cmim in
+       series (1.05 fF unit) and bit 4 is drawn 0.2 um smaller. Without mismatch the threshold
+       bench found steps of 1.7 to 2.1 mV at typical (ideal phases); on mismatch seeds the trim
+       bench measured up to 2.8 mV, a figure good to about 0.3 mV.
      - ``trim.step_mv`` on slices 1, 4 and 7
    * - R18
      - The offset total is per slice, with its own slope ratio and the body coefficient at slow.
@@ -177,8 +182,9 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
      - A well-stage current that follows the bias spreads the droop x0.61 to x1.77.
      - serious
      - The well-stage tail mirrors a diode fed through an rppd from VDD (mazrik_droop), and the
-       wells integrate only from the clock edge until the latch is released, a window of gate
-       delays that stretches at slow while that current falls. A switched capacitor from the
+       wells integrate only while CLK and rst are both high, a window of 250 ps at typical that
+       the clock generator stretches to 365 ps at slow while that current falls. Drain switches
+       cut the wells off when rst falls. A switched capacitor from the
        clock was tried first and dropped because it has no DC operating point
        (doc/failures.rst).
      - ``steps.well_droop_mv`` and ``recov.well_droop_mv`` at every corner
@@ -219,7 +225,8 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
      - Trim polarity was undefined, so a model and logic written to the opposite sense would
        pass their own benches and double the offset.
      - serious
-     - The slice defines it: TA adds capacitance to WA and raises the threshold, TB lowers it.
+     - The slice defines it: TA raises the threshold and TB lowers it. Bank A sits on WB, because
+       the release lift rather than the droop sets the sign (doc/failures.rst).
        The trim logic and the model are not built yet; the bench that applies the logic's codes
        to the transistors comes with them.
      - ``trim`` (search with that polarity); pending: model and logic

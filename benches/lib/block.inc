@@ -79,8 +79,8 @@ cload7 therm7 0 10f
 
 * THE FOUR ABSENT SLICES
 * Their gate charge and the wire of the whole flash load the phases (a slice takes about 63 fF on preb,
-* 10 fF on rst, 15 fF on evalb and 7 fF on w), and their tail gates load nbias and wbias.
-xcw_rst rst 0 cparasitic c=65f
+* 17 fF on rst, 15 fF on evalb and 7 fF on w), and their tail gates load nbias and wbias.
+xcw_rst rst 0 cparasitic c=93f
 xcw_evalb evalb 0 cparasitic c=85f
 xcw_w w 0 cparasitic c=53f
 xcw_preb preb 0 cparasitic c=277f

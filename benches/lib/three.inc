@@ -91,9 +91,9 @@ xcw_vin7 vin7 0 cparasitic c=20f
 
 * WIRING AND THE FOUR ABSENT SLICES
 * The phase nets and the taps carry the wire of the whole flash. The gate charge of the slices left out
-* is added to the phase nets (about 63 fF a slice on preb, 10 fF on rst, 15 fF on evalb and 7 fF on w), and
+* is added to the phase nets (about 63 fF a slice on preb, 17 fF on rst, 15 fF on evalb and 7 fF on w), and
 * their tail devices hang on nbias and wbias.
-xcw_rst rst 0 cparasitic c=65f
+xcw_rst rst 0 cparasitic c=93f
 xcw_evalb evalb 0 cparasitic c=85f
 xcw_w w 0 cparasitic c=53f
 xcw_preb preb 0 cparasitic c=277f
