@@ -710,6 +710,36 @@ Drain nodes of the well pair on unequal tracks
    images, as the wells do. That gives 10.47 and 10.98 fF, 3.69 fF from each to its own well, and
    28.93 fF on wa against 29.17 fF on wb, with 0.70 fF between the wells.
 
+Local eval held down by rstb
+   A transient of the extracted slice (typical) showed evalk held near 0.3 V, so the wells never
+   integrated. evalk rises as rstb falls, and its Metal3 track lay between those of rstb and
+   nbias over most of the channel. Sign-off's extraction (make balance) gave 16.0 fF from evalk
+   to rstb, 13.8 fF to nbias, 3.4 fF to wts and 2.2 fF to e1, and the evalk swing also kicked the
+   preamplifier bias. evalk now runs low in the channel between two vss tracks, nbias and wbias
+   lie above it under a third, and rstb runs near the top between two more. evalk takes the
+   middle of its drain bars, because its leftmost spot lay 0.65 um from the rstb gate pad of the
+   same NOR device. The shields rise from both ends of the core's tap strip, which made the slice
+   196.1 x 116.6 um instead of 188.6 x 113.1 um. The same extraction now gives 0.87 fF from evalk
+   to rstb, 0.40 fF to nbias, 0.04 fF to wbias, 2.3 fF to wts and 2.2 fF to e1. The largest
+   couplings from the switching nets onto nbias, wbias, op, on, wa and wb are listed below,
+   before and after, both with the reset inverter at 6 and 4 um.
+
+   ================  ========  =======
+   Nets              Before    After
+   ================  ========  =======
+   evalk to nbias    13.83 fF  0.40 fF
+   rstb to op        2.31 fF   0.00 fF
+   outn to wa        2.21 fF   2.21 fF
+   outp to wb        2.21 fF   2.21 fF
+   rstb to nbias     1.91 fF   0.22 fF
+   outp to wa        1.52 fF   1.53 fF
+   outn to wb        1.52 fF   1.53 fF
+   preb to wa        1.10 fF   1.10 fF
+   evalk to wa       1.43 fF   1.03 fF
+   ================  ========  =======
+
+   wa and wb stay at 29.65 and 29.81 fF and outp and outn at 70.02 and 70.09 fF.
+
 Benches
 -------
 -------

@@ -15,8 +15,8 @@ array set size {
     well_switch_half {4 0.13 2}
     eval_p {6 0.13 2}
     eval_n {3 0.13 2}
-    rst_inv_p {4 0.13 2}
-    rst_inv_n {2 0.13 1}
+    rst_inv_p {6 0.13 2}
+    rst_inv_n {4 0.13 2}
     rloc_p {8 0.13 4}
     rloc_n {8 0.13 4}
     latch_p {8 0.2 4}
@@ -145,7 +145,7 @@ proc label_at {name layer x y} {
 # second then redrawing the first one's cell. A spare parameter gives it another name.
 array set generated {}
 set high_nets {}
-set centred_nets {outp outn outp_r outn_l}
+set centred_nets {outp outn outp_r outn_l evalk}  ;# evalk away from the rstb gate pads beside its drains
 
 proc generate {type name args} {
     global generated
@@ -1048,6 +1048,13 @@ set pmos_axis_gap 3.0           ;# room for the equaliser on the axis
 set readout_axis_gap 0.8
 set well_gap 6.0                ;# n-wells of different nets 1.8 um apart (NW.b1), each 2.71 um beyond its devices
 
+# evalk rises as rstb falls, and on tracks beside rstb and nbias it coupled 16 fF and 14 fF into
+# them. It now runs low between two vss tracks, the bias lines above it under a third, and rstb near
+# the top between two more.
+set shield_nets {shield_1 shield_2 shield_3 shield_4 shield_5}
+set quiet_order {shield_1 evalk shield_2 nbias wbias shield_3}
+set rstb_order {shield_4 rstb shield_5}
+
 # Places devices outward from the axis on one side; returns placed devices in placement order.
 proc axis_half {devices side type y tap flip gap} {
     global size device_gap floating_well well_gap
@@ -1177,6 +1184,7 @@ proc place_resistors {y} {
 proc core {y0 ext drop_y} {
     global core_nmos_left core_nmos_right core_pmos_left core_pmos_right core_pmos_axis core_labels
     global core_resistors track_pitch size nmos_axis_gap pmos_axis_gap measured channel_tracks
+    global shield_nets quiet_order rstb_order
     set nmos [concat [axis_half $core_nmos_left -1 sg13_lv_nmos [expr {$y0 + 1.0}] vss 0 $nmos_axis_gap] \
         [axis_half $core_nmos_right 1 sg13_lv_nmos [expr {$y0 + 1.0}] vss 0 $nmos_axis_gap]]
     set x1 1e9
@@ -1190,12 +1198,23 @@ proc core {y0 ext drop_y} {
         set top [expr {max($top, [lindex [dict get $device drain] 2])}]
         set tap_y [dict get $device tap_y]
     }
-    ptap_strip [expr {$x1 - 1.0}] [expr {$x2 + 1.0}] $tap_y
+    set strip_end [expr {1.7 + 0.7 * ([llength $shield_nets] - 1)}]
+    ptap_strip [expr {$x1 - $strip_end}] [expr {$x2 + $strip_end}] $tap_y
     label_at vss m1 [expr {$x1 - 0.5}] [expr {$tap_y + 0.15}]
     set nmos_pins [collect_pins $nmos]
     foreach {net pins} $ext {
         dict lappend nmos_pins $net {*}$pins
     }
+
+    # vss shields, rising from both ends of the tap strip
+    set reach 1.2
+    foreach net $shield_nets {
+        foreach x [list [expr {$x1 - $reach}] [expr {$x2 + $reach}]] {
+            dict lappend nmos_pins $net [list $x $x [expr {$tap_y + 0.15}] fixed 3]
+        }
+        set reach [expr {$reach + 0.7}]
+    }
+
     foreach entry $nmos {
         lassign $entry name role well device drain
         if {$name in {XCA XCB}} {
@@ -1246,7 +1265,7 @@ proc core {y0 ext drop_y} {
     # holds most of their pins, over an empty track and the vdd track.
     lassign [split_lone [mirror_names $nmos_pins] [mirror_names $pmos_pins] $core_labels] lower upper
     set spots [route_channel $lower $upper $channel_y $core_labels {wa wb da db outp outn outn_l outp_r} \
-        {outp gap} {gap_top outn_l vdd gap_wells wa}]
+        [concat {outp gap} $quiet_order] [concat $rstb_order {gap_top outn_l vdd gap_wells wa}]]
     set measured(core) $channel_tracks
     return $spots
 }

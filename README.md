@@ -103,21 +103,25 @@ share the bottom track and the two other names a track near the top, each beside
 The two names of each output are joined between the readout and the core, on Metal5 up to the axis
 and on TopMetal1 beyond it, so both joins are drawn alike. The right half of each channel picks its
 spots as the mirror image of the left, and a latch output takes the spot nearest the middle of its
-drain bar. `make balance` sums the wiring capacitance of each net from sign-off's extraction
+drain bar. The local eval output evalk must stay clear of rstb, which falls as evalk rises, and of
+the bias lines. It runs low in the channel between two vss tracks, with nbias and wbias above it
+under a third, and rstb runs near the top between two more. The shield tracks rise on Metal4 from
+both ends of the core's tap strip, and evalk takes the middle of its drain bars, away from the rstb
+gate pads beside them. `make balance` sums the wiring capacitance of each net from sign-off's extraction
 (`signoff extract`, every capacitor of the net) and fails beyond 2 %. The capacitance between the
 two nets of a pair is read from the same netlist (build/extracted/mazrik_slice.spice).
 
 | Net | Wiring | Net | Wiring | Difference | Between the two |
 |---|---|---|---|---|---|
-| wa | 29.39 fF | wb | 29.56 fF | 0.57 % | 0.72 fF |
-| outp | 66.83 fF | outn | 66.89 fF | 0.09 % | 11.45 fF |
+| wa | 29.65 fF | wb | 29.81 fF | 0.55 % | 0.72 fF |
+| outp | 70.02 fF | outn | 70.09 fF | 0.09 % | 11.47 fF |
 
 About 30 fF of each latch output lies within the sixteen latch devices that it drains or gates, as
 the script draws them: Magic's extraction of one latch NMOS and one latch PMOS drawn alone by the
 script's device procedure gave 2.0 and 2.9 fF on a drain, mostly against the device's own source,
 and 1.3 and 1.25 fF on a gate. 11 fF of each output lies against the header node ps.
 
-The slice measures 188.6 x 113.1 um (0.0213 mm2), from build/layout/mazrik_slice.gds as made by
+The slice measures 196.1 x 116.6 um (0.0229 mm2), from build/layout/mazrik_slice.gds as made by
 `make layout`.
 
     make layout       # build/layout/mazrik_slice.gds and its extracted netlist
