@@ -11,7 +11,7 @@ array set size {
     well_pair {6 0.5 2}
     well_dummy {3 0.5 1}
     drain_switch {4 0.13 2}
-    well_tail_half {1 0.5 1}
+    well_tail_half {0.6 0.5 1}
     well_switch_half {4 0.13 2}
     eval_p {6 0.13 2}
     eval_n {3 0.13 2}

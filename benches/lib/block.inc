@@ -4,7 +4,7 @@ vdda vdda 0 {vdd}
 vt1 t1 0 {vrefn + 0.125 * (vrefp - vrefn)}
 vt4 t4 0 {vrefn + 0.5 * (vrefp - vrefn)}
 vt7 t7 0 {vrefn + 0.875 * (vrefp - vrefn)}
-vpd pd 0 0
+vpd pd 0 pwl(0 {vdd} 1n {vdd} 1.05n 0) ; released before the first CLK edge, from the power-down state
 
 * CLOCK
 * CLK from 50 ohm rises at 2 ns and every 1.25 ns after, and the clock generator makes the phases.
@@ -92,7 +92,7 @@ xan5 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
 xan6 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
 xan7 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
 xan8 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
-xaw1 0 wbias 0 0 sg13_lv_nmos w=2u l=0.5u
-xaw2 0 wbias 0 0 sg13_lv_nmos w=2u l=0.5u
-xaw3 0 wbias 0 0 sg13_lv_nmos w=2u l=0.5u
-xaw4 0 wbias 0 0 sg13_lv_nmos w=2u l=0.5u
+xaw1 0 wbias 0 0 sg13_lv_nmos w=1.2u l=0.5u
+xaw2 0 wbias 0 0 sg13_lv_nmos w=1.2u l=0.5u
+xaw3 0 wbias 0 0 sg13_lv_nmos w=1.2u l=0.5u
+xaw4 0 wbias 0 0 sg13_lv_nmos w=1.2u l=0.5u

@@ -12,7 +12,9 @@ rrefn vrefn_src vrefn 10
 * CLOCK AND POWER-DOWN
 vclk clk_src 0 pulse(0 {vdd} 1.98n 40p 40p 585p 1.25n)
 rclk clk_src clk 50
-vpd pd 0 pwl(0 0 1 0)
+* The flash starts in power-down, so the clock generator's first cycle finds the latches reset and the
+* wells at VDD, as after a real wake-up.
+vpd pd 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 
 * SHARED BLOCKS
 xladder vrefp vrefn pd t1 t2 t3 t4 t5 t6 t7 vdda 0 mazrik_ladder
@@ -107,10 +109,10 @@ xan5 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
 xan6 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
 xan7 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
 xan8 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
-xaw1 0 wbias 0 0 sg13_lv_nmos w=2u l=0.5u
-xaw2 0 wbias 0 0 sg13_lv_nmos w=2u l=0.5u
-xaw3 0 wbias 0 0 sg13_lv_nmos w=2u l=0.5u
-xaw4 0 wbias 0 0 sg13_lv_nmos w=2u l=0.5u
+xaw1 0 wbias 0 0 sg13_lv_nmos w=1.2u l=0.5u
+xaw2 0 wbias 0 0 sg13_lv_nmos w=1.2u l=0.5u
+xaw3 0 wbias 0 0 sg13_lv_nmos w=1.2u l=0.5u
+xaw4 0 wbias 0 0 sg13_lv_nmos w=1.2u l=0.5u
 xcw_t1 t1 0 cparasitic c=10f
 xcw_t2 t2 0 cparasitic c=10f
 xcw_t3 t3 0 cparasitic c=10f
