@@ -239,6 +239,21 @@ Latch too slow for the cycle at slow
    at every corner so that the precharge keeps about 230 ps at slow; the slow corner stays open.
 
 
+Wells 550 mV below VDD in the first cycle of a bench
+   The recovery bench on slices 1, 4 and 7 with the clock generator (typical) reported a well
+   droop of 576 mV. All six wells fell together in the clock generator's first internal cycle:
+   the benches started with PD low, so the latches had been released and decided before the
+   clock generator was enabled, and the first rst reset them while the precharge was off. The
+   falling header node and output pulled both wells down. In a real start the lane leaves
+   power-down, where preb holds the latches in reset and the wells at VDD. The block and
+   three-slice benches now start in power-down for 1 ns, and the same bench gives 180 mV at
+   typical and 216 mV at fast. The whole-flash decks still start with PD low.
+
+Heaviest well below VDD - 300 mV after rstb was sped up
+   A faster rstb lengthened the integration window from about 130 to 230 ps at typical, and the
+   heaviest well on the recovery bench went 490 mV below VDD at slow. The well-stage tail was cut
+   from 2 um to 1.2 um.
+
 Input switch and bias
 ---------------------
 

@@ -880,17 +880,7 @@ proc readout {y0 ext} {
     set nmos [concat \
         [axis_half $readout_nmos_left -1 sg13_lv_nmos [expr {$y0 + 1.0}] vss 0 $readout_axis_gap] \
         [axis_half $readout_nmos_right 1 sg13_lv_nmos [expr {$y0 + 1.0}] vss 0 $readout_axis_gap]]
-    set x1 1e9
-    set x2 -1e9
-    set top -1e9
-    foreach entry $nmos {
-        set device [lindex $entry 3]
-        lassign [dict get $device bbox] ix1 iy1 ix2 iy2
-        set x1 [expr {min($x1, $ix1)}]
-        set x2 [expr {max($x2, $ix2)}]
-        set top [expr {max($top, [lindex [dict get $device drain] 2])}]
-        set tap_y [dict get $device tap_y]
-    }
+    lassign [row_extent $nmos] x1 x2 top tap_y
     ptap_strip [expr {$x1 - 1.0}] [expr {$x2 + 1.0}] $tap_y
     label_at vss m1 [expr {$x1 - 0.5}] [expr {$tap_y + 0.15}]
     set readout_reach [expr {max(-$x1, $x2) + 3.5}]  ;# past the n-well of its PMOS row
@@ -916,13 +906,7 @@ proc readout {y0 ext} {
     }
 
     # PMOS upside down above the channel, tap strip on top
-    set tallest 0
-    foreach {name key drain gate source} [concat $readout_pmos_left $readout_pmos_right] {
-        lassign $size($key) w l nf
-        set tallest [expr {max($tallest, double($w) / $nf)}]
-    }
-    set channel_top [expr {$channel_y + ($tracks - 1) * $track_pitch}]
-    set pmos_y [expr {$channel_top + 1.2 + $tallest + 1.0}]
+    set pmos_y [pmos_row_y [concat $readout_pmos_left $readout_pmos_right] $channel_y $tracks]
     set pmos [concat \
         [axis_half $readout_pmos_left -1 sg13_lv_pmos $pmos_y vdd 1 $readout_axis_gap] \
         [axis_half $readout_pmos_right 1 sg13_lv_pmos $pmos_y vdd 1 $readout_axis_gap]]
@@ -935,7 +919,7 @@ proc readout {y0 ext} {
     set pmos_pins [collect_pins $pmos 1]
     foreach {net pins} $pmos_pins {
         foreach pin $pins {
-            if {[lindex $pin 2] < $channel_top + 0.8} {
+            if {[lindex $pin 2] < $channel_y + ($tracks - 1) * $track_pitch + 0.8} {
                 error "PMOS pin of $net at $pin reaches into the channel"
             }
         }
@@ -1056,6 +1040,34 @@ set quiet_order {shield_1 evalk shield_2 nbias wbias shield_3}
 set rstb_order {shield_4 rstb shield_5}
 
 # Places devices outward from the axis on one side; returns placed devices in placement order.
+# Left and right ends of a row, its highest drain pin and its tap strip height.
+proc row_extent {row} {
+    set x1 1e9
+    set x2 -1e9
+    set top -1e9
+    foreach entry $row {
+        set device [lindex $entry 3]
+        lassign [dict get $device bbox] ix1 iy1 ix2 iy2
+        set x1 [expr {min($x1, $ix1)}]
+        set x2 [expr {max($x2, $ix2)}]
+        set top [expr {max($top, [lindex [dict get $device drain] 2])}]
+        set tap_y [dict get $device tap_y]
+    }
+    list $x1 $x2 $top $tap_y
+}
+
+# The gate line of an upside-down PMOS row over a channel: its tallest finger clears the top track.
+proc pmos_row_y {devices channel_y tracks} {
+    global size track_pitch
+    set tallest 0
+    foreach {name key drain gate source} $devices {
+        lassign $size($key) w l nf
+        set tallest [expr {max($tallest, double($w) / $nf)}]
+    }
+    set channel_top [expr {$channel_y + ($tracks - 1) * $track_pitch}]
+    expr {$channel_top + 1.2 + $tallest + 1.0}
+}
+
 proc axis_half {devices side type y tap flip gap} {
     global size device_gap floating_well well_gap
     set cursor [expr {$side * $gap}]
@@ -1187,17 +1199,7 @@ proc core {y0 ext drop_y} {
     global shield_nets quiet_order rstb_order
     set nmos [concat [axis_half $core_nmos_left -1 sg13_lv_nmos [expr {$y0 + 1.0}] vss 0 $nmos_axis_gap] \
         [axis_half $core_nmos_right 1 sg13_lv_nmos [expr {$y0 + 1.0}] vss 0 $nmos_axis_gap]]
-    set x1 1e9
-    set x2 -1e9
-    set top -1e9
-    foreach entry $nmos {
-        set device [lindex $entry 3]
-        lassign [dict get $device bbox] ix1 iy1 ix2 iy2
-        set x1 [expr {min($x1, $ix1)}]
-        set x2 [expr {max($x2, $ix2)}]
-        set top [expr {max($top, [lindex [dict get $device drain] 2])}]
-        set tap_y [dict get $device tap_y]
-    }
+    lassign [row_extent $nmos] x1 x2 top tap_y
     set strip_end [expr {1.7 + 0.7 * ([llength $shield_nets] - 1)}]
     ptap_strip [expr {$x1 - $strip_end}] [expr {$x2 + $strip_end}] $tap_y
     label_at vss m1 [expr {$x1 - 0.5}] [expr {$tap_y + 0.15}]
@@ -1235,13 +1237,7 @@ proc core {y0 ext drop_y} {
     if {[info exists measured(core)]} {
         set tracks $measured(core)
     }
-    set tallest 0
-    foreach {name key drain gate source} [concat $core_pmos_left $core_pmos_right] {
-        lassign $size($key) w l nf
-        set tallest [expr {max($tallest, double($w) / $nf)}]
-    }
-    set channel_top [expr {$channel_y + ($tracks - 1) * $track_pitch}]
-    set pmos_y [expr {$channel_top + 1.2 + $tallest + 1.0}]
+    set pmos_y [pmos_row_y [concat $core_pmos_left $core_pmos_right] $channel_y $tracks]
     set pmos [concat [axis_half $core_pmos_left -1 sg13_lv_pmos $pmos_y vdd 1 $pmos_axis_gap] \
         [axis_half $core_pmos_right 1 sg13_lv_pmos $pmos_y vdd 1 $pmos_axis_gap]]
     lassign $core_pmos_axis name key drain gate source
