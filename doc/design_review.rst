@@ -139,8 +139,9 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
        width draws average. The latch-only bench gives 14.2 mV of sigma in well difference at
        slow and 15.7 mV at typical (doc/failures.rst). The wells now integrate only until the
        latch is released, which raised the gain to the wells from 0.4 to 0.8 to about 1.2 at
-       typical, and the trim bench (typical, two seeds, schematic) found an untrimmed sigma of
-       8.8 to 11.7 mV on slices 1, 4 and 7. A scratch run with the kit's draws on the latch alone
+       typical, and the trim bench (typical, 20 seeds, schematic) found untrimmed offsets of up
+       to 43.5 mV on slices 1, 4 and 7, with some searches thrown off by the slice's memory of
+       the conversion before (see R16 and the recovery row). A scratch run with the kit's draws on the latch alone
        gave about 10 mV at typical, so the latch still dominates. The offset budget of the new
        slice is not written yet; doc/offset_budget.rst still describes the first cut.
      - ``trim`` rows on 20 seeds, typical and slow; ``make latch``; ``make offset-budget``
@@ -149,7 +150,10 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
      - Latch sizes that hold the offset budget regenerate with 92 to 96 ps at slow against 35 ps.
      - serious
      - Sized on the latch-only bench at slow with all four draws: 61.8 ps at slow and 36.9 ps at
-       typical. Recovery at slow stays open behind the trim rows, as the plan orders.
+       typical, 72 ps at slow with the wells 200 mV above VDD, where the release lift puts them.
+       Not closed at slow: released 520 ps after the edge, the latch resolves 5 mV after w has
+       closed, and steps at slow gives 107 wrong samples. A footer held off after release made
+       the latch slower and was dropped (doc/failures.rst).
      - ``make latch``; ``recov.valid_ns`` at slow
    * - R17
      - With one trim unit on every slice the outer slices' first step exceeds 2.2 mV.
@@ -203,8 +207,9 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
    * - R24
      - The study's slice drew 581 uA at typical.
      - serious
-     - Not closed: the well-stage current flows only during the integration window, but the
-       preamplifier and the wider latch remain.
+     - Not closed: 7.19 mW at typical (conv, schematic), the slices 5.44 mW and the clock
+       generator 1.45 mW. The well-stage current flows only during the integration window and
+       the wells lost their cmim, but the preamplifier's two tails a slice and the latch remain.
      - ``conv.power_mw`` and its per-block figures
    * - S1
      - With an NMOS footer the latch NMOS decide before the PMOS in the wells act, which
