@@ -126,8 +126,9 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
        cores.
      - minor
      - One conversion a decision, searches stop at 0.1 mV, and the trim searches run in one
-       ngspice session with all three slices at once. A whole run on a clean clone took 25 minutes on 8 cores
-       (93 CPU minutes); a trim seed takes about 95 s, conv 14 minutes.
+       ngspice session with all three slices at once. Not closed: a whole run on a clean clone
+       took about 55 minutes on 8 cores and 296 CPU minutes, the trim runs 7 to 10 minutes a seed
+       at typical on the clock generator.
      - the time of each bench and corner, printed at the end of the CI log
    * - R15
      - The kit draws each device's L with 2 nm and W with 4 nm, unscaled by area, so the first

@@ -805,3 +805,8 @@ Threshold searches restarted from the operating point
    103 s. On the whole flash the slices read 0 at the top of their search ranges on the present
    netlist (wake and recov, typical, schematic), so both versions stop with a threshold outside
    the range. Their decisions agree for as far as both searches went.
+
+make sim without the droop block
+   The short ramp of benches/sim.toml listed the cells of the whole flash from before the droop
+   block existed, so ngspice stopped on an unknown subcircuit and `make sim` wrote no plot. Its
+   cell list now names mazrik_droop as well.

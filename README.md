@@ -24,41 +24,47 @@ within tens of nanoseconds.
 
 ## Results
 
-Every figure below comes from the schematic netlists in netlist/,
-simulated by `signoff run signoff/mazrik.toml`. Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V,
+Every figure below comes from the schematic netlists in netlist/, simulated by
+`signoff run signoff/mazrik.toml` on a clean clone. Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V,
 -20 C; fast is ff, 1.32 V, 100 C. The limits are the specification's.
 
 | Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
 | Ramp, 256 samples at 800 MS/s, errors outside 5 mV | 0 | 0 | | | conv |
-| Random steps, 128 samples at 800 MS/s, errors outside 5 mV | 0 | **3** | | | conv |
+| Random steps, 128 samples at 800 MS/s, errors outside 5 mV | 0 | **4** | | | conv |
 | Random steps, errors outside 10 mV | 0 | 0 | **107** | 0 | steps |
-| Deepest well droop, whole flash | 300 mV | 82 mV | 113 mV | 86 mV | steps |
-| Recovery, 1 mV after 200 mV, slices 1, 4, 7 | 1.25 ns | **never valid** | **never valid** | **never valid** | recov |
-| Deepest well droop, recovery | 300 mV | 149 mV | 164 mV | 161 mV | recov |
-| Peak kickback at a tap | 1.5 mV | 0.22 mV | 0.15 mV | 0.33 mV | kick |
-| Power at 800 MS/s | 5 mW | **9.42 mW** | | | conv |
-| Power-down current | 2 uA | | | **4.01 uA** | pdn |
-| First correct conversion after PD release | 20 ns | **22.2 ns** | **search fails** | **22.2 ns** | wake |
+| Deepest well droop, whole flash | 300 mV | 195 mV | 170 mV | 211 mV | steps |
+| Recovery, 1 mV after 200 mV, slices 1, 4, 7 | 1.25 ns | **never valid** | **no value** | **never valid** | recov |
+| Deepest well droop, recovery | 300 mV | 180 mV | **no value** | 216 mV | recov |
+| Peak kickback at a tap | 1.5 mV | 0.33 mV | 0.26 mV | 0.40 mV | kick |
+| Power at 800 MS/s | 5 mW | **7.19 mW** | | | conv |
+| Power-down current | 2 uA | | | **2.80 uA** | pdn |
+| First correct conversion after PD release | 20 ns | **22.2 ns** | **no value** | **22.2 ns** | wake |
 | Bias settling after PD release, to 1 % | | 5.8 ns | 5.2 ns | 5.7 ns | bias |
-| Trim reach, smaller direction, 20 seeds | 30 mV | **-28.2 to -174.4 mV** (17 seeds) | **-46.1 to -380 mV** (4 seeds) | | trim |
-| Untrimmed offset, largest of slices 1, 4 and 7 | | 30.6 to 152.1 mV | 27.3 to 101.0 mV | | trim |
-| Residual offset after the trim search | 3 mV | **56.6 to 319.3 mV** | **59.8 to 476.8 mV** | | trim |
+| Trim reach, smaller direction, 20 seeds | 30 mV | **-3.3 to 74.3 mV** | **no value** | | trim |
+| Untrimmed offset within reach, margin | 0 mV | 7.2 to 79.2 mV | **no value** | | trim |
+| Residual offset after the trim search | 3 mV | **1.3 to 3.8 mV** | **no value** | | trim |
 
-The figures are from one CI run on a clean clone (schematic), read while it was still running:
-the trim rows at slow had 4 of 20 seeds done when the table was written (12 of the 40 trim runs
-gave no value at all), and the slice's own configuration (signoff/slice.toml) had not finished.
-The stretch row at 1 GS/s gave 34 wrong samples (fast, typical). The slice's trim
-without mismatch (slices 1, 4 and 7 alone on ideal phases, typical and slow) moves the threshold
-the right way with steps of 0.4 to 2.5 mV and a reach of 32 to 71 mV.
+Figures in bold miss their limit and stand in signoff/pending with their cause; "no value" means
+that the bench's threshold search failed at that corner, which counts as a miss. The stretch row
+at 1 GS/s gave 32 wrong samples (fast, typical). The block powers at typical are 5.44 mW for the
+slices, 1.45 mW for the clock generator, 0.25 mW for the bias and droop blocks and 0.04 mW from the
+references, and the power-down current at fast is 2.31 uA in the slices, 0.41 uA in the clock
+generator and 0.08 uA in the bias (conv, pdn). The ladder's tap errors are -0.07 mV on every tap.
 
-Figures in bold miss their limit and stand in signoff/pending with their cause. The crossings of
-the corners (`make crossings`, doc/crossings.rst) miss the power-down current and the kickback in
-all four cases and the recovery with slow devices, on the first cut's blocks. The ladder's tap
-errors are -0.07 mV on every tap and the block powers at typical are 6.62 mW for the slices, 2.51
-mW for the clock generator, 0.25 mW for the bias and droop blocks and 0.04 mW from the references
-(conv). The
-model and the trim logic are not built yet.
+Two causes account for most of the misses. At slow the latch is released about 520 ps after the
+clock edge and needs another 530 to 620 ps to resolve a few millivolts, which is after w closes, so
+decisions near a threshold carry the previous one; the threshold searches of recov, wake and trim
+then fail at slow. At typical the slice still carries some of the conversion before into a
+decision: recovery is never valid, four steps land 6 to 8 mV beyond the outer thresholds, and some
+trim searches are thrown off (one seed's reach is negative, four residuals exceed 3 mV). The trim
+itself works at typical: on 20 seeds the reach is 30 to 74 mV on all but that one seed and the
+margin of the untrimmed offset is positive on every seed. doc/failures.rst records the attempts.
+The crossings of the corners (`make crossings`, doc/crossings.rst) have not been re-run on the
+present slice. The model and the trim logic are not built yet.
+
+The whole CI took about 55 minutes on 8 cores and 296 CPU minutes (the bench times it prints),
+against a budget of 150 CPU minutes: the 40 trim runs take 7 to 10 minutes each at typical.
 
 ![Ramp conversion at typical](doc/ramp.png)
 
@@ -133,9 +139,9 @@ The slice measures 196.1 x 116.6 um (0.0229 mm2), from build/layout/mazrik_slice
 
 The slice is DRC clean in the kit's deck, passes our own rule check, and matches
 netlist/mazrik_slice.spice in LVS, the latch subcircuit flattened into it. signoff/slice.toml
-judges it (drc and lvs pass) and carries a planted layout fault. The whole flash of
-signoff/mazrik.toml still simulates the schematic slice, because the slice has no layout key
-there yet (signoff/pending).
+judges it (drc, lvs and pex pass) and carries a planted layout fault. Its recovery bench on the
+extraction misses (signoff/pending), and the whole flash of signoff/mazrik.toml still simulates
+the schematic slice, because the slice has no layout key there yet.
 
 ![Slice layout](doc/slice_layout.png)
 
