@@ -44,6 +44,8 @@ Every figure below comes from the schematic netlists in netlist/, simulated by
 | Trim reach, smaller direction, 20 seeds | 30 mV | **-3.3 to 74.3 mV** | **no value** | | trim |
 | Untrimmed offset within reach, margin | 0 mV | 7.2 to 79.2 mV | **no value** | | trim |
 | Residual offset after the trim search | 3 mV | **1.3 to 3.8 mV** | **no value** | | trim |
+| Untrimmed offset, largest of slices 1, 4 and 7 | | 0.03 to 47.8 mV | no value | | trim |
+| Largest trim step measured | | 3.5 to 67.1 mV | no value | | trim |
 
 Figures in bold miss their limit and stand in signoff/pending with their cause; "no value" means
 that the bench's threshold search failed at that corner, which counts as a miss. The stretch row
@@ -59,11 +61,13 @@ then fail at slow. At typical the slice still carries some of the conversion bef
 decision: recovery is never valid, four steps land 6 to 8 mV beyond the outer thresholds, and some
 trim searches are thrown off (one seed's reach is negative, four residuals exceed 3 mV). The trim
 itself works at typical: on 20 seeds the reach is 30 to 74 mV on all but that one seed and the
-margin of the untrimmed offset is positive on every seed. doc/failures.rst records the attempts.
+margin of the untrimmed offset is positive on every seed. The largest step that the bench measures
+(codes 0 to 1 and 15 to 16) is not usable yet: the same memory puts single steps at up to 67 mV,
+where the threshold bench without mismatch found 1.7 to 2.1 mV. doc/failures.rst records the attempts.
 The crossings of the corners (`make crossings`, doc/crossings.rst) have not been re-run on the
 present slice. The model and the trim logic are not built yet.
 
-The whole CI took about 55 minutes on 8 cores and 296 CPU minutes (the bench times it prints),
+The whole CI took 51 minutes on 8 cores and 320 CPU minutes (the bench times it prints),
 against a budget of 150 CPU minutes: the 40 trim runs take 7 to 10 minutes each at typical.
 
 ![Ramp conversion at typical](doc/ramp.png)
