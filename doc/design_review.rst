@@ -127,7 +127,7 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
      - minor
      - One conversion a decision, searches stop at 0.1 mV, and the trim searches run in one
        ngspice session with all three slices at once. Not closed: a whole run on a clean clone
-       took about 55 minutes on 8 cores and 296 CPU minutes, the trim runs 7 to 10 minutes a seed
+       took 51 minutes on 8 cores and 320 CPU minutes, the trim runs 7 to 10 minutes a seed
        at typical on the clock generator.
      - the time of each bench and corner, printed at the end of the CI log
    * - R15
