@@ -78,21 +78,4 @@ vtb7_4 tb7_4 0 pwl(0 0 1 0)
 cload7 therm7 0 10f
 
 * THE FOUR ABSENT SLICES
-* Their gate charge and the wire of the whole flash load the phases (a slice takes about 63 fF on preb,
-* 17 fF on rst, 15 fF on evalb and 7 fF on w), and their tail gates load nbias and wbias.
-xcw_rst rst 0 cparasitic c=93f
-xcw_evalb evalb 0 cparasitic c=85f
-xcw_w w 0 cparasitic c=53f
-xcw_preb preb 0 cparasitic c=277f
-xan1 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
-xan2 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
-xan3 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
-xan4 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
-xan5 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
-xan6 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
-xan7 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
-xan8 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
-xaw1 0 wbias 0 0 sg13_lv_nmos w=1.2u l=0.5u
-xaw2 0 wbias 0 0 sg13_lv_nmos w=1.2u l=0.5u
-xaw3 0 wbias 0 0 sg13_lv_nmos w=1.2u l=0.5u
-xaw4 0 wbias 0 0 sg13_lv_nmos w=1.2u l=0.5u
+.include absent.inc

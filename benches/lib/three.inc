@@ -92,27 +92,9 @@ xcw_vip7 vip7 0 cparasitic c=20f
 xcw_vin7 vin7 0 cparasitic c=20f
 
 * WIRING AND THE FOUR ABSENT SLICES
-* The phase nets and the taps carry the wire of the whole flash. The gate charge of the slices left out
-* is added to the phase nets (about 63 fF a slice on preb, 17 fF on rst, 15 fF on evalb and 7 fF on w), and
-* their tail devices hang on nbias and wbias.
-xcw_rst rst 0 cparasitic c=93f
-xcw_evalb evalb 0 cparasitic c=85f
-xcw_w w 0 cparasitic c=53f
-xcw_preb preb 0 cparasitic c=277f
+.include absent.inc
 xcw_nbias nbias 0 cparasitic c=30f
 xcw_wbias wbias 0 cparasitic c=30f
-xan1 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
-xan2 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
-xan3 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
-xan4 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
-xan5 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
-xan6 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
-xan7 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
-xan8 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
-xaw1 0 wbias 0 0 sg13_lv_nmos w=1.2u l=0.5u
-xaw2 0 wbias 0 0 sg13_lv_nmos w=1.2u l=0.5u
-xaw3 0 wbias 0 0 sg13_lv_nmos w=1.2u l=0.5u
-xaw4 0 wbias 0 0 sg13_lv_nmos w=1.2u l=0.5u
 xcw_t1 t1 0 cparasitic c=10f
 xcw_t2 t2 0 cparasitic c=10f
 xcw_t3 t3 0 cparasitic c=10f
