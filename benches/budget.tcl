@@ -8,7 +8,6 @@ source [file join $bench_library perturb.tcl]
 set slices {1 4 7}
 set therm [lmap k $slices {set k therm$k}]
 set resolution 1e-4
-set bench::warmup 1
 set bench::lead 0.25e-9
 set groups [perturb::groups [file join $bench::root benches offset_groups.txt]]
 cd [spice::environment SIGNOFF_DIR]

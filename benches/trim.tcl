@@ -10,7 +10,6 @@ set therm [lmap k $slices {set k therm$k}]
 set fine 1e-4
 set coarse 5e-4
 set full 31
-set bench::warmup 1
 
 # Settings of different jobs alternate from one conversion to the next. Inputs change 0.25 ns ahead
 # of the rising edge, after the well stage of the conversion before has stopped, so that no

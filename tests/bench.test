@@ -41,7 +41,7 @@ test side-sign {the positive side carries half of vid with the given sign} -body
 
 test capture-instant {capture is the next rising edge less 0.1 ns, after the warm-up} -body {
     format %.4g [bench::capture 0]
-} -result 5.65e-09
+} -result 1.065e-08
 
 # INPUT CHECK
 test check-input-good {an input read back as asked} -body {
@@ -67,7 +67,7 @@ test stream-plan {two rounds follow each other; a round planned after a stop lea
     set second [bench::stream_plan {{{0.003}}}]
     dict set bench::stream now [bench::capture 2]
     set third [bench::stream_plan {{{0.004}}}]
-    set bench::warmup 2
+    set bench::warmup 6
     set bench::lead 0.625e-9
     list $first $second $third
 } -result {{1 2} 3 5}
@@ -76,7 +76,7 @@ test stream-plan-codes {a segment with other trim codes gets a conversion of its
     set bench::warmup 1
     bench::stream_open nosession {""} {therm4} {4}
     set slots [bench::stream_plan {{{0.001} {{1 0}}} {{0.002} {{1 0}}} {{0.003} {{0 1}}}}]
-    set bench::warmup 2
+    set bench::warmup 6
     list $slots [dict get $bench::stream schedule]
 } -result {{1 2 4} {0 {{0.001} {{1 0}}} 1 {{0.001} {{1 0}}} 2 {{0.002} {{1 0}}} 3 {{0.003} {{0 1}}} 4 {{0.003} {{0 1}}}}}
 
@@ -85,7 +85,7 @@ test stream-plan-no-settle {without settling a change of trim codes takes no ext
     set bench::settle 0
     bench::stream_open nosession {""} {therm4} {4}
     set slots [bench::stream_plan {{{0.001} {{1 0}}} {{0.002} {{0 1}}} {{0.003} {{0 1}}}}]
-    set bench::warmup 2
+    set bench::warmup 6
     set bench::settle 1
     set slots
 } -result {1 2 3}
@@ -95,7 +95,7 @@ test stream-plan-two-settle {two settling conversions repeat the new setting twi
     set bench::settle 2
     bench::stream_open nosession {""} {therm4} {4}
     set slots [bench::stream_plan {{{0.001} {{1 0}}} {{0.002} {{0 1}}}}]
-    set bench::warmup 2
+    set bench::warmup 6
     set bench::settle 1
     list $slots [dict get $bench::stream schedule]
 } -result {{1 4} {0 {{0.001} {{1 0}}} 1 {{0.001} {{1 0}}} 2 {{0.002} {{0 1}}} 3 {{0.002} {{0 1}}} 4 {{0.002} {{0 1}}}}}

@@ -76,4 +76,29 @@ test latch-spread-known {mean, sigma and ends of unequal samples, in either orde
         [lmap value [dict get $backward tau_ps] {format %.3f $value}]
 } -result {{1.000 4.243 -2.000 4.000} {60.000 14.142 50.000 70.000}}
 
+# TRIM BANKS
+test trim-banks-netlist {the slice netlist holds the generator's bank devices} -body {
+    set generated [exec tclsh [file join $root scripts trim_banks.tcl]]
+    set lines [split [text [file join $root netlist mazrik_slice.spice]] \n]
+    set first [lsearch -glob $lines {XA0C1 *}]
+    set last [lsearch -glob $lines {XB4S *}]
+    expr {[join [lrange $lines $first $last] \n] eq $generated}
+} -result 1
+
+test trim-banks-weights {bank A's bit 4 is six 7.8 um cmim on WB and a 2.4 um switch} -body {
+    set generated [split [exec tclsh [file join $root scripts trim_banks.tcl]] \n]
+    list [llength [lsearch -all -glob $generated {XA4C? *w=7.8u l=7.8u}]] [lindex $generated [lsearch -glob $generated {XA4C1 *}] 1] \
+        [lsearch -inline -glob $generated {XA4S *}]
+} -result {6 wb {XA4S a4 ta4 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=2}}
+
+test trim-banks-missing {a file without bank devices fails} -body {
+    set path [file join [temporaryDirectory] nobanks.spice]
+    set f [open $path w]
+    puts $f "* no banks\nXM1 a b c d sg13_lv_nmos w=1u l=0.13u"
+    close $f
+    exec tclsh [file join $root scripts trim_banks.tcl] $path
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {*no bank devices*}
+
 cleanupTests

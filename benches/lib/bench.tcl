@@ -7,7 +7,10 @@ foreach part {measure spice search stimulus} {
 
 namespace eval bench {
     variable period 1.25e-9
-    variable warmup 2           ;# conversions ahead of the first one read
+    # The block benches start in power-down, and a threshold read within the first few nanoseconds
+    # followed the ladder and the bias as they settled: the recovery bench's threshold search took its
+    # first decision 3.5 ns after the release and put all three thresholds 0.03 mV above ideal.
+    variable warmup 6           ;# conversions ahead of the first one read
     variable root [pwd]
 }
 
