@@ -176,8 +176,8 @@ Trim rows on the preamplifier slice
       untrimmed offsets of 30.6 and 83.9 mV at the worst slice, a reach of 15.8 to 47.2 mV with
       bank A moving some thresholds the wrong way, residuals of 56.6 and 130.9 mV. Without
       mismatch the same slices trim the right way at typical and slow with steps of 0.4 to 2.5 mV
-      and a reach of 32 to 71 mV. The mismatch of the preamplifier and well stage is not yet
-      broken down, because the offset budget generator reads only the first cut's instances.
+      and a reach of 32 to 71 mV. The mismatch of the preamplifier and well stage was not
+      broken down then, because the offset budget generator read only the first cut's instances.
 
 
 Integration running on into regeneration
@@ -810,3 +810,11 @@ make sim without the droop block
    The short ramp of benches/sim.toml listed the cells of the whole flash from before the droop
    block existed, so ngspice stopped on an unknown subcircuit and `make sim` wrote no plot. Its
    cell list now names mazrik_droop as well.
+
+PSP parameters altered during a stopped transient
+   ngspice stores a new factuo, delvto or length of a PSP instance given by alter while a transient
+   is stopped, but the resumed transient kept the old current; only a new analysis took the value
+   (scratch deck, one NMOS, typical). The offset budget therefore does not alter devices. Each draw
+   is a copy of the device carrying that draw, driven at the device's terminal voltages, whose
+   current difference is added to the device through a control source, so every draw of a corner
+   runs in one transient.

@@ -345,8 +345,9 @@ proc bench::job_feed {job bits} {
 }
 
 # The jobs fall into two groups whose rounds alternate: a round's result is known only after the
-# next conversion has started, and that conversion belongs to the other group.
-proc bench::run_jobs {jobs targets} {
+# next conversion has started, and that conversion belongs to the other group. reader gives the
+# bits of a list of slots (the readout by default).
+proc bench::run_jobs {jobs targets {reader bench::stream_read}} {
     set names [dict keys $jobs]
     set groups [list {} {}]
     set i 0
@@ -365,7 +366,7 @@ proc bench::run_jobs {jobs targets} {
                 continue
             }
             lassign $round owners slots
-            foreach name $owners bits [stream_read $slots] {
+            foreach name $owners bits [{*}$reader $slots] {
                 dict set jobs $name [job_feed [dict get $jobs $name] $bits]
             }
             lset rounds $group [plan_round $jobs [lindex $groups $group] $targets]
