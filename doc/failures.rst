@@ -254,6 +254,37 @@ Heaviest well below VDD - 300 mV after rstb was sped up
    heaviest well on the recovery bench went 490 mV below VDD at slow. The well-stage tail was cut
    from 2 um to 1.2 um.
 
+Full-scale input remembered by the preamplifier
+   With the input 1 mV beyond the threshold after 200 mV of the opposite sign, every slice read
+   the opposite sign (recov, typical, whole bench). The waveforms showed the preamplifier outputs
+   still 3.6 mV short of their settled value when the wells integrated: they had swung 300 to
+   500 mV on the full-scale input and settled with about 235 ps, and the input changes only
+   625 ps ahead of the edge. Shorting the outputs from the CLK fall to the start of the precharge
+   left 1.2 to 1.5 mV of the conversion before at the outputs, which decayed with about 250 ps
+   after the short opened, even with the short doubled to 8 um. The rest came from the well-stage
+   drains, which float between conversions and settle through the pair's channels into the pair's
+   gates. Pulling the drains to VDD stopped the integration altogether, because the NMOS drain
+   switches then had no gate drive, and the latch never decided. Shorting the drains to each
+   other with an NMOS, in the same window as the outputs, leaves 0.04 to 0.28 mV at the outputs
+   (slices 1, 4 and 7 at their thresholds after 200 mV of either sign, typical). Recovery is
+   then 1.02 ns at typical and 0.87 ns at fast.
+
+Readout and reset timing at slow
+   On the three-slice bench with the clock generator at slow (1.08 V, -20 C, slice 4, after the
+   preamplifier short above) the latch is released 0.50 ns after the edge, its outputs reach
+   their common level of about 0.47 V at 0.66 ns, and a 5 mV input resolves at 1.05 ns, a
+   200 mV one at 0.89 ns. w reaches only 0.86 V, between 0.78 and 0.96 ns. During it the
+   interface nodes are lifted to 1.21 V by coupling and fall by only 0.15 V, so the readout kept
+   its start-up level through 32 conversions, 200 mV inputs of both signs included. The latch
+   reset starts 110 ps after preb falls, and the outputs fall at the end of the precharge (1.27 to
+   1.39 ns, while preb rises from 1.33 ns). That leaves about 4 mV between the wells with the sign
+   of the decision before: a 5 mV input gave -12.3 mV and then +8.6 mV at the wells in two
+   conversions in a row. Local eval driven by rstb alone, without evalb, and a w ramp device at
+   0.7 um instead of 1 um moved the start of the integration 25 ps earlier and the end of w
+   13 ps later, with the release unchanged, so neither was kept. The slow corner needs the latch
+   reset at the start of the precharge, a full-swing w that ends after the latch has decided and
+   an earlier release. It stays open.
+
 Input switch and bias
 ---------------------
 
@@ -810,3 +841,13 @@ make sim without the droop block
    The short ramp of benches/sim.toml listed the cells of the whole flash from before the droop
    block existed, so ngspice stopped on an unknown subcircuit and `make sim` wrote no plot. Its
    cell list now names mazrik_droop as well.
+
+Decisions read while the flash was still waking up
+   The block and three-slice benches start in power-down and released it 1 ns before the first
+   CLK edge, then read their first decision two conversions later. The ladder taps and the bias
+   then still moved by several millivolts (tap 4 was 0.7 mV off 7 ns after the release,
+   typical), and the recovery bench's threshold search took its first decision on that and
+   returned the same offset of +0.03 mV for slices 1, 4 and 7 both before and after the first
+   preamplifier short, where six conversions of warm-up found -0.21 mV. The benches now warm up
+   for six conversions.
+
