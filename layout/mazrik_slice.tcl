@@ -1,10 +1,17 @@
 # SIZES
 # Widths are totals as in netlist/mazrik_slice.spice; each is drawn as nf fingers of width/nf. Devices
-# drawn in two halves (pairs, tails, header, well-stage tail and switch) are merged again by LVS.
+# drawn in two halves (pairs, tails, header, well-stage tail and switch, preamplifier equaliser) are
+# merged again by LVS.
 # Dummies are tied to vss and dropped by LVS.
 array set size {
     preamp_header {8 0.13 4}
     pulldown {0.3 0.13 1}
+    preamp_equal_half {2 0.13 1}
+    drain_equal {1 0.13 1}
+    equal_nand_p {0.5 0.13 1}
+    equal_nand_n {0.6 0.13 1}
+    equal_inv_p {0.6 0.13 1}
+    equal_inv_n {0.3 0.13 1}
     pair_half {2.1 1 1}
     pair_dummy {2.1 1 1}
     tail_half {4 1 4}
@@ -941,6 +948,8 @@ proc readout {y0 ext} {
 # A B B A left of the axis and B A A B right of it, and each pair of the preamplifier is split in
 # halves, ABBA between dummies, inside split tails. Each device of the well pair stays whole on its
 # own well's side, with its drain switch between it and the reset NMOS, so no well line crosses the axis.
+# The preamplifier equaliser is split in halves beside the header halves, each with its drain on the
+# output of its own side, and the gate logic of both equalisers sits at the left end next to evalb.
 set core_nmos_left {
     XMNA1 latch_n outp outn vss
     XMNB1 latch_n outn outp vss
@@ -964,6 +973,9 @@ set core_nmos_left {
     XTIa tail_half si nbias vss
     XEN1 eval_n evalk evalb vss
     XEN2 eval_n evalk rstb vss
+    XQN1 equal_nand_n eqb evalb eqn
+    XQN2 equal_nand_n eqn preb vss
+    XQIN equal_inv_n eq eqb vss
 }
 set core_nmos_right {
     XMNB3 latch_n outn outp vss
@@ -999,9 +1011,13 @@ set core_pmos_left {
     XMPA3 latch_p outp outn ps
     XMPA4 latch_p outp outn ps
     XHa header_half ps rloc vdd
+    XEQa preamp_equal_half op eqb on
     XPH preamp_header pt pd vdd
     XEP1 eval_p e1 evalb vdd
     XEP2 eval_p evalk rstb e1
+    XQP1 equal_nand_p eqb evalb vdd
+    XQP2 equal_nand_p eqb preb vdd
+    XQIP equal_inv_p eq eqb vdd
 }
 set core_pmos_right {
     XPB precharge wb preb vdd
@@ -1011,6 +1027,7 @@ set core_pmos_right {
     XMPB3 latch_p outn outp ps
     XMPB4 latch_p outn outp ps
     XHb header_half ps rloc vdd
+    XEQb preamp_equal_half on eqb op
     XPIP cancel_p prebn preb vdd
     XRIP rst_inv_p rstb rst vdd
     XRGP1 rloc_p rloc rstb vdd
@@ -1018,6 +1035,11 @@ set core_pmos_right {
 }
 # the equaliser sits on the axis, its drain on the wa side and its source on the wb side
 set core_pmos_axis {XPE equal wa preb wb}
+# The drain equaliser sits on the axis under the lines down to the readout (outermost at 2 um). da and
+# db rise one spot outside them and eq two spots further out, on both sides so that outp and outn see
+# it alike.
+set core_nmos_axis {XEQD drain_equal da eq db}
+set drain_equal_spots {-2.65 -3.95}  ;# drain bar, gate line
 # rppd under the rows: name, size, ends (inner first), side
 set core_resistors {
     XLP load pt op -1
@@ -1038,6 +1060,9 @@ set well_gap 6.0                ;# n-wells of different nets 1.8 um apart (NW.b1
 set shield_nets {shield_1 shield_2 shield_3 shield_4 shield_5}
 set quiet_order {shield_1 evalk shield_2 nbias wbias shield_3}
 set rstb_order {shield_4 rstb shield_5}
+# The equaliser lines and preb run the whole width, and as free nets they took the tracks beside op
+# and on. They run under the rstb shields instead.
+set equal_order {eqb eq preb}
 
 # Places devices outward from the axis on one side; returns placed devices in placement order.
 # Left and right ends of a row, its highest drain pin and its tap strip height.
@@ -1195,8 +1220,9 @@ proc place_resistors {y} {
 # drop_y: where the wells leave the core for their trim banks, straight down from the drain switches.
 proc core {y0 ext drop_y} {
     global core_nmos_left core_nmos_right core_pmos_left core_pmos_right core_pmos_axis core_labels
+    global core_nmos_axis drain_equal_spots
     global core_resistors track_pitch size nmos_axis_gap pmos_axis_gap measured channel_tracks
-    global shield_nets quiet_order rstb_order
+    global shield_nets quiet_order rstb_order equal_order
     set nmos [concat [axis_half $core_nmos_left -1 sg13_lv_nmos [expr {$y0 + 1.0}] vss 0 $nmos_axis_gap] \
         [axis_half $core_nmos_right 1 sg13_lv_nmos [expr {$y0 + 1.0}] vss 0 $nmos_axis_gap]]
     lassign [row_extent $nmos] x1 x2 top tap_y
@@ -1206,6 +1232,31 @@ proc core {y0 ext drop_y} {
     set nmos_pins [collect_pins $nmos]
     foreach {net pins} $ext {
         dict lappend nmos_pins $net {*}$pins
+    }
+
+    # drain equaliser on the axis, its bars drawn out to their spots
+    lassign $core_nmos_axis name key drain gate source
+    lassign $size($key) w l nf
+    set device [mos $name sg13_lv_nmos $w $l $nf 0.0 [expr {$y0 + 1.0}] "" -anchor centre]
+    lappend nmos [list $name "" vss $device $drain $gate $source]
+    lassign $drain_equal_spots bar_x gate_x
+    lassign [dict get $device drain] dx1 dx2 dy
+    lassign [dict get $device source] sx1 sx2 sy
+    lassign [dict get $device gate] gx - gy
+    hwire m2 $dy [expr {$bar_x - 0.2}] $dx2 0.4
+    hwire m2 $sy $sx1 [expr {-$bar_x + 0.2}] 0.4
+    # da starts on Metal4 as low as db does from its source bar, so both lines run the same length
+    vwire m4 $bar_x $sy $dy
+    # the gate line runs on Metal3 midway between the drain and source bars
+    set gate_y [expr {($dy + $sy) / 2.0}]
+    via via2 $gx $gy
+    vwire m3 $gx $gate_y $gy 0.4
+    hwire m3 $gate_y [expr {$gate_x - 0.2}] [expr {-$gate_x + 0.2}] 0.3
+    dict lappend nmos_pins $drain [list $bar_x $bar_x $dy fixed]
+    dict lappend nmos_pins $source [list [expr {-$bar_x}] [expr {-$bar_x}] $sy fixed]
+    foreach x [list $gate_x [expr {-$gate_x}]] {
+        via via3 $x $gate_y
+        dict lappend nmos_pins $gate [list $x $x $gate_y fixed 2]
     }
 
     # vss shields, rising from both ends of the tap strip
@@ -1228,7 +1279,7 @@ proc core {y0 ext drop_y} {
     set channel_y [expr {$top + 1.0}]
     set uses {}
     foreach {name key drain gate source} [concat $core_nmos_left $core_nmos_right $core_pmos_left $core_pmos_right \
-            $core_pmos_axis] {
+            $core_pmos_axis $core_nmos_axis] {
         foreach net [list $drain $gate $source] {
             dict set uses $net 1
         }
@@ -1261,7 +1312,7 @@ proc core {y0 ext drop_y} {
     # holds most of their pins, over an empty track and the vdd track.
     lassign [split_lone [mirror_names $nmos_pins] [mirror_names $pmos_pins] $core_labels] lower upper
     set spots [route_channel $lower $upper $channel_y $core_labels {wa wb da db outp outn outn_l outp_r} \
-        [concat {outp gap} $quiet_order] [concat $rstb_order {gap_top outn_l vdd gap_wells wa}]]
+        [concat {outp gap} $quiet_order] [concat $equal_order $rstb_order {gap_top outn_l vdd gap_wells wa}]]
     set measured(core) $channel_tracks
     return $spots
 }
