@@ -755,6 +755,21 @@ Local eval held down by rstb
 
    wa and wb stay at 29.65 and 29.81 fF and outp and outn at 70.02 and 70.09 fF.
 
+Drain equaliser gate beside one latch output
+   The drain equaliser XEQD sits on the axis under the lines of outp, outn and their mirror names.
+   In the first drawing its gate line eq rose on the left only, 0.65 um from the line of outn_l, and
+   make balance failed with 73.70 fF on outp against 75.25 fF on outn (2.08 %), 2.12 fF of it from
+   eq to outn against 0.32 fF to outp. eq now crosses the axis on Metal3 midway between the drain
+   and source bars of XEQD and rises on both sides, 1.95 um outside the axis lines, and da and db
+   rise one spot outside them. make balance gives 74.04 fF on outp and 74.05 fF on outn.
+
+Equaliser lines beside the preamplifier outputs
+   As free nets, eqb, eq and preb (which now reaches the gate logic at the left end) took the tracks
+   next to op and on. Sign-off's extraction (make balance) gave 15.4 fF from preb to on and 3.3 fF
+   from eqb to op, and 47.0 fF on op against 58.2 fF on on. The three lines now take the tracks under
+   the rstb shields, which leaves op and on with the neighbours they had before: 46.9 fF on op and
+   52.6 fF on on, 1.1 and 1.2 fF of it from eqb.
+
 Benches
 -------
 -------

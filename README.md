@@ -92,12 +92,14 @@ slice twice, the first time in a scratch cell to find how many tracks each chann
   XCB on the right), the well-stage pair (XWA whole on the left, XWB whole on the right), its tail
   and switch, and the preamplifier pairs. Each preamplifier pair is split in halves, placed ABBA
   between dummies inside its split tail, with the input pair left of the axis and the reference
-  pair mirrored on the right. The local eval NOR fills the left end and the local reset the right
-  end.
-- The core's PMOS row is upside down above the channel. The equaliser XPE sits on the axis, its
+  pair mirrored on the right. The local eval NOR and the gate logic of the equalisers (eqb and eq)
+  fill the left end and the local reset the right end. The drain equaliser XEQD sits on the axis,
+  under the lines that come down the axis to the readout.
+- The core's PMOS row is upside down above the channel. The well equaliser XPE sits on the axis, its
   drain on the wa side and its source on the wb side. Outward from it come the precharge switch and
   its charge-cancelling dummy, the four latch PMOS of the side in their own n-well (wa left, wb
-  right) and the header, which is split in halves.
+  right) and the header, which is split in halves. The preamplifier equaliser XEQ is split in halves
+  next to the header halves, each with its drain on the output of its own side (op left, on right).
 - The two rppd loads and the two degeneration resistors lie in a row under the core.
 - Each trim bit is a column of six units in series, the unit on the well at the top, with its
   switch underneath. A column of dummy units sits on the inner edge of each bank. Bank A (on wb) is
@@ -117,21 +119,29 @@ drain bar. The local eval output evalk must stay clear of rstb, which falls as e
 the bias lines. It runs low in the channel between two vss tracks, with nbias and wbias above it
 under a third, and rstb runs near the top between two more. The shield tracks rise on Metal4 from
 both ends of the core's tap strip, and evalk takes the middle of its drain bars, away from the rstb
-gate pads beside them. `make balance` sums the wiring capacitance of each net from sign-off's extraction
-(`signoff extract`, every capacitor of the net) and fails beyond 2 %. The capacitance between the
-two nets of a pair is read from the same netlist (build/extracted/mazrik_slice.spice).
+gate pads beside them. da, db and eq leave XEQD outside the axis lines, da left and db right, and eq
+on both sides, so the latch outputs see them alike. eqb, eq and preb run the whole width and take
+the tracks under the rstb shields, away from op and on. `make balance` sums the wiring capacitance
+of each net from sign-off's extraction (`signoff extract`, every capacitor of the net) and fails
+beyond 2 %. The capacitance between the two nets of a pair is read from the same netlist
+(build/extracted/mazrik_slice.spice).
 
 | Net | Wiring | Net | Wiring | Difference | Between the two |
 |---|---|---|---|---|---|
-| wa | 29.65 fF | wb | 29.81 fF | 0.55 % | 0.72 fF |
-| outp | 70.02 fF | outn | 70.09 fF | 0.09 % | 11.47 fF |
+| wa | 29.84 fF | wb | 29.95 fF | 0.38 % | 0.72 fF |
+| outp | 74.04 fF | outn | 74.05 fF | 0.01 % | 11.31 fF |
+
+The figures are from `make balance` on the slice with both equalisers drawn. The lines of da, db and
+eq beside the axis lines add about 4 fF to each latch output. The preamplifier outputs are not
+checked: the same netlist gives 46.9 fF on op and 52.6 fF on on, 13.1 fF of it against pd, and
+23.2 fF on da against 23.3 fF on db.
 
 About 30 fF of each latch output lies within the sixteen latch devices that it drains or gates, as
 the script draws them: Magic's extraction of one latch NMOS and one latch PMOS drawn alone by the
 script's device procedure gave 2.0 and 2.9 fF on a drain, mostly against the device's own source,
-and 1.3 and 1.25 fF on a gate. 11 fF of each output lies against the header node ps.
+and 1.3 and 1.25 fF on a gate. 10 fF of each output lies against the header node ps.
 
-The slice measures 196.1 x 116.6 um (0.0229 mm2), from build/layout/mazrik_slice.gds as made by
+The slice measures 203.3 x 118.0 um (0.0240 mm2), from build/layout/mazrik_slice.gds as made by
 `make layout`.
 
     make layout       # build/layout/mazrik_slice.gds and its extracted netlist
