@@ -801,6 +801,25 @@ Equaliser lines beside the preamplifier outputs
    the rstb shields, which leaves op and on with the neighbours they had before: 46.9 fF on op and
    52.6 fF on on, 1.1 and 1.2 fF of it from eqb.
 
+pd beside one preamplifier output
+   As a free net, pd took the track above on and ran beside it for about 100 um. Sign-off's
+   extraction (make balance) gave 13.1 fF from pd to on against 2.0 fF to op, and 46.9 fF on op
+   against 52.6 fF on on. A scratch transient (typical) with 12.7 fF added to on alone moved the
+   threshold by about 9 mV and raised the memory of the conversion before, because the common-mode
+   steps on op and on at the equaliser release and at evaluation became a differential step. op and
+   on now take tracks of their own with pt between them and a vss track outside each, and pd moved
+   away from both.
+
+Drain lines of on longer than those of op
+   With op, pt and on between vss tracks, op carried 51.4 fF and on 52.9 fF (2.8 %, make balance).
+   on lies 1.4 um above op, so each of its drain lines from the NMOS row ran that much further beside
+   the gate lines of vip and refn, the tail lines and da and db, which rose past both to tracks
+   above. The input lines, si and sr, da and db and pd now take tracks below op, so op and on run
+   beside them for the same length: 54.09 fF on op and 54.36 fF on on (0.51 %). Below op the gate
+   line of vip, which spans the two outer halves of its pair, ran 9.8 um beside a vss track against
+   3.3 um for vin, and gave 7.71 fF on vip against 6.96 fF on vin. vin and refn now run as far as
+   vip and refp, and the two input lines lie between two vss tracks: 9.11 and 8.92 fF.
+
 Benches
 -------
 -------

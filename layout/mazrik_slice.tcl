@@ -531,7 +531,7 @@ proc pick_halves {pins other low_nets} {
 # bottom: nets whose tracks come first, from the bottom up, whatever the order found; top: nets whose
 # tracks come last. A name there with no pins leaves its track empty.
 proc route_channel {lower upper track_y0 labels {pairs {}} {bottom {}} {top {}}} {
-    global track_pitch track_y high_nets channel_tracks
+    global track_pitch track_y high_nets channel_tracks track_match
 
     # spots
     set low_nets {}
@@ -714,6 +714,11 @@ proc route_channel {lower upper track_y0 labels {pairs {}} {bottom {}} {top {}}}
             if {$b - $a < 0.8} {
                 hwire m3 $ty [expr {$a - 0.2}] [expr {$b + 0.2}] 0.4
             }
+        }
+        # A net in track_match runs its line as far as the other net does, so that the two gate lines
+        # of an input pair are equally long although their pads lie apart.
+        if {[info exists track_match($net)] && [dict exists $tracks $track_match($net)]} {
+            set xs [lsort -real [concat $xs [dict get $tracks $track_match($net)]]]
         }
         hwire m3 $ty [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] 0.3
         if {$net in $labels} {
@@ -1055,11 +1060,17 @@ set readout_axis_gap 0.8
 set well_gap 6.0                ;# n-wells of different nets 1.8 um apart (NW.b1), each 2.71 um beyond its devices
 
 # evalk rises as rstb falls, and on tracks beside rstb and nbias it coupled 16 fF and 14 fF into
-# them. It now runs low between two vss tracks, the bias lines above it under a third, and rstb near
-# the top between two more.
-set shield_nets {shield_1 shield_2 shield_3 shield_4 shield_5}
-set quiet_order {shield_1 evalk shield_2 nbias wbias shield_3}
+# them. It now runs low between two vss tracks, the bias lines above it, and rstb near the top between
+# two more. The tails, da and pd follow the bias lines under a third vss track.
+set shield_nets {shield_1 shield_2 shield_3 shield_4 shield_5 shield_6 shield_7}
+set quiet_order {shield_1 evalk shield_2 nbias wbias si da pd shield_3}
 set rstb_order {shield_4 rstb shield_5}
+# op and on must carry equal wiring, because the common-mode steps on them turn into a differential
+# step through any difference. They run with pt between them and a vss track outside each. Every net
+# whose lines rise beside their drain lines takes a track below op, so that it runs alongside op and on
+# for the same length. pd ran beside on for 100 um and gave it 13 fF more than op.
+set preamp_order {vin vip shield_7 op pt on shield_6}
+array set track_match {vin vip refn refp}
 # The equaliser lines and preb run the whole width, and as free nets they took the tracks beside op
 # and on. They run under the rstb shields instead.
 set equal_order {eqb eq preb}
@@ -1222,7 +1233,7 @@ proc core {y0 ext drop_y} {
     global core_nmos_left core_nmos_right core_pmos_left core_pmos_right core_pmos_axis core_labels
     global core_nmos_axis drain_equal_spots
     global core_resistors track_pitch size nmos_axis_gap pmos_axis_gap measured channel_tracks
-    global shield_nets quiet_order rstb_order equal_order
+    global shield_nets quiet_order rstb_order equal_order preamp_order
     set nmos [concat [axis_half $core_nmos_left -1 sg13_lv_nmos [expr {$y0 + 1.0}] vss 0 $nmos_axis_gap] \
         [axis_half $core_nmos_right 1 sg13_lv_nmos [expr {$y0 + 1.0}] vss 0 $nmos_axis_gap]]
     lassign [row_extent $nmos] x1 x2 top tap_y
@@ -1311,8 +1322,8 @@ proc core {y0 ext drop_y} {
     # beside a gate line of the other output. The wells take the top track, next to the PMOS row that
     # holds most of their pins, over an empty track and the vdd track.
     lassign [split_lone [mirror_names $nmos_pins] [mirror_names $pmos_pins] $core_labels] lower upper
-    set spots [route_channel $lower $upper $channel_y $core_labels {wa wb da db outp outn outn_l outp_r} \
-        [concat {outp gap} $quiet_order] [concat $equal_order $rstb_order {gap_top outn_l vdd gap_wells wa}]]
+    set spots [route_channel $lower $upper $channel_y $core_labels {wa wb da db outp outn outn_l outp_r vip refp vin refn si sr} \
+        [concat {outp gap} $quiet_order $preamp_order] [concat $equal_order $rstb_order {gap_top outn_l vdd gap_wells wa}]]
     set measured(core) $channel_tracks
     return $spots
 }
