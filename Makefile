@@ -84,7 +84,7 @@ lvs: $(SLICE_GDS)
 
 check-layout: drc lvs rules balance
 
-# Wiring capacitance of wa against wb and outp against outn, from sign-off's extraction.
+# Wiring capacitance of each matched pair (wells, latch outputs, preamplifier outputs, inputs), from sign-off's extraction.
 balance: $(SLICE_GDS)
 	$(SIGNOFF) extract signoff/slice.toml mazrik_slice
 	tclsh scripts/wiring_balance.tcl build/extracted/mazrik_slice.spice

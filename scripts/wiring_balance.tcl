@@ -1,9 +1,20 @@
 # Usage: tclsh scripts/wiring_balance.tcl EXTRACTED
-# Sums the extracted wiring capacitance on each side of the wells and the latch outputs. A few fF of
-# imbalance there decides the latch one way, so a pair that differs by more than 2 % of its mean fails.
+# Sums the extracted wiring capacitance of each net of a matched pair and fails a pair that differs by
+# more than its limit, in percent of the pair's mean.
 
-set pairs {wa wb outp outn}
-set limit 2.0
+# PAIRS
+# A few fF of imbalance on the wells or the latch outputs decides the latch one way. On the
+# preamplifier outputs the common-mode steps at the equaliser release and at evaluation turn into a
+# differential step through unequal wiring. 12.7 fF on on alone moved the threshold by about 9 mV
+# (scratch transient, typical), so 1 % of their 54 fF (about 0.4 mV) is allowed. The input and
+# reference lines are driven and also carry the gates of the pair halves, so they are allowed 3 %.
+set pairs {
+    wa   wb   2.0
+    outp outn 2.0
+    op   on   1.0
+    vip  vin  3.0
+    refp refn 3.0
+}
 
 if {[llength $argv] != 1} {
     puts stderr "usage: wiring_balance.tcl EXTRACTED"
@@ -60,7 +71,7 @@ if {$count == 0} {
 
 # COMPARE
 set failed 0
-foreach {first second} $pairs {
+foreach {first second limit} $pairs {
     foreach net [list $first $second] {
         if {![info exists total($net)]} {
             puts stderr "wiring_balance: no capacitance on $net"

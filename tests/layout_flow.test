@@ -108,30 +108,81 @@ proc write_case {name text} {
     return $path
 }
 
-test balance {sums in every unit, both pairs within 2 %} -body {
+# Every pair at 10 fF to vss but the nets given, which take the value given, or drop out with "".
+proc pair_case {name changes} {
+    set values {wa 10f wb 10f outp 10f outn 10f op 10f on 10f vip 10f vin 10f refp 10f refn 10f}
+    set text ""
+    set index 0
+    dict for {net value} [dict merge $values $changes] {
+        if {$value ne ""} {
+            append text "C$index $net vss $value\n"
+            incr index
+        }
+    }
+    return [write_case $name $text]
+}
+
+test balance {sums in every unit, each pair within its limit} -body {
     balance [file join $cases balance.spice]
 } -result {0 {wa      52.00 fF  wb      53.00 fF   1.90 %  ok
-outp    52.00 fF  outn    52.00 fF   0.00 %  ok}}
+outp    52.00 fF  outn    52.00 fF   0.00 %  ok
+op      57.00 fF  on      57.50 fF   0.87 %  ok
+vip      9.00 fF  vin      9.20 fF   2.20 %  ok
+refp     9.00 fF  refn     9.00 fF   0.00 %  ok}}
 
 test balance-wa-heavy {wa 2.5 % above wb} -body {
-    lindex [balance [write_case heavy.spice "C0 wa 0 40.5f\nC1 wb 0 39.5f\nC2 outp 0 1f\nC3 outn 0 1f"]] 0
+    lindex [balance [pair_case heavy.spice {wa 40.5f wb 39.5f}]] 0
 } -result 1
 
 test balance-wb-heavy {wb 2.5 % above wa} -body {
-    lindex [balance [write_case light.spice "C0 wa 0 39.5f\nC1 wb 0 40.5f\nC2 outp 0 1f\nC3 outn 0 1f"]] 0
+    lindex [balance [pair_case light.spice {wa 39.5f wb 40.5f}]] 0
 } -result 1
 
 test balance-outputs {outn twice outp} -body {
-    lindex [balance [write_case outputs.spice "C0 wa 0 1f\nC1 wb 0 1f\nC2 outp 0 1f\nC3 outn 0 2f"]] 0
+    lindex [balance [pair_case outputs.spice {outp 1f outn 2f}]] 0
 } -result 1
+
+test balance-op-within {op 0.8 % above on, inside the 1 % of the preamplifier outputs} -body {
+    balance [pair_case op_within.spice {op 50.4f on 50f}]
+} -match glob -result {0 *op      50.40 fF  on      50.00 fF   0.80 %  ok*}
+
+test balance-op-heavy {op 1.2 % above on} -body {
+    balance [pair_case op_heavy.spice {op 50.6f on 50f}]
+} -match glob -result {1 *op      50.60 fF  on      50.00 fF   1.19 %  FAIL*}
+
+test balance-on-heavy {on 1.2 % above op} -body {
+    balance [pair_case on_heavy.spice {op 50f on 50.6f}]
+} -match glob -result {1 *op      50.00 fF  on      50.60 fF   1.19 %  FAIL*}
+
+test balance-vip-heavy {vip 4 % above vin} -body {
+    balance [pair_case vip_heavy.spice {vip 10.4f}]
+} -match glob -result {1 *vip     10.40 fF  vin     10.00 fF   3.92 %  FAIL*}
+
+test balance-refn-heavy {refn 4 % above refp, inputs at 2.5 % pass} -body {
+    balance [pair_case refn_heavy.spice {vip 10.25f refn 10.4f}]
+} -match glob -result {1 *vip     10.25 fF  vin     10.00 fF   2.47 %  ok*refp    10.00 fF  refn    10.40 fF   3.92 %  FAIL*}
 
 test balance-missing-net {no capacitance on outn} -body {
-    lindex [balance [write_case no_outn.spice "C0 wa 0 1f\nC1 wb 0 1f\nC2 outp 0 1f"]] 0
+    lindex [balance [pair_case no_outn.spice {outn ""}]] 0
 } -result 1
 
+test balance-missing-on {no capacitance on on} -body {
+    balance [pair_case no_on.spice {on ""}]
+} -match glob -result {1 *no capacitance on on
+*}
+
+test balance-missing-refn {no capacitance on refn} -body {
+    balance [pair_case no_refn.spice {refn ""}]
+} -match glob -result {1 *no capacitance on refn
+*}
+
 test balance-garbled {value that is no number} -body {
-    lindex [balance [write_case garbled.spice "C0 wa 0 1f\nC1 wb 0 1x\nC2 outp 0 1f\nC3 outn 0 1f"]] 0
+    lindex [balance [pair_case garbled.spice {wb 1x}]] 0
 } -result 1
+
+test balance-garbled-op {op value that is no number} -body {
+    balance [pair_case garbled_op.spice {op 5O.4f}]
+} -match glob -result {1 *unparsed value in: C4 op vss 5O.4f*}
 
 test balance-missing-file {missing extraction} -body {
     lindex [balance [file join $cases absent.spice]] 0

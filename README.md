@@ -121,34 +121,53 @@ under a third, and rstb runs near the top between two more. The shield tracks ri
 both ends of the core's tap strip, and evalk takes the middle of its drain bars, away from the rstb
 gate pads beside them. da, db and eq leave XEQD outside the axis lines, da left and db right, and eq
 on both sides, so the latch outputs see them alike. eqb, eq and preb run the whole width and take
-the tracks under the rstb shields, away from op and on. `make balance` sums the wiring capacitance
-of each net from sign-off's extraction (`signoff extract`, every capacitor of the net) and fails
-beyond 2 %. The capacitance between the two nets of a pair is read from the same netlist
-(build/extracted/mazrik_slice.spice).
+the tracks under the rstb shields, away from op and on.
 
-| Net | Wiring | Net | Wiring | Difference | Between the two |
-|---|---|---|---|---|---|
-| wa | 29.84 fF | wb | 29.95 fF | 0.38 % | 0.72 fF |
-| outp | 74.04 fF | outn | 74.05 fF | 0.01 % | 11.31 fF |
+The preamplifier outputs must carry equal wiring too, because the common-mode steps on op and on (the
+equaliser release and the start of evaluation) become a differential step through any difference.
+12.7 fF on on alone moved the threshold by about 9 mV and added to the memory of the conversion
+before (scratch transient, typical). op and on run with pt between them and a vss track outside
+each, and every net whose lines rise beside their drain lines takes a track below op, so that op and
+on run alongside it for the same length. These are the input lines, shielded from op by a vss track,
+and the tails si and sr, da and db and pd, which follow the bias lines under the third vss track.
+vin and refn run as far as vip and refp, whose gate pads lie at the ends of their pairs.
 
-The figures are from `make balance` on the slice with both equalisers drawn. The lines of da, db and
-eq beside the axis lines add about 4 fF to each latch output. The preamplifier outputs are not
-checked: the same netlist gives 46.9 fF on op and 52.6 fF on on, 13.1 fF of it against pd, and
-23.2 fF on da against 23.3 fF on db.
+`make balance` sums the wiring capacitance of each net from sign-off's extraction (`signoff
+extract`, every capacitor of the net) and fails a pair beyond its limit. The wells and the latch
+outputs are allowed 2 %. op and on are allowed 1 %, about 0.5 fF or 0.4 mV at the input when scaled
+from the transient above. The input and reference lines are driven and also carry the gates of the
+pair halves, so they are allowed 3 %. The capacitance between the two nets of a pair is read from the
+same netlist (build/extracted/mazrik_slice.spice).
+
+| Net | Wiring | Net | Wiring | Difference | Limit | Between the two |
+|---|---|---|---|---|---|---|
+| wa | 29.86 fF | wb | 29.97 fF | 0.37 % | 2 % | 0.72 fF |
+| outp | 75.95 fF | outn | 75.95 fF | 0.01 % | 2 % | 11.34 fF |
+| op | 54.09 fF | on | 54.36 fF | 0.51 % | 1 % | 4.83 fF |
+| vip | 9.11 fF | vin | 8.92 fF | 2.05 % | 3 % | 1.20 fF |
+| refp | 9.06 fF | refn | 8.88 fF | 1.99 % | 3 % | 1.20 fF |
+
+The figures are from `make balance` on the slice with op and on between their vss tracks. The lines
+of da, db and eq beside the axis lines add about 4 fF to each latch output. From the same netlist,
+op and on each see 1.82 fF of pd and 7.22 fF of the four input lines, 6.66 and 6.46 fF of pt and
+23.2 and 23.5 fF of vss, and da and db carry 18.2 fF each. Before, on had 13.1 fF against pd and op
+2.0 fF, which left them at 46.9 and 52.6 fF. evalk keeps 0.80 fF to rstb and 0.40 fF to nbias.
 
 About 30 fF of each latch output lies within the sixteen latch devices that it drains or gates, as
 the script draws them: Magic's extraction of one latch NMOS and one latch PMOS drawn alone by the
 script's device procedure gave 2.0 and 2.9 fF on a drain, mostly against the device's own source,
 and 1.3 and 1.25 fF on a gate. 10 fF of each output lies against the header node ps.
 
-The slice measures 203.3 x 118.0 um (0.0240 mm2), from build/layout/mazrik_slice.gds as made by
-`make layout`.
+The slice measures 206.1 x 121.5 um (0.0250 mm2), from build/layout/mazrik_slice.gds as made by
+`make layout`. Against the 203.3 x 118.0 um before op and on were balanced, the core channel needs
+five tracks more (3.5 um of height), two of them vss, and the ends of the new vss tracks add 2.8 um
+of width.
 
     make layout       # build/layout/mazrik_slice.gds and its extracted netlist
     make drc          # the kit's KLayout deck, one thread
     make lvs          # netgen with the kit's set-up, against the slice netlist
     make rules        # our own check of LU.b and the wide-line spacing rules (also in make test)
-    make balance      # wiring capacitance of wa against wb and outp against outn
+    make balance      # wiring capacitance of the matched pairs (wells, latch outputs, preamplifier)
     make layout-png   # doc/slice_layout.png
 
 The slice is DRC clean in the kit's deck, passes our own rule check, and matches
