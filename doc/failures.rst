@@ -285,6 +285,21 @@ Readout and reset timing at slow
    reset at the start of the precharge, a full-swing w that ends after the latch has decided and
    an earlier release. It stays open.
 
+Slice leakage in power-down after the local gates grew
+   With the local eval, rloc and equaliser gates widened for their wiring (see Local control nets
+   too weak for their wiring), PD current rose from 2.85 to 3.30 uA at fast (pdn, schematic),
+   2.76 uA of it in the slices. An operating point of the flash in PD, with each device of one
+   slice narrowed to nothing in turn, ranked the leaking devices of a slice: the latch header
+   (56 nA), the rloc pull-down stack (52 nA, its preb device off with 1.13 V across it), the
+   local eval stack (25 nA), and the preamplifier header, reset inverter and eq inverter (12 to
+   15 nA each). An lv PMOS at ff and 100 C leaks 7.0 nA/um at L = 0.13 um but 1.8 nA/um at
+   0.2 um, and an lv NMOS leaks least at 0.13 um (3.2 nA/um, against 9.2 at 0.2 um and 17 at
+   0.3 um). The latch header is now 40/0.2 um instead of 32/0.13 um and the preamplifier header
+   10/0.2 um: 2.24 uA at fast, slices 1.74 uA, with recovery at 1.031 ns and 197 mV of droop at
+   typical (recov, schematic). The eval NOR and the eq inverter PMOS at L = 0.15 um gave 2.16 uA
+   and were not kept, since the saving is small against their slower edges on the extracted
+   wiring. The rloc stack and the header take most of what is left.
+
 Input switch and bias
 ---------------------
 
@@ -819,6 +834,28 @@ Drain lines of on longer than those of op
    line of vip, which spans the two outer halves of its pair, ran 9.8 um beside a vss track against
    3.3 um for vin, and gave 7.71 fF on vip against 6.96 fF on vin. vin and refn now run as far as
    vip and refp, and the two input lines lie between two vss tracks: 9.11 and 8.92 fF.
+
+Local control nets too weak for their wiring
+   With the equalisers drawn, the threshold search of the extracted slice (recov of
+   signoff/slice.toml, typical) found slice 1 beyond -90 mV. The extraction put 48 fF of wiring
+   on evalk (35 fF of it to the vss shields), 61 fF on rstb, 56 fF on rloc, 48 fF on eqb and
+   37 fF on eq, and evalk rose to 0.40 V only, so the wells hardly integrated. A scratch transient
+   of the schematic with these capacitances added (slices 1, 4 and 7, typical) gave the same
+   picture, with evalk at 0.57 V. Three changes were tried on that transient:
+
+   - local eval NOR at 16 um (PMOS) and 4 um (NMOS), rloc gate at 12 and 16 um, equaliser logic
+     at 2, 3, 2 and 1 um, reset inverter at 12 and 8 um: typical integrates again (evalk 0.98 V,
+     a window of 100 ps);
+   - evalk as an inverter of rstb, without evalb: typical works, but at slow evalk peaked at
+     0.14 V, because rst, loaded by the larger reset inverter, only reached 0.86 V;
+   - the first change with the reset inverter at its old size and the clock generator's rst
+     driver doubled: evalk 1.22 V, a window of 0.234 to 0.445 ns and 187 mV of droop at typical,
+     202 mV at fast, but 348 mV of droop at slow, where the latch was released 0.649 ns after the
+     edge.
+
+   The slice now has the gate sizes of the last change. The rst driver stayed at its old size,
+   because doubling it raised the power at typical by 0.45 mW (conv, schematic). On the schematic
+   (recov, typical) recovery came at 0.999 ns with 194 mV of droop.
 
 Benches
 -------

@@ -57,9 +57,9 @@ XMrgp3 rst_n rst_end_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2  ; sharp rst fall
 XMrgn1 rst_n clk rg_m1 vss sg13_lv_nmos w=12u l=0.13u ng=4     ; CLK on top, rst_n falls first
 XMrgn2 rg_m1 rst_end_n rg_m2 vss sg13_lv_nmos w=12u l=0.13u ng=4 ; as XMrgn1
 XMrgn3 rg_m2 enable vss vss sg13_lv_nmos w=16u l=0.13u ng=4    ; static gate
-XMrsh rst_top pd vdd vdd sg13_lv_pmos w=40u l=0.13u ng=10      ; header, static gate
-XMrsp rst rst_n rst_top vdd sg13_lv_pmos w=28u l=0.13u ng=8    ; 81 fF and the wire of seven slices, ahead of preb
-XMrsn rst rst_n vss vss sg13_lv_nmos w=16u l=0.13u ng=4        ; 20-80 % fall near 30 ps
+XMrsh rst_top pd vdd vdd sg13_lv_pmos w=20u l=0.13u ng=5       ; header, static gate
+XMrsp rst rst_n rst_top vdd sg13_lv_pmos w=14u l=0.13u ng=4    ; 81 fF, 20 ps or more ahead of preb
+XMrsn rst rst_n vss vss sg13_lv_nmos w=8u l=0.13u ng=2         ; 20-80 % fall near 30 ps
 
 * WRITE WINDOW TIMING
 * n1 falls slowly from the CLK falling edge through a long-channel NMOS and sets where w ends.
