@@ -885,3 +885,8 @@ Decisions read while the flash was still waking up
    preamplifier short, where six conversions of warm-up found -0.21 mV. The benches now warm up
    for six conversions.
 
+make crossings without the droop block
+   benches/crossings.toml still listed the cells from before the droop block existed, so pdn
+   stopped on an unknown subcircuit (mazrik_droop) at fast_hot_low. kick and recov instantiate
+   the droop block too. Its library and the recov cell list now name mazrik_droop, as
+   signoff/mazrik.toml does.
