@@ -890,3 +890,9 @@ make crossings without the droop block
    stopped on an unknown subcircuit (mazrik_droop) at fast_hot_low. kick and recov instantiate
    the droop block too. Its library and the recov cell list now name mazrik_droop, as
    signoff/mazrik.toml does.
+
+Failed crossing runs dropped from the document
+   scripts/crossings.tcl kept a failed run's message as a figure named error. The row was then
+   left out of doc/crossings.rst, because it had neither a limit nor a unit, while the other
+   cases of the same bench were each counted as a missing value. A failed or absent run is now
+   shown in a run row, counted once, and its message is listed under the table.

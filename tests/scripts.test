@@ -40,6 +40,65 @@ test judge-no-row {a figure that no row reads has no limit} -body {
     judge $rows bias.settle_ns {12.7}
 } -result {{} {}}
 
+test notes-known {a note's figure, cases and lines} -body {
+    set note [lindex [notes [text [file join $cases crossings_notes.txt]]] 0]
+    list [dict get $note figure] [dict get $note cases] [llength [dict get $note text]]
+} -result {kick.tap_mv fast_hot_low 2}
+
+test notes-garbled {a heading that is not BENCH.FIGURE CASE fails} -body {
+    notes [text [file join $cases garbled_notes.txt]]
+} -returnCodes error -match glob -result {*not BENCH.FIGURE*}
+
+test notes-no-heading {indented text before any heading fails} -body {
+    notes "    text alone\n"
+} -returnCodes error -match glob -result {*before any*}
+
+test notes-no-text {a heading without text fails} -body {
+    notes "recov.valid_ns slow_cold_low\n"
+} -returnCodes error -match glob -result {*no text*}
+
+test explain-stale {a note on a case that does not miss fails} -body {
+    explain [notes [text [file join $cases stale_notes.txt]]] {{kick.tap_mv fast_hot_low}}
+} -returnCodes error -match glob -result {*does not miss*}
+
+test explain-open {a miss without a note is listed as such} -body {
+    set notes [notes [text [file join $cases crossings_notes.txt]]]
+    lindex [explain $notes {{kick.tap_mv fast_hot_low} {pdn.current_ua fast_hot_low}}] end-1
+} -result {No note explains these misses yet: pdn current_ua fast_hot_low.}
+
+test crossings-known {the document from a short log, its misses counted and explained} -body {
+    set out [file join [temporaryDirectory] crossings.rst]
+    set said [exec tclsh [file join $root scripts crossings.tcl] [file join $cases crossings.log] $out \
+        [file join $cases crossings_notes.txt]]
+    set doc [text $out]
+    set kick [join {{   * - kick} {     - run} {     -} {     - **not run**} {     - ran}} \n]
+    set tap [join {{     - tap_mv} {     - at most 1.5, at most 0.8 (stretch)} {     - no value}
+        {     - **0.5 to 3.19 (miss)**}} \n]
+    list $said [expr {[string first $kick $doc] >= 0}] [expr {[string first $tap $doc] >= 0}] \
+        [expr {[string first "kick tap_mv at fast_hot_low\n   The taps ring" $doc] >= 0}]
+} -cleanup {
+    file delete [file join [temporaryDirectory] crossings.rst]
+} -result [list "crossings: wrote [file join [temporaryDirectory] crossings.rst], 15 misses" 1 1 1]
+
+test crossings-failed-run {a failed run counts once and its whole message is listed} -body {
+    set out [file join [temporaryDirectory] failed.rst]
+    set said [exec tclsh [file join $root scripts crossings.tcl] [file join $cases failed.log] $out \
+        [file join $cases no_notes.txt]]
+    set doc [text $out]
+    set valid [join {{     - valid_ns} {     - at most 1.25} {     - no value} {     - **2.5 (miss)**}} \n]
+    list $said [expr {[string first $valid $doc] >= 0}] \
+        [expr {[string first "**0 (miss)**" $doc] >= 0}] \
+        [expr {[string first "* recov at slow_cold_low: the command of bench recov exited with 1" $doc] >= 0}] \
+        [expr {[string first "recov run fast_slow_passives; recov valid_ns fast_hot_low." $doc] >= 0}] \
+        [expr {[string first "mazrik_droop, Simulation interrupted due to error! and 1 more; see run.log" $doc] >= 0}]
+} -cleanup {
+    file delete [file join [temporaryDirectory] failed.rst]
+} -result [list "crossings: wrote [file join [temporaryDirectory] failed.rst], 15 misses" 1 1 1 1 1]
+
+test crossings-missing-log {a missing log fails} -body {
+    exec tclsh [file join $root scripts crossings.tcl] [file join $cases absent.log] [file join [temporaryDirectory] absent.rst]
+} -returnCodes error -match glob -result {*cannot read*}
+
 # OFFSET BUDGET
 test budget-short-line {a shift line with fewer than three slices fails} -body {
     load [file join $cases short_budget.txt]
