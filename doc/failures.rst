@@ -285,6 +285,17 @@ Readout and reset timing at slow
    reset at the start of the precharge, a full-swing w that ends after the latch has decided and
    an earlier release. It stays open.
 
+Slice leakage in power-down at fast devices and low supply
+   The whole flash drew 2.85 uA in power-down at ff, 1.08 V, 100 C with typical passives, of
+   which 2.37 uA in the slices (pdn, fast_hot_low of make crossings, schematic). An operating
+   point of the same deck with the clock stopped put about 340 nA into each slice. The off latch
+   header (32 um at L = 0.13 um) takes 143 nA, which flows on through the latch PMOS into the
+   reset NMOS that hold the outputs low. The local reset stack takes 45 nA, the preamplifier
+   header 41 nA, the local eval stack 24 nA and the rst inverter 13 nA. The same bench gives
+   3.30 uA at the fast corner (slices 2.76 uA). Cutting it needs a change to the slice, for
+   example leaving the latch outputs free to rise in power-down so that the header sees no drain
+   voltage, or a power-down switch stacked with the header. Neither has been tried. This is open.
+
 Input switch and bias
 ---------------------
 
