@@ -285,20 +285,25 @@ Readout and reset timing at slow
    reset at the start of the precharge, a full-swing w that ends after the latch has decided and
    an earlier release. It stays open.
 
-Slice leakage in power-down after the local gates grew
-   With the local eval, rloc and equaliser gates widened for their wiring (see Local control nets
-   too weak for their wiring), PD current rose from 2.85 to 3.30 uA at fast (pdn, schematic),
-   2.76 uA of it in the slices. An operating point of the flash in PD, with each device of one
-   slice narrowed to nothing in turn, ranked the leaking devices of a slice: the latch header
-   (56 nA), the rloc pull-down stack (52 nA, its preb device off with 1.13 V across it), the
-   local eval stack (25 nA), and the preamplifier header, reset inverter and eq inverter (12 to
-   15 nA each). An lv PMOS at ff and 100 C leaks 7.0 nA/um at L = 0.13 um but 1.8 nA/um at
-   0.2 um, and an lv NMOS leaks least at 0.13 um (3.2 nA/um, against 9.2 at 0.2 um and 17 at
-   0.3 um). The latch header is now 40/0.2 um instead of 32/0.13 um and the preamplifier header
-   10/0.2 um: 2.24 uA at fast, slices 1.74 uA, with recovery at 1.031 ns and 197 mV of droop at
-   typical (recov, schematic). The eval NOR and the eq inverter PMOS at L = 0.15 um gave 2.16 uA
-   and were not kept, since the saving is small against their slower edges on the extracted
-   wiring. The rloc stack and the header take most of what is left.
+Slice leakage in power-down
+   The whole flash drew 2.85 uA in power-down at ff, 1.08 V, 100 C with typical passives, 2.37 uA
+   of it in the slices (pdn, fast_hot_low of make crossings, schematic), and 3.30 uA at the fast
+   corner (slices 2.76 uA) once the local eval, rloc and equaliser gates had been widened for
+   their wiring (see Local control nets too weak for their wiring). The off latch header flows on
+   through the latch PMOS into the reset NMOS that hold the outputs low. An operating point of the
+   fast-corner deck in power-down, with each device of one slice narrowed to nothing in turn,
+   ranked the leaking devices of a slice: the latch header (56 nA at 40/0.2 um), the rloc
+   pull-down stack (52 nA, its preb device off with 1.13 V across it), the local eval stack
+   (25 nA), and the preamplifier header, reset inverter and eq inverter (12 to 15 nA each).
+   An lv PMOS at ff and 100 C leaks 7.0 nA/um at L = 0.13 um but 1.8 nA/um at 0.2 um, and an lv
+   NMOS leaks least at 0.13 um (3.2 nA/um, against 9.2 at 0.2 um and 17 at 0.3 um). The latch
+   header is now 40/0.2 um instead of 32/0.13 um and the preamplifier header 10/0.2 um: 2.24 uA at
+   fast, slices 1.74 uA, with recovery at 1.031 ns and 197 mV of droop at typical (recov,
+   schematic). The eval NOR and the eq inverter PMOS at L = 0.15 um gave 2.16 uA and were not
+   kept, since the saving is small against their slower edges on the extracted wiring. The rloc
+   stack and the header take most of what is left. Latch outputs free to rise in power-down, so
+   that the header sees no drain voltage, or a power-down switch stacked with the header have not
+   been tried. This is open.
 
 Input switch and bias
 ---------------------
@@ -922,3 +927,14 @@ Decisions read while the flash was still waking up
    preamplifier short, where six conversions of warm-up found -0.21 mV. The benches now warm up
    for six conversions.
 
+make crossings without the droop block
+   benches/crossings.toml still listed the cells from before the droop block existed, so pdn
+   stopped on an unknown subcircuit (mazrik_droop) at fast_hot_low. kick and recov instantiate
+   the droop block too. Its library and the recov cell list now name mazrik_droop, as
+   signoff/mazrik.toml does.
+
+Failed crossing runs dropped from the document
+   scripts/crossings.tcl kept a failed run's message as a figure named error. The row was then
+   left out of doc/crossings.rst, because it had neither a limit nor a unit, while the other
+   cases of the same bench were each counted as a missing value. A failed or absent run is now
+   shown in a run row, counted once, and its message is listed under the table.
