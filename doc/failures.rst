@@ -285,6 +285,26 @@ Readout and reset timing at slow
    reset at the start of the precharge, a full-swing w that ends after the latch has decided and
    an earlier release. It stays open.
 
+Slice leakage in power-down
+   The whole flash drew 2.85 uA in power-down at ff, 1.08 V, 100 C with typical passives, 2.37 uA
+   of it in the slices (pdn, fast_hot_low of make crossings, schematic), and 3.30 uA at the fast
+   corner (slices 2.76 uA) once the local eval, rloc and equaliser gates had been widened for
+   their wiring (see Local control nets too weak for their wiring). The off latch header flows on
+   through the latch PMOS into the reset NMOS that hold the outputs low. An operating point of the
+   fast-corner deck in power-down, with each device of one slice narrowed to nothing in turn,
+   ranked the leaking devices of a slice: the latch header (56 nA at 40/0.2 um), the rloc
+   pull-down stack (52 nA, its preb device off with 1.13 V across it), the local eval stack
+   (25 nA), and the preamplifier header, reset inverter and eq inverter (12 to 15 nA each).
+   An lv PMOS at ff and 100 C leaks 7.0 nA/um at L = 0.13 um but 1.8 nA/um at 0.2 um, and an lv
+   NMOS leaks least at 0.13 um (3.2 nA/um, against 9.2 at 0.2 um and 17 at 0.3 um). The latch
+   header is now 40/0.2 um instead of 32/0.13 um and the preamplifier header 10/0.2 um: 2.24 uA at
+   fast, slices 1.74 uA, with recovery at 1.031 ns and 197 mV of droop at typical (recov,
+   schematic). The eval NOR and the eq inverter PMOS at L = 0.15 um gave 2.16 uA and were not
+   kept, since the saving is small against their slower edges on the extracted wiring. The rloc
+   stack and the header take most of what is left. Latch outputs free to rise in power-down, so
+   that the header sees no drain voltage, or a power-down switch stacked with the header have not
+   been tried. This is open.
+
 Input switch and bias
 ---------------------
 
@@ -820,6 +840,28 @@ Drain lines of on longer than those of op
    3.3 um for vin, and gave 7.71 fF on vip against 6.96 fF on vin. vin and refn now run as far as
    vip and refp, and the two input lines lie between two vss tracks: 9.11 and 8.92 fF.
 
+Local control nets too weak for their wiring
+   With the equalisers drawn, the threshold search of the extracted slice (recov of
+   signoff/slice.toml, typical) found slice 1 beyond -90 mV. The extraction put 48 fF of wiring
+   on evalk (35 fF of it to the vss shields), 61 fF on rstb, 56 fF on rloc, 48 fF on eqb and
+   37 fF on eq, and evalk rose to 0.40 V only, so the wells hardly integrated. A scratch transient
+   of the schematic with these capacitances added (slices 1, 4 and 7, typical) gave the same
+   picture, with evalk at 0.57 V. Three changes were tried on that transient:
+
+   - local eval NOR at 16 um (PMOS) and 4 um (NMOS), rloc gate at 12 and 16 um, equaliser logic
+     at 2, 3, 2 and 1 um, reset inverter at 12 and 8 um: typical integrates again (evalk 0.98 V,
+     a window of 100 ps);
+   - evalk as an inverter of rstb, without evalb: typical works, but at slow evalk peaked at
+     0.14 V, because rst, loaded by the larger reset inverter, only reached 0.86 V;
+   - the first change with the reset inverter at its old size and the clock generator's rst
+     driver doubled: evalk 1.22 V, a window of 0.234 to 0.445 ns and 187 mV of droop at typical,
+     202 mV at fast, but 348 mV of droop at slow, where the latch was released 0.649 ns after the
+     edge.
+
+   The slice now has the gate sizes of the last change. The rst driver stayed at its old size,
+   because doubling it raised the power at typical by 0.45 mW (conv, schematic). On the schematic
+   (recov, typical) recovery came at 0.999 ns with 194 mV of droop.
+
 Benches
 -------
 -------
@@ -884,6 +926,18 @@ Decisions read while the flash was still waking up
    returned the same offset of +0.03 mV for slices 1, 4 and 7 both before and after the first
    preamplifier short, where six conversions of warm-up found -0.21 mV. The benches now warm up
    for six conversions.
+
+make crossings without the droop block
+   benches/crossings.toml still listed the cells from before the droop block existed, so pdn
+   stopped on an unknown subcircuit (mazrik_droop) at fast_hot_low. kick and recov instantiate
+   the droop block too. Its library and the recov cell list now name mazrik_droop, as
+   signoff/mazrik.toml does.
+
+Failed crossing runs dropped from the document
+   scripts/crossings.tcl kept a failed run's message as a figure named error. The row was then
+   left out of doc/crossings.rst, because it had neither a limit nor a unit, while the other
+   cases of the same bench were each counted as a missing value. A failed or absent run is now
+   shown in a run row, counted once, and its message is listed under the table.
 
 PSP parameters altered during a stopped transient
    ngspice stores a new factuo, delvto or length of a PSP instance given by alter while a transient
