@@ -10,11 +10,20 @@ set therm [lmap k $slices {set k therm$k}]
 set resolution 1e-4
 set bench::lead 0.25e-9
 set delta 0.5e-3                ;# calibration points either side of the nominal threshold
-set before 20e-3                ;# input of the conversion ahead of each probe, above the threshold
+# Input of the conversion ahead of each probe, above the threshold. At slow a decision near the
+# threshold moves the next one by up to about 20 mV of input, so 20 mV left the conversion ahead
+# sometimes barely decided and the probes alternated with the probe before them.
+set before 200e-3
+
+# A probe at the threshold is still unresolved at the next edge at slow and upsets the conversion
+# after it, so two conversions above the threshold go ahead of each probe.
+set aheads 2
+
 set limit 0.1                   ;# largest latch output difference taken as linear, V
 set min_gain 2.0
 set largest 1e-3                ;# a shift beyond this is taken again with a smaller draw
 set step 5e-12
+set chunk 40                    ;# probes planned at a time
 set table [expr {$argc ? [lindex $argv 0] : [file join $bench::root benches offset_groups.txt]}]
 set groups [perturb::groups [file join $bench::root $table]]
 cd [spice::environment SIGNOFF_DIR]
@@ -106,19 +115,33 @@ set lows [lmap ideal [ideals] {expr {$ideal - 0.06}}]
 set highs [lmap ideal [ideals] {expr {$ideal + 0.06}}]
 set wide_lows [lmap ideal [ideals] {expr {$ideal - 0.4}}]
 set wide_highs [lmap ideal [ideals] {expr {$ideal + 0.4}}]
-set jobs [bench::run_jobs [dict create nominal \
-    [bench::threshold_job {} $lows $highs $resolution $wide_lows $wide_highs $zeros]] [ideals] latch_bits]
-set nominal [bench::found $jobs nominal $slices]
+
+# Each decision of the search comes after $aheads conversions $before above the point, as every
+# probe below does. At slow the decisions before move the threshold, so a threshold found after
+# other decisions would leave the probes outside the latch's linear range.
+set state [search::bisector $lows $highs $resolution $wide_lows $wide_highs]
+while {[llength [set points [search::probe $state]]]} {
+    set slots [bench::stream_plan [concat [lrepeat $aheads [list [lmap point $points {expr {$point + $before}}] {} $zeros]] \
+        [list [list $points {} $zeros]]]]
+    set state [search::feed $state [lindex [latch_bits [lrange $slots end end]] 0]]
+}
+foreach widened [search::widened $state] k $slices {
+    if {$widened} {
+        puts "# slice $k: nominal threshold outside the first range, searched over the wide range"
+    }
+}
+set nominal [search::result $state]
 
 # PROBES
-# Each probe is one conversion at an input near the nominal threshold, after one conversion
-# $before above it with the same draws, so every probe follows the same decision. The latch
-# output difference is sampled from 0.3 ns after the probe's edge to 50 ps after the next edge,
-# where the latch is still deciding at slow.
+# Each probe is one conversion at an input near the nominal threshold, after $aheads conversions
+# $before above it with the same draws, so every probe follows the same decisions. The latch
+# output difference is sampled from 0.3 ns after the probe's edge until the next conversion's
+# input and draws start to change, $bench::lead ahead of the next edge. Later samples would mix
+# in the next draw, which moves a latch device while it is still regenerating at slow.
 proc probe {offset values} {
-    global nominal before
+    global nominal before aheads
     set ahead [list [lmap zero $nominal {expr {$zero + $before}}] {} $values]
-    list $ahead [list [lmap zero $nominal {expr {$zero + $offset}}] {} $values]
+    concat [lrepeat $aheads $ahead] [list [list [lmap zero $nominal {expr {$zero + $offset}}] {} $values]]
 }
 
 # The samples of the latch output difference in the conversion of each slot, one list a slice.
@@ -135,7 +158,7 @@ proc sampled {slots} {
     set result {}
     foreach slot $slots {
         set start [expr {[stimulus::rising $bench::period $slot] + 0.3e-9}]
-        set count [expr {round(($bench::period - 0.25e-9) / $step)}]
+        set count [expr {int(($bench::period - $bench::lead - $stimulus::edge / 2 - 0.3e-9) / $step + 1e-6)}]
         set samples {}
         foreach k $slices {
             set values {}
@@ -152,19 +175,34 @@ proc sampled {slots} {
 # Runs one batch of draws (name and control values) and returns the shift of each slice for
 # each, with the gain at the nominal threshold and the spread of two nominal probes.
 proc batch {draws} {
-    global zeros delta slices limit min_gain
-    set segments {}
+    global zeros delta slices limit min_gain chunk aheads
+    set groups {}
     foreach offset [list 0 $delta -$delta] {
-        lappend segments {*}[probe $offset $zeros]
+        lappend groups [probe $offset $zeros]
     }
     foreach draw $draws {
-        lappend segments {*}[probe 0 [lindex $draw 1]]
+        lappend groups [probe 0 [lindex $draw 1]]
     }
-    lappend segments {*}[probe 0 $zeros]
-    lappend segments [lindex [probe 0 $zeros] 0]
-    set slots [bench::stream_plan $segments]
-    bench::stream_read $slots
-    set probes [lmap {ahead slot} [lrange $slots 0 end-1] {set slot}]
+    lappend groups [probe 0 $zeros]
+    set trailing [lindex [probe 0 $zeros] 0]
+
+    # The batch is planned and run a chunk at a time, because alter takes no more than about
+    # 1000 words and each slot adds four to every source. Between chunks one conversion holds
+    # the last probe's setting, so each probe still follows its own conversions above.
+    set probes {}
+    set span [expr {$aheads + 1}]
+    for {set first 0} {$first < [llength $groups]} {incr first $chunk} {
+        set part [lrange $groups $first [expr {$first + $chunk - 1}]]
+        set segments [concat {*}$part]
+        if {$first + $chunk >= [llength $groups]} {
+            lappend segments $trailing
+        }
+        set slots [bench::stream_plan $segments]
+        bench::stream_read $slots
+        for {set i $aheads} {$i < $span * [llength $part]} {incr i $span} {
+            lappend probes [lindex $slots $i]
+        }
+    }
     set samples [sampled $probes]
     lassign $samples zero high low
     set result [dict create]

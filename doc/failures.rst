@@ -946,3 +946,38 @@ PSP parameters altered during a stopped transient
    is a copy of the device carrying that draw, driven at the device's terminal voltages, whose
    current difference is added to the device through a control source, so every draw of a corner
    runs in one transient.
+
+Stream plans longer than alter takes
+   The reworked offset budget planned every probe of a batch at once, about 280 conversions, so
+   the PWL vector of each input and draw source ran to some 1100 words. ngspice refused every such
+   alter with "too many args" and kept the old stimulus (budget, typical and slow, schematic). The
+   input read-back would have caught it only after the whole batch had been simulated, and the
+   draw sources have no read-back. A refused alter now fails the run at once, and the budget bench
+   plans and runs its probes 40 at a time.
+
+Offset probes at slow without a linear instant
+   The budget bench sampled the latch difference of each probe up to 50 ps past the next edge. At
+   slow the latch still regenerates 1.3 ns after the edge, and its last linear instant, about
+   1.1 ns, lies after the next probe's draw starts to be applied at 0.98 ns. The window now ends
+   at 0.98 ns. With that window the probe at the nominal threshold of slice 1 grew to only about
+   0.15 mV, less than the -0.28 mV left at the window's start by the reset of the conversion
+   before. The shift was read no later than the largest size of any probe, so no instant was left
+   and the bench stopped (budget, slow, schematic, with the 0.13 um latch header). Only the two
+   calibration probes, which grow to 11 mV by then, now mark the start of the reset.
+
+Offset probes at slow that followed the probe before
+   With the latch and preamplifier headers at L = 0.2 um the budget bench stopped again at slow,
+   because the calibration probes of slice 1 no longer bracketed the nominal one. On slice 7 the
+   conversion 20 mV above the threshold ahead of each probe reached 40 to 270 mV of latch
+   difference 0.98 ns after its edge when the probe before it had decided 1, and 500 to 730 mV
+   when it had decided 0, so the probes alternated in sign (budget, slow, schematic). With that
+   conversion 200 mV above, it decided alike every time, but the probes of all three slices still
+   moved together by up to 60 mV of latch difference, some 3 mV of input, because a probe at the
+   threshold is still unresolved at the next edge and upsets the conversion after it. Each probe
+   and each decision of the nominal search now follows two conversions 200 mV above. Ahead of
+   the first six probes the second of them reached 1033 to 1038 mV on slice 1, and the
+   calibration probes of slice 1 gave +9.3 and -11.7 mV of latch difference about the nominal
+   one at -0.5 mV (budget, slow, schematic, two conversions ahead). At typical the 200 mV
+   history moved the nominal thresholds by -9.5, -8.3 and -5.6 mV and the total sigma from 17.5,
+   14.9 and 17.5 mV to 18.4, 15.4 and 17.9 mV on slices 1, 4 and 7, against the 20 mV one
+   (budget, typical, schematic, one conversion ahead).

@@ -65,6 +65,9 @@ proc load {path} {
                     error "offset_budget: $path line $number has [llength $line] fields, not 9"
                 }
                 numbers [lrange $line 5 end] $path $number
+                if {[lindex $line 2] ni {one other}} {
+                    error "offset_budget: $path line $number: side [lindex $line 2] is neither one nor other"
+                }
                 shown [lindex $line 4] 1.0
                 lappend rows [lrange $line 1 end]
             }
@@ -117,6 +120,21 @@ proc largest {groups count} {
     lrange [lmap entry [lsort -real -decreasing -index 1 $ranked] {lindex $entry 0}] 0 [expr {$count - 1}]
 }
 
+# The instances of each side of each group, in the order the rows give them.
+proc members {rows} {
+    set result [dict create]
+    foreach row $rows {
+        lassign $row group side instance
+        if {![dict exists $result $group]} {
+            dict set result $group [dict create one {} other {}]
+        }
+        if {$instance ni [dict get $result $group $side]} {
+            dict set result $group $side [concat [dict get $result $group $side] [list $instance]]
+        }
+    }
+    return $result
+}
+
 proc total {groups} {
     set sums {0.0 0.0 0.0}
     dict for {group sigmas} $groups {
@@ -151,7 +169,8 @@ lappend lines \
     "the slice, with the latch flattened into it, so one transient of the three-slice testbench" \
     "(slices 1, 4 and 7, the whole flash around them) takes every draw of a corner. Devices that" \
     "are alike on the same nets, such as the four PMOS of a latch side, are drawn once and the" \
-    "result stands for each of them." ""
+    "result stands for each of them. A group with one side only (the well-stage tail and its" \
+    "switch, the local eval gate and the equalisers) holds devices that both sides share." ""
 lappend lines \
     "The draws enter as the kit's mismatch models apply them:" "" \
     "- delvto is a source in series with the gate." \
@@ -164,19 +183,41 @@ lappend lines \
 lappend lines \
     "The nominal threshold of each slice is found by bisection to 0.1 mV on the latch's own" \
     "decision, the sign of the largest difference of its outputs from 0.5 ns after the clock edge" \
-    "to the capture. The readout is not used, because at slow the latch resolves after w has" \
-    "closed and the readout keeps reading 1." ""
+    "to the capture. Each decision of the search follows two conversions 200 mV above its point," \
+    "as every probe below does. The readout is not used, because at slow the latch resolves after w" \
+    "has closed and the readout keeps reading 1." ""
 lappend lines \
     "A shift is read from the latch outputs rather than from a threshold search. Each probe is one" \
-    "conversion at the nominal threshold, after a conversion 20 mV above it. The difference of the" \
-    "latch outputs is sampled every 5 ps from 0.3 ns after the probe's clock edge to 50 ps after" \
-    "the next edge, and the last instant ahead of its largest size at which it is still below" \
-    "100 mV and linear in the input is taken. Two probes 0.5 mV either side of the threshold give" \
-    "the gain there, and the shift is the change of the difference over the gain." \
+    "conversion at the nominal threshold, after two conversions 200 mV above it. The difference of the" \
+    "latch outputs is sampled every 5 ps from 0.3 ns after the probe's clock edge until the next" \
+    "conversion's input and draws change, 0.25 ns ahead of the next edge. The last instant ahead" \
+    "of its largest size at which it is still below 100 mV and linear in the input is taken. Two" \
+    "probes 0.5 mV either side of the threshold give the gain there, and the shift is the change" \
+    "of the difference over the gain. Probes run 40 at a time, each run ending with one more" \
+    "conversion at the last probe's setting." ""
+lappend lines \
     "A draw that moved a threshold by more than 1 mV is taken again at a share of one sigma that" \
     "moves it by about 0.5 mV, and scaled back, so the sensitivities are those of small draws. The" \
-    "memory of the conversion before is the same in every probe and drops out." ""
+    "memory of the conversions before is the same in every probe and drops out." ""
+# GROUPS
+# The instances of each group, from the first corner with results.
+foreach corner $corners {
+    set path [file join $runs budget $corner budget.txt]
+    if {![file readable $path]} {
+        continue
+    }
+    set body {}
+    foreach {group sides} [members [lindex [load $path] 1]] {
+        lappend body [list $group [join [dict get $sides one] ", "] \
+            [expr {[llength [dict get $sides other]] ? [join [dict get $sides other] ", "] : "shared"}]]
+    }
+    lappend lines "The groups and their instances:" ""
+    lappend lines {*}[table {Group "One side" "Other side"} $body]
+    break
+}
+
 set found 0
+set three [dict create]
 foreach corner $corners {
     set path [file join $runs budget $corner budget.txt]
     set title "Corner $corner"
@@ -189,12 +230,12 @@ foreach corner $corners {
     lassign [load $path] heads rows
     lassign [group_sigmas $rows] groups draws
     set totals [total $groups]
+    dict set three $corner [expr {3e3 * [tcl::mathfunc::max {*}$totals]}]
     set top [largest $groups 3]
     lappend lines \
         "The total sigma of the threshold is [join [millivolts $totals] {, }] mV on slices 1, 4 and 7" \
         "(budget, $corner, schematic). Three sigma of the largest is\
-[format %.1f [expr {3e3 * [tcl::mathfunc::max {*}$totals]}]] mV, against the" \
-        "specification's trim range of at least 30 mV either way. The largest groups are" \
+[format %.1f [expr {3e3 * [tcl::mathfunc::max {*}$totals]}]] mV. The largest groups are" \
         "[join [lrange $top 0 end-1] {, }] and [lindex $top end]." ""
     lappend lines \
         "The nominal thresholds are [join [millivolts [dict get $heads nominal]] {, }] mV. At the instant taken" \
@@ -244,11 +285,29 @@ if {!$found} {
 }
 lappend lines "Trim" "----" ""
 lappend lines \
-    "The trim bench gave a reach of 30 to 74 mV on 19 of 20 mismatch seeds at typical, the" \
-    "remaining seed's search being thrown off by the memory of the slice, and no value at slow" \
-    "(trim, signoff/mazrik.toml, schematic). Its bank steps were 1.7 to 2.1 mV a code on the" \
-    "threshold bench without mismatch (typical, ideal phases). The largest three-sigma total above" \
-    "is to be read against these." ""
+    "The trim bench has not been run on the present slice, so its figures below are of the slice" \
+    "before the preamplifier and drain equalisers were added. On 20 mismatch seeds the reach in" \
+    "the smaller direction was 30 to 74 mV on 19 seeds and -3.3 mV on the remaining one, whose" \
+    "search the memory of the slice threw off, and the largest untrimmed offset of slices 1, 4 and" \
+    "7 was 47.8 mV (trim, signoff/mazrik.toml, typical, schematic). At slow that bench found no" \
+    "value. The first step of each bank was 1.7 to 2.1 mV a code on the threshold bench without" \
+    "mismatch (typical, ideal phases, an earlier slice again)." ""
+set readings [lmap corner [dict keys $three] {
+    format "%.1f mV at %s" [dict get $three $corner] [expr {$corner eq "typ" ? "typical" : $corner}]
+}]
+lappend lines \
+    "Three sigma of the largest total above is [join $readings { and }], against the" \
+    "specification's reach of at least 30 mV either way."
+if {[dict exists $three typ]} {
+    set typical [dict get $three typ]
+    lappend lines \
+        "At typical it spans [format %.0f [expr {$typical / 2.1}]] to [format %.0f [expr {$typical / 1.7}]]\
+codes of one bank at the first step's 1.7 to 2.1 mV."
+}
+lappend lines \
+    "The step itself stands against the specification's residual offset of 3 mV. These" \
+    "comparisons join runs of different slices and are no substitute for the trim bench on the" \
+    "present one." ""
 set f [open $out w]
 puts $f [join $lines \n]
 close $f

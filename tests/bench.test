@@ -26,6 +26,10 @@ test check-line {an error line of ngspice fails the run} -body {
     spice::check {{Error: unknown subckt: x1}} deck
 } -returnCodes error -match glob -result {*unknown subckt*}
 
+test check-alter-refused {an alter that ngspice refuses for its length fails the run} -body {
+    spice::check {{alter: too many args.}} deck
+} -returnCodes error -match glob -result {*too many args*}
+
 test check-prompt {the echo of a command is not an error} -body {
     spice::check {{ngspice 3 -> echo error: none}} deck
 } -result {}

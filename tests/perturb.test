@@ -120,7 +120,8 @@ test kit-copy-missing {a model that the file does not hold fails} -body {
 
 # GROUPS
 test groups-table {the group table of the project reads, latch sides of four} -body {
-    set row [lindex [perturb::groups [file join $root benches offset_groups.txt]] 7]
+    set groups [perturb::groups [file join $root benches offset_groups.txt]]
+    set row [lsearch -inline -index 0 $groups latch_pmos]
     list [lindex $row 0] [llength [lindex $row 1]] [llength [lindex $row 2]]
 } -result {latch_pmos 4 4}
 
@@ -196,6 +197,15 @@ test referred-reset {instants after the largest size, where the latch is being r
         [concat [growth 0.5e-3] 0.01] [concat [growth 0.7e-3] 0.09] 0.5e-3 0.1 2.0] shift index
     list [format %.4f [expr {1e3 * $shift}]] $index
 } -result {0.3000 2}
+
+test referred-reset-tail {a nominal probe whose reset tail outweighs its growth still gives the last linear instant} -body {
+    set zero [growth 1e-7]
+    lset zero 0 -3e-4
+    set drawn [growth 2e-7]
+    lset drawn 0 -3e-4
+    lassign [perturb::referred $zero [growth 0.5e-3] [growth -0.5e-3] $drawn 0.5e-3 0.1 2.0] shift index
+    list [format %.4f [expr {1e6 * $shift}]] $index
+} -result {-0.1000 4}
 
 test referred-no-gain {no instant with enough gain fails} -body {
     perturb::referred [growth 1e-3] [growth 1.5e-3] [growth 0.5e-3] [growth 0.7e-3] 0.5e-3 0.1 1e4

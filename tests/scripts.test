@@ -120,6 +120,16 @@ test budget-unknown-draw {a draw that is not the kit's fails} -body {
     load [file join $cases budget_unknown_draw.txt]
 } -returnCodes error -match glob -result {*unknown draw dx*}
 
+test budget-bad-side {a side that is neither one nor other fails} -body {
+    load [file join $cases budget_bad_side.txt]
+} -returnCodes error -match glob -result {*side left is neither*}
+
+test budget-members {instances listed by group and side, once each} -body {
+    lassign [load [file join $cases budget.txt]] heads rows
+    set sides [members $rows]
+    list [dict get $sides input_pair] [dict get $sides loads] [dict get $sides latch_pmos]
+} -result {{one XIP other XIN} {one XLP other {}} {one XMPA1 other {}}}
+
 test budget-units {sensitivity a unit of each draw} -body {
     list [format %.3f [per_unit delvto 0.003 0.0015]] [format %.3f [per_unit factuo 0.004 0.0002]] \
         [format %.3f [per_unit dl 2e-9 0.0004]] [format %.3f [per_unit rsh 0.004 0.0002]]

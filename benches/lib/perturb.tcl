@@ -363,14 +363,16 @@ proc perturb::decision {high low} {
 # INPUT-REFERRED SHIFT
 # Each list holds the latch output difference at the same instants of one conversion: at the
 # nominal threshold, half a step (delta) above and below it, and with a draw. The latest instant is
-# taken, no later than the largest size of any of the four (beyond it the latch is being reset), at
-# which every value lies within limit, the two calibration points are at least min_gain apart per
-# volt of input and the nominal lies between them within a quarter of their spread, so the latch
-# is still linear there. Returns the threshold shift and the instant's index.
+# taken, no later than the largest size of either calibration probe (beyond it the latch is being
+# reset), at which every value lies within limit, the two calibration points are at least min_gain
+# apart per volt of input and the nominal lies between them within a quarter of their spread, so
+# the latch is still linear there. Returns the threshold shift and the instant's index.
+# A probe at the threshold hardly grows, so its largest size can be the tail of the reset of the
+# conversion before, at the first instant. Only the calibration probes mark the reset.
 proc perturb::referred {nominal plus minus drawn delta limit min_gain} {
     set count [llength $nominal]
     set last [expr {$count - 1}]
-    foreach list [list $nominal $plus $minus $drawn] {
+    foreach list [list $nominal $plus $minus $drawn] role {nominal plus minus drawn} {
         if {[llength $list] != $count} {
             error "perturb: [llength $list] samples against $count at the nominal threshold"
         }
@@ -385,7 +387,9 @@ proc perturb::referred {nominal plus minus drawn delta limit min_gain} {
             }
             incr i
         }
-        set last [expr {min($last, $peak)}]
+        if {$role in {plus minus}} {
+            set last [expr {min($last, $peak)}]
+        }
     }
     for {set i $last} {$i >= 0} {incr i -1} {
         set values [list [lindex $nominal $i] [lindex $plus $i] [lindex $minus $i] [lindex $drawn $i]]

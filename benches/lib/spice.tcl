@@ -1,7 +1,9 @@
 # ngspice runs of the command benches, in the run folder that the sign-off gives.
 
 namespace eval spice {
-    variable failure {^\s*(error|fatal)\b|\merror:|timestep too small|simulation\(s\) aborted|no such command|unable to open|undefined parameter|is not a valid}
+    # alter refuses a vector of more than about 1000 words with "too many args" and keeps the old
+    # value, so a long stream plan would otherwise run on the stale stimulus.
+    variable failure {^\s*(error|fatal)\b|\merror:|timestep too small|simulation\(s\) aborted|no such command|unable to open|undefined parameter|is not a valid|too many args}
     variable count 0
 }
 
