@@ -820,6 +820,44 @@ Drain lines of on longer than those of op
    3.3 um for vin, and gave 7.71 fF on vip against 6.96 fF on vin. vin and refn now run as far as
    vip and refp, and the two input lines lie between two vss tracks: 9.11 and 8.92 fF.
 
+Local eval too weak on the extraction
+   On the extraction with the first local gates, evalk carried 48.4 fF of wiring, 35.4 fF of it
+   against its vss shields, and the 6 um eval PMOS lifted it only to 0.40 V, so the wells barely
+   integrated and the threshold search of the recovery bench failed. The eval PMOS are now 16 um
+   (drawn as eight 2 um fingers) and evalk has an empty track either side inside its shields, which
+   leaves 37.8 fF on it. A scratch transient of the extraction (slices 1, 4 and 7 on ideal phases,
+   typical) gives evalk a peak of 1.24 V, above 0.6 V for 195 ps of each cycle, starting 40 ps later
+   than on the schematic.
+
+rstb across the width of the core
+   The eval NOR and the equaliser gates sat at the left end and the reset inverter at the right, so
+   rstb ran the width of the core between its two vss tracks and carried 61.3 fF, 45.7 fF of it
+   against vss. All the local logic now sits at the right end, and rstb carries 30.4 fF.
+
+Equaliser release late on the extraction
+   With the new sizes and the local logic at the right end, a scratch transient of the extraction
+   (typical) showed eqb rising about 150 ps later than on the schematic after the precharge began,
+   and eq still at 0.24 V when evalk rose, so XEQD kept da and db shorted into the integration. eqb
+   lay beside preb, which falls as eqb must rise (15.6 fF between them), and beside the header node
+   ps (10.5 fF). eq lay beside preb (13.6 fF), which rises at the end of the precharge as eq must
+   fall, and beside a vss track. eqb and eq now have empty tracks either side and the equaliser
+   gates come first at the right end. eqb went from 50.5 to 32.4 fF and eq from 41.3 to 31.1 fF,
+   and eq is below 0.05 V about 80 ps before evalk reaches 0.6 V.
+
+Well difference too small on the extraction
+   With evalk and the equalisers in time, the extracted slice still integrates a far smaller well
+   difference than the schematic. Slice 1 held 100 mV above its ideal threshold ended the
+   integration with 12 mV between wa and wb, against 101 mV on the schematic (scratch transient,
+   typical). The same transient on the extraction with some capacitors removed gave 44 mV without
+   those on da and db (19.3 fF each), 20 mV without those on op and on (55.8 fF each), 61 mV
+   without all four and 72 mV without any. An empty track between op, on and their vss tracks and
+   one between da and pd took op and on to 47.7 fF and da and db to 17.2 fF, which gives 17 mV.
+   The latch outputs then separate 0.75 to 0.8 ns after the CLK edge, as w opens (0.76 ns), where
+   the schematic's have separated by 0.65 ns. Slice 4 at +20 mV was read as 0. The recovery bench
+   on the extraction finds no threshold for slice 1 at typical, reading it below its threshold up to
+   -90 mV. The fix is not made yet. da, db, op and on need much shorter lines, which means a new
+   floorplan for the preamplifier pairs and the well pair, or the well stage needs more gain.
+
 Benches
 -------
 -------

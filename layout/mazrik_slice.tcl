@@ -8,10 +8,10 @@ array set size {
     pulldown {0.3 0.13 1}
     preamp_equal_half {2 0.13 1}
     drain_equal {1 0.13 1}
-    equal_nand_p {0.5 0.13 1}
-    equal_nand_n {0.6 0.13 1}
-    equal_inv_p {0.6 0.13 1}
-    equal_inv_n {0.3 0.13 1}
+    equal_nand_p {2 0.13 1}
+    equal_nand_n {3 0.13 2}
+    equal_inv_p {2 0.13 1}
+    equal_inv_n {1 0.13 1}
     pair_half {2.1 1 1}
     pair_dummy {2.1 1 1}
     tail_half {4 1 4}
@@ -20,12 +20,12 @@ array set size {
     drain_switch {4 0.13 2}
     well_tail_half {0.6 0.5 1}
     well_switch_half {4 0.13 2}
-    eval_p {6 0.13 2}
-    eval_n {3 0.13 2}
-    rst_inv_p {6 0.13 2}
+    eval_p {16 0.13 8}
+    eval_n {4 0.13 2}
+    rst_inv_p {6 0.13 3}
     rst_inv_n {4 0.13 2}
-    rloc_p {8 0.13 4}
-    rloc_n {8 0.13 4}
+    rloc_p {12 0.13 6}
+    rloc_n {16 0.13 8}
     latch_p {8 0.2 4}
     latch_n {6 0.3 4}
     latch_dummy {1.5 0.3 1}
@@ -954,7 +954,10 @@ proc readout {y0 ext} {
 # halves, ABBA between dummies, inside split tails. Each device of the well pair stays whole on its
 # own well's side, with its drain switch between it and the reset NMOS, so no well line crosses the axis.
 # The preamplifier equaliser is split in halves beside the header halves, each with its drain on the
-# output of its own side, and the gate logic of both equalisers sits at the left end next to evalb.
+# output of its own side. The local eval NOR and the gate logic of both equalisers sit at the right
+# end with the local reset, so that rstb stays within that end (at the left end it ran the width of
+# the core and carried 61 fF). The equaliser gates come first, nearest the axis, because eq must be
+# low before evalk rises and its line runs from the drain equaliser on the axis.
 set core_nmos_left {
     XMNA1 latch_n outp outn vss
     XMNB1 latch_n outn outp vss
@@ -976,11 +979,6 @@ set core_nmos_left {
     XIPa pair_half on vip si
     XDI2 pair_dummy vss vss vss
     XTIa tail_half si nbias vss
-    XEN1 eval_n evalk evalb vss
-    XEN2 eval_n evalk rstb vss
-    XQN1 equal_nand_n eqb evalb eqn
-    XQN2 equal_nand_n eqn preb vss
-    XQIN equal_inv_n eq eqb vss
 }
 set core_nmos_right {
     XMNB3 latch_n outn outp vss
@@ -1003,6 +1001,11 @@ set core_nmos_right {
     XRPa pair_half op refp sr
     XDR2 pair_dummy vss vss vss
     XTRa tail_half sr nbias vss
+    XQIN equal_inv_n eq eqb vss
+    XQN1 equal_nand_n eqb evalb eqn
+    XQN2 equal_nand_n eqn preb vss
+    XEN1 eval_n evalk evalb vss
+    XEN2 eval_n evalk rstb vss
     XRIN rst_inv_n rstb rst vss
     XRGN1 rloc_n rloc rstb rg
     XRGN2 rloc_n rg preb vss
@@ -1018,11 +1021,6 @@ set core_pmos_left {
     XHa header_half ps rloc vdd
     XEQa preamp_equal_half op eqb on
     XPH preamp_header pt pd vdd
-    XEP1 eval_p e1 evalb vdd
-    XEP2 eval_p evalk rstb e1
-    XQP1 equal_nand_p eqb evalb vdd
-    XQP2 equal_nand_p eqb preb vdd
-    XQIP equal_inv_p eq eqb vdd
 }
 set core_pmos_right {
     XPB precharge wb preb vdd
@@ -1033,10 +1031,15 @@ set core_pmos_right {
     XMPB4 latch_p outn outp ps
     XHb header_half ps rloc vdd
     XEQb preamp_equal_half on eqb op
-    XPIP cancel_p prebn preb vdd
+    XQIP equal_inv_p eq eqb vdd
+    XQP1 equal_nand_p eqb evalb vdd
+    XQP2 equal_nand_p eqb preb vdd
+    XEP2 eval_p evalk rstb e1
+    XEP1 eval_p e1 evalb vdd
     XRIP rst_inv_p rstb rst vdd
     XRGP1 rloc_p rloc rstb vdd
     XRGP2 rloc_p rloc preb vdd
+    XPIP cancel_p prebn preb vdd
 }
 # the equaliser sits on the axis, its drain on the wa side and its source on the wb side
 set core_pmos_axis {XPE equal wa preb wb}
@@ -1061,19 +1064,25 @@ set well_gap 6.0                ;# n-wells of different nets 1.8 um apart (NW.b1
 
 # evalk rises as rstb falls, and on tracks beside rstb and nbias it coupled 16 fF and 14 fF into
 # them. It now runs low between two vss tracks, the bias lines above it, and rstb near the top between
-# two more. The tails, da and pd follow the bias lines under a third vss track.
+# two more. The tails, da and pd follow the bias lines under a third vss track. An empty track is left
+# either side of evalk, because next to the shields it carried 36 fF against vss over its 130 um, and
+# one between da and pd.
 set shield_nets {shield_1 shield_2 shield_3 shield_4 shield_5 shield_6 shield_7}
-set quiet_order {shield_1 evalk shield_2 nbias wbias si da pd shield_3}
+set quiet_order {shield_1 gap_under_evalk evalk gap_over_evalk shield_2 nbias wbias si da gap_over_da pd shield_3}
 set rstb_order {shield_4 rstb shield_5}
 # op and on must carry equal wiring, because the common-mode steps on them turn into a differential
 # step through any difference. They run with pt between them and a vss track outside each. Every net
 # whose lines rise beside their drain lines takes a track below op, so that it runs alongside op and on
-# for the same length. pd ran beside on for 100 um and gave it 13 fF more than op.
-set preamp_order {vin vip shield_7 op pt on shield_6}
+# for the same length. pd ran beside on for 100 um and gave it 13 fF more than op. An empty track
+# between each output and its vss track takes 8 fF off both, which the preamplifier needs to settle
+# before evaluation.
+set preamp_order {vin vip shield_7 gap_under_op op pt on gap_over_on shield_6}
 array set track_match {vin vip refn refp}
 # The equaliser lines and preb run the whole width, and as free nets they took the tracks beside op
-# and on. They run under the rstb shields instead.
-set equal_order {eqb eq preb}
+# and on. They run under the rstb shields instead. eqb and eq have an empty track either side,
+# because beside each other and beside preb, which falls as eqb must rise, they released the
+# equalisers about 250 ps late on the extraction.
+set equal_order {preb gap_under_eqb eqb gap_over_eqb eq}
 
 # Places devices outward from the axis on one side; returns placed devices in placement order.
 # Left and right ends of a row, its highest drain pin and its tap strip height.

@@ -92,9 +92,10 @@ slice twice, the first time in a scratch cell to find how many tracks each chann
   XCB on the right), the well-stage pair (XWA whole on the left, XWB whole on the right), its tail
   and switch, and the preamplifier pairs. Each preamplifier pair is split in halves, placed ABBA
   between dummies inside its split tail, with the input pair left of the axis and the reference
-  pair mirrored on the right. The local eval NOR and the gate logic of the equalisers (eqb and eq)
-  fill the left end and the local reset the right end. The drain equaliser XEQD sits on the axis,
-  under the lines that come down the axis to the readout.
+  pair mirrored on the right. The right end holds all the local logic, outward from the axis: the
+  gate logic of the equalisers (eqb and eq), the local eval NOR and the local reset, so rstb stays
+  within that end. The left end ends at the input pair's tail. The drain equaliser XEQD sits on
+  the axis, under the lines that come down the axis to the readout.
 - The core's PMOS row is upside down above the channel. The well equaliser XPE sits on the axis, its
   drain on the wa side and its source on the wb side. Outward from it come the precharge switch and
   its charge-cancelling dummy, the four latch PMOS of the side in their own n-well (wa left, wb
@@ -116,19 +117,19 @@ The two names of each output are joined between the readout and the core, on Met
 and on TopMetal1 beyond it, so both joins are drawn alike. The right half of each channel picks its
 spots as the mirror image of the left, and a latch output takes the spot nearest the middle of its
 drain bar. The local eval output evalk must stay clear of rstb, which falls as evalk rises, and of
-the bias lines. It runs low in the channel between two vss tracks, with nbias and wbias above it
-under a third, and rstb runs near the top between two more. The shield tracks rise on Metal4 from
-both ends of the core's tap strip, and evalk takes the middle of its drain bars, away from the rstb
-gate pads beside them. da, db and eq leave XEQD outside the axis lines, da left and db right, and eq
-on both sides, so the latch outputs see them alike. eqb, eq and preb run the whole width and take
-the tracks under the rstb shields, away from op and on.
+the bias lines. It runs low in the channel between two vss tracks, with an empty track either side
+of it and nbias and wbias above it under a third, and rstb runs near the top between two more. The
+shield tracks rise on Metal4 from both ends of the core's tap strip, and evalk takes the middle of
+its drain bars, away from the rstb gate pads beside them. da, db and eq leave XEQD outside the axis lines, da left and db right, and eq
+on both sides, so the latch outputs see them alike. preb, eqb and eq take the tracks under the rstb
+shields, away from op and on, with an empty track under eqb and one between eqb and eq.
 
 The preamplifier outputs must carry equal wiring too, because the common-mode steps on op and on (the
 equaliser release and the start of evaluation) become a differential step through any difference.
 12.7 fF on on alone moved the threshold by about 9 mV and added to the memory of the conversion
 before (scratch transient, typical). op and on run with pt between them and a vss track outside
-each, and every net whose lines rise beside their drain lines takes a track below op, so that op and
-on run alongside it for the same length. These are the input lines, shielded from op by a vss track,
+each, beyond an empty track, and every net whose lines rise beside their drain lines takes a track
+below op, so that op and on run alongside it for the same length. These are the input lines, shielded from op by a vss track,
 and the tails si and sr, da and db and pd, which follow the bias lines under the third vss track.
 vin and refn run as far as vip and refp, whose gate pads lie at the ends of their pairs.
 
@@ -141,27 +142,38 @@ same netlist (build/extracted/mazrik_slice.spice).
 
 | Net | Wiring | Net | Wiring | Difference | Limit | Between the two |
 |---|---|---|---|---|---|---|
-| wa | 29.86 fF | wb | 29.97 fF | 0.37 % | 2 % | 0.72 fF |
-| outp | 75.95 fF | outn | 75.95 fF | 0.01 % | 2 % | 11.34 fF |
-| op | 54.09 fF | on | 54.36 fF | 0.51 % | 1 % | 4.83 fF |
-| vip | 9.11 fF | vin | 8.92 fF | 2.05 % | 3 % | 1.20 fF |
-| refp | 9.06 fF | refn | 8.88 fF | 1.99 % | 3 % | 1.20 fF |
+| wa | 30.07 fF | wb | 30.33 fF | 0.85 % | 2 % | 0.70 fF |
+| outp | 78.10 fF | outn | 78.13 fF | 0.04 % | 2 % | 11.14 fF |
+| op | 47.70 fF | on | 47.96 fF | 0.55 % | 1 % | 4.92 fF |
+| vip | 9.83 fF | vin | 9.68 fF | 1.55 % | 3 % | 1.20 fF |
+| refp | 9.94 fF | refn | 9.77 fF | 1.75 % | 3 % | 1.20 fF |
 
-The figures are from `make balance` on the slice with op and on between their vss tracks. The lines
+The figures are from `make balance` on the slice with the local logic at the right end. The lines
 of da, db and eq beside the axis lines add about 4 fF to each latch output. From the same netlist,
-op and on each see 1.82 fF of pd and 7.22 fF of the four input lines, 6.66 and 6.46 fF of pt and
-23.2 and 23.5 fF of vss, and da and db carry 18.2 fF each. Before, on had 13.1 fF against pd and op
-2.0 fF, which left them at 46.9 and 52.6 fF. evalk keeps 0.80 fF to rstb and 0.40 fF to nbias.
+op and on each see 2.13 fF of pd and 8.47 fF of the four input lines, 6.69 and 6.46 fF of pt and
+14.5 and 14.6 fF of vss, and da and db carry 17.2 fF each. evalk keeps 1.18 fF to rstb and 0.12 fF
+to nbias.
+
+The local control nets are not matched, but their wiring sets how fast the local gates switch.
+From the same netlist:
+
+| Net | Driven by | Wiring |
+|---|---|---|
+| evalk | local eval NOR | 37.77 fF |
+| rstb | reset inverter | 30.36 fF |
+| rloc | local reset gate | 67.23 fF |
+| eqb | equaliser NAND | 32.36 fF |
+| eq | equaliser inverter | 31.14 fF |
 
 About 30 fF of each latch output lies within the sixteen latch devices that it drains or gates, as
 the script draws them: Magic's extraction of one latch NMOS and one latch PMOS drawn alone by the
 script's device procedure gave 2.0 and 2.9 fF on a drain, mostly against the device's own source,
 and 1.3 and 1.25 fF on a gate. 10 fF of each output lies against the header node ps.
 
-The slice measures 206.1 x 121.5 um (0.0250 mm2), from build/layout/mazrik_slice.gds as made by
-`make layout`. Against the 203.3 x 118.0 um before op and on were balanced, the core channel needs
-five tracks more (3.5 um of height), two of them vss, and the ends of the new vss tracks add 2.8 um
-of width.
+The slice measures 211.2 x 125.4 um (0.0265 mm2), from build/layout/mazrik_slice.gds as made by
+`make layout`. Against 206.1 x 121.5 um before, the wider local gates at the right end add 5.1 um
+of width. The seven empty tracks beside evalk, eqb, eq, da, op and on add 4.9 um of height, of which
+1 um is won back because no PMOS finger of the core is now taller than 2 um.
 
     make layout       # build/layout/mazrik_slice.gds and its extracted netlist
     make drc          # the kit's KLayout deck, one thread
