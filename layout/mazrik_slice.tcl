@@ -4,7 +4,7 @@
 # merged again by LVS.
 # Dummies are tied to vss and dropped by LVS.
 array set size {
-    preamp_header {8 0.13 4}
+    preamp_header {10 0.2 4}
     pulldown {0.3 0.13 1}
     preamp_equal_half {2 0.13 1}
     drain_equal {1 0.13 1}
@@ -29,7 +29,7 @@ array set size {
     latch_p {8 0.2 4}
     latch_n {6 0.3 4}
     latch_dummy {1.5 0.3 1}
-    header_half {16 0.13 8}
+    header_half {20 0.2 8}
     clear {8 0.13 4}
     precharge {8 0.13 4}
     equal {2 0.13 1}
