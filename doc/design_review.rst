@@ -152,9 +152,11 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
      - serious
      - Sized on the latch-only bench at slow with all four draws: 61.8 ps at slow and 36.9 ps at
        typical, 72 ps at slow with the wells 200 mV above VDD, where the release lift puts them.
-       Not closed at slow: released 520 ps after the edge, the latch resolves 5 mV after w has
-       closed, and steps at slow gives 107 wrong samples. A footer held off after release made
-       the latch slower and was dropped (doc/failures.rst).
+       With the preamplifier outputs and the well-stage drains equalised between conversions,
+       recovery is 1.031 ns at typical and 0.868 ns at fast (recov, schematic). Not closed at
+       slow: released about 500 ps after the edge, the latch resolves 5 mV after w has closed,
+       and the threshold searches of recov, wake and trim fail there. A footer held off after
+       release made the latch slower and was dropped (doc/failures.rst).
      - ``make latch``; ``recov.valid_ns`` at slow
    * - R17
      - With one trim unit on every slice the outer slices' first step exceeds 2.2 mV.
@@ -176,7 +178,8 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
      - serious
      - The steering is gone: the well-stage tail is switched and its bias is pulled low in PD,
        the preamplifier header is off and its outputs are pulled low. The slices' power is
-       printed per block.
+       printed per block. PD current is 2.24 uA at fast (pdn, schematic), 1.74 uA of it in the
+       slices, where the latch header and the rloc pull-down stack leak most; not closed.
      - ``pdn.current_ua`` and its per-block figures; ``conv.power_mw`` and its per-block figures
    * - R20
      - In PD the preamplifier loads and the well stage leaked through the pairs.
@@ -203,14 +206,17 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
    * - R23
      - Two tails a slice double the nbias load, and the bias settled too late at slow.
      - serious
-     - Boost and cut re-sized for 14 tail units: nbias settles in 5.2 ns at slow.
+     - Boost and cut re-sized for 14 tail units: nbias settles in 5.2 ns at slow. The first
+       correct conversion after PD comes at 4.7 ns at typical and fast (wake, schematic); at slow
+       the wake bench's threshold search fails for the slow latch (R16).
      - ``bias.settle_ns``; ``wake.first_ns`` at every corner
    * - R24
      - The study's slice drew 581 uA at typical.
      - serious
-     - Not closed: 7.19 mW at typical (conv, schematic), the slices 5.44 mW and the clock
-       generator 1.45 mW. The well-stage current flows only during the integration window and
-       the wells lost their cmim, but the preamplifier's two tails a slice and the latch remain.
+     - Not closed: 8.72 mW at typical (conv, schematic), the slices 6.58 mW and the clock
+       generator 1.85 mW. The well-stage current flows only during the integration window and
+       the wells lost their cmim, but the preamplifier's two tails a slice and the latch remain,
+       and the local gates widened for the extracted wiring added about 1.4 mW.
      - ``conv.power_mw`` and its per-block figures
    * - S1
      - With an NMOS footer the latch NMOS decide before the PMOS in the wells act, which

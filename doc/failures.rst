@@ -895,6 +895,34 @@ Well difference too small on the extraction
    -90 mV. The fix is not made yet. da, db, op and on need much shorter lines, which means a new
    floorplan for the preamplifier pairs and the well pair, or the well stage needs more gain.
 
+   Further scratch transients of the same extraction and stimulus (slice 1 held 90 mV above its
+   threshold, typical, the well difference at the end of the integration) narrowed it down:
+
+   ================================================  ===========  ==========
+   Change to the extraction                          wa - wb      Well droop
+   ================================================  ===========  ==========
+   none                                              -15.5 mV     57 mV
+   drains pulled up to eq minus a threshold          +3.5 mV      11 mV
+   drain short held until evalk rises                -16.1 mV     53 mV
+   both of the above                                 +0.7 mV      -9 mV
+   well-stage tail twice as wide                     -26.6 mV     86 mV
+   well-stage tail three times as wide               -32.0 mV     106 mV
+   schematic                                         -93.3 mV     188 mV
+   ================================================  ===========  ==========
+
+   The drains start 15 to 30 mV apart, with the sign of the decision before, because the latch
+   outputs couple 2.1 fF into the drain line beside them and are reset as the drain short opens.
+   Holding the short until evalk rises removes that start difference but not the loss, so the
+   loss is in the integration itself. The preamplifier difference is 82 to 98 mV during the
+   integration on the extraction against 114 to 141 mV on the schematic, because op and on settle
+   with about 300 ps after the equaliser opens, and the wells discharge about a third as far as on
+   the schematic for the same tail. A three times wider tail brings the droop back only on the
+   extraction. The schematic carries none of that wiring, so its droop would pass 300 mV with the
+   same tail. The whole flash on this extraction (recov of signoff/mazrik.toml with the slice's
+   layout key added in a scratch configuration, typical) stops at the same threshold search. The
+   fix needs op, on, da and db shortened in a new floorplan, with the tail then sized on the
+   extraction. signoff/mazrik.toml keeps the schematic slice until then.
+
 Benches
 -------
 -------
