@@ -296,14 +296,40 @@ Slice leakage in power-down
    pull-down stack (52 nA, its preb device off with 1.13 V across it), the local eval stack
    (25 nA), and the preamplifier header, reset inverter and eq inverter (12 to 15 nA each).
    An lv PMOS at ff and 100 C leaks 7.0 nA/um at L = 0.13 um but 1.8 nA/um at 0.2 um, and an lv
-   NMOS leaks least at 0.13 um (3.2 nA/um, against 9.2 at 0.2 um and 17 at 0.3 um). The latch
-   header is now 40/0.2 um instead of 32/0.13 um and the preamplifier header 10/0.2 um: 2.24 uA at
+   NMOS leaks least at 0.13 um (3.2 nA/um, against 9.2 at 0.2 um and 17 at 0.3 um). A latch
+   header of 40/0.2 um instead of 32/0.13 um and a preamplifier header of 10/0.2 um gave 2.24 uA at
    fast, slices 1.74 uA, with recovery at 1.031 ns and 197 mV of droop at typical (recov,
    schematic). The eval NOR and the eq inverter PMOS at L = 0.15 um gave 2.16 uA and were not
    kept, since the saving is small against their slower edges on the extracted wiring. The rloc
-   stack and the header take most of what is left. Latch outputs free to rise in power-down, so
+   stack and the header take most of what is left. The longer latch header only held recovery
+   with the widened local gates (below), so the slice keeps the 32/0.13 um header and the
+   10/0.2 um preamplifier header: 2.60 uA at fast (pdn, schematic). Latch outputs free to rise in power-down, so
    that the header sees no drain voltage, or a power-down switch stacked with the header have not
    been tried. This is open.
+
+Wells below VDD - 300 mV at slow after the local gates grew
+   With the widened local gates and the 40/0.2 um header the deepest well of the whole flash fell
+   477 mV at slow (steps, schematic), against the specification's 300 mV. The stronger eval NOR
+   starts the integration earlier, and at slow the window was already the longest. Each variant
+   below ran steps at slow, recov at typical and pdn at fast (schematic, whole flash):
+
+   ======================================================  =========  ===========  ========
+   Slice                                                   Slow well  Recovery     PD fast
+   ======================================================  =========  ===========  ========
+   widened gates, 40/0.2 um header                         477 mV     1.031 ns     2.24 uA
+   eval NOR at 10 um, rest as above                        388 mV     not run      not run
+   gates at their sizes, 40/0.2 um header                  249 mV     never valid  1.82 uA
+   rloc gates widened only, 40/0.2 um header               204 mV     never valid  2.01 uA
+   equaliser gates widened only, 40/0.2 um header          348 mV     never valid  1.95 uA
+   gates at their sizes, 36/0.15 um header                 182 mV     never valid  2.16 uA
+   gates at their sizes, 32/0.13 um header                 162 mV     1.026 ns     2.60 uA
+   ======================================================  =========  ===========  ========
+
+   Every slower header left the decision after 200 mV of one sign still carrying that sign 1 mV
+   beyond the threshold, because the latch is released later. The plan ranks the wells at every
+   corner first, so the slice keeps its gate sizes and the 32/0.13 um header, and power-down
+   current stays open. The extracted evalk problem returns with these sizes, and stays open with
+   the rest of the extraction.
 
 Input switch and bias
 ---------------------
@@ -858,11 +884,13 @@ Local control nets too weak for their wiring
      202 mV at fast, but 348 mV of droop at slow, where the latch was released 0.649 ns after the
      edge.
 
-   The slice now has the gate sizes of the last change. The rst driver stayed at its old size,
+   The schematic took the gate sizes of the last change, with the rst driver at its old size,
    because doubling it raised the power at typical by 0.45 mW (conv, schematic). On the schematic
-   (recov, typical) recovery came at 0.999 ns with 194 mV of droop.
-   In the layout the eval PMOS are eight 2 um fingers and evalk has an empty track either side
-   inside its shields, which leaves 37.8 fF on it. A scratch transient of the extraction (slices 1,
+   (recov, typical) recovery came at 0.999 ns with 194 mV of droop, but the wells fell too far at
+   slow and the slice leaked more in PD, so the gates went back to their sizes (see Wells below
+   VDD - 300 mV at slow after the local gates grew).
+   In the layout drawn for those sizes the eval PMOS were eight 2 um fingers and evalk had an
+   empty track either side inside its shields, which left 37.8 fF on it. A scratch transient of the extraction (slices 1,
    4 and 7 on ideal phases, typical) gives evalk a peak of 1.24 V, above 0.6 V for 195 ps of each
    cycle, starting 40 ps later than on the schematic.
 

@@ -8,10 +8,10 @@ array set size {
     pulldown {0.3 0.13 1}
     preamp_equal_half {2 0.13 1}
     drain_equal {1 0.13 1}
-    equal_nand_p {2 0.13 1}
-    equal_nand_n {3 0.13 2}
-    equal_inv_p {2 0.13 1}
-    equal_inv_n {1 0.13 1}
+    equal_nand_p {0.5 0.13 1}
+    equal_nand_n {0.6 0.13 1}
+    equal_inv_p {0.6 0.13 1}
+    equal_inv_n {0.3 0.13 1}
     pair_half {2.1 1 1}
     pair_dummy {2.1 1 1}
     tail_half {4 1 4}
@@ -20,16 +20,16 @@ array set size {
     drain_switch {4 0.13 2}
     well_tail_half {0.6 0.5 1}
     well_switch_half {4 0.13 2}
-    eval_p {16 0.13 8}
-    eval_n {4 0.13 2}
+    eval_p {6 0.13 3}
+    eval_n {3 0.13 2}
     rst_inv_p {6 0.13 3}
     rst_inv_n {4 0.13 2}
-    rloc_p {12 0.13 6}
-    rloc_n {16 0.13 8}
+    rloc_p {8 0.13 4}
+    rloc_n {8 0.13 4}
     latch_p {8 0.2 4}
     latch_n {6 0.3 4}
     latch_dummy {1.5 0.3 1}
-    header_half {20 0.2 8}
+    header_half {16 0.13 8}
     clear {8 0.13 4}
     precharge {8 0.13 4}
     equal {2 0.13 1}

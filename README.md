@@ -145,14 +145,13 @@ same netlist (build/extracted/mazrik_slice.spice).
 
 | Net | Wiring | Net | Wiring | Difference | Limit | Between the two |
 |---|---|---|---|---|---|---|
-| wa | 30.24 fF | wb | 30.47 fF | 0.74 % | 2 % | 0.70 fF |
-| outp | 78.33 fF | outn | 78.37 fF | 0.04 % | 2 % | 11.14 fF |
-| op | 47.84 fF | on | 48.11 fF | 0.55 % | 1 % | 4.92 fF |
+| wa | 30.24 fF | wb | 30.47 fF | 0.74 % | 2 % | 0.71 fF |
+| outp | 78.33 fF | outn | 78.37 fF | 0.04 % | 2 % | 11.27 fF |
+| op | 47.84 fF | on | 48.07 fF | 0.47 % | 1 % | 4.92 fF |
 | vip | 9.83 fF | vin | 9.68 fF | 1.55 % | 3 % | 1.20 fF |
-| refp | 9.94 fF | refn | 9.77 fF | 1.67 % | 3 % | 1.20 fF |
+| refp | 9.92 fF | refn | 9.75 fF | 1.75 % | 3 % | 1.20 fF |
 
-The figures are from `make balance` on the slice with the local logic at the right end and the
-headers at L = 0.2 um; the column between the two is from the run before the headers changed. The lines
+The figures are from `make balance` on the slice with the local logic at the right end. The lines
 of da, db and eq beside the axis lines add about 4 fF to each latch output. From the same netlist,
 op and on each see 2.13 fF of pd and 8.47 fF of the four input lines, 6.69 and 6.46 fF of pt and
 14.5 and 14.6 fF of vss, and da and db carry 17.2 fF each. evalk keeps 1.18 fF to rstb and 0.12 fF
@@ -163,22 +162,21 @@ From the same netlist:
 
 | Net | Driven by | Wiring |
 |---|---|---|
-| evalk | local eval NOR | 37.77 fF |
-| rstb | reset inverter | 30.36 fF |
-| rloc | local reset gate | 67.23 fF |
-| eqb | equaliser NAND | 32.36 fF |
-| eq | equaliser inverter | 31.14 fF |
+| evalk | local eval NOR | 33.04 fF |
+| rstb | reset inverter | 28.02 fF |
+| rloc | local reset gate | 61.07 fF |
+| eqb | equaliser NAND | 35.76 fF |
+| eq | equaliser inverter | 30.81 fF |
 
 About 30 fF of each latch output lies within the sixteen latch devices that it drains or gates, as
 the script draws them: Magic's extraction of one latch NMOS and one latch PMOS drawn alone by the
 script's device procedure gave 2.0 and 2.9 fF on a drain, mostly against the device's own source,
 and 1.3 and 1.25 fF on a gate. 10 fF of each output lies against the header node ps.
 
-The slice measures 211.2 x 125.9 um (0.0266 mm2), from build/layout/mazrik_slice.gds as made by
-`make layout`. Against 206.1 x 121.5 um before, the wider local gates at the right end add 5.1 um
-of width. The seven empty tracks beside evalk, eqb, eq, da, op and on add 4.9 um of height, of which
-1 um is won back because no PMOS finger of the core is now taller than 2 um, and the headers at
-L = 0.2 um add 0.5 um.
+The slice measures 206.1 x 125.9 um (0.0259 mm2), from build/layout/mazrik_slice.gds as made by
+`make layout`. Against 206.1 x 121.5 um before, the seven empty tracks beside evalk, eqb, eq, da, op
+and on add 4.9 um of height, 1 um is won back because no PMOS finger of the core is taller than
+2 um, and the preamplifier header at L = 0.2 um adds 0.5 um.
 
 The whole-flash figures above are of the schematic slice. On the extraction the slice does not work
 yet: its recovery bench (signoff/slice.toml) finds no threshold for slice 1 at typical, and the same
