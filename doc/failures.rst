@@ -296,14 +296,40 @@ Slice leakage in power-down
    pull-down stack (52 nA, its preb device off with 1.13 V across it), the local eval stack
    (25 nA), and the preamplifier header, reset inverter and eq inverter (12 to 15 nA each).
    An lv PMOS at ff and 100 C leaks 7.0 nA/um at L = 0.13 um but 1.8 nA/um at 0.2 um, and an lv
-   NMOS leaks least at 0.13 um (3.2 nA/um, against 9.2 at 0.2 um and 17 at 0.3 um). The latch
-   header is now 40/0.2 um instead of 32/0.13 um and the preamplifier header 10/0.2 um: 2.24 uA at
+   NMOS leaks least at 0.13 um (3.2 nA/um, against 9.2 at 0.2 um and 17 at 0.3 um). A latch
+   header of 40/0.2 um instead of 32/0.13 um and a preamplifier header of 10/0.2 um gave 2.24 uA at
    fast, slices 1.74 uA, with recovery at 1.031 ns and 197 mV of droop at typical (recov,
    schematic). The eval NOR and the eq inverter PMOS at L = 0.15 um gave 2.16 uA and were not
    kept, since the saving is small against their slower edges on the extracted wiring. The rloc
-   stack and the header take most of what is left. Latch outputs free to rise in power-down, so
+   stack and the header take most of what is left. The longer latch header only held recovery
+   with the widened local gates (below), so the slice keeps the 32/0.13 um header and the
+   10/0.2 um preamplifier header: 2.60 uA at fast (pdn, schematic). Latch outputs free to rise in power-down, so
    that the header sees no drain voltage, or a power-down switch stacked with the header have not
    been tried. This is open.
+
+Wells below VDD - 300 mV at slow after the local gates grew
+   With the widened local gates and the 40/0.2 um header the deepest well of the whole flash fell
+   477 mV at slow (steps, schematic), against the specification's 300 mV. The stronger eval NOR
+   starts the integration earlier, and at slow the window was already the longest. Each variant
+   below ran steps at slow, recov at typical and pdn at fast (schematic, whole flash):
+
+   ======================================================  =========  ===========  ========
+   Slice                                                   Slow well  Recovery     PD fast
+   ======================================================  =========  ===========  ========
+   widened gates, 40/0.2 um header                         477 mV     1.031 ns     2.24 uA
+   eval NOR at 10 um, rest as above                        388 mV     not run      not run
+   gates at their sizes, 40/0.2 um header                  249 mV     never valid  1.82 uA
+   rloc gates widened only, 40/0.2 um header               204 mV     never valid  2.01 uA
+   equaliser gates widened only, 40/0.2 um header          348 mV     never valid  1.95 uA
+   gates at their sizes, 36/0.15 um header                 182 mV     never valid  2.16 uA
+   gates at their sizes, 32/0.13 um header                 162 mV     1.026 ns     2.60 uA
+   ======================================================  =========  ===========  ========
+
+   Every slower header left the decision after 200 mV of one sign still carrying that sign 1 mV
+   beyond the threshold, because the latch is released later. The plan ranks the wells at every
+   corner first, so the slice keeps its gate sizes and the 32/0.13 um header, and power-down
+   current stays open. The extracted evalk problem returns with these sizes, and stays open with
+   the rest of the extraction.
 
 Input switch and bias
 ---------------------
@@ -858,9 +884,72 @@ Local control nets too weak for their wiring
      202 mV at fast, but 348 mV of droop at slow, where the latch was released 0.649 ns after the
      edge.
 
-   The slice now has the gate sizes of the last change. The rst driver stayed at its old size,
+   The schematic took the gate sizes of the last change, with the rst driver at its old size,
    because doubling it raised the power at typical by 0.45 mW (conv, schematic). On the schematic
-   (recov, typical) recovery came at 0.999 ns with 194 mV of droop.
+   (recov, typical) recovery came at 0.999 ns with 194 mV of droop, but the wells fell too far at
+   slow and the slice leaked more in PD, so the gates went back to their sizes (see Wells below
+   VDD - 300 mV at slow after the local gates grew).
+   In the layout drawn for those sizes the eval PMOS were eight 2 um fingers and evalk had an
+   empty track either side inside its shields, which left 37.8 fF on it. A scratch transient of the extraction (slices 1,
+   4 and 7 on ideal phases, typical) gives evalk a peak of 1.24 V, above 0.6 V for 195 ps of each
+   cycle, starting 40 ps later than on the schematic.
+
+rstb across the width of the core
+   The eval NOR and the equaliser gates sat at the left end and the reset inverter at the right, so
+   rstb ran the width of the core between its two vss tracks and carried 61.3 fF, 45.7 fF of it
+   against vss. All the local logic now sits at the right end, and rstb carries 30.4 fF.
+
+Equaliser release late on the extraction
+   With the new sizes and the local logic at the right end, a scratch transient of the extraction
+   (typical) showed eqb rising about 150 ps later than on the schematic after the precharge began,
+   and eq still at 0.24 V when evalk rose, so XEQD kept da and db shorted into the integration. eqb
+   lay beside preb, which falls as eqb must rise (15.6 fF between them), and beside the header node
+   ps (10.5 fF). eq lay beside preb (13.6 fF), which rises at the end of the precharge as eq must
+   fall, and beside a vss track. eqb and eq now have empty tracks either side and the equaliser
+   gates come first at the right end. eqb went from 50.5 to 32.4 fF and eq from 41.3 to 31.1 fF,
+   and eq is below 0.05 V about 80 ps before evalk reaches 0.6 V.
+
+Well difference too small on the extraction
+   With evalk and the equalisers in time, the extracted slice still integrates a far smaller well
+   difference than the schematic. Slice 1 held 100 mV above its ideal threshold ended the
+   integration with 12 mV between wa and wb, against 101 mV on the schematic (scratch transient,
+   typical). The same transient on the extraction with some capacitors removed gave 44 mV without
+   those on da and db (19.3 fF each), 20 mV without those on op and on (55.8 fF each), 61 mV
+   without all four and 72 mV without any. An empty track between op, on and their vss tracks and
+   one between da and pd took op and on to 47.7 fF and da and db to 17.2 fF, which gives 17 mV.
+   The latch outputs then separate 0.75 to 0.8 ns after the CLK edge, as w opens (0.76 ns), where
+   the schematic's have separated by 0.65 ns. Slice 4 at +20 mV was read as 0. The recovery bench
+   on the extraction finds no threshold for slice 1 at typical, reading it below its threshold up to
+   -90 mV. The fix is not made yet. da, db, op and on need much shorter lines, which means a new
+   floorplan for the preamplifier pairs and the well pair, or the well stage needs more gain.
+
+   Further scratch transients of the same extraction and stimulus (slice 1 held 90 mV above its
+   threshold, typical, the well difference at the end of the integration) narrowed it down:
+
+   ================================================  ===========  ==========
+   Change to the extraction                          wa - wb      Well droop
+   ================================================  ===========  ==========
+   none                                              -15.5 mV     57 mV
+   drains pulled up to eq minus a threshold          +3.5 mV      11 mV
+   drain short held until evalk rises                -16.1 mV     53 mV
+   both of the above                                 +0.7 mV      -9 mV
+   well-stage tail twice as wide                     -26.6 mV     86 mV
+   well-stage tail three times as wide               -32.0 mV     106 mV
+   schematic                                         -93.3 mV     188 mV
+   ================================================  ===========  ==========
+
+   The drains start 15 to 30 mV apart, with the sign of the decision before, because the latch
+   outputs couple 2.1 fF into the drain line beside them and are reset as the drain short opens.
+   Holding the short until evalk rises removes that start difference but not the loss, so the
+   loss is in the integration itself. The preamplifier difference is 82 to 98 mV during the
+   integration on the extraction against 114 to 141 mV on the schematic, because op and on settle
+   with about 300 ps after the equaliser opens, and the wells discharge about a third as far as on
+   the schematic for the same tail. A three times wider tail brings the droop back only on the
+   extraction. The schematic carries none of that wiring, so its droop would pass 300 mV with the
+   same tail. The whole flash on this extraction (recov of signoff/mazrik.toml with the slice's
+   layout key added in a scratch configuration, typical) stops at the same threshold search. The
+   fix needs op, on, da and db shortened in a new floorplan, with the tail then sized on the
+   extraction. signoff/mazrik.toml keeps the schematic slice until then.
 
 Benches
 -------
