@@ -154,7 +154,7 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
      - Sized on the latch-only bench at slow with all four draws: 61.8 ps at slow and 36.9 ps at
        typical, 72 ps at slow with the wells 200 mV above VDD, where the release lift puts them.
        With the preamplifier outputs and the well-stage drains equalised between conversions,
-       recovery is 1.031 ns at typical and 0.868 ns at fast (recov, schematic). Not closed at
+       recovery is 1.026 ns at typical and 0.867 ns at fast (recov, schematic). Not closed at
        slow: released about 500 ps after the edge, the latch resolves 5 mV after w has closed,
        and the threshold searches of recov, wake and trim fail there. A footer held off after
        release made the latch slower and was dropped (doc/failures.rst).
@@ -181,8 +181,9 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
      - serious
      - The steering is gone: the well-stage tail is switched and its bias is pulled low in PD,
        the preamplifier header is off and its outputs are pulled low. The slices' power is
-       printed per block. PD current is 2.24 uA at fast (pdn, schematic), 1.74 uA of it in the
-       slices, where the latch header and the rloc pull-down stack leak most; not closed.
+       printed per block. PD current is 2.60 uA at fast (pdn, schematic), 2.11 uA of it in the
+       slices, where the latch header leaks most; a longer header cut it to 1.82 uA but cost
+       recovery at typical. Not closed.
      - ``pdn.current_ua`` and its per-block figures; ``conv.power_mw`` and its per-block figures
    * - R20
      - In PD the preamplifier loads and the well stage leaked through the pairs.
@@ -209,9 +210,8 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
    * - R23
      - Two tails a slice double the nbias load, and the bias settled too late at slow.
      - serious
-     - Boost and cut re-sized for 14 tail units: nbias settles in 5.2 ns at slow. The first
-       correct conversion after PD comes at 4.7 ns at typical and fast (wake, schematic); at slow
-       the wake bench's threshold search fails for the slow latch (R16).
+     - Boost and cut re-sized for 14 tail units: nbias settles in 5.2 ns at slow. The wake
+       bench's threshold search fails at slow for the slow latch (R16).
      - ``bias.settle_ns``; ``wake.first_ns`` at every corner
    * - R24
      - The study's slice drew 581 uA at typical.

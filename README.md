@@ -66,9 +66,9 @@ margin of the untrimmed offset is positive on every seed. The largest step that 
 where the threshold bench without mismatch found 1.7 to 2.1 mV. doc/failures.rst records the attempts.
 The crossings of the corners (`make crossings`, doc/crossings.rst) were re-run on the present
 netlists. Bias start-up and kickback hold at all four cases. Power-down current misses with fast
-devices at 1.08 V and 100 C (2.85 uA, most of it slice leakage), and recovery misses at both
-slow-device cases, for the slow latch, and with fast devices at 1.08 V and 100 C, for the slice's
-memory. The model and the trim logic are not built yet.
+devices at 1.08 V and 100 C (2.26 uA, most of it slice leakage), and recovery misses at both
+slow-device cases, for the slow latch, and with fast devices at 1.08 V and 100 C, where three of
+six readouts keep the sign of the conversion before. The model and the trim logic are not built yet.
 
 The whole CI took 51 minutes on 8 cores and 320 CPU minutes (the bench times it prints),
 against a budget of 150 CPU minutes: the 40 trim runs take 7 to 10 minutes each at typical.
