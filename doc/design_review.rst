@@ -216,10 +216,10 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
    * - R24
      - The study's slice drew 581 uA at typical.
      - serious
-     - Not closed: 8.72 mW at typical (conv, schematic), the slices 6.58 mW and the clock
-       generator 1.85 mW. The well-stage current flows only during the integration window and
-       the wells lost their cmim, but the preamplifier's two tails a slice and the latch remain,
-       and the local gates widened for the extracted wiring added about 1.4 mW.
+     - Not closed: 7.33 mW at typical (conv, schematic), the slices 5.55 mW and the clock
+       generator 1.48 mW. The well-stage current flows only during the integration window and
+       the wells lost their cmim, but the preamplifier's two tails a slice and the latch remain.
+       Local gates widened for the extracted wiring took it to 8.72 mW and were not kept.
      - ``conv.power_mw`` and its per-block figures
    * - S1
      - With an NMOS footer the latch NMOS decide before the PMOS in the wells act, which
