@@ -1070,3 +1070,12 @@ Offset probes at slow that followed the probe before
    history moved the nominal thresholds by -9.5, -8.3 and -5.6 mV and the total sigma from 17.5,
    14.9 and 17.5 mV to 18.4, 15.4 and 17.9 mV on slices 1, 4 and 7, against the 20 mV one
    (budget, typical, schematic, one conversion ahead).
+
+Offset probes at slow on the present slice
+   With the local gates and the latch header at their present sizes the budget bench ran its
+   first batch of draws at slow, then stopped in the second, where the draws that had moved a
+   threshold by more than 1 mV are taken again at a smaller share: for one of them no instant was
+   left where the latch difference was linear and its gain from the input at least 2 (budget,
+   slow, schematic). The run was not analysed further. Not mended: the slow corner of the offset
+   budget is empty and says why, and the typical one gives 22.5, 18.9 and 22.1 mV on slices 1, 4
+   and 7 (budget, typical, schematic).

@@ -39,10 +39,15 @@ proc numbers {values path number} {
 }
 
 # The nominal thresholds, gains, repeat spread and shift rows of one budget.txt.
-proc load {path} {
+proc read_text {path} {
     set f [open $path r]
     set text [read $f]
     close $f
+    return $text
+}
+
+proc load {path} {
+    set text [read_text $path]
     set rows {}
     set heads [dict create]
     set number 0
@@ -224,6 +229,13 @@ foreach corner $corners {
     lappend lines $title [string repeat - [string length $title]] ""
     if {![file readable $path]} {
         lappend lines "This corner has no results: the run wrote no $path." ""
+        set log [file join [file dirname $path] command.log]
+        if {[file readable $log]} {
+            set reason [string trim [lindex [split [read_text $log] \n] 0]]
+            if {$reason ne ""} {
+                lappend lines "Its bench stopped with: ``$reason``." ""
+            }
+        }
         continue
     }
     incr found
@@ -285,29 +297,22 @@ if {!$found} {
 }
 lappend lines "Trim" "----" ""
 lappend lines \
-    "The trim bench has not been run on the present slice, so its figures below are of the slice" \
-    "before the preamplifier and drain equalisers were added. On 20 mismatch seeds the reach in" \
-    "the smaller direction was 30 to 74 mV on 19 seeds and -3.3 mV on the remaining one, whose" \
-    "search the memory of the slice threw off, and the largest untrimmed offset of slices 1, 4 and" \
-    "7 was 47.8 mV (trim, signoff/mazrik.toml, typical, schematic). At slow that bench found no" \
-    "value. The first step of each bank was 1.7 to 2.1 mV a code on the threshold bench without" \
-    "mismatch (typical, ideal phases, an earlier slice again)." ""
-set readings [lmap corner [dict keys $three] {
-    format "%.1f mV at %s" [dict get $three $corner] [expr {$corner eq "typ" ? "typical" : $corner}]
-}]
-lappend lines \
-    "Three sigma of the largest total above is [join $readings { and }], against the" \
-    "specification's reach of at least 30 mV either way."
-if {[dict exists $three typ]} {
-    set typical [dict get $three typ]
-    lappend lines \
-        "At typical it spans [format %.0f [expr {$typical / 2.1}]] to [format %.0f [expr {$typical / 1.7}]]\
-codes of one bank at the first step's 1.7 to 2.1 mV."
+    "The trim bench on the present slice (trim of signoff/mazrik.toml, typical, schematic, two" \
+    "mismatch seeds run outside CI; CI's run of 20 seeds is in the README) measured a reach of" \
+    "72.3 to 80.5 mV in the smaller direction, a margin of 54.3 to 77.5 mV between that reach and" \
+    "the untrimmed offset, and a largest first step (codes 0 to 1 and 15 to 16 of each bank) of" \
+    "4.2 to 4.5 mV. At slow it found no value." ""
+set readings {}
+foreach corner [dict keys $three] {
+    set sigma [expr {[dict get $three $corner] / 3.0}]
+    lappend readings [format "%.1f mV of three sigma and %.1f mV of 1.3 times 2.7 sigma at %s" \
+        [expr {3.0 * $sigma}] [expr {1.3 * 2.7 * $sigma}] [expr {$corner eq "typ" ? "typical" : $corner}]]
 }
 lappend lines \
-    "The step itself stands against the specification's residual offset of 3 mV. These" \
-    "comparisons join runs of different slices and are no substitute for the trim bench on the" \
-    "present one." ""
+    "The largest total above gives [join $readings { and }];" \
+    "1.3 times 2.7 sigma is the reach that the plan asks of the trim, and the specification's" \
+    "reach is at least 30 mV either way. The measured step stands against the specification's residual offset of" \
+    "3 mV. These comparisons join two runs and are no substitute for the trim bench's own rows." ""
 set f [open $out w]
 puts $f [join $lines \n]
 close $f

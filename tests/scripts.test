@@ -157,8 +157,9 @@ test budget-document {the document says it is generated, gives the totals and li
         [regexp {total sigma of the threshold is 5.00, 2.69, 6.16 mV} $document] \
         [regexp {largest is 18.5 mV} $document] \
         [regexp {largest groups are\s+latch_pmos, input_pair and loads} $document] \
-        [regexp {Corner slow\n-+\n\nThis corner has no results} $document]
-} -result {1 1 1 1 1}
+        [regexp {Corner slow\n-+\n\nThis corner has no results} $document] \
+        [regexp {stopped with: ``perturb: no instant where the latch is linear and the gain reaches 2.0``} $document]
+} -result {1 1 1 1 1 1}
 
 test budget-document-nothing {a folder without any corner's results fails} -body {
     exec tclsh [file join $root scripts offset_budget.tcl] [file join $cases absent] [file join [temporaryDirectory] none.rst]
