@@ -143,10 +143,11 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
        typical, and the trim bench (typical, 20 seeds, schematic) found untrimmed offsets of up
        to 43.5 mV on slices 1, 4 and 7, with some searches thrown off by the slice's memory of
        the conversion before (see R16 and the recovery row). A scratch run with the kit's draws on the latch alone
-       gave about 10 mV at typical, so the latch still dominates. The offset budget of the slice
-       with its latch header at L = 0.2 um gives a total sigma of 15.5 to 18.4 mV at typical and
-       15.8 to 23.8 mV at slow on slices 1, 4 and 7, led by the latch PMOS, the latch NMOS and
-       the latch reset devices (budget, schematic).
+       gave about 10 mV at typical, so the latch still dominates. The offset budget of the present
+       slice gives a total sigma of 22.5, 18.9 and 22.1 mV at typical on slices 1, 4 and 7, led
+       by the latch PMOS, the latch NMOS and the latch reset devices (budget, typical,
+       schematic); at slow the budget bench stops in its second batch of draws (doc/failures.rst,
+       Offset probes at slow on the present slice).
      - ``trim`` rows on 20 seeds, typical and slow; ``make latch``; ``make offset-budget``
    * - R16
      - Latch sizes that hold the offset budget regenerate with 92 to 96 ps at slow against 35 ps.
@@ -171,9 +172,10 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
    * - R18
      - The offset total is per slice, with its own slope ratio and the body coefficient at slow.
      - serious
-     - Not closed: the offset budget now gives each slice's total at typical and slow, but
-       three sigma of it, 55 mV at typical and 71 mV at slow, exceeds the specification's 30 mV
-       of trim reach (budget, schematic, latch header at L = 0.2 um).
+     - Not closed: the offset budget gives each slice's total, and at typical three sigma of
+       the largest is 67.6 mV and 1.3 times 2.7 sigma, the reach that the plan asks, 79.1 mV
+       (budget, typical, schematic), against a measured reach of 72.3 to 80.5 mV on two seeds
+       (trim, typical, schematic, outside CI). At slow neither bench gives a figure.
      - ``make offset-budget``; ``trim`` rows
    * - R19
      - In PD the VDD-side steering switches closed a path through the pairs and the tails; a
