@@ -61,8 +61,10 @@ foreach bank {A B} sign {1 -1} {
 dict set jobs trimmed [job [lmap setting $trims {bench::codes {*}$setting}] \
     [offsets {-0.004 -0.004 -0.004}] [offsets {0.004 0.004 0.004}] $fine]
 set jobs [bench::run_jobs $jobs [ideals]]
-set raised [bench::found $jobs A31 $slices]
-set lowered [bench::found $jobs B31 $slices]
+# A full code that moves a threshold beyond the wide range (0.5 V from the ideal) gives the range's
+# edge, a reach of at least that far.
+lassign [bench::found_beyond $jobs A31 $slices 1] raised raised_bound
+lassign [bench::found_beyond $jobs B31 $slices -1] lowered lowered_bound
 set residuals [bench::found $jobs trimmed $slices]
 
 # STEP WINDOWS
@@ -108,18 +110,37 @@ set range Inf
 set margin Inf
 set before {}
 set after {}
-foreach k $slices ideal [ideals] zero $untrimmed up $raised down $lowered final $residuals trim $trims step $steps {
+set range_bound 0
+set margin_bound 0
+foreach k $slices ideal [ideals] zero $untrimmed up $raised down $lowered final $residuals trim $trims step $steps \
+    up_bound $raised_bound down_bound $lowered_bound {
     set offset [expr {$zero - $ideal}]
     set reach_up [expr {$up - $zero}]
     set reach_down [expr {$zero - $down}]
     set reach_side [expr {$offset > 0 ? $reach_down : $reach_up}]
-    set range [expr {min($range, $reach_up, $reach_down)}]
-    set margin [expr {min($margin, $reach_side - abs($offset))}]
+    set side_bound [expr {$offset > 0 ? $down_bound : $up_bound}]
+    foreach reach [list $reach_up $reach_down] bound [list $up_bound $down_bound] {
+        if {$reach < $range} {
+            set range $reach
+            set range_bound $bound
+        }
+    }
+    if {$reach_side - abs($offset) < $margin} {
+        set margin [expr {$reach_side - abs($offset)}]
+        set margin_bound $side_bound
+    }
     lappend before $offset
     lappend after [expr {$final - $ideal}]
-    puts [format "# slice %d: offset %.2f mV, reach +%.2f -%.2f mV, steps A %.2f %.2f B %.2f %.2f mV, trim %s, residual %.2f mV" \
-        $k [expr {1e3 * $offset}] [expr {1e3 * $reach_up}] [expr {1e3 * $reach_down}] \
+    puts [format "# slice %d: offset %.2f mV, reach +%.2f%s -%.2f%s mV, steps A %.2f %.2f B %.2f %.2f mV, trim %s, residual %.2f mV" \
+        $k [expr {1e3 * $offset}] [expr {1e3 * $reach_up}] [expr {$up_bound ? " (at least)" : ""}] \
+        [expr {1e3 * $reach_down}] [expr {$down_bound ? " (at least)" : ""}] \
         {*}[lmap value $step {expr {1e3 * $value}}] $trim [expr {1e3 * ($final - $ideal)}]]
+}
+if {$range_bound} {
+    puts "# range_mv below is a lower bound: the smaller reach has its full code beyond the wide range"
+}
+if {$margin_bound} {
+    puts "# untrimmed_margin_mv below is a lower bound: its reach has its full code beyond the wide range"
 }
 measure::figure range_mv [expr {1e3 * $range}]
 measure::figure untrimmed_margin_mv [expr {1e3 * $margin}]

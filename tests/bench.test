@@ -187,4 +187,24 @@ test found-outside {a threshold beyond the wide range fails and names its slice}
     bench::found $jobs zero {1 4}
 } -returnCodes error -match glob -result {slice 4, zero: search: threshold 1 outside*}
 
+test found-beyond-bound {a threshold beyond the wide range on the side of the move is its edge, flagged; the other is 31 codes of 1 mV up} -body {
+    set jobs [dict create up [bench::threshold_job {{31 0} {31 0}} {-0.01 -0.01} {0.01 0.01} 1e-4 {-0.5 -0.5} {0.5 0.5}]]
+    set jobs [with_fake {0.0123 0.7} {bench::run_jobs $jobs {0.0 0.0}}]
+    lassign [bench::found_beyond $jobs up {1 4} 1] values flags
+    list [lmap value $values {format %.4f $value}] $flags
+} -result {{0.0433 0.5000} {0 1}}
+
+test found-beyond-down {the same below, for a move down, in the other slice order} -body {
+    set jobs [dict create down [bench::threshold_job {{0 31} {0 31}} {-0.01 -0.01} {0.01 0.01} 1e-4 {-0.5 -0.5} {0.5 0.5}]]
+    set jobs [with_fake {-0.7 -0.0211} {bench::run_jobs $jobs {0.0 0.0}}]
+    lassign [bench::found_beyond $jobs down {1 4} -1] values flags
+    list [lmap value $values {format %.4f $value}] $flags
+} -result {{-0.5000 -0.0521} {1 0}}
+
+test found-beyond-wrong-side {a threshold beyond the other side fails and names its slice} -body {
+    set jobs [dict create up [bench::threshold_job {{31 0} {31 0}} {-0.01 -0.01} {0.01 0.01} 1e-4 {-0.5 -0.5} {0.5 0.5}]]
+    set jobs [with_fake {0.0 -0.7} {bench::run_jobs $jobs {0.0 0.0}}]
+    bench::found_beyond $jobs up {1 4} 1
+} -returnCodes error -match glob -result {slice 4, up: search: threshold 1 outside*}
+
 cleanupTests

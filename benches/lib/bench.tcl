@@ -411,3 +411,28 @@ proc bench::found {jobs name {labels {}}} {
     }
     return $result
 }
+
+# Thresholds of a finished job whose setting moves them in the direction of sign (1 up, -1 down).
+# A threshold beyond the wide range on that side, the slice deciding alike over the whole input
+# range, is given as the wide edge and flagged as a bound: the move is at least that far. Beyond
+# the other side it fails as in found. Returns the thresholds and the flags.
+proc bench::found_beyond {jobs name labels sign} {
+    set state [dict get $jobs $name state]
+    set sides [search::beyond_side $state]
+    set edges [dict get $state [expr {$sign > 0 ? "wide_highs" : "wide_lows"}]]
+    set i 0
+    foreach side $sides edge $edges label $labels {
+        if {$side == $sign} {
+            puts [format "# slice %s, %s: threshold beyond the wide range, taken as its edge %.1f mV" \
+                $label $name [expr {1e3 * $edge}]]
+            set state [search::put $state outside $i 0]
+            set state [search::put $state lows $i $edge]
+            set state [search::put $state highs $i $edge]
+            set state [search::put $state verified_low $i 1]
+            set state [search::put $state verified_high $i 1]
+        }
+        incr i
+    }
+    dict set jobs $name state $state
+    list [found $jobs $name $labels] [lmap side $sides {expr {$side == $sign}}]
+}

@@ -142,6 +142,15 @@ proc search::result {state} {
     return $result
 }
 
+# For each slice, 1 when its threshold lies above the wide range (every decision up to the wide
+# upper edge was 0), -1 when below it, 0 when inside.
+proc search::beyond_side {state} {
+    lmap outside [dict get $state outside] low [dict get $state lows] high [dict get $state highs] \
+        wide_low [dict get $state wide_lows] wide_high [dict get $state wide_highs] {
+        expr {!$outside ? 0 : ($low >= $wide_high ? 1 : ($high <= $wide_low ? -1 : 0))}
+    }
+}
+
 proc search::widened {state} {
     dict get $state widened
 }
