@@ -164,10 +164,10 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
      - With one trim unit on every slice the outer slices' first step exceeds 2.2 mV.
      - serious
      - Not closed. The release lift of the wells, not their droop, now sets the step, because a
-       well with more capacitance rises less when the latch is released; each bit is six cmim in
-       series (1.05 fF unit) and bit 4 is drawn 0.2 um smaller. Without mismatch the threshold
-       bench found steps of 1.7 to 2.1 mV at typical (ideal phases); on mismatch seeds the trim
-       bench measured up to 2.8 mV, a figure good to about 0.3 mV.
+       well with more capacitance rises less when the latch is released; bit 4 is drawn 0.2 um
+       smaller. With six cmim in series a bit (1.05 fF unit) the trim bench measured a largest
+       step of 3.9 to 5.4 mV on 12 seeds (CI run, typical); with nine (0.70 fF) 2.7 to 4.0 mV on
+       4 seeds (scratch run, typical), still above 2.2 mV on some slices (trim, schematic).
      - ``trim.step_mv`` on slices 1, 4 and 7
    * - R18
      - The offset total is per slice, with its own slope ratio and the body coefficient at slow.

@@ -591,6 +591,28 @@ Latch mismatch overturns the wells
    how the kit's mismatch model treats multi-finger devices, and to keep the NMOS off until
    the PMOS have separated the outputs.
 
+Full trim codes beyond the input range
+   The CI run of the trim bench on the present slice gave no value on 8 of its 20 seeds at
+   typical: with six cmim a bit, code 31 of one bank moved a threshold of slice 1, 4 or 7 more
+   than 0.5 V from its ideal value, so the slice decided alike over the whole range searched
+   and the bench stopped (trim, typical, schematic). On the other 12 seeds the larger of the two
+   reaches of a slice was 82 to 260 mV, against 68 to 84 mV for the smaller, which points to a
+   bank at full code taking more well difference than the preamplifier delivers near the end of
+   its linear range; the waveforms of such a code were not read. The trim search used codes of
+   16 or less on every seed. A full code beyond the
+   range is now taken as a reach of at least the range's edge and flagged in the bench's log,
+   and the three failing seeds of the first six then gave figures (trim, typical, samples 1 to
+   6, scratch run).
+
+Trim step above the residual
+   On the 12 seeds that the same CI run finished, the largest step was 3.9 to 5.4 mV and the
+   residual after the search 1.0 to 3.5 mV, above 3 mV on 4 seeds: the search can end nearly a
+   whole step from the threshold, and the step is set by the 1.05 fF unit of six cmim in series.
+   Each bit is now nine cmim in series (0.70 fF unit): on samples 1 to 4 the largest step is 2.7
+   to 4.0 mV, the residual 0.8 to 2.8 mV, the reach in the smaller direction 50.0 to 58.6 mV and
+   the margin of the untrimmed offset 21.6 to 39.8 mV (trim, typical, schematic, scratch run).
+   The trim columns grow by three units, and the slice from 125.9 to 164.1 um in height.
+
 Slice layout
 ------------
 

@@ -57,7 +57,7 @@ array set resistor {
     degeneration {1 1}
 }
 set trim_units {2 2.83 4 5.66 7.8}  ;# cmim sides of bits 0 to 4
-set trim_series 6                   ;# cmim in series per bit
+set trim_series 9                   ;# cmim in series per bit
 set dummy_unit 2
 
 # SPACING

@@ -3,7 +3,7 @@
 
 set sides {2 2.83 4 5.66 7.8}
 set switches {0.3 0.3 0.6 1.2 2.4}
-set series 6
+set series 9
 
 proc bank {prefix control well} {
     global sides switches series

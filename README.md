@@ -105,7 +105,7 @@ slice twice, the first time in a scratch cell to find how many tracks each chann
   right) and the header, which is split in halves. The preamplifier equaliser XEQ is split in halves
   next to the header halves, each with its drain on the output of its own side (op left, on right).
 - The two rppd loads and the two degeneration resistors lie in a row under the core.
-- Each trim bit is a column of six units in series, the unit on the well at the top, with its
+- Each trim bit is a column of nine units in series, the unit on the well at the top, with its
   switch underneath. A column of dummy units sits on the inner edge of each bank. Bank A (on wb) is
   right of the axis and bank B (on wa) left of it, each under its own well's devices.
 
@@ -173,10 +173,10 @@ the script draws them: Magic's extraction of one latch NMOS and one latch PMOS d
 script's device procedure gave 2.0 and 2.9 fF on a drain, mostly against the device's own source,
 and 1.3 and 1.25 fF on a gate. 10 fF of each output lies against the header node ps.
 
-The slice measures 206.1 x 125.9 um (0.0259 mm2), from build/layout/mazrik_slice.gds as made by
-`make layout`. Against 206.1 x 121.5 um before, the seven empty tracks beside evalk, eqb, eq, da, op
-and on add 4.9 um of height, 1 um is won back because no PMOS finger of the core is taller than
-2 um, and the preamplifier header at L = 0.2 um adds 0.5 um.
+The slice measures 206.1 x 164.1 um (0.0338 mm2), from build/layout/mazrik_slice.gds as made by
+`make layout`. The trim columns of nine cmim in series make it 38.2 um taller than with six
+(206.1 x 125.9 um), which was itself 4.4 um taller than before the empty tracks beside evalk, eqb,
+eq, da, op and on and the preamplifier header at L = 0.2 um.
 
 The whole-flash figures above are of the schematic slice. On the extraction the slice does not work
 yet: its recovery bench (signoff/slice.toml) finds no threshold for slice 1 at typical, and the same
