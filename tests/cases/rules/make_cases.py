@@ -54,34 +54,20 @@ def latchup(layout, cell):
     box(layout, cell, PSD, 30.9, -0.1, 32.1, 1.1)
 
 
-def metal1_e(layout, cell):
-    box(layout, cell, ACTIV, 0, 0, 2, 2)
-    tie(layout, cell, 5, 0)
-    pair(layout, cell, METAL1, 0.4, 0.2, 2.0, 10)
+def one_pair(layer, width, space, length):
+    # one device and its tie, and one pair of lines on layer at the given space
+    def draw(layout, cell):
+        box(layout, cell, ACTIV, 0, 0, 2, 2)
+        tie(layout, cell, 5, 0)
+        pair(layout, cell, layer, width, space, length, 10)
+    return draw
 
 
-def metal1_f(layout, cell):
-    box(layout, cell, ACTIV, 0, 0, 2, 2)
-    tie(layout, cell, 5, 0)
-    pair(layout, cell, METAL1, 11.0, 0.5, 11.0, 10)
-
-
-def metal3_e(layout, cell):
-    box(layout, cell, ACTIV, 0, 0, 2, 2)
-    tie(layout, cell, 5, 0)
-    pair(layout, cell, METAL3, 0.5, 0.23, 2.0, 10)
-
-
-def metal5_f(layout, cell):
-    box(layout, cell, ACTIV, 0, 0, 2, 2)
-    tie(layout, cell, 5, 0)
-    pair(layout, cell, METAL5, 11.0, 0.5, 11.0, 10)
-
-
-def topmetal2(layout, cell):
-    box(layout, cell, ACTIV, 0, 0, 2, 2)
-    tie(layout, cell, 5, 0)
-    pair(layout, cell, TOPMETAL2, 6.0, 4.0, 60.0, 10)
+metal1_e = one_pair(METAL1, 0.4, 0.2, 2.0)
+metal1_f = one_pair(METAL1, 11.0, 0.5, 11.0)
+metal3_e = one_pair(METAL3, 0.5, 0.23, 2.0)
+metal5_f = one_pair(METAL5, 11.0, 0.5, 11.0)
+topmetal2 = one_pair(TOPMETAL2, 6.0, 4.0, 60.0)
 
 
 def two_tops(layout, cell):
