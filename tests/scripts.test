@@ -196,11 +196,11 @@ test trim-banks-netlist {the slice netlist holds the generator's bank devices} -
     expr {[join [lrange $lines $first $last] \n] eq $generated}
 } -result 1
 
-test trim-banks-weights {bank A's bit 4 is six 7.8 um cmim on WB and a 2.4 um switch} -body {
+test trim-banks-weights {bank A's bit 4 is nine 7.8 um cmim on WB and a 2.4 um switch} -body {
     set generated [split [exec tclsh [file join $root scripts trim_banks.tcl]] \n]
     list [llength [lsearch -all -glob $generated {XA4C? *w=7.8u l=7.8u}]] [lindex $generated [lsearch -glob $generated {XA4C1 *}] 1] \
         [lsearch -inline -glob $generated {XA4S *}]
-} -result {6 wb {XA4S a4 ta4 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=2}}
+} -result {9 wb {XA4S a4 ta4 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=2}}
 
 test trim-banks-missing {a file without bank devices fails} -body {
     set path [file join [temporaryDirectory] nobanks.spice]
