@@ -611,7 +611,13 @@ Trim step above the residual
    Each bit is now nine cmim in series (0.70 fF unit): on samples 1 to 4 the largest step is 2.7
    to 4.0 mV, the residual 0.8 to 2.8 mV, the reach in the smaller direction 50.0 to 58.6 mV and
    the margin of the untrimmed offset 21.6 to 39.8 mV (trim, typical, schematic, scratch run).
-   The trim columns grow by three units, and the slice from 125.9 to 164.1 um in height.
+   The trim columns grow by three units, and the slice from 125.9 to 164.1 um in height. The CI
+   run that followed finished all 20 seeds at typical: residual 0.8 to 2.9 mV, largest step 2.5
+   to 4.8 mV, reach 43.2 to 67.7 mV, but a margin of -0.8 mV on seed 16, whose slice 1 is 55.9 mV
+   off with 55.1 mV of reach on that side at code 31 (trim, typical, schematic). The smaller
+   unit trades that margin for the residual; a bank whose steps are even over its codes would
+   give both, because the first steps of 2.5 to 4.8 mV are far above the 1.4 to 2.2 mV a code
+   that the reach averages.
 
 Slice layout
 ------------
