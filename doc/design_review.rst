@@ -126,9 +126,10 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
        cores.
      - minor
      - One conversion a decision, searches stop at 0.1 mV, and the trim searches run in one
-       ngspice session with all three slices at once. Not closed: a whole run on a clean clone
-       took 51 minutes on 8 cores and 320 CPU minutes, the trim runs 7 to 10 minutes a seed
-       at typical on the clock generator.
+       ngspice session with all three slices at once. A whole run on a clean clone took 23
+       minutes on 8 cores and 124 CPU minutes, the trim runs 176 to 210 s a seed at typical;
+       the slow trim runs stop after about 30 s, and would add about 50 CPU minutes once they
+       complete.
      - the time of each bench and corner, printed at the end of the CI log
    * - R15
      - The kit draws each device's L with 2 nm and W with 4 nm, unscaled by area, so the first
@@ -140,9 +141,8 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
        width draws average. The latch-only bench gives 14.2 mV of sigma in well difference at
        slow and 15.7 mV at typical (doc/failures.rst). The wells now integrate only until the
        latch is released, which raised the gain to the wells from 0.4 to 0.8 to about 1.2 at
-       typical, and the trim bench (typical, 20 seeds, schematic) found untrimmed offsets of up
-       to 43.5 mV on slices 1, 4 and 7, with some searches thrown off by the slice's memory of
-       the conversion before (see R16 and the recovery row). A scratch run with the kit's draws on the latch alone
+       typical, and the trim bench (typical, 20 seeds, schematic, CI run) found untrimmed
+       offsets of up to 55.9 mV on slices 1, 4 and 7, a sigma of 22.3 mV over the 60 slices. A scratch run with the kit's draws on the latch alone
        gave about 10 mV at typical, so the latch still dominates. The offset budget of the present
        slice gives a total sigma of 22.5, 18.9 and 22.1 mV at typical on slices 1, 4 and 7, led
        by the latch PMOS, the latch NMOS and the latch reset devices (budget, typical,
@@ -166,16 +166,18 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
      - Not closed. The release lift of the wells, not their droop, now sets the step, because a
        well with more capacitance rises less when the latch is released; bit 4 is drawn 0.2 um
        smaller. With six cmim in series a bit (1.05 fF unit) the trim bench measured a largest
-       step of 3.9 to 5.4 mV on 12 seeds (CI run, typical); with nine (0.70 fF) 2.7 to 4.0 mV on
-       4 seeds (scratch run, typical), still above 2.2 mV on some slices (trim, schematic).
+       step of 3.9 to 5.4 mV on 12 seeds; with nine (0.70 fF) 2.5 to 4.8 mV on 20 seeds, still
+       above 2.2 mV on most, but every residual is under 3 mV (trim, typical, schematic, CI
+       runs).
      - ``trim.step_mv`` on slices 1, 4 and 7
    * - R18
      - The offset total is per slice, with its own slope ratio and the body coefficient at slow.
      - serious
      - Not closed: the offset budget gives each slice's total, and at typical three sigma of
        the largest is 67.6 mV and 1.3 times 2.7 sigma, the reach that the plan asks, 79.1 mV
-       (budget, typical, schematic), against a measured reach of 72.3 to 80.5 mV on two seeds
-       (trim, typical, schematic, outside CI). At slow neither bench gives a figure.
+       (budget, typical, schematic), against a measured reach of 43.2 to 67.7 mV on 20 seeds
+       with nine cmim a trim bit (trim, typical, schematic, CI run), where one slice's offset
+       exceeds its reach by 0.8 mV. At slow neither bench gives a figure.
      - ``make offset-budget``; ``trim`` rows
    * - R19
      - In PD the VDD-side steering switches closed a path through the pairs and the tails; a

@@ -25,53 +25,55 @@ within tens of nanoseconds.
 ## Results
 
 Every figure below comes from the schematic netlists in netlist/, simulated by
-`signoff run signoff/mazrik.toml` on a clean clone. Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V,
--20 C; fast is ff, 1.32 V, 100 C. The limits are the specification's.
+`signoff run signoff/mazrik.toml` on a clean clone (CI run of the slice with nine cmim a trim bit).
+Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C; fast is ff, 1.32 V, 100 C. The limits are
+the specification's.
 
 | Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
 | Ramp, 256 samples at 800 MS/s, errors outside 5 mV | 0 | 0 | | | conv |
-| Random steps, 128 samples at 800 MS/s, errors outside 5 mV | 0 | **4** | | | conv |
-| Random steps, errors outside 10 mV | 0 | 0 | **107** | 0 | steps |
-| Deepest well droop, whole flash | 300 mV | 195 mV | 170 mV | 211 mV | steps |
-| Recovery, 1 mV after 200 mV, slices 1, 4, 7 | 1.25 ns | **never valid** | **no value** | **never valid** | recov |
-| Deepest well droop, recovery | 300 mV | 180 mV | **no value** | 216 mV | recov |
-| Peak kickback at a tap | 1.5 mV | 0.33 mV | 0.26 mV | 0.40 mV | kick |
-| Power at 800 MS/s | 5 mW | **7.19 mW** | | | conv |
-| Power-down current | 2 uA | | | **2.80 uA** | pdn |
-| First correct conversion after PD release | 20 ns | **22.2 ns** | **no value** | **22.2 ns** | wake |
+| Random steps, 128 samples at 800 MS/s, errors outside 5 mV | 0 | 0 | | | conv |
+| Random steps, errors outside 10 mV | 0 | 0 | **117** | 0 | steps |
+| Deepest well droop, whole flash | 300 mV | 176 mV | 163 mV | 186 mV | steps |
+| Recovery, 1 mV after 200 mV, slices 1, 4, 7 | 1.25 ns | 1.026 ns | **no value** | 0.867 ns | recov |
+| Deepest well droop, recovery | 300 mV | 167 mV | **no value** | 195 mV | recov |
+| Peak kickback at a tap | 1.5 mV | 0.30 mV | 0.26 mV | 0.35 mV | kick |
+| Power at 800 MS/s | 5 mW | **7.33 mW** | | | conv |
+| Power-down current | 2 uA | | | **2.60 uA** | pdn |
+| First correct conversion after PD release | 20 ns | 5.95 ns | **no value** | 4.7 ns | wake |
 | Bias settling after PD release, to 1 % | | 5.8 ns | 5.2 ns | 5.7 ns | bias |
-| Trim reach, smaller direction, 20 seeds | 30 mV | **-3.3 to 74.3 mV** | **no value** | | trim |
-| Untrimmed offset within reach, margin | 0 mV | 7.2 to 79.2 mV | **no value** | | trim |
-| Residual offset after the trim search | 3 mV | **1.3 to 3.8 mV** | **no value** | | trim |
-| Untrimmed offset, largest of slices 1, 4 and 7 | | 0.03 to 47.8 mV | no value | | trim |
-| Largest trim step measured | | 3.5 to 67.1 mV | no value | | trim |
+| Trim reach, smaller direction, 20 seeds | 30 mV | 43.2 to 67.7 mV | **no value** | | trim |
+| Untrimmed offset within reach, margin | 0 mV | **-0.8** to 57.7 mV | **no value** | | trim |
+| Residual offset after the trim search | 3 mV | 0.8 to 2.9 mV | **no value** | | trim |
+| Untrimmed offset, largest of slices 1, 4 and 7 | | 15.5 to 55.9 mV | no value | | trim |
+| Largest trim step measured | | 2.5 to 4.8 mV | no value | | trim |
 
 Figures in bold miss their limit and stand in signoff/pending with their cause; "no value" means
-that the bench's threshold search failed at that corner, which counts as a miss. The stretch row
-at 1 GS/s gave 32 wrong samples (fast, typical). The block powers at typical are 5.44 mW for the
-slices, 1.45 mW for the clock generator, 0.25 mW for the bias and droop blocks and 0.04 mW from the
-references, and the power-down current at fast is 2.31 uA in the slices, 0.41 uA in the clock
-generator and 0.08 uA in the bias (conv, pdn). The ladder's tap errors are -0.07 mV on every tap.
+that the bench's threshold search failed at that corner, which counts as a miss. Over the 60
+slices of the 20 typical seeds the untrimmed offset has a sigma of 22.3 mV (largest 55.9 mV) and
+the trimmed one 1.57 mV (largest 2.9 mV), taken from the trim bench's log of each seed. The
+stretch row at 1 GS/s gave 21 wrong samples (fast, typical). The block powers at typical are 5.55
+mW for the slices, 1.48 mW for the clock generator, 0.25 mW for the bias and droop blocks and 0.04
+mW from the references, and the power-down current at fast is 2.11 uA in the slices, 0.41 uA in
+the clock generator and 0.08 uA in the bias (conv, pdn). The ladder's tap errors are -0.07 mV on
+every tap.
 
-Two causes account for most of the misses. At slow the latch is released about 520 ps after the
-clock edge and needs another 530 to 620 ps to resolve a few millivolts, which is after w closes, so
-decisions near a threshold carry the previous one; the threshold searches of recov, wake and trim
-then fail at slow. At typical the slice still carries some of the conversion before into a
-decision: recovery is never valid, four steps land 6 to 8 mV beyond the outer thresholds, and some
-trim searches are thrown off (one seed's reach is negative, four residuals exceed 3 mV). The trim
-itself works at typical: on 20 seeds the reach is 30 to 74 mV on all but that one seed and the
-margin of the untrimmed offset is positive on every seed. The largest step that the bench measures
-(codes 0 to 1 and 15 to 16) is not usable yet: the same memory puts single steps at up to 67 mV,
-where the threshold bench without mismatch found 1.7 to 2.1 mV. doc/failures.rst records the attempts.
-The crossings of the corners (`make crossings`, doc/crossings.rst) were re-run on the present
-netlists. Bias start-up and kickback hold at all four cases. Power-down current misses with fast
+The slow corner accounts for most of the misses. There the latch is released about 500 ps after
+the clock edge and needs another 530 to 620 ps to resolve a few millivolts, which is after w
+closes, so decisions near a threshold carry the previous one and the threshold searches of recov,
+wake and trim fail. At typical the trim rows hold on 20 seeds but one: seed 16 puts slice 1 55.9
+mV off, 0.8 mV beyond the reach of its bank. The smaller trim unit that brought every residual
+under 3 mV cost that margin (doc/failures.rst, Trim step above the residual). The crossings of the
+corners (`make crossings`, doc/crossings.rst) were run on the slice before the nine-cmim trim
+banks. Bias start-up and kickback hold at all four cases. Power-down current misses with fast
 devices at 1.08 V and 100 C (2.26 uA, most of it slice leakage), and recovery misses at both
 slow-device cases, for the slow latch, and with fast devices at 1.08 V and 100 C, where three of
-six readouts keep the sign of the conversion before. The model and the trim logic are not built yet.
+six readouts keep the sign of the conversion before. The model and the trim logic are not built
+yet.
 
-The whole CI took 51 minutes on 8 cores and 320 CPU minutes (the bench times it prints),
-against a budget of 150 CPU minutes: the 40 trim runs take 7 to 10 minutes each at typical.
+The whole CI took 23 minutes on 8 cores and 124 CPU minutes (the bench times it prints, 7267 s
+for signoff/mazrik.toml and 172 s for signoff/slice.toml): the 20 trim runs at typical take 176 to
+210 s each, the 20 at slow about 30 s each until their search fails.
 
 ![Ramp conversion at typical](doc/ramp.png)
 
