@@ -144,7 +144,7 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
        typical, and the trim bench (typical, 20 seeds, schematic, CI run) found untrimmed
        offsets of up to 55.9 mV on slices 1, 4 and 7, a sigma of 22.3 mV over the 60 slices. A scratch run with the kit's draws on the latch alone
        gave about 10 mV at typical, so the latch still dominates. The offset budget of the present
-       slice gives a total sigma of 22.5, 18.9 and 22.1 mV at typical on slices 1, 4 and 7, led
+       slice gives a total sigma of 22.5, 18.8 and 22.0 mV at typical on slices 1, 4 and 7, led
        by the latch PMOS, the latch NMOS and the latch reset devices (budget, typical,
        schematic); at slow the budget bench stops in its second batch of draws (doc/failures.rst,
        Offset probes at slow on the present slice).
@@ -174,7 +174,7 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
      - The offset total is per slice, with its own slope ratio and the body coefficient at slow.
      - serious
      - Not closed: the offset budget gives each slice's total, and at typical three sigma of
-       the largest is 67.6 mV and 1.3 times 2.7 sigma, the reach that the plan asks, 79.1 mV
+       the largest is 67.4 mV and 1.3 times 2.7 sigma, the reach that the plan asks, 78.8 mV
        (budget, typical, schematic), against a measured reach of 43.2 to 67.7 mV on 20 seeds
        with nine cmim a trim bit (trim, typical, schematic, CI run), where one slice's offset
        exceeds its reach by 0.8 mV. At slow neither bench gives a figure.

@@ -1104,6 +1104,6 @@ Offset probes at slow on the present slice
    first batch of draws at slow, then stopped in the second, where the draws that had moved a
    threshold by more than 1 mV are taken again at a smaller share: for one of them no instant was
    left where the latch difference was linear and its gain from the input at least 2 (budget,
-   slow, schematic). The run was not analysed further. Not mended: the slow corner of the offset
-   budget is empty and says why, and the typical one gives 22.5, 18.9 and 22.1 mV on slices 1, 4
-   and 7 (budget, typical, schematic).
+   slow, schematic). It stopped alike with nine cmim a trim bit. The run was not analysed
+   further. Not mended: the slow corner of the offset budget is empty and says why, and the
+   typical one gives 22.5, 18.8 and 22.0 mV on slices 1, 4 and 7 (budget, typical, schematic).

@@ -297,10 +297,8 @@ if {!$found} {
 }
 lappend lines "Trim" "----" ""
 lappend lines \
-    "The budget ran on the slice with six cmim in series a trim bit and the trim bench on the" \
-    "slice with nine; the banks are not among the budget's groups, but their load on the wells" \
-    "changed, and the budget was not run again. On 20 mismatch seeds (trim of" \
-    "signoff/mazrik.toml, typical, schematic, CI run) it measured a reach of 43.2 to 67.7 mV in" \
+    "On 20 mismatch seeds of the same slice (trim of signoff/mazrik.toml, typical, schematic, CI" \
+    "run) the trim bench measured a reach of 43.2 to 67.7 mV in" \
     "the smaller direction, a margin of -0.8 to 57.7 mV between the reach on the offset's side" \
     "and the untrimmed offset, untrimmed offsets of up to 55.9 mV on slices 1, 4 and 7, and a" \
     "largest step (codes 0 to 1 and 15 to 16 of each bank) of 2.5 to 4.8 mV. At slow it found no" \
@@ -315,8 +313,7 @@ lappend lines \
     "The largest total above gives [join $readings { and }];" \
     "1.3 times 2.7 sigma is the reach that the plan asks of the trim, and the specification's" \
     "reach is at least 30 mV either way. The measured step stands against the specification's residual offset of" \
-    "3 mV. These comparisons join runs of two slices and are no substitute for the trim bench's own" \
-    "rows." ""
+    "3 mV. These comparisons join two runs and are no substitute for the trim bench's own rows." ""
 set f [open $out w]
 puts $f [join $lines \n]
 close $f
