@@ -393,7 +393,7 @@ proc bench::plan_round {jobs names targets} {
 }
 
 # Thresholds of a finished job; a slice searched again over the wide range is reported.
-proc bench::found {jobs name {labels {}}} {
+proc bench::found {jobs name {labels {}} {sign 0}} {
     set state [dict get $jobs $name state]
     set i 0
     foreach widened [search::widened $state] {
@@ -403,7 +403,7 @@ proc bench::found {jobs name {labels {}}} {
         }
         incr i
     }
-    if {[catch {search::result $state} result]} {
+    if {[catch {search::result $state $sign} result]} {
         if {[llength $labels] && [regexp {threshold (\d+) outside} $result -> index]} {
             set result "slice [lindex $labels $index], $name: $result"
         }
@@ -420,19 +420,11 @@ proc bench::found_beyond {jobs name labels sign} {
     set state [dict get $jobs $name state]
     set sides [search::beyond_side $state]
     set edges [dict get $state [expr {$sign > 0 ? "wide_highs" : "wide_lows"}]]
-    set i 0
     foreach side $sides edge $edges label $labels {
         if {$side == $sign} {
             puts [format "# slice %s, %s: threshold beyond the wide range, taken as its edge %.1f mV" \
                 $label $name [expr {1e3 * $edge}]]
-            set state [search::put $state outside $i 0]
-            set state [search::put $state lows $i $edge]
-            set state [search::put $state highs $i $edge]
-            set state [search::put $state verified_low $i 1]
-            set state [search::put $state verified_high $i 1]
         }
-        incr i
     }
-    dict set jobs $name state $state
-    list [found $jobs $name $labels] [lmap side $sides {expr {$side == $sign}}]
+    list [found $jobs $name $labels $sign] [lmap side $sides {expr {$side == $sign}}]
 }

@@ -125,18 +125,23 @@ proc search::feed {state bits} {
     return $state
 }
 
-# The thresholds of a finished search; one outside every range searched fails.
-proc search::result {state} {
+# The thresholds of a finished search; one outside every range searched fails. With sign 1 (or
+# -1), a threshold above (or below) the wide range is given as that range's edge instead.
+proc search::result {state {sign 0}} {
     if {[llength [probe $state]]} {
         error "search: the search has not finished"
     }
     set result {}
     set i 0
-    foreach low [dict get $state lows] high [dict get $state highs] outside [dict get $state outside] {
-        if {$outside} {
+    foreach low [dict get $state lows] high [dict get $state highs] side [beyond_side $state] \
+        wide_low [dict get $state wide_lows] wide_high [dict get $state wide_highs] {
+        if {$side != 0 && $side == $sign} {
+            lappend result [expr {$sign > 0 ? $wide_high : $wide_low}]
+        } elseif {[lindex [dict get $state outside] $i]} {
             error "search: threshold $i outside the range searched ($low to $high)"
+        } else {
+            lappend result [expr {0.5 * ($low + $high)}]
         }
-        lappend result [expr {0.5 * ($low + $high)}]
         incr i
     }
     return $result
