@@ -37,22 +37,33 @@ the specification's.
 | Deepest well droop, whole flash | 300 mV | 176 mV | 163 mV | 186 mV | steps |
 | Recovery, 1 mV after 200 mV, slices 1, 4, 7 | 1.25 ns | 1.026 ns | **no value** | 0.867 ns | recov |
 | Deepest well droop, recovery | 300 mV | 167 mV | **no value** | 195 mV | recov |
-| Peak kickback at a tap | 1.5 mV | 0.30 mV | 0.26 mV | 0.35 mV | kick |
+| Peak kickback at a tap, steady state from the ninth conversion after the clock starts | 1.5 mV | 0.30 mV | 0.26 mV | 0.35 mV | kick |
 | Power at 800 MS/s | 5 mW | **7.33 mW** | | | conv |
 | Power-down current | 2 uA | | | **2.60 uA** | pdn |
-| First correct conversion after PD release | 20 ns | 5.95 ns | **no value** | 4.7 ns | wake |
+| First correct conversion after PD release, 0.3 ns after a CLK rising edge | 20 ns | 5.95 ns | **no value** | 4.7 ns | wake |
 | Bias settling after PD release, to 1 % | | 5.8 ns | 5.2 ns | 5.7 ns | bias |
-| Trim reach, smaller direction, 20 seeds | 30 mV | 43.2 to 67.7 mV | **no value** | | trim |
-| Untrimmed offset within reach, margin | 0 mV | **-0.8** to 57.7 mV | **no value** | | trim |
-| Residual offset after the trim search | 3 mV | 0.8 to 2.9 mV | **no value** | | trim |
+| Trim reach, smaller direction, slices 1, 4 and 7, 20 seeds | 30 mV | 43.2 to 67.7 mV | **no value** | | trim |
+| Untrimmed offset within reach, margin, slices 1, 4 and 7 | 0 mV | **-0.8** to 57.7 mV | **no value** | | trim |
+| Residual offset after the trim search, slices 1, 4 and 7 | 3 mV | 0.8 to 2.9 mV | **no value** | | trim |
 | Untrimmed offset, largest of slices 1, 4 and 7 | | 15.5 to 55.9 mV | no value | | trim |
-| Largest trim step measured | | 2.5 to 4.8 mV | no value | | trim |
+| Largest trim step measured, slices 1, 4 and 7 | | 2.5 to 4.8 mV | no value | | trim |
 
 Figures in bold miss their limit and stand in signoff/pending with their cause; "no value" means
-that the bench's threshold search failed at that corner, which counts as a miss. Over the 60
-slices of the 20 typical seeds the untrimmed offset has a sigma of 22.3 mV (largest 55.9 mV) and
-the trimmed one 1.57 mV (largest 2.9 mV), taken from the trim bench's log of each seed. The
-stretch row at 1 GS/s gave 21 wrong samples (fast, typical). The block powers at typical are 5.55
+that the bench's threshold search failed at that corner, which counts as a miss. The trim bench
+runs slices 1, 4 and 7 of each seed, so the trim rows are those of three slices, not of the whole
+flash. A slice whose untrimmed offset lies beyond its bank's reach keeps more than 3 mV after the
+trim search, so the residual row misses wherever the within-reach row misses by more than 3 mV.
+Over slices 1, 4 and 7 of the 20 typical seeds (60 slices) the untrimmed offset has a sigma of
+22.3 mV (largest 55.9 mV) and the trimmed one 1.57 mV (largest 2.9 mV), taken from the trim
+bench's log of each seed.
+
+The kickback figure is the steady state. The kick bench reads the taps from the ninth conversion
+after the clock starts, and the first conversions after a clock start, which kick more, are not
+in it. The kickback stretch row of 0.8 mV is therefore met in the steady state only. The wake
+bench releases PD 0.3 ns after a CLK rising edge. The first conversion starts on a whole clock
+edge, so a release at another phase moves the wake-up time by up to one clock period (1.25 ns).
+
+The stretch row at 1 GS/s gave 21 wrong samples (fast, typical). The block powers at typical are 5.55
 mW for the slices, 1.48 mW for the clock generator, 0.25 mW for the bias and droop blocks and 0.04
 mW from the references, and the power-down current at fast is 2.11 uA in the slices, 0.41 uA in
 the clock generator and 0.08 uA in the bias (conv, pdn). The ladder's tap errors are -0.07 mV on
