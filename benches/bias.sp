@@ -60,9 +60,11 @@ xtail_wake_14 drain_wake nbias_wake 0 0 sg13_lv_nmos w=8u l=1u ng=8
 vdrain_slow drain_slow 0 0.5
 vdrain_fast drain_fast 0 0.5
 vdrain_wake drain_wake 0 0.5
-xwire_slow nbias_slow 0 cparasitic c=30f
-xwire_fast nbias_fast 0 cparasitic c=30f
-xwire_wake nbias_wake 0 cparasitic c=30f
+
+* NBIAS WIRE, THE TOP LEVEL'S ESTIMATE
+xwire_slow nbias_slow 0 cparasitic c=161f
+xwire_fast nbias_fast 0 cparasitic c=161f
+xwire_wake nbias_wake 0 cparasitic c=161f
 
 .save i(vdrain_slow) i(vdrain_fast) i(vdrain_wake)
 .tran 0.2n 14u

@@ -32,20 +32,23 @@ xs6 vip vin t6 t2 nbias wbias pd rst evalb w preb ta6_0 ta6_1 ta6_2 ta6_3 ta6_4 
 xs7 vip vin t7 t1 nbias wbias pd rst evalb w preb ta7_0 ta7_1 ta7_2 ta7_3 ta7_4 tb7_0 tb7_1 tb7_2 tb7_3 tb7_4 therm7 vdda vss mazrik_slice
 
 * ESTIMATED WIRING
-* phase nets run along seven slices of about 25 um pitch
-xcw_rst rst vss cparasitic c=25f
-xcw_evalb evalb vss cparasitic c=25f
-xcw_w w vss cparasitic c=25f
-xcw_preb preb vss cparasitic c=25f
-xcw_nbias nbias vss cparasitic c=30f
-xcw_wbias wbias vss cparasitic c=30f
-xcw_vip vip vss cparasitic c=20f
-xcw_vin vin vss cparasitic c=20f
-xcw_t1 t1 vss cparasitic c=8f
-xcw_t2 t2 vss cparasitic c=8f
-xcw_t3 t3 vss cparasitic c=8f
-xcw_t4 t4 vss cparasitic c=12f
-xcw_t5 t5 vss cparasitic c=8f
-xcw_t6 t6 vss cparasitic c=8f
-xcw_t7 t7 vss cparasitic c=8f
+* The slices stand in a column at their 164.1 um height, 1149 um in all, with the clock generator,
+* bias, droop, input switch and ladder in a strip beside slice 4. A net that reaches every slice runs
+* the column's height, and tap j runs between slices j and 8 - j, on Metal3 at 0.14 fF per um. The
+* wire resistance, about 100 ohm on a 1 um line of that length, adds under 10 ps and is left out.
+xcw_rst rst vss cparasitic c=161f
+xcw_evalb evalb vss cparasitic c=161f
+xcw_w w vss cparasitic c=161f
+xcw_preb preb vss cparasitic c=161f
+xcw_nbias nbias vss cparasitic c=161f
+xcw_wbias wbias vss cparasitic c=161f
+xcw_vip vip vss cparasitic c=161f
+xcw_vin vin vss cparasitic c=161f
+xcw_t1 t1 vss cparasitic c=138f ; 985 um, slices 1 to 7
+xcw_t2 t2 vss cparasitic c=92f  ; 656 um, slices 2 to 6
+xcw_t3 t3 vss cparasitic c=46f  ; 328 um, slices 3 to 5
+xcw_t4 t4 vss cparasitic c=23f  ; 164 um, within slice 4
+xcw_t5 t5 vss cparasitic c=46f
+xcw_t6 t6 vss cparasitic c=92f
+xcw_t7 t7 vss cparasitic c=138f
 .ends mazrik_flash3

@@ -1,10 +1,10 @@
 * THE FOUR ABSENT SLICES
-* Their gate charge and the wire of the whole flash load the phases (a slice takes about 65 fF on preb,
-* 17 fF on rst, 17 fF on evalb and 7 fF on w), and their tail gates load nbias and wbias.
-xcw_rst rst 0 cparasitic c=93f
-xcw_evalb evalb 0 cparasitic c=95f
-xcw_w w 0 cparasitic c=53f
-xcw_preb preb 0 cparasitic c=287f
+* Their gate charge and the top level's 161 fF of wire load the phases (a slice takes about 65 fF on
+* preb, 17 fF on rst, 17 fF on evalb and 7 fF on w), and their tail gates load nbias and wbias.
+xcw_rst rst 0 cparasitic c=229f
+xcw_evalb evalb 0 cparasitic c=231f
+xcw_w w 0 cparasitic c=189f
+xcw_preb preb 0 cparasitic c=423f
 xan1 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
 xan2 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8
 xan3 0 nbias 0 0 sg13_lv_nmos w=8u l=1u ng=8

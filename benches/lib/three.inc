@@ -42,8 +42,8 @@ vtb1_2 tb1_2 0 pwl(0 0 1 0)
 vtb1_3 tb1_3 0 pwl(0 0 1 0)
 vtb1_4 tb1_4 0 pwl(0 0 1 0)
 cload1 therm1 0 10f
-xcw_vip1 vip1 0 cparasitic c=20f
-xcw_vin1 vin1 0 cparasitic c=20f
+xcw_vip1 vip1 0 cparasitic c=161f
+xcw_vin1 vin1 0 cparasitic c=161f
 
 * SLICE 4, OWN INPUT FROM 50 OHM
 vcm_p4 inp4_cm 0 {vcm}
@@ -65,8 +65,8 @@ vtb4_2 tb4_2 0 pwl(0 0 1 0)
 vtb4_3 tb4_3 0 pwl(0 0 1 0)
 vtb4_4 tb4_4 0 pwl(0 0 1 0)
 cload4 therm4 0 10f
-xcw_vip4 vip4 0 cparasitic c=20f
-xcw_vin4 vin4 0 cparasitic c=20f
+xcw_vip4 vip4 0 cparasitic c=161f
+xcw_vin4 vin4 0 cparasitic c=161f
 
 * SLICE 7, OWN INPUT FROM 50 OHM
 vcm_p7 inp7_cm 0 {vcm}
@@ -88,17 +88,18 @@ vtb7_2 tb7_2 0 pwl(0 0 1 0)
 vtb7_3 tb7_3 0 pwl(0 0 1 0)
 vtb7_4 tb7_4 0 pwl(0 0 1 0)
 cload7 therm7 0 10f
-xcw_vip7 vip7 0 cparasitic c=20f
-xcw_vin7 vin7 0 cparasitic c=20f
+xcw_vip7 vip7 0 cparasitic c=161f
+xcw_vin7 vin7 0 cparasitic c=161f
 
 * WIRING AND THE FOUR ABSENT SLICES
+* The wire estimates are the top level's.
 .include absent.inc
-xcw_nbias nbias 0 cparasitic c=30f
-xcw_wbias wbias 0 cparasitic c=30f
-xcw_t1 t1 0 cparasitic c=10f
-xcw_t2 t2 0 cparasitic c=10f
-xcw_t3 t3 0 cparasitic c=10f
-xcw_t4 t4 0 cparasitic c=10f
-xcw_t5 t5 0 cparasitic c=10f
-xcw_t6 t6 0 cparasitic c=10f
-xcw_t7 t7 0 cparasitic c=10f
+xcw_nbias nbias 0 cparasitic c=161f
+xcw_wbias wbias 0 cparasitic c=161f
+xcw_t1 t1 0 cparasitic c=138f
+xcw_t2 t2 0 cparasitic c=92f
+xcw_t3 t3 0 cparasitic c=46f
+xcw_t4 t4 0 cparasitic c=23f
+xcw_t5 t5 0 cparasitic c=46f
+xcw_t6 t6 0 cparasitic c=92f
+xcw_t7 t7 0 cparasitic c=138f
