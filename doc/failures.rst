@@ -540,6 +540,57 @@ Clock power above 1 mW
    and preb 0.83 mW for 0.61 mW. The rest is the drain and gate charge of drivers sized for
    the edges and for the order of rst and preb, and the two timing chains. Open.
 
+Clock generator for the wiring of the drawn slices
+--------------------------------------------------
+
+The phase nets were first estimated for seven slices at about 25 um pitch. The drawn slice is
+206.1 x 164.1 um, so the top level now places the slices in a column and gives each phase net
+161 fF of wiring. Scratch runs below are of the clock generator alone on the phase loads of the
+clkgen bench, or transients of the steps bench with the slices' inner nets saved.
+
+Phase drivers sized for 25 fF of wiring
+   With 161 fF on each phase net and the clock generator as it was, 107 of 128 steps were wrong
+   at typical and the deepest well fell only 51 mV (steps, typical, schematic). rst peaked at
+   0.78 V at typical and 0.59 V at slow and lasted 84 ps instead of 151 ps at typical, and w
+   did not reach VDD/2 at typical or slow (clkgen, schematic, on the new loads). The wells
+   barely integrated. The rst, evalb, w and preb drivers and the stages ahead of them were
+   widened for the new loads.
+
+rst_end_n short of the rail at slow
+   With the rst driver doubled, the 1.5 and 3 um stacked pull-up of rst_end_n no longer charged
+   its 40 um of gate within the period at slow. It was at 0.78 V at the next CLK edge and rst
+   gave a 0.77 V runt (scratch, slow). The pull-up, the pull-down and the sense inverter ahead of
+   them were widened.
+
+r1 and n1 not back within half a period at slow
+   With the w pull-up three times wider, r1 did not fall through its 3 um pull-down stack while
+   CLK was high at slow, so w never rose, and the 0.8 um pull-up of n1 recharged it only to
+   0.99 V (scratch, slow). Both were widened, and the long-channel n1 pull-down with them, so
+   that w ends 30 to 50 ps later than before and the precharge keeps 270 ps at slow (clkgen,
+   schematic).
+
+Typical transistors at the low supply
+   The three corners pair 1.08 V only with slow transistors. With typical transistors at 1.08 V
+   and 27 C, 22 of 128 steps were wrong (steps, schematic, with 25 fF on each phase net). In a
+   transient of the same run, slice 1 with its input 15 mV below threshold saw rst rise 117 ps
+   after the CLK edge and evalk only 247 ps after it, because rst and the local gates switched
+   slowly at the low supply. The latch was released at 418 ps and its outputs parted by VDD/2 at
+   811 ps. w rose at 739 ps but reached only 0.87 V before it closed at 891 ps, so the interface
+   node fell to 0.55 V and the readout kept the previous bit. With the drivers widened for the
+   wiring, rst rises at 91 ps, evalk at 197 ps and the latch is released at 372 ps, the same
+   outputs part at 765 ps, and w reaches 1.09 V and stays high until 943 ps (scratch transient,
+   same input). The steps bench gives no wrong step at 27 C or at -20 C (steps, typical
+   transistors, 1.08 V, schematic), and these two cases are now a row of signoff/mazrik.toml.
+   At slow (ss) the latch still decides after w closes (steps_every_corner).
+
+Power-down current of the wider drivers
+   The widened drivers raised the clock generator's power-down current from 0.40 to 0.87 uA at
+   fast (clock generator alone in power-down with the clock running, fast, scratch deck): the
+   rst driver 0.18 uA, the w pull-up 0.13 uA, the preb pull-up 0.06 uA and the rest 0.10 uA.
+   The three headers and the rst_end_n pull-up, which are off in power-down, were drawn at
+   L = 0.2 um, and the w pull-up at 40 um rather than 60 um, which gives 0.70 uA (same deck) and
+   0.71 uA in the whole flash (pdn, fast, schematic). Open (power_down_current).
+
 Kickback
 --------
 
