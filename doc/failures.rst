@@ -583,6 +583,15 @@ Typical transistors at the low supply
    transistors, 1.08 V, schematic), and these two cases are now a row of signoff/mazrik.toml.
    At slow (ss) the latch still decides after w closes (steps_every_corner).
 
+Input settling on the longer input wiring
+   The input lines now carry 161 fF of wiring each instead of 20 fF. At slow the differential
+   input at the slices settles with a time constant of about 95 ps (10 % of a 94 to 157 mV
+   step left after 218 to 233 ps, 1 % after 447 to 518 ps), against the 80 ps of Mazrik
+   architecture (Budgets) and the 64 ps that the input switch was sized for. The input at the
+   slices is still 0.3 to 0.7 mV from its final value 800 ps after the step, about when the
+   integration starts (scratch transient of the steps bench, slow). That lies well inside the
+   10 mV guard band, so the switch was kept.
+
 Power-down current of the wider drivers
    The widened drivers raised the clock generator's power-down current from 0.40 to 0.87 uA at
    fast (clock generator alone in power-down with the clock running, fast, scratch deck): the

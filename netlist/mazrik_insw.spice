@@ -8,7 +8,7 @@ xpdn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * Each PMOS well is tied to its own input rather than to vdd. At ss, -20 C and 1.08 V the NMOS
 * is off above 0.6 V and a PMOS with 0.3 to 0.5 V of back bias barely conducts at 0.6 V, so the
 * PMOS carries the signal and must see no back bias.
-xgp inp pd vip inp sg13_lv_pmos w=64u l=0.13u ng=16     ; 64 ps time constant at 0.6 V, slow, 50 ohm source and 125 fF
+xgp inp pd vip inp sg13_lv_pmos w=64u l=0.13u ng=16     ; about 95 ps time constant at slow with the 50 ohm source and the top level's wiring
 xgn inp pdb vip vss sg13_lv_nmos w=2u l=0.13u ng=1      ; helps near 0.6 V at typical and fast, 6 nA leakage in PD at fast
 xgpn inn pd vin inn sg13_lv_pmos w=64u l=0.13u ng=16
 xgnn inn pdb vin vss sg13_lv_nmos w=2u l=0.13u ng=1
