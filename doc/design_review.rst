@@ -31,8 +31,8 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
        current.
      - serious
      - Each slice stops steering once its latch has left reset and decided (local eval is
-       NOR(outp, outn, evalb)); EVAL ends on the CLK falling edge. The deepest well is 177 mV
-       at slow in recov and 175 mV at slow over all fourteen wells in steps.
+       NOR(outp, outn, evalb)); EVAL ends on the CLK falling edge. The deepest of all fourteen
+       wells in steps is 181, 209 and 195 mV at typical, slow and fast (steps, schematic).
      - ``recov.well_droop_mv`` (slices 1, 4, 7) and ``steps.well_droop_mv`` (all fourteen wells)
        at every corner
    * - R3
@@ -73,8 +73,10 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
        estimate.
      - serious
      - Steering cascodes between the pairs and the wells, and 1.7 pF of tap decoupling, the most
-       that wake-up allows. Open: 2.84 mV at typical and 3.24 mV at fast, because both steering
-       switches are nearly off when local eval ends (doc/failures.rst).
+       that wake-up allows. The cascodes left both steering switches nearly off when local eval
+       ended (2.84 mV at typical, doc/failures.rst). The static preamplifier of revision 3 now
+       isolates the taps: 0.30, 0.26 and 0.36 mV at typical, slow and fast in the steady state
+       (kick, schematic).
      - ``kick.tap_mv`` with seven slices on the ladder
    * - R9
      - A PD switch at each ladder end adds a gain error on slices 1 and 7, and an NMOS at VREFN
@@ -88,9 +90,9 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
        next edge; the plan did not say from which instant the figure counts.
      - serious
      - The figure counts from the CLK rising edge that starts the comparison to the THERM level
-       that stays valid through the capture edge. 1.09 ns at typical and 0.96 ns at fast; open at
-       slow, where the regeneration time constant is about 60 ps against 35 ps and the slices
-       do not resolve 1 mV (doc/failures.rst).
+       that stays valid through the capture edge. 0.965 ns at typical and 0.851 ns at fast (recov,
+       schematic); open at slow, where the regeneration time constant is about 60 ps against
+       35 ps and the slices do not resolve 1 mV (doc/failures.rst).
      - ``recov.valid_ns`` on slices 1, 4 and 7 at every corner
    * - R11
      - nbias drives fourteen tail gates, about 1.3 pF; a 0.1 mW bias slews it in 10 ns or more
@@ -98,9 +100,9 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
      - serious
      - A wake-up boost drives nbias on PD release and is cut at 0.8 of the core's present
        current; the wake input sits 2 mV beyond each slice's own threshold. With fourteen tail
-       units of w=8u l=1u ng=8 on nbias it settles in 5.8 ns at typical, 5.2 ns at slow and
-       5.7 ns at fast (bias); the first correct conversion came 4.7 ns after release at typical
-       and fast (wake, before the bias was resized).
+       units of w=8u l=1u ng=8 and 161 fF of wiring on nbias it settles in 7.1 ns at typical,
+       8.3 ns at slow and 6.3 ns at fast (bias, schematic); the first correct conversion comes
+       4.7 ns after release at typical and fast (wake, schematic).
      - ``bias.settle_ns``, ``bias.started``, ``wake.first_ns``
    * - R12
      - In PD floating interface nodes drift at ff, 100 C until the static inverters draw tens of
@@ -110,7 +112,7 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
        the interface is precharged and the wells are at VDD. The present slice resets its latch
        locally while preb is low, so its latch stays in reset in PD. The PD current is taken from the operating point in PD, after 2 us and
        with the clock running for the last 60 ns, each supply's charge integrated in the deck:
-       2.74 uA at fast, open (slices 2.24 uA, clock generator 0.43 uA, bias 0.06 uA).
+       2.90 uA at fast, open (slices 2.11 uA, clock generator 0.71 uA, bias 0.08 uA).
      - ``pdn.current_ua`` at fast
    * - R13
      - The readout keeps its code in PD, so a wake bench whose input did not change reads 0 ns
@@ -155,8 +157,8 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
      - Sized on the latch-only bench at slow with all four draws: 61.8 ps at slow and 36.9 ps at
        typical, 72 ps at slow with the wells 200 mV above VDD, where the release lift puts them.
        With the preamplifier outputs and the well-stage drains equalised between conversions,
-       recovery is 1.026 ns at typical and 0.867 ns at fast (recov, schematic). Not closed at
-       slow: released about 500 ps after the edge, the latch resolves 5 mV after w has closed,
+       recovery is 0.965 ns at typical and 0.851 ns at fast (recov, schematic). Not closed at
+       slow: released about 440 ps after the edge, the latch resolves 15 mV about when w closes,
        and the threshold searches of recov, wake and trim fail there. A footer held off after
        release made the latch slower and was dropped (doc/failures.rst).
      - ``make latch``; ``recov.valid_ns`` at slow
@@ -166,9 +168,8 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
      - Not closed. The release lift of the wells, not their droop, now sets the step, because a
        well with more capacitance rises less when the latch is released; bit 4 is drawn 0.2 um
        smaller. With six cmim in series a bit (1.05 fF unit) the trim bench measured a largest
-       step of 3.9 to 5.4 mV on 12 seeds; with nine (0.70 fF) 2.5 to 4.8 mV on 20 seeds, still
-       above 2.2 mV on most, but every residual is under 3 mV (trim, typical, schematic, CI
-       runs).
+       step of 3.9 to 5.4 mV on 12 seeds; with nine (0.70 fF) 2.9 to 6.9 mV on 20 seeds, above
+       2.2 mV on every seed, but every residual is under 3 mV (trim, typical, schematic).
      - ``trim.step_mv`` on slices 1, 4 and 7
    * - R18
      - The offset total is per slice, with its own slope ratio and the body coefficient at slow.
@@ -185,7 +186,7 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
      - serious
      - The steering is gone: the well-stage tail is switched and its bias is pulled low in PD,
        the preamplifier header is off and its outputs are pulled low. The slices' power is
-       printed per block. PD current is 2.60 uA at fast (pdn, schematic), 2.11 uA of it in the
+       printed per block. PD current is 2.90 uA at fast (pdn, schematic), 2.11 uA of it in the
        slices, where the latch header leaks most; a longer header cut it to 1.82 uA but cost
        recovery at typical. Not closed.
      - ``pdn.current_ua`` and its per-block figures; ``conv.power_mw`` and its per-block figures
@@ -198,9 +199,9 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
      - A well-stage current that follows the bias spreads the droop x0.61 to x1.77.
      - serious
      - The well-stage tail mirrors a diode fed through an rppd from VDD (mazrik_droop), and the
-       wells integrate only while CLK and rst are both high, a window of 250 ps at typical that
-       the clock generator stretches to 365 ps at slow while that current falls. Drain switches
-       cut the wells off when rst falls. A switched capacitor from the
+       wells integrate only while CLK and rst are both high, for 136 ps on slice 1 at typical and
+       182 ps at slow while that current falls (scratch transients of the steps bench). Drain
+       switches cut the wells off when rst falls. A switched capacitor from the
        clock was tried first and dropped because it has no DC operating point
        (doc/failures.rst).
      - ``steps.well_droop_mv`` and ``recov.well_droop_mv`` at every corner
@@ -214,14 +215,16 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
    * - R23
      - Two tails a slice double the nbias load, and the bias settled too late at slow.
      - serious
-     - Boost and cut re-sized for 14 tail units: nbias settles in 5.2 ns at slow. The wake
-       bench's threshold search fails at slow for the slow latch (R16).
+     - Boost and cut re-sized for 14 tail units: nbias settled in 5.2 ns at slow. With the
+       161 fF of nbias wiring that the drawn slices bring it takes 8.3 ns at slow, over the 8 ns
+       of the plan (doc/failures.rst). The wake bench's threshold search fails at slow for the
+       slow latch (R16).
      - ``bias.settle_ns``; ``wake.first_ns`` at every corner
    * - R24
      - The study's slice drew 581 uA at typical.
      - serious
-     - Not closed: 7.33 mW at typical (conv, schematic), the slices 5.55 mW and the clock
-       generator 1.48 mW. The well-stage current flows only during the integration window and
+     - Not closed: 8.61 mW at typical (conv, schematic), the slices 5.48 mW and the clock
+       generator 2.83 mW, whose four phase nets carry 1.36 pF with the drawn slices' wiring. The well-stage current flows only during the integration window and
        the wells lost their cmim, but the preamplifier's two tails a slice and the latch remain.
        Local gates widened for the extracted wiring took it to 8.72 mW and were not kept.
      - ``conv.power_mw`` and its per-block figures
@@ -264,3 +267,15 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
        conversions, set from a .noise estimate, and the logic bench adds that noise to the
        model.
      - pending: logic
+   * - S6
+     - Phase nets were estimated at 25 fF. Seven drawn slices in a column put 161 fF on each,
+       and 107 of 128 steps failed at typical.
+     - serious
+     - Estimate from the placement; phase drivers widened (doc/failures.rst).
+     - ``steps.errors``, ``conv.step_errors``
+   * - S7
+     - Typical transistors at 1.08 V: the latch decided after w opened and w reached 0.87 V, so
+       22 of 128 steps were wrong.
+     - serious
+     - Earlier, sharper rst and a full-swing w (S6).
+     - ``steps.errors`` at 1.08 V, 27 C and -20 C

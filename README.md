@@ -25,28 +25,31 @@ within tens of nanoseconds.
 ## Results
 
 Every figure below comes from the schematic netlists in netlist/, simulated by
-`signoff run signoff/mazrik.toml` on a clean clone (CI run of the slice with nine cmim a trim bit).
-Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C; fast is ff, 1.32 V, 100 C. The limits are
-the specification's.
+`signoff run signoff/mazrik.toml` on a clean clone (CI run with the clock generator sized for the
+wiring of the drawn slices). Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C; fast is ff,
+1.32 V, 100 C. The limits are the specification's. The top level places the seven slices in a
+column at their 164.1 um height and estimates the wiring from it: 161 fF on each phase, bias and
+input net, and 23 to 138 fF on the taps.
 
 | Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
 | Ramp, 256 samples at 800 MS/s, errors outside 5 mV | 0 | 0 | | | conv |
 | Random steps, 128 samples at 800 MS/s, errors outside 5 mV | 0 | 0 | | | conv |
-| Random steps, errors outside 10 mV | 0 | 0 | **117** | 0 | steps |
-| Deepest well droop, whole flash | 300 mV | 176 mV | 163 mV | 186 mV | steps |
-| Recovery, 1 mV after 200 mV, slices 1, 4, 7 | 1.25 ns | 1.026 ns | **no value** | 0.867 ns | recov |
-| Deepest well droop, recovery | 300 mV | 167 mV | **no value** | 195 mV | recov |
-| Peak kickback at a tap, steady state from the ninth conversion after the clock starts | 1.5 mV | 0.30 mV | 0.26 mV | 0.35 mV | kick |
-| Power at 800 MS/s | 5 mW | **7.33 mW** | | | conv |
-| Power-down current | 2 uA | | | **2.60 uA** | pdn |
-| First correct conversion after PD release, 0.3 ns after a CLK rising edge | 20 ns | 5.95 ns | **no value** | 4.7 ns | wake |
-| Bias settling after PD release, to 1 % | | 5.8 ns | 5.2 ns | 5.7 ns | bias |
-| Trim reach, smaller direction, slices 1, 4 and 7, 20 seeds | 30 mV | 43.2 to 67.7 mV | **no value** | | trim |
-| Untrimmed offset within reach, margin, slices 1, 4 and 7 | 0 mV | **-0.8** to 57.7 mV | **no value** | | trim |
-| Residual offset after the trim search, slices 1, 4 and 7 | 3 mV | 0.8 to 2.9 mV | **no value** | | trim |
-| Untrimmed offset, largest of slices 1, 4 and 7 | | 15.5 to 55.9 mV | no value | | trim |
-| Largest trim step measured, slices 1, 4 and 7 | | 2.5 to 4.8 mV | no value | | trim |
+| Random steps, errors outside 10 mV | 0 | 0 | **88** | 0 | steps |
+| Random steps, typical transistors at 1.08 V, 27 C and -20 C, errors outside 10 mV | 0 | 0 and 0 | | | steps |
+| Deepest well droop, whole flash | 300 mV | 181 mV | 209 mV | 195 mV | steps |
+| Recovery, 1 mV after 200 mV, slices 1, 4, 7 | 1.25 ns | 0.965 ns | **no value** | 0.851 ns | recov |
+| Deepest well droop, recovery | 300 mV | 169 mV | **no value** | 189 mV | recov |
+| Peak kickback at a tap, steady state from the ninth conversion after the clock starts | 1.5 mV | 0.30 mV | 0.26 mV | 0.36 mV | kick |
+| Power at 800 MS/s | 5 mW | **8.61 mW** | | | conv |
+| Power-down current | 2 uA | | | **2.90 uA** | pdn |
+| First correct conversion after PD release, 0.3 ns after a CLK rising edge | 20 ns | 4.7 ns | **no value** | 4.7 ns | wake |
+| Bias settling after PD release, to 1 % | | 7.1 ns | 8.3 ns | 6.3 ns | bias |
+| Trim reach, smaller direction, slices 1, 4 and 7, 20 seeds | 30 mV | 46.3 to 78.6 mV | **no value** | | trim |
+| Untrimmed offset within reach, margin, slices 1, 4 and 7 | 0 mV | 1.4 to 66.7 mV | **no value** | | trim |
+| Residual offset after the trim search, slices 1, 4 and 7 | 3 mV | 0.7 to 2.7 mV | **no value** | | trim |
+| Untrimmed offset, largest of slices 1, 4 and 7 | | 16.2 to 59.5 mV | no value | | trim |
+| Largest trim step measured, slices 1, 4 and 7 | | 2.9 to 6.9 mV | no value | | trim |
 
 Figures in bold miss their limit and stand in signoff/pending with their cause; "no value" means
 that the bench's threshold search failed at that corner, which counts as a miss. The trim bench
@@ -54,7 +57,7 @@ runs slices 1, 4 and 7 of each seed, so the trim rows are those of three slices,
 flash. A slice whose untrimmed offset lies beyond its bank's reach keeps more than 3 mV after the
 trim search, so the residual row misses wherever the within-reach row misses by more than 3 mV.
 Over slices 1, 4 and 7 of the 20 typical seeds (60 slices) the untrimmed offset has a sigma of
-22.3 mV (largest 55.9 mV) and the trimmed one 1.57 mV (largest 2.9 mV), taken from the trim
+24.3 mV (largest 59.5 mV) and the trimmed one 1.49 mV (largest 2.7 mV), taken from the trim
 bench's log of each seed.
 
 The kickback figure is the steady state. The kick bench reads the taps from the ninth conversion
@@ -63,24 +66,24 @@ in it. The kickback stretch row of 0.8 mV is therefore met in the steady state o
 bench releases PD 0.3 ns after a CLK rising edge. The first conversion starts on a whole clock
 edge, so a release at another phase moves the wake-up time by up to one clock period (1.25 ns).
 
-The stretch row at 1 GS/s gave 21 wrong samples (fast, typical). The block powers at typical are 5.55
-mW for the slices, 1.48 mW for the clock generator, 0.25 mW for the bias and droop blocks and 0.04
-mW from the references, and the power-down current at fast is 2.11 uA in the slices, 0.41 uA in
-the clock generator and 0.08 uA in the bias (conv, pdn). The ladder's tap errors are -0.07 mV on
+The stretch row at 1 GS/s gave no wrong sample (fast, typical). The block powers at typical are
+5.48 mW for the slices, 2.83 mW for the clock generator, 0.25 mW for the bias and droop blocks and
+0.04 mW from the references, and the power-down current at fast is 2.11 uA in the slices, 0.71 uA
+in the clock generator and 0.08 uA in the bias (conv, pdn). The four phase nets alone take
+C V^2 f = 1.56 mW at typical (1.36 pF with their wiring). The ladder's tap errors are -0.07 mV on
 every tap.
 
-The slow corner accounts for most of the misses. There the latch is released about 500 ps after
-the clock edge and needs another 530 to 620 ps to resolve a few millivolts, which is after w
-closes, so decisions near a threshold carry the previous one and the threshold searches of recov,
-wake and trim fail. At typical the trim rows hold on 20 seeds but one: seed 16 puts slice 1 55.9
-mV off, 0.8 mV beyond the reach of its bank. The smaller trim unit that brought every residual
-under 3 mV cost that margin (doc/failures.rst, Trim step above the residual). The crossings of the
-corners (`make crossings`, doc/crossings.rst) were run on the slice before the nine-cmim trim
-banks. Bias start-up and kickback hold at all four cases. Power-down current misses with fast
-devices at 1.08 V and 100 C (2.26 uA, most of it slice leakage), and recovery misses at both
-slow-device cases, for the slow latch, and with fast devices at 1.08 V and 100 C, where three of
-six readouts keep the sign of the conversion before. The model and the trim logic are not built
-yet.
+The slow corner accounts for most of the misses. There the latch is released about 440 ps after
+the clock edge and needs about 510 ps more to resolve an input 15 mV from a threshold, which is
+about when w closes (990 ps, scratch transient of the steps bench at slow), so decisions near a threshold carry the previous one and the
+threshold searches of recov, wake and trim fail. At typical the trim rows hold on all 20 seeds,
+the least margin being 1.4 mV on seed 16, where slice 1 is 59.5 mV off. With typical transistors
+at 1.08 V the flash converts at 27 C and at -20 C. The crossings of the corners (`make
+crossings`, doc/crossings.rst) hold bias start-up and kickback at all four cases. Power-down
+current misses with fast devices at 1.08 V and 100 C (2.53 uA, most of it slice leakage), and
+recovery misses at both slow-device cases, for the slow latch, and with fast devices at 1.08 V
+and 100 C, where two of six readouts keep the sign of the conversion before. The model and the
+trim logic are not built yet.
 
 The whole CI took 23 minutes on 8 cores and 124 CPU minutes (the bench times it prints, 7267 s
 for signoff/mazrik.toml and 172 s for signoff/slice.toml): the 20 trim runs at typical take 176 to
