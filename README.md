@@ -195,12 +195,14 @@ The slice measures 206.1 x 164.1 um (0.0338 mm2), from build/layout/mazrik_slice
 eq, da, op and on and the preamplifier header at L = 0.2 um.
 
 The whole-flash figures above are of the schematic slice. On the extraction the slice does not work
-yet: its recovery bench (signoff/slice.toml) finds no threshold for slice 1 at typical, and the same
-stop comes when the whole flash runs on the extraction (recov at typical, a scratch configuration
-with the slice's layout key). op and on settle too slowly on their wiring and the wells discharge
-a third as far as on the schematic, so the wells integrate about a sixth of the schematic's
-difference (doc/failures.rst, Well difference too small on the extraction). signoff/mazrik.toml
-therefore has no layout key for the slice yet, and signoff/pending says so.
+yet: its recovery bench (signoff/slice.toml) finds the thresholds of slices 1, 4 and 7 about 30 mV
+above their ideal values at typical and no readout valid within two periods at typical or fast. With
+the earlier clock generator the whole flash on the extraction stopped at its first threshold search
+(recov at typical, a scratch configuration with the slice's layout key). op and on settle too slowly
+on their wiring and the wells discharge a third as far as on the schematic, so the wells integrate
+about a sixth of the schematic's difference (doc/failures.rst, Well difference too small on the
+extraction). signoff/mazrik.toml therefore has no layout key for the slice yet, and signoff/pending
+says so.
 
     make layout       # build/layout/mazrik_slice.gds and its extracted netlist
     make drc          # the kit's KLayout deck, one thread
