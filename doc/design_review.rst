@@ -143,13 +143,12 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
        width draws average. The latch-only bench gives 14.2 mV of sigma in well difference at
        slow and 15.7 mV at typical (doc/failures.rst). The wells now integrate only until the
        latch is released, which raised the gain to the wells from 0.4 to 0.8 to about 1.2 at
-       typical, and the trim bench (typical, 20 seeds, schematic, CI run) found untrimmed
-       offsets of up to 55.9 mV on slices 1, 4 and 7, a sigma of 22.3 mV over the 60 slices. A scratch run with the kit's draws on the latch alone
-       gave about 10 mV at typical, so the latch still dominates. The offset budget of the present
-       slice gives a total sigma of 22.5, 18.8 and 22.0 mV at typical on slices 1, 4 and 7, led
-       by the latch PMOS, the latch NMOS and the latch reset devices (budget, typical,
-       schematic); at slow the budget bench stops in its second batch of draws (doc/failures.rst,
-       Offset probes at slow on the present slice).
+       typical, and the trim bench (typical, 20 seeds, schematic) found untrimmed offsets of up
+       to 59.5 mV on slices 1, 4 and 7, a sigma of 24.3 mV over the 60 slices. A scratch run
+       with the kit's draws on the latch alone gave about 10 mV at typical, so the latch still
+       dominates. The offset budget of the present slice gives a total sigma of 24.2, 20.2 and
+       23.7 mV at typical and 30.0, 23.0 and 40.1 mV at slow on slices 1, 4 and 7, led by the
+       latch PMOS, the latch NMOS and the latch reset devices (budget, schematic).
      - ``trim`` rows on 20 seeds, typical and slow; ``make latch``; ``make offset-budget``
    * - R16
      - Latch sizes that hold the offset budget regenerate with 92 to 96 ps at slow against 35 ps.
@@ -175,10 +174,11 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
      - The offset total is per slice, with its own slope ratio and the body coefficient at slow.
      - serious
      - Not closed: the offset budget gives each slice's total, and at typical three sigma of
-       the largest is 67.4 mV and 1.3 times 2.7 sigma, the reach that the plan asks, 78.8 mV
-       (budget, typical, schematic), against a measured reach of 43.2 to 67.7 mV on 20 seeds
-       with nine cmim a trim bit (trim, typical, schematic, CI run), where one slice's offset
-       exceeds its reach by 0.8 mV. At slow neither bench gives a figure.
+       the largest is 72.6 mV and 1.3 times 2.7 sigma, the reach that the plan asks, 84.9 mV
+       (budget, typical, schematic), against a measured reach of 46.3 to 78.6 mV on 20 seeds
+       with nine cmim a trim bit (trim, typical, schematic), where every slice's offset lies
+       within its reach by 1.4 mV or more. At slow the budget gives 140.9 mV for that reach and
+       the trim bench no figure.
      - ``make offset-budget``; ``trim`` rows
    * - R19
      - In PD the VDD-side steering switches closed a path through the pairs and the tails; a

@@ -1171,5 +1171,6 @@ Offset probes at slow on the present slice
    threshold by more than 1 mV are taken again at a smaller share: for one of them no instant was
    left where the latch difference was linear and its gain from the input at least 2 (budget,
    slow, schematic). It stopped alike with nine cmim a trim bit. The run was not analysed
-   further. Not mended: the slow corner of the offset budget is empty and says why, and the
-   typical one gives 22.5, 18.8 and 22.0 mV on slices 1, 4 and 7 (budget, typical, schematic).
+   further. With the clock generator widened for the drawn slices' wiring, which releases the
+   latch about 54 ps earlier at slow, the slow run completes and gives 30.0, 23.0 and 40.1 mV
+   on slices 1, 4 and 7, and the typical one 24.2, 20.2 and 23.7 mV (budget, schematic).

@@ -297,11 +297,11 @@ if {!$found} {
 }
 lappend lines "Trim" "----" ""
 lappend lines \
-    "On 20 mismatch seeds of the same slice (trim of signoff/mazrik.toml, typical, schematic, CI" \
-    "run) the trim bench measured a reach of 43.2 to 67.7 mV in" \
-    "the smaller direction, a margin of -0.8 to 57.7 mV between the reach on the offset's side" \
-    "and the untrimmed offset, untrimmed offsets of up to 55.9 mV on slices 1, 4 and 7, and a" \
-    "largest step (codes 0 to 1 and 15 to 16 of each bank) of 2.5 to 4.8 mV. At slow it found no" \
+    "On 20 mismatch seeds of the same slice (trim of signoff/mazrik.toml, typical, schematic)" \
+    "the trim bench measured a reach of 46.3 to 78.6 mV in" \
+    "the smaller direction, a margin of 1.4 to 66.7 mV between the reach on the offset's side" \
+    "and the untrimmed offset, untrimmed offsets of up to 59.5 mV on slices 1, 4 and 7, and a" \
+    "largest step (codes 0 to 1 and 15 to 16 of each bank) of 2.9 to 6.9 mV. At slow it found no" \
     "value." ""
 set readings {}
 foreach corner [dict keys $three] {
