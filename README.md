@@ -73,17 +73,17 @@ in the clock generator and 0.08 uA in the bias (conv, pdn). The four phase nets 
 C V^2 f = 1.56 mW at typical (1.36 pF with their wiring). The ladder's tap errors are -0.07 mV on
 every tap.
 
-The slow corner accounts for most of the misses. There the latch is released about 440 ps after
-the clock edge and needs about 510 ps more to resolve an input 15 mV from a threshold, which is
-about when w closes (990 ps, scratch transient of the steps bench at slow), so decisions near a threshold carry the previous one and the
-threshold searches of recov, wake and trim fail. At typical the trim rows hold on all 20 seeds,
-the least margin being 1.4 mV on seed 16, where slice 1 is 59.5 mV off. With typical transistors
-at 1.08 V the flash converts at 27 C and at -20 C. The crossings of the corners (`make
-crossings`, doc/crossings.rst) hold bias start-up and kickback at all four cases. Power-down
-current misses with fast devices at 1.08 V and 100 C (2.53 uA, most of it slice leakage), and
-recovery misses at both slow-device cases, for the slow latch, and with fast devices at 1.08 V
-and 100 C, where two of six readouts keep the sign of the conversion before. The model and the
-trim logic are not built yet.
+The slow corner accounts for most of the misses. There the latch is released about 440 ps after the
+clock edge and needs about 510 ps more to resolve an input 15 mV from a threshold, which is about
+when w closes (990 ps, scratch transient of the steps bench at slow), so decisions near a threshold
+carry the previous one and the threshold searches of recov, wake and trim fail. At typical the trim
+rows hold on all 20 seeds, the least margin being 1.4 mV on seed 16, where slice 1 is 59.5 mV off.
+With typical transistors at 1.08 V the flash converts at 27 C and at -20 C. The crossings of the
+corners (`make crossings`, doc/crossings.rst) hold bias start-up and kickback at all four cases.
+Power-down current misses with fast devices at 1.08 V and 100 C (2.53 uA, most of it slice leakage),
+and recovery misses at both slow-device cases, for the slow latch, and with fast devices at 1.08 V
+and 100 C, where two of six readouts keep the sign of the conversion before. The model and the trim
+logic are not built yet.
 
 The whole CI took 23 minutes on 8 cores and 124 CPU minutes (the bench times it prints, 7267 s
 for signoff/mazrik.toml and 172 s for signoff/slice.toml): the 20 trim runs at typical take 176 to
