@@ -128,10 +128,10 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
        cores.
      - minor
      - One conversion a decision, searches stop at 0.1 mV, and the trim searches run in one
-       ngspice session with all three slices at once. A whole run on a clean clone took 23
-       minutes on 8 cores and 124 CPU minutes, the trim runs 176 to 210 s a seed at typical;
-       the slow trim runs stop after about 30 s, and would add about 50 CPU minutes once they
-       complete.
+       ngspice session with all three slices at once. Not closed: a whole run on a clean clone
+       took 48 minutes on 8 cores and 337 CPU minutes, the trim runs 298 to 432 s a seed at
+       typical, and 14 of the 20 slow trim runs now go on for 364 to 470 s before they give
+       figures or fail (CI run, with other simulations beside it for its first 20 minutes).
      - the time of each bench and corner, printed at the end of the CI log
    * - R15
      - The kit draws each device's L with 2 nm and W with 4 nm, unscaled by area, so the first
@@ -158,8 +158,9 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
        With the preamplifier outputs and the well-stage drains equalised between conversions,
        recovery is 0.965 ns at typical and 0.851 ns at fast (recov, schematic). Not closed at
        slow: released about 440 ps after the edge, the latch resolves 15 mV about when w closes,
-       and the threshold searches of recov, wake and trim fail there. A footer held off after
-       release made the latch slower and was dropped (doc/failures.rst).
+       the threshold searches of recov and wake fail there, and the trim bench gives figures
+       that miss on 8 of 20 seeds and none on the rest. A footer held off after release made the
+       latch slower and was dropped (doc/failures.rst).
      - ``make latch``; ``recov.valid_ns`` at slow
    * - R17
      - With one trim unit on every slice the outer slices' first step exceeds 2.2 mV.

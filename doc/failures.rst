@@ -684,7 +684,19 @@ Trim step above the residual
    off with 55.1 mV of reach on that side at code 31 (trim, typical, schematic). The smaller
    unit trades that margin for the residual; a bank whose steps are even over its codes would
    give both, because the first steps of 2.5 to 4.8 mV are far above the 1.4 to 2.2 mV a code
-   that the reach averages.
+   that the reach averages. With the clock generator widened for the drawn slices' wiring the
+   same 20 seeds give a margin of 1.4 to 66.7 mV (seed 16: slice 1 59.5 mV off with 61.0 mV of
+   reach), a residual of 0.7 to 2.7 mV, but a largest step of 2.9 to 6.9 mV (trim, typical,
+   schematic, CI run).
+
+Trim at slow with the earlier release
+   With the latch released about 54 ps earlier at slow, 14 of the 20 trim runs at slow go on
+   for 364 to 470 s instead of stopping after about 30 s, and 8 of them give figures, all of
+   which miss: a smaller reach of -38.6 to 34.6 mV and a residual of 4.0 to 60.0 mV, with the
+   untrimmed thresholds at the edges of the search windows (12.0 to 112.0 mV) (trim, slow,
+   schematic, CI run). The slow latch, which carries the decision before into a search's
+   decisions near a threshold, is the likely cause; those runs were not read on their
+   waveforms. Open with the slow corner.
 
 Slice layout
 ------------

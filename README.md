@@ -45,11 +45,11 @@ input net, and 23 to 138 fF on the taps.
 | Power-down current | 2 uA | | | **2.90 uA** | pdn |
 | First correct conversion after PD release, 0.3 ns after a CLK rising edge | 20 ns | 4.7 ns | **no value** | 4.7 ns | wake |
 | Bias settling after PD release, to 1 % | | 7.1 ns | 8.3 ns | 6.3 ns | bias |
-| Trim reach, smaller direction, slices 1, 4 and 7, 20 seeds | 30 mV | 46.3 to 78.6 mV | **no value** | | trim |
-| Untrimmed offset within reach, margin, slices 1, 4 and 7 | 0 mV | 1.4 to 66.7 mV | **no value** | | trim |
-| Residual offset after the trim search, slices 1, 4 and 7 | 3 mV | 0.7 to 2.7 mV | **no value** | | trim |
-| Untrimmed offset, largest of slices 1, 4 and 7 | | 16.2 to 59.5 mV | no value | | trim |
-| Largest trim step measured, slices 1, 4 and 7 | | 2.9 to 6.9 mV | no value | | trim |
+| Trim reach, smaller direction, slices 1, 4 and 7, 20 seeds | 30 mV | 46.3 to 78.6 mV | **-38.6 to 34.6 mV on 8 seeds, no value on 12** | | trim |
+| Untrimmed offset within reach, margin, slices 1, 4 and 7 | 0 mV | 1.4 to 66.7 mV | 8.4 to 102.0 mV on 8 seeds, **no value on 12** | | trim |
+| Residual offset after the trim search, slices 1, 4 and 7 | 3 mV | 0.7 to 2.7 mV | **4.0 to 60.0 mV on 8 seeds, no value on 12** | | trim |
+| Untrimmed offset, largest of slices 1, 4 and 7 | | 16.2 to 59.5 mV | 12.0 to 112.0 mV on 8 seeds | | trim |
+| Largest trim step measured, slices 1, 4 and 7 | | 2.9 to 6.9 mV | 31.9 to 133.1 mV on 8 seeds | | trim |
 
 Figures in bold miss their limit and stand in signoff/pending with their cause; "no value" means
 that the bench's threshold search failed at that corner, which counts as a miss. The trim bench
@@ -76,18 +76,24 @@ every tap.
 The slow corner accounts for most of the misses. There the latch is released about 440 ps after the
 clock edge and needs about 510 ps more to resolve an input 15 mV from a threshold, which is about
 when w closes (990 ps, scratch transient of the steps bench at slow), so decisions near a threshold
-carry the previous one and the threshold searches of recov, wake and trim fail. At typical the trim
-rows hold on all 20 seeds, the least margin being 1.4 mV on seed 16, where slice 1 is 59.5 mV off.
-With typical transistors at 1.08 V the flash converts at 27 C and at -20 C. The crossings of the
-corners (`make crossings`, doc/crossings.rst) hold bias start-up and kickback at all four cases.
-Power-down current misses with fast devices at 1.08 V and 100 C (2.53 uA, most of it slice leakage),
-and recovery misses at both slow-device cases, for the slow latch, and with fast devices at 1.08 V
-and 100 C, where two of six readouts keep the sign of the conversion before. The model and the trim
-logic are not built yet.
+carry the previous one and the threshold searches of recov and wake fail. The trim bench at slow
+gives no value on 12 seeds, and figures that miss on the other 8, whose untrimmed thresholds lie at
+the edges of the search windows (12.0, 16.0, 48.0 and 112.0 mV), so the same slow latch is the
+likely cause; those runs were not read on their waveforms. At typical the trim rows hold on all 20
+seeds, the least margin being 1.4 mV on seed 16, where slice 1 is 59.5 mV off. With typical
+transistors at 1.08 V the flash converts at 27 C and at -20 C. The crossings of the corners (`make
+crossings`, doc/crossings.rst) hold bias start-up and kickback at all four cases. Power-down current
+misses with fast devices at 1.08 V and 100 C (2.53 uA, most of it slice leakage), and recovery
+misses at both slow-device cases, for the slow latch, and with fast devices at 1.08 V and 100 C,
+where two of six readouts keep the sign of the conversion before. The model and the trim logic are
+not built yet.
 
-The whole CI took 23 minutes on 8 cores and 124 CPU minutes (the bench times it prints, 7267 s
-for signoff/mazrik.toml and 172 s for signoff/slice.toml): the 20 trim runs at typical take 176 to
-210 s each, the 20 at slow about 30 s each until their search fails.
+The whole CI took 48 minutes on 8 cores, with up to three other simulations beside it for its
+first 20 minutes, and 337 CPU minutes by the bench times that it prints (19866 s for
+signoff/mazrik.toml and 335 s for signoff/slice.toml). The 20 trim runs at typical took 298 to
+432 s each. At slow 14 of the 20 trim runs now go on for 364 to 470 s before they give figures or
+fail and the other six stop after 60 to 75 s, where all of them stopped after about 30 s with the
+earlier clock generator, which adds about 90 CPU minutes.
 
 ![Ramp conversion at typical](doc/ramp.png)
 
