@@ -693,10 +693,9 @@ Trim at slow with the earlier release
    With the latch released about 54 ps earlier at slow, 14 of the 20 trim runs at slow go on
    for 364 to 470 s instead of stopping after about 30 s, and 8 of them give figures, all of
    which miss: a smaller reach of -38.6 to 34.6 mV and a residual of 4.0 to 60.0 mV, with the
-   untrimmed thresholds at the edges of the search windows (12.0 to 112.0 mV) (trim, slow,
-   schematic, CI run). The slow latch, which carries the decision before into a search's
-   decisions near a threshold, is the likely cause; those runs were not read on their
-   waveforms. Open with the slow corner.
+   largest untrimmed offsets on round values, 12.0 to 112.0 mV (trim, slow, schematic, CI run).
+   The slow latch, which carries the decision before into decisions near a threshold, is the
+   likely cause; those runs were not read on their waveforms. Open with the slow corner.
 
 Slice layout
 ------------

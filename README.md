@@ -77,16 +77,16 @@ The slow corner accounts for most of the misses. There the latch is released abo
 clock edge and needs about 510 ps more to resolve an input 15 mV from a threshold, which is about
 when w closes (990 ps, scratch transient of the steps bench at slow), so decisions near a threshold
 carry the previous one and the threshold searches of recov and wake fail. The trim bench at slow
-gives no value on 12 seeds, and figures that miss on the other 8, whose untrimmed thresholds lie at
-the edges of the search windows (12.0, 16.0, 48.0 and 112.0 mV), so the same slow latch is the
-likely cause; those runs were not read on their waveforms. At typical the trim rows hold on all 20
-seeds, the least margin being 1.4 mV on seed 16, where slice 1 is 59.5 mV off. With typical
-transistors at 1.08 V the flash converts at 27 C and at -20 C. The crossings of the corners (`make
-crossings`, doc/crossings.rst) hold bias start-up and kickback at all four cases. Power-down current
-misses with fast devices at 1.08 V and 100 C (2.53 uA, most of it slice leakage), and recovery
-misses at both slow-device cases, for the slow latch, and with fast devices at 1.08 V and 100 C,
-where two of six readouts keep the sign of the conversion before. The model and the trim logic are
-not built yet.
+gives no value on 12 seeds, and figures that miss on the other 8, whose largest untrimmed offsets
+fall on round values (12.0, 16.0, 48.0 and 112.0 mV), which points at the search meeting the same
+slow latch rather than at the slices' thresholds; those runs were not read on their waveforms. At
+typical the trim rows hold on all 20 seeds, the least margin being 1.4 mV on seed 16, where slice 1
+is 59.5 mV off. With typical transistors at 1.08 V the flash converts at 27 C and at -20 C. The
+crossings of the corners (`make crossings`, doc/crossings.rst) hold bias start-up and kickback at
+all four cases. Power-down current misses with fast devices at 1.08 V and 100 C (2.53 uA, most of it
+slice leakage), and recovery misses at both slow-device cases, for the slow latch, and with fast
+devices at 1.08 V and 100 C, where two of six readouts keep the sign of the conversion before. The
+model and the trim logic are not built yet.
 
 The whole CI took 48 minutes on 8 cores, with up to three other simulations beside it for its
 first 20 minutes, and 337 CPU minutes by the bench times that it prints (19866 s for
