@@ -11,8 +11,8 @@ vdd vdd 0 {vdd}
 xclkgen clk pd rst evalb w preb vdd 0 mazrik_clkgen
 
 * PHASE LOADS
-* Gate charge of seven slices over a full swing plus the top level's 161 fF of wire. One slice takes about 63 fF on preb,
-* 17 fF on rst, 15 fF on evalb and 7 fF on w.
+* Gate charge of seven slices over a full swing plus the top level's 161 fF of wire. One slice
+* takes about 63 fF on preb, 17 fF on rst, 15 fF on evalb and 7 fF on w.
 xload_evalb evalb 0 cparasitic c=266f
 xload_preb preb 0 cparasitic c=602f
 xload_rst rst 0 cparasitic c=280f

@@ -301,8 +301,8 @@ lappend lines \
     "the trim bench measured a reach of 46.3 to 78.6 mV in" \
     "the smaller direction, a margin of 1.4 to 66.7 mV between the reach on the offset's side" \
     "and the untrimmed offset, untrimmed offsets of up to 59.5 mV on slices 1, 4 and 7, and a" \
-    "largest step (codes 0 to 1 and 15 to 16 of each bank) of 2.9 to 6.9 mV. At slow it found no" \
-    "value." ""
+    "largest step (codes 0 to 1 and 15 to 16 of each bank) of 2.9 to 6.9 mV. At slow it gave no" \
+    "value on 12 seeds and figures that miss on the other 8." ""
 set readings {}
 foreach corner [dict keys $three] {
     set sigma [expr {[dict get $three $corner] / 3.0}]
