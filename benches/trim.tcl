@@ -1,7 +1,7 @@
-# Trim bench on slices 1, 4 and 7 alone (benches/lib/block.inc: ideal taps, the real clock generator, bias
-# and droop blocks): untrimmed threshold, reach and steps of
-# each bank, trim search, residual. One conversion a decision, all in one transient; thresholds to
-# 0.1 mV, reaches to 0.5 mV.
+# Trim bench on slices 1, 4 and 7 (benches/lib/three.inc: the clock generator, ladder, bias and droop
+# blocks, each slice behind its own input switch, on the top level's wire estimate): untrimmed
+# threshold, reach and steps of each bank, trim search, residual. One conversion a decision, all in
+# one transient; thresholds to 0.1 mV, reaches to 0.5 mV.
 
 source [file join [file dirname [file normalize [info script]]] lib bench.tcl]
 
@@ -18,10 +18,11 @@ set full 31
 # by 8 mV (trim, typical, no mismatch), because a decision still depended on the conversion before.
 set bench::settle 1
 set bench::lead 0.25e-9
+set bench::step 5e-12
 cd [spice::environment SIGNOFF_DIR]
 set saved [concat $therm [lmap k $slices {set k inp${k}_src}] [lmap k $slices {set k inn${k}_src}]]
 set session [spice::open_session trim "Mazrik trim search on slices 1, 4 and 7" [join [list \
-    ".include \"[file join $bench::root benches lib block.inc]\"" \
+    ".include \"[file join $bench::root benches lib three.inc]\"" \
     ".save [join [lmap node $saved {set node v($node)}]]"] \n]]
 bench::stream_open $session $slices $therm $slices
 
@@ -60,12 +61,24 @@ foreach bank {A B} sign {1 -1} {
 }
 dict set jobs trimmed [job [lmap setting $trims {bench::codes {*}$setting}] \
     [offsets {-0.004 -0.004 -0.004}] [offsets {0.004 0.004 0.004}] $fine]
+# The step that the search can leave: the code after the one it ended on, in the same bank, puts the
+# threshold on the far side of the target, so the target lies within that step. It is looked for
+# from 2 mV short of the target to 8 mV beyond. A slice that ended on the full code has no next
+# code, and its job repeats the full code.
+set nexts [lmap setting $trims {
+    lassign $setting bank code
+    bench::codes $bank [expr {min($code + 1, $full)}]
+}]
+set near [lmap setting $trims {expr {[lindex $setting 0] eq "A" ? -0.002 : -0.008}}]
+set far [lmap setting $trims {expr {[lindex $setting 0] eq "A" ? 0.008 : 0.002}}]
+dict set jobs next [job $nexts [offsets $near] [offsets $far] $fine]
 set jobs [bench::run_jobs $jobs [ideals]]
 # A full code that moves a threshold beyond the wide range (0.5 V from the ideal) gives the range's
 # edge, a reach of at least that far.
 lassign [bench::found_beyond $jobs A31 $slices 1] raised raised_bound
 lassign [bench::found_beyond $jobs B31 $slices -1] lowered lowered_bound
 set residuals [bench::found $jobs trimmed $slices]
+set next_thresholds [bench::found $jobs next $slices]
 
 # STEP WINDOWS
 # The windows scale with the bank's mean step over its full code (unit), so that a small step takes
@@ -147,6 +160,22 @@ measure::figure untrimmed_margin_mv [expr {1e3 * $margin}]
 measure::figure residual_mv [expr {1e3 * [measure::largest_size $after]}]
 measure::figure untrimmed_mv [expr {1e3 * [measure::largest_size $before]}]
 measure::figure step_mv [expr {1e3 * [measure::largest_size [concat {*}$steps]]}]
+set search_steps {}
+foreach k $slices trim $trims final $residuals next $next_thresholds {
+    lassign $trim bank code
+    if {$code == $full} {
+        puts "# slice $k: the search ended on the full code, which has no next code to step to"
+        continue
+    }
+    set step [measure::search_step $bank $final $next]
+    puts [format "# slice %d: search step %.2f mV, from code %d to %d of bank %s" $k [expr {1e3 * $step}] $code [expr {$code + 1}] $bank]
+    lappend search_steps $step
+}
+if {[llength $search_steps]} {
+    measure::figure search_step_mv [expr {1e3 * [tcl::mathfunc::max {*}$search_steps]}]
+} else {
+    puts "# search_step_mv is not given: every slice ended on the full code"
+}
 measure::figure offset_before_max_mv [expr {1e3 * [measure::largest_size $before]}]
 measure::figure offset_before_sigma_mv [expr {1e3 * [measure::sigma $before]}]
 measure::figure offset_after_max_mv [expr {1e3 * [measure::largest_size $after]}]

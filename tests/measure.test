@@ -267,4 +267,24 @@ test bank-steps-missing {a missing threshold fails} -body {
     measure::bank_steps 0.010 0.0112 0.0180 0.0195 0.0087 0.0021 {}
 } -returnCodes error -match glob -result {*not a number*}
 
+test search-step-bank-a {bank A moves the threshold up: the step is the next threshold less the final one} -body {
+    format %.4f [measure::search_step A 0.0021 0.0046]
+} -result 0.0025
+
+test search-step-bank-b {bank B moves the threshold down: the step is the final threshold less the next one} -body {
+    format %.4f [measure::search_step B 0.0021 -0.0008]
+} -result 0.0029
+
+test search-step-swapped {thresholds in the order the other bank expects give a negative step} -body {
+    list [format %.4f [measure::search_step A 0.0046 0.0021]] [format %.4f [measure::search_step B -0.0008 0.0021]]
+} -result {-0.0025 -0.0029}
+
+test search-step-missing {a missing threshold fails} -body {
+    measure::search_step A 0.0021 {}
+} -returnCodes error -match glob -result {*not a number*}
+
+test search-step-garbled {a garbled threshold or bank fails} -body {
+    list [catch {measure::search_step A 0.0021 x} one] [catch {measure::search_step C 0.0021 0.0046} two] $two
+} -match glob -result {1 1 *neither A nor B*}
+
 cleanupTests

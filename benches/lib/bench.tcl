@@ -11,6 +11,7 @@ namespace eval bench {
     # followed the ladder and the bias as they settled: the recovery bench's threshold search took its
     # first decision 3.5 ns after the release and put all three thresholds 0.03 mV above ideal.
     variable warmup 6           ;# conversions ahead of the first one read
+    variable step 20e-12        ;# largest transient time step
     variable root [pwd]
 }
 
@@ -52,6 +53,7 @@ proc bench::check_input {table names t value} {
 proc bench::convert {session segments inputs therm {trims {}}} {
     variable period
     variable warmup
+    variable step
     set vdd [vdd]
     set count [llength $segments]
     foreach input $inputs {
@@ -85,7 +87,7 @@ proc bench::convert {session segments inputs therm {trims {}}} {
         }
     }
     set stop [expr {[capture [expr {$count - 1}]] + 0.25e-9}]
-    spice::ask $session [format "tran 20p %.4gn" [expr {$stop * 1e9}]]
+    spice::ask $session [format "tran %.4gp %.4gn" [expr {$step * 1e12}] [expr {$stop * 1e9}]]
 
     # the last segment's input, read back
     set sample [expr {[capture [expr {$count - 1}]] - $period + 0.3e-9}]
@@ -252,6 +254,7 @@ proc bench::stream_read {slots} {
     variable stream
     variable period
     variable warmup
+    variable step
     set session [dict get $stream session]
     set vdd [vdd]
     set last [tcl::mathfunc::max {*}$slots]
@@ -265,7 +268,7 @@ proc bench::stream_read {slots} {
         if {[dict get $stream started]} {
             spice::ask $session "resume"
         } else {
-            spice::ask $session "tran 20p 2u"
+            spice::ask $session [format "tran %.4gp 2u" [expr {$step * 1e12}]]
             dict set stream started 1
         }
         set reached [spice::value $session "print time\[length(time)-1\]" "time\[length(time)-1\]"]

@@ -395,3 +395,14 @@ proc measure::bank_steps {zero a1 a15 a16 b1 b15 b16} {
     numbers [list $zero $a1 $a15 $a16 $b1 $b15 $b16] "bank steps"
     list [expr {$a1 - $zero}] [expr {$a16 - $a15}] [expr {$zero - $b1}] [expr {$b15 - $b16}]
 }
+
+# The step that a trim search can leave: from the threshold at the code it ended on to the one at
+# the next code of the same bank, in the direction that bank moves the threshold (A up, B down).
+proc measure::search_step {bank final next} {
+    numbers [list $final $next] "search step"
+    switch -- $bank {
+        A {return [expr {$next - $final}]}
+        B {return [expr {$final - $next}]}
+        default {error "measure: search step of bank $bank, which is neither A nor B"}
+    }
+}
