@@ -36,7 +36,7 @@ array set size {
     cancel_p {2 0.13 1}
     cancel_n {1 0.13 1}
     cancel {3 0.13 2}
-    switch0 {0.3 0.13 1}
+    switch0 {0.15 0.13 1}
     switch1 {0.3 0.13 1}
     switch2 {0.6 0.13 1}
     switch3 {1.2 0.13 1}

@@ -2,7 +2,7 @@
 # devices from XA0C1 to XB4S in that file, otherwise it prints them.
 
 set sides {2 2.83 4 5.66 7.8}
-set switches {0.3 0.3 0.6 1.2 2.4}
+set switches {0.15 0.3 0.6 1.2 2.4}
 set series 9
 
 proc bank {prefix control well} {
