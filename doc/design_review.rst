@@ -280,3 +280,9 @@ configuration is named as ``bench.figure``. Rows not met yet are on the pending 
      - serious
      - Earlier, sharper rst and a full-swing w (S6).
      - ``steps.errors`` at 1.08 V, 27 C and -20 C
+   * - S8
+     - On the top level's wiring the trim search left steps up to 3.35 mV and a 3.09 mV
+       residual.
+     - minor
+     - Trim bench on that wiring; bit 0 on a 0.15 um switch (doc/failures.rst).
+     - ``trim.search_step_mv``, ``trim.residual_mv`` at typical

@@ -689,6 +689,59 @@ Trim step above the residual
    reach), a residual of 0.7 to 2.7 mV, but a largest step of 2.9 to 6.9 mV (trim, typical,
    schematic, CI run).
 
+Trim steps above the residual on the top level's wiring
+   The trim bench ran slices 1, 4 and 7 on ideal taps with the inputs straight from 50 ohm, and
+   its 20 ps time step moved thresholds by about as much as the margin. On the top level's wire
+   estimate, each slice behind its own input switch (benches/lib/three.inc) at 5 ps, the step
+   from the code that the search ended on to the next code of its bank reached 3.35 mV (seed 3,
+   slice 4, code 1 to 2 of bank A) and the residual 3.09 mV (seed 3, slice 7) on seeds 1 to 6
+   (trim, typical, schematic, scratch run; the other seeds were not run). The step from code 1
+   to 2 was the largest of a bank because bit 0 and bit 1 shared the 0.3 um switch: an off
+   switch leaves its drain junction in series with the chain, which takes relatively more from
+   the smaller bit, so bit 1 moved the well difference 2.31 times as far as bit 0 (1.97 against
+   4.55 mV; three-slice bench, typical, no mismatch, read after the release). Bit 0's switch is
+   now 0.15 um: 2.31 against 4.56 mV, and the steps from code 0 to 4 are 2.31, 2.25, 2.19 and
+   2.08 mV of well difference. The bank still compresses at high codes.
+
+Integration from the end of the precharge
+   The wells integrate from the rise of evalk, about 50 ps after the precharge ends at typical.
+   With rst raised at the start of the precharge as well (pre_go pulling rst_n down), evalk rose
+   with evalb at the CLK edge, and the gain from the input to the well difference grew from
+   0.81 to 1.11 on slice 4 and from 0.69 to 0.94 on slice 1 (three-slice bench, typical, no
+   mismatch), the release coming 6 ps later. The trim weights in well difference fell by about
+   a quarter, because a deeper integration takes back more of the release's lift. With seven
+   cmim a bit the whole flash gave 0, 71 and 0 wrong steps at typical, slow and fast, but a
+   deepest well of 303.4 mV at slow against the 300 mV limit (221 and 248 mV at typical and
+   fast; steps, schematic, scratch run); with the droop diode at 11.8 kohm and eight cmim, 76
+   wrong and 297.5 mV at slow. At slow the rise of evalk had lifted the wells about 60 mV above
+   VDD just after the precharge, a lift that the precharge now absorbs, and the window grew
+   from about 185 to 260 ps; the droop resistor at 11.8 rather than 10.5 kohm moved the slow droop
+   by 2 %. Not kept.
+
+Trim bits remember their last code
+   When a trim switch turns off, the charge of its gate pushes the floating bottom node of its
+   chain to about -0.33 V, and the node drifts back through the off switch over many
+   conversions. After bit 4 of bank A was turned off the well difference of slice 4 sat 0.75 mV
+   from its settled value and was still 0.52 mV off nine conversions later, a time constant of
+   about 25 conversions; for bit 0 it was 0.15 mV (three-slice bench, typical, no mismatch,
+   codes held from the start against a code changed once). The trim bench changes codes every
+   conversion and holds a change for one conversion, so its readings carry some of this: on
+   seed 3, slice 7 the search ended on code 8 of bank B with a residual of 3.09 mV though the
+   threshold at code 9 was still 0.55 mV above the target, so code 9 should have been kept (trim,
+   typical, schematic, scratch run), and on slice 4 without mismatch the steps from code 0 to 1
+   read 1.8 and 2.5 mV in the two banks, against 2.1 mV in both from a slow ramp with the code
+   held (scratch ramp, 0.1 mV a conversion). Open: the trim logic is to hold each trial code for
+   its majority count, and the bottom nodes need a defined level when off.
+
+Trim bench time step
+   Without mismatch the largest step measured 2.99, 3.03, 3.03 and 3.09 mV and the reach of
+   slice 4 60.5, 60.7, 63.0 and 63.5 mV at 20, 10, 5 and 2.5 ps (trim, typical, schematic,
+   scratch runs); at 1.25 ps the bench ran past its 30 minutes. On seeds 1 and 2 the trimmed
+   thresholds moved by 0.06 to 0.13 mV between 5 and 2.5 ps, and one seed took 12 against
+   22 min. The bench runs at 5 ps; halving it still moves a trimmed threshold by up to 0.13 mV,
+   over the 0.1 mV aimed at. A tighter truncation tolerance at 20 ps (trtol = 1) gave a reach
+   of 62.0 mV, short of the finer steps.
+
 Trim at slow with the earlier release
    With the latch released about 54 ps earlier at slow, 14 of the 20 trim runs at slow go on
    for 364 to 470 s instead of stopping after about 30 s, and 8 of them give figures, all of

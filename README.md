@@ -265,13 +265,16 @@ devices with slow passives. `make offset-budget` runs the sensitivity bench of b
 at typical and slow on the matched groups listed in benches/offset_groups.txt. Both take tens of
 minutes, write generated documents and stay outside CI.
 
-The trim bench runs on slices 1, 4 and 7 alone with ideal phases and ideal taps, on the real bias
-and droop blocks (benches/lib/block.inc), which is the timing the slice was designed on. It finds
-the untrimmed threshold of each slice, the reach of each bank at code 31, the thresholds at codes
-1, 15 and 16 of both banks, runs the 5-bit trim search and measures the trimmed threshold, all by
-bisection in one transient. Thresholds are found to 0.1 mV and reaches to 0.5 mV. Every change of
-setting is held for one conversion before a decision is read, because a decision still depends on
-the conversion before.
+The trim bench runs slices 1, 4 and 7 on the clock generator, ladder, bias and droop blocks with
+the top level's wire estimate, each slice behind its own input switch (benches/lib/three.inc). It
+finds the untrimmed threshold of each slice, the reach of each bank at code 31, the thresholds at
+codes 1, 15 and 16 of both banks, runs the 5-bit trim search, and measures the trimmed threshold and
+the threshold at the next code of the bank that the search used, all by bisection in one transient
+with a largest time step of 5 ps. Thresholds are found to 0.1 mV and reaches to 0.5 mV. Every change
+of setting is held for one conversion before a decision is read, because a decision still depends on
+the conversion before. The next code puts the threshold on the far side of the target, so the step
+to it is the step that the search can leave (search_step_mv). Two rows of signoff/mazrik.toml hold
+that step and the residual to 3 mV at typical on their own.
 
 Each search starts from a narrow window: the untrimmed threshold within 16 mV of its ideal value,
 the full codes from the untrimmed threshold, the steps in windows scaled by the bank's mean step,
