@@ -701,7 +701,13 @@ Trim steps above the residual on the top level's wiring
    the smaller bit, so bit 1 moved the well difference 2.31 times as far as bit 0 (1.97 against
    4.55 mV; three-slice bench, typical, no mismatch, read after the release). Bit 0's switch is
    now 0.15 um: 2.31 against 4.56 mV, and the steps from code 0 to 4 are 2.31, 2.25, 2.19 and
-   2.08 mV of well difference. The bank still compresses at high codes.
+   2.08 mV of well difference. The bank still compresses at high codes. On all 20 seeds (trim,
+   typical, schematic, CI run) the step that the search can leave is 2.07 to 3.34 mV, over 3 mV
+   on seeds 3 and 10, and the residual 0.97 to 7.47 mV. The untrimmed offsets on this wiring
+   have a sigma of 32.1 mV over the 60 slices (largest 94.1 mV), against 24.3 mV on ideal taps,
+   and on seeds 13, 14 and 18 one lies beyond the bank's reach (margin down to -7.5 mV), which
+   leaves 3.78, 7.47 and 4.72 mV; so the reach needs to grow with the step held, which the 5-bit
+   bank does not give. Open.
 
 Integration from the end of the precharge
    The wells integrate from the rise of evalk, about 50 ps after the precharge ends at typical.
@@ -1112,6 +1118,12 @@ Well difference too small on the extraction
 
 Benches
 -------
+
+Conversion bench past its time-out
+   In the CI run that first carried the 5 ps trim runs, the conv bench at typical (ramp, steps at
+   typical and power) had not finished after its 40 minutes, with the trim runs and two budget
+   runs of this project filling the 8 cores for its first 50 minutes, and the run ended SIGNOFF
+   FAIL on those three rows with no value. Its time-out is now 60 minutes; CI was not run again.
 
 Late fallback of the threshold searches
    The bisection noticed a threshold outside its first window only once the bracket had closed

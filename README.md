@@ -25,8 +25,8 @@ within tens of nanoseconds.
 ## Results
 
 Every figure below comes from the schematic netlists in netlist/, simulated by
-`signoff run signoff/mazrik.toml` on a clean clone (CI run with the clock generator sized for the
-wiring of the drawn slices). Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C; fast is ff,
+`signoff run signoff/mazrik.toml` on a clean clone (the last two CI runs; see the notes under the
+table). Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C; fast is ff,
 1.32 V, 100 C. The limits are the specification's. The top level places the seven slices in a
 column at their 164.1 um height and estimates the wiring from it: 161 fF on each phase, bias and
 input net, and 23 to 138 fF on the taps.
@@ -37,7 +37,7 @@ input net, and 23 to 138 fF on the taps.
 | Random steps, 128 samples at 800 MS/s, errors outside 5 mV | 0 | 0 | | | conv |
 | Random steps, errors outside 10 mV | 0 | 0 | **88** | 0 | steps |
 | Random steps, typical transistors at 1.08 V, 27 C and -20 C, errors outside 10 mV | 0 | 0 and 0 | | | steps |
-| Deepest well droop, whole flash | 300 mV | 181 mV | 209 mV | 195 mV | steps |
+| Deepest well droop, whole flash | 300 mV | 181 mV | 207 mV | 196 mV | steps |
 | Recovery, 1 mV after 200 mV, slices 1, 4, 7 | 1.25 ns | 0.965 ns | **no value** | 0.851 ns | recov |
 | Deepest well droop, recovery | 300 mV | 169 mV | **no value** | 189 mV | recov |
 | Peak kickback at a tap, steady state from the ninth conversion after the clock starts | 1.5 mV | 0.30 mV | 0.26 mV | 0.36 mV | kick |
@@ -45,20 +45,23 @@ input net, and 23 to 138 fF on the taps.
 | Power-down current | 2 uA | | | **2.90 uA** | pdn |
 | First correct conversion after PD release, 0.3 ns after a CLK rising edge | 20 ns | 4.7 ns | **no value** | 4.7 ns | wake |
 | Bias settling after PD release, to 1 % | | 7.1 ns | 8.3 ns | 6.3 ns | bias |
-| Trim reach, smaller direction, slices 1, 4 and 7, 20 seeds | 30 mV | 46.3 to 78.6 mV | **-38.6 to 34.6 mV on 8 seeds, no value on 12** | | trim |
-| Untrimmed offset within reach, margin, slices 1, 4 and 7 | 0 mV | 1.4 to 66.7 mV | 8.4 to 102.0 mV on 8 seeds, **no value on 12** | | trim |
-| Residual offset after the trim search, slices 1, 4 and 7 | 3 mV | 0.7 to 2.7 mV | **4.0 to 60.0 mV on 8 seeds, no value on 12** | | trim |
-| Untrimmed offset, largest of slices 1, 4 and 7 | | 16.2 to 59.5 mV | 12.0 to 112.0 mV on 8 seeds | | trim |
-| Largest trim step measured, slices 1, 4 and 7 | | 2.9 to 6.9 mV | 31.9 to 133.1 mV on 8 seeds | | trim |
+| Trim reach, smaller direction, slices 1, 4 and 7, 20 seeds | 30 mV | 51.6 to 83.6 mV | **-58.9 to 18.3 mV on 4 seeds, no value on 16** | | trim |
+| Untrimmed offset within reach, margin, slices 1, 4 and 7 | 0 mV | **-7.5 to 52.2 mV, below 0 on 3 seeds** | 9.9 to 112.0 mV on 4 seeds, **no value on 16** | | trim |
+| Residual offset after the trim search, slices 1, 4 and 7 | 3 mV | **0.97 to 7.47 mV, above 3 mV on 4 seeds** | **23.0 to 124.0 mV on 4 seeds, no value on 16** | | trim |
+| Step from the search's code to the next code of its bank, slices 1, 4 and 7 | 3 mV | **2.07 to 3.34 mV, above 3 mV on 2 seeds** | | | trim |
+| Untrimmed offset, largest of slices 1, 4 and 7 | | 10.4 to 94.1 mV | 8.0 to 112.0 mV on 4 seeds | | trim |
+| Largest trim step, codes 0 to 1 and 15 to 16 of each bank from the untrimmed threshold | | 3.1 to 43.0 mV | 75.2 to 370.5 mV on 4 seeds | | trim |
 
 Figures in bold miss their limit and stand in signoff/pending with their cause; "no value" means
 that the bench's threshold search failed at that corner, which counts as a miss. The trim bench
-runs slices 1, 4 and 7 of each seed, so the trim rows are those of three slices, not of the whole
-flash. A slice whose untrimmed offset lies beyond its bank's reach keeps more than 3 mV after the
-trim search, so the residual row misses wherever the within-reach row misses by more than 3 mV.
+runs slices 1, 4 and 7 of each seed on the top level's wiring, so the trim rows are those of three
+slices, not of the whole flash. The typical trim figures are those of that bench at a 5 ps time
+step, as are the slow ones. A slice whose
+untrimmed offset lies beyond its bank's reach keeps more than 3 mV after the trim search: seeds 13,
+14 and 18 (3.78, 7.47 and 4.72 mV). On seed 10 the search left 3.34 mV on a step of the same size.
 Over slices 1, 4 and 7 of the 20 typical seeds (60 slices) the untrimmed offset has a sigma of
-24.3 mV (largest 59.5 mV) and the trimmed one 1.49 mV (largest 2.7 mV), taken from the trim
-bench's log of each seed.
+32.1 mV (largest 94.1 mV) and the trimmed one 2.07 mV (largest 7.47 mV), taken from the trim
+bench's log of each seed; on the earlier bench on ideal taps the untrimmed sigma was 24.3 mV.
 
 The kickback figure is the steady state. The kick bench reads the taps from the ninth conversion
 after the clock starts, and the first conversions after a clock start, which kick more, are not
@@ -77,23 +80,24 @@ The slow corner accounts for most of the misses. There the latch is released abo
 clock edge and needs about 510 ps more to resolve an input 15 mV from a threshold, which is about
 when w closes (990 ps, scratch transient of the steps bench at slow), so decisions near a threshold
 carry the previous one and the threshold searches of recov and wake fail. The trim bench at slow
-gives no value on 12 seeds, and figures that miss on the other 8, whose largest untrimmed offsets
-fall on round values (12.0, 16.0, 48.0 and 112.0 mV), which points at the search meeting the same
-slow latch rather than at the slices' thresholds; those runs were not read on their waveforms. At
-typical the trim rows hold on all 20 seeds, the least margin being 1.4 mV on seed 16, where slice 1
-is 59.5 mV off. With typical transistors at 1.08 V the flash converts at 27 C and at -20 C. The
+gives no value on 16 seeds, and figures that miss on the other 4, which points at the search
+meeting the same slow latch rather than at the slices' thresholds; those runs were not read on
+their waveforms. At
+typical the reach holds on all 20 seeds, but on three seeds an untrimmed offset lies beyond it
+(seed 14, slice 7: 94.1 mV off with 86.6 mV of reach on that side). With typical transistors at 1.08 V the flash converts at 27 C and at -20 C. The
 crossings of the corners (`make crossings`, doc/crossings.rst) hold bias start-up and kickback at
 all four cases. Power-down current misses with fast devices at 1.08 V and 100 C (2.53 uA, most of it
 slice leakage), and recovery misses at both slow-device cases, for the slow latch, and with fast
 devices at 1.08 V and 100 C, where two of six readouts keep the sign of the conversion before. The
 model and the trim logic are not built yet.
 
-The whole CI took 48 minutes on 8 cores, with up to three other simulations beside it for its
-first 20 minutes, and 337 CPU minutes by the bench times that it prints (19866 s for
-signoff/mazrik.toml and 335 s for signoff/slice.toml). The 20 trim runs at typical took 298 to
-432 s each. At slow 14 of the 20 trim runs now go on for 364 to 470 s before they give figures or
-fail and the other six stop after 60 to 75 s, where all of them stopped after about 30 s with the
-earlier clock generator, which adds about 90 CPU minutes.
+The last whole CI (on the commit that moved the trim bench to the top level's wiring at 5 ps)
+ran 7205 s of benches for signoff/mazrik.toml and ended SIGNOFF FAIL: the conv bench at typical,
+which gives the ramp, the steps at typical and the power, ran past its 40 minutes while the 5 ps
+trim runs filled the machine, and other simulations of this project ran beside it for its first 50
+minutes. The 20 trim runs at typical take about 12 to 17 minutes each at 5 ps, and at slow they run
+until their searches fail, most for 25 to 30 minutes. The conv figures in the table are those of
+the CI run before it, on the slice with bit 0 on the 0.3 um switch.
 
 ![Ramp conversion at typical](doc/ramp.png)
 
